@@ -1,0 +1,45 @@
+# thoroughlock build: schematic netlists, the DCO model and the logic for d_cosim
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+VERILOGA := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(VERILOGA))
+
+.PHONY: all netlists model logic test check lock-typical clean
+
+all: netlists model logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) $<
+	@test -s $@
+	@! grep -nE '\bnet[0-9]+\b' $@ || (echo "$@: unconnected pin (auto-named net)"; rm -f $@; false)
+
+model: $(OSDI)
+
+$(BUILD)/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf -o $@ $<
+
+logic:
+	@true
+
+test: all
+	python3 -m pytest -q tests
+
+# the whole sign-off; its pending list is printed whatever the verdict
+check: test
+	signoff run signoff/thoroughlock.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+lock-typical: all
+	signoff sim signoff/thoroughlock.toml loop --corner tt
+	signoff sim signoff/thoroughlock.toml cycles --corner tt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,364 @@
+#!/usr/bin/env python3
+import importlib
+import math
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import dco  # noqa: E402
+import divider  # noqa: E402
+import ngspice  # noqa: E402
+from model import gains as loop_gains  # noqa: E402
+from model import measure  # noqa: E402
+
+ROOT = ngspice.ROOT
+REFERENCE_HZ = 100e6
+RATIO = 32
+TARGET_HZ = 3.2e9
+TARGET_STEPS = 8
+INITIAL_STEPS = 6
+LOCK_TOLERANCE = 2
+SETTLING_STOP = 1.3e-6
+REFERENCE_START = 2e-9
+REFERENCE_EDGE = 50e-12
+INDUCTANCE = 1.1e-9
+LOGIC_DELAY = 400e-12
+
+# the logic's registers take their reset values only at the first reference edge, and d_cosim outputs
+# stay low until then, so the DCO model holds its preset tank and enables until just after that edge
+PRESET_TIME = REFERENCE_START + 1.5e-9
+
+# d_cosim loses input edges on long time steps, so every deck with d_cosim is held to this step
+MAXIMUM_STEP = 2e-12
+
+# nodes of the pll_cosim ports, node p being bit 31 - p
+CONTROL_NODES = (["ref_clk", "fb_clk", "rst_n", "standby", "done", "sign"] + [f"p{i}" for i in range(9)]
+                 + ["reg_req", "reg_we"] + [f"reg_addr{i}" for i in range(4)]
+                 + [f"reg_wdata{i}" for i in range(8)] + ["spare"] * 3)
+LAP_NODES = [f"ls{i}" for i in range(12)] + [f"lf{i}" for i in range(12)] + ["spare"] * 8
+FINE_NODES = [f"f{i}" for i in range(64)]
+BANK_NODES = (["fd"] + [f"c{i}" for i in range(5)] + [f"m{i}" for i in range(5)]
+              + ["dco_en", "tdc_en", "trim"] + [f"ts{i}" for i in range(6)] + [f"tf{i}" for i in range(8)]
+              + ["div_rst_n", "bypass", "div0", "div1"])
+STATUS_NODES = (["lock", "lor", "reg_ack"] + [f"reg_rdata{i}" for i in range(8)]
+                + [f"phase{i}" for i in range(12)] + ["conversion"] + [f"word{i}" for i in range(6, 12)]
+                + ["run", "final_target"])
+
+# inputs held at a level for these runs
+HELD_HIGH = {"rst_n"}
+HELD_LOW = {"standby", "reg_req", "reg_we", *(f"reg_addr{i}" for i in range(4)),
+            *(f"reg_wdata{i}" for i in range(8)), "spare"}
+
+
+@dataclass
+class Fits:
+    dco: object
+    divider_delay: float
+    restart_lag: float
+    reference_delay: float
+    tdc_step: float
+    tdc_trim: tuple
+    logic: dict = field(default_factory=dict)
+
+
+# block fits at the corner
+
+def reference_deck(vdd):
+    return "\n".join([
+        "* reference buffer delay",
+        ngspice.includes(),
+        f"vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        reference_source(vdd),
+        "xref vdd vss ref_in ref_clk refbuf",
+        "cwire ref_clk 0 20f",
+        ".option method=trap",
+        f".tran 1p {REFERENCE_START + 6e-9} 0 {MAXIMUM_STEP}",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        "wrdata reference.txt v(ref_source) v(ref_clk)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def reference_delay(directory):
+    """Delay of the transistor reference buffer from its 50 ohm source's mid-point to ref_clk."""
+    vdd = ngspice.corner()["vdd"]
+    ngspice.run(reference_deck(vdd), "reference", directory=directory)
+    data = ngspice.read_wrdata(directory / "reference.txt", ["source", "ref_clk"])
+    source = measure.edges(data["time"], data["source"], 0.5 * vdd)
+    buffered = measure.edges(data["time"], data["ref_clk"], 0.5 * vdd)
+    if source.size != 1 or buffered.size != 1 or not buffered[0] > source[0]:
+        raise measure.MeasureError("reference buffer gave no single edge after its input's")
+    return float(buffered[0] - source[0])
+
+
+def tdc_fit(directory):
+    """Trimmed step and trim codes from the TDC bench's bisection on the transistor rings."""
+    tdc = importlib.import_module("tdc")
+    result = tdc.trim(directory=directory)
+    return float(result["step"]), (int(result["slow"]), int(result["fast"]))
+
+
+def logic_parameters(fit, step, trim):
+    fine_word = fit.fine + (fit.f_preset - TARGET_HZ) / fit.fine_gain
+    if not 0 < fine_word < 63:
+        raise measure.MeasureError(f"preset fine word {fine_word:.2f} outside the fine bank")
+    parameters = loop_gains.parameters(fit.fine_gain, 1 / TARGET_HZ, step, fit.medium_step / fit.fine_gain)
+    parameters.update({
+        "PRESET_START": 1,
+        "PRESET_COARSE": fit.coarse,
+        "PRESET_MEDIUM": fit.medium,
+        "PRESET_FINE": round(64 * fine_word),
+        "TRIM_SLOW": trim[0],
+        "TRIM_FAST": trim[1],
+    })
+    return parameters
+
+
+def fit_blocks(directory):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        delay_job = pool.submit(divider.delay_and_power, directory=directory / "divider")
+        lags_job = pool.submit(divider.restart_lags, directory=directory / "divider_restart")
+        divider_delay, _ = delay_job.result()
+        lags = lags_job.result()
+    dco_fit = dco.fit()
+    step, trim = tdc_fit(directory / "tdc")
+    fits = Fits(dco_fit, divider_delay, float(np.mean(lags)), reference_delay(directory / "reference"),
+                step, trim)
+    fits.logic = logic_parameters(dco_fit, step, trim)
+    return fits
+
+
+# behavioural DCO
+
+def tank(fit):
+    """Fixed capacitance and capacitance per bank unit that reproduce the DCO fit."""
+    total = 1.0 / ((2 * math.pi * fit.f_preset) ** 2 * INDUCTANCE)
+    per_fine = 2 * total * fit.fine_gain / fit.f_preset
+    per_medium = 2 * total * fit.medium_step / fit.f_preset
+    per_coarse = 2 * total * fit.coarse_step / fit.f_preset
+    base = total - fit.coarse * per_coarse - fit.medium * per_medium - fit.fine * per_fine
+    if not base > 0:
+        raise measure.MeasureError("the DCO fit leaves no fixed tank capacitance")
+    return base, per_coarse, per_medium, per_fine
+
+
+def dco_model_card(fits, first_feedback):
+    """Model card with the first divided edge at FIRST_FEEDBACK, the DCO running from the start."""
+    fit = fits.dco
+    base, per_coarse, per_medium, per_fine = tank(fit)
+    preset = (base + fit.coarse * per_coarse + fit.medium * per_medium
+              + fits.logic["PRESET_FINE"] / 64 * per_fine)
+    lag = fits.restart_lag
+    parameters = {
+        "inductance": INDUCTANCE, "capacitance": base, "fine": per_fine, "dither": per_fine, "lag": lag,
+        "count0": RATIO + TARGET_HZ * lag - TARGET_HZ * first_feedback, "startup": fit.startup,
+        "preset_time": PRESET_TIME, "preset_capacitance": preset,
+    }
+    parameters.update({f"coarse{i}": per_coarse * 2 ** i for i in range(5)})
+    parameters.update({f"medium{i}": per_medium * 2 ** i for i in range(5)})
+    card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    return f".model dco_fitted dco_model {card}"
+
+
+# digital side
+
+def build_library(directory, sources, parameters):
+    """Compile SOURCES into a d_cosim library with vlnggen, top-level PARAMETERS set."""
+    directory.mkdir(parents=True, exist_ok=True)
+    for stale in directory.glob("*_obj_dir"):
+        shutil.rmtree(stale)
+    overrides = [f"-G{name}={value}" for name, value in parameters.items()]
+    command = ["ngspice", "vlnggen", "--", "--timing", "-Wno-fatal", *overrides, *[str(s) for s in sources]]
+    proc = subprocess.run(command, cwd=directory, capture_output=True, text=True, timeout=1800)
+    log = proc.stdout + proc.stderr
+    (directory / "vlnggen.log").write_text(log)
+    library = directory / (Path(sources[0]).stem + ".so")
+    if proc.returncode != 0 or "%Error" in log or not library.exists():
+        raise ngspice.SimulationError(f"vlnggen failed, see {directory / 'vlnggen.log'}")
+    return library
+
+
+def logic_library(directory, fits, behavioural_tdc):
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if behavioural_tdc:
+        sources = [ROOT / "model" / "tdc_model_cosim.v", ROOT / "model" / "tdc_model.v", *rtl]
+        parameters = dict(fits.logic, STEP=f"{fits.tdc_step * 1e15:.3f}",
+                          LATENCY=f"{tdc_latency(fits.tdc_step) * 1e15:.1f}")
+    else:
+        # vlnggen names the library after the first .v file, so a one-line shim leads the list
+        shim = directory / "pll_cosim_top.v"
+        directory.mkdir(parents=True, exist_ok=True)
+        shim.write_text("`timescale 1ns/1ps\n")
+        sources = [shim, *rtl]
+        parameters = dict(fits.logic)
+    return build_library(directory, sources, parameters)
+
+
+def tdc_latency(step, k=12):
+    return k * (k - 1) * step + 300e-12
+
+
+def digital_nets(node):
+    return f"{node}_d"
+
+
+def logic_instance(library, transistor_tdc, suffix="", undriven=()):
+    """The d_cosim instance, its bridges and the held inputs.
+
+    Logic outputs drive the nets of their own names with SUFFIX added, except those in UNDRIVEN.
+    """
+    vdd = ngspice.corner()["vdd"]
+    sampled = ["ref_clk", "fb_clk"]
+    if transistor_tdc:
+        sampled += ["done", "sign", *(f"p{i}" for i in range(9)), *(f"ls{i}" for i in range(12)),
+                    *(f"lf{i}" for i in range(12))]
+
+    def input_node(name):
+        if name in sampled:
+            return digital_nets(name)
+        if name in HELD_HIGH:
+            return "held_high"
+        return "held_low"
+
+    # d_cosim takes one input and one output list, the ports following each other
+    inputs = " ".join(input_node(name) for name in CONTROL_NODES + LAP_NODES)
+    status = " ".join(digital_nets("status_" + name) for name in STATUS_NODES)
+    outputs = [name for name in FINE_NODES + BANK_NODES if name not in undriven]
+    return "\n".join([
+        f"alogic [{inputs}]",
+        f"+ [{' '.join(digital_nets(name) for name in FINE_NODES + BANK_NODES)} {status}] logic",
+        f".model logic d_cosim simulation=\"{library}\" delay={LOGIC_DELAY}",
+        "ahigh held_high held_pullup",
+        "alow held_low held_pulldown",
+        ".model held_pullup d_pullup",
+        ".model held_pulldown d_pulldown",
+        f"asample [{' '.join(sampled)}] [{' '.join(digital_nets(n) for n in sampled)}] sampler",
+        f".model sampler adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
+        f"adrive [{' '.join(digital_nets(n) for n in outputs)} {digital_nets('status_lock')}]",
+        f"+ [{' '.join(n + suffix for n in outputs)} lock] driver",
+        f".model driver dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p",
+    ])
+
+
+def reference_source(vdd):
+    period = 1 / REFERENCE_HZ
+    high = period / 2 - REFERENCE_EDGE
+    return "\n".join([
+        f"vreference ref_source 0 pulse(0 {vdd} {REFERENCE_START} {REFERENCE_EDGE} {REFERENCE_EDGE} {high} {period})",
+        "rsource ref_source ref_in 50",
+    ])
+
+
+def first_reference(fits):
+    return REFERENCE_START + REFERENCE_EDGE / 2 + fits.reference_delay + 1 / REFERENCE_HZ
+
+
+def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
+    vdd = ngspice.corner()["vdd"]
+    first_feedback = first_reference(fits) + (TARGET_STEPS + INITIAL_STEPS) * fits.tdc_step
+    tdc = []
+    if transistor_tdc:
+        trims = " ".join([*(f"ts{i}" for i in range(6)), *(f"tf{i}" for i in range(8))])
+        raw = " ".join(["sign", *(f"p{i}" for i in range(9)), *(f"ls{i}" for i in range(12)),
+                        *(f"lf{i}" for i in range(12)), "done"])
+        tdc = [
+            "* transistor TDC with its bias",
+            "xbias vdd vss vbp vbn bias",
+            f"xtdc vdd vss vbn tdc_en trim ref_clk fb_clk {trims} {raw} tdc",
+        ]
+    lines = [
+        "* settling run",
+        ngspice.includes("spice/tdc.sp") if transistor_tdc else ngspice.includes(),
+        f"vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        reference_source(vdd),
+        "xref vdd vss ref_in ref_clk refbuf",
+        "cwire_ref ref_clk 0 20f",
+        "",
+        "* behavioural DCO and divider",
+        dco_model_card(fits, first_feedback),
+        "ndco vdd vss dco_en div_rst_n c0 c1 c2 c3 c4 m0 m1 m2 m3 m4",
+        f"+ {' '.join(FINE_NODES)} fd ck fb_clk dco_fitted",
+        "cwire_fb fb_clk 0 20f",
+        "",
+        *tdc,
+        "",
+        "* logic",
+        logic_instance(library, transistor_tdc),
+        "",
+        ".option method=trap",
+        f".tran 1p {stop} 0 {MAXIMUM_STEP}",
+        ".control",
+        f"pre_osdi {ROOT / 'build' / 'model' / 'dco.osdi'}",
+        "set wr_singlescale",
+        "run",
+        "wrdata settling.txt v(ref_clk) v(fb_clk) v(lock)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def phase_response(directory, step):
+    """Phase error and lock flag at every reference edge after the first."""
+    vdd = ngspice.corner()["vdd"]
+    data = ngspice.read_wrdata(directory / "settling.txt", ["ref_clk", "fb_clk", "lock"])
+    reference = measure.edges(data["time"], data["ref_clk"], vdd / 2)
+    feedback = measure.edges(data["time"], data["fb_clk"], vdd / 2)
+    errors = measure.phase_errors(reference, feedback, step)
+    flags = np.interp(reference, data["time"], data["lock"]) > vdd / 2
+    return errors[1:], flags[1:]
+
+
+def settle(fits, directory):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        libraries = {
+            "transistor": pool.submit(logic_library, directory / "logic_transistor", fits, False),
+            "model": pool.submit(logic_library, directory / "logic_model", fits, True),
+        }
+        libraries = {name: job.result() for name, job in libraries.items()}
+        jobs = {name: pool.submit(ngspice.run, settling_deck(fits, library, name == "transistor"),
+                                  "settling", directory / name, 7200)
+                for name, library in libraries.items()}
+        for job in jobs.values():
+            job.result()
+    return {name: phase_response(directory / name, fits.tdc_step) for name in jobs}
+
+
+def main():
+    started = time.process_time()
+    directory = ngspice.workdir() / "loop"
+    fits = fit_blocks(directory)
+    runs = settle(fits, directory)
+    errors, flags = runs["transistor"]
+    model_errors, _ = runs["model"]
+    count = min(errors.size, model_errors.size)
+    lock = measure.lock_cycles(errors, flags, TARGET_STEPS, LOCK_TOLERANCE)
+    mismatch = measure.step_mismatch(errors[:count], model_errors[:count], TARGET_STEPS)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"settle_lock_cycles = {lock}")
+    print(f"step_mismatch_pct = {mismatch:.1f}")
+    print(f"cpu_s = {time.process_time() - started + usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, measure.MeasureError, ValueError, ImportError, KeyError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import ngspice  # noqa: E402
+from model.measure import MeasureError, edges  # noqa: E402
+from model.tdc_code import K, Decoder  # noqa: E402
+
+TAU_SLOW = 90e-12
+SLOW_TOLERANCE = 0.01
+SLOW_BITS = 6
+FAST_BITS = 8
+TRIM_OPEN = 0.5e-9
+TRIM_WINDOW = 3.0e-9
+TRIM_SETTLE = 0.6e-9
+CONVERSION_PERIOD = 6e-9
+EDGE = 50e-12
+
+PORTS = ("vdd vss vbn tdc_en trim ref_clk fb_clk " + " ".join(f"ts{i}" for i in range(6)) + " "
+         + " ".join(f"tf{i}" for i in range(8)) + " sign " + " ".join(f"p{k}" for k in range(9)) + " "
+         + " ".join(f"ls{i}" for i in range(12)) + " " + " ".join(f"lf{i}" for i in range(12)) + " done")
+OUTPUTS = ["done", "sign"] + [f"p{k}" for k in range(9)] + [f"ls{i}" for i in range(12)] + [f"lf{i}" for i in range(12)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def pulse_train(name, node, times, high, vdd):
+    """A 50 ohm source with real edges, rising at each of TIMES and high for HIGH seconds."""
+    points = ["0 0"]
+    for t in times:
+        points += [f"{t:.6e} 0", f"{t + EDGE:.6e} {vdd}", f"{t + high:.6e} {vdd}", f"{t + high + EDGE:.6e} 0"]
+    return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {node} 50"
+
+
+def code_sources(slow, fast, vdd):
+    lines = [f"vts{i} ts{i} 0 {vdd if slow >> i & 1 else 0}" for i in range(SLOW_BITS)]
+    lines += [f"vtf{i} tf{i} 0 {vdd if fast >> i & 1 else 0}" for i in range(FAST_BITS)]
+    return "\n".join(lines)
+
+
+def deck(title, slow, fast, ref_times, fb_times, trim, stop, vectors, data_file, high=2.5e-9):
+    vdd = ngspice.corner()["vdd"]
+    rings = " ".join(f"v(xtdc.x{ring}.a)={vdd} v(xtdc.x{ring}.b)=0 v(xtdc.x{ring}.c)={vdd}" for ring in ("slow", "fast"))
+    return f"""* {title}
+{ngspice.includes('spice/tdc.sp')}
+vdd vdd 0 {vdd}
+xbias vdd 0 vbp vbn bias
+* reference and feedback through the reference buffer, each from 50 ohm
+{pulse_train('ref', 'ref_in', ref_times, high, vdd)}
+xrefbuf vdd 0 ref_in ref_clk refbuf
+{pulse_train('fb', 'fb_in', fb_times, high, vdd)}
+xfbbuf vdd 0 fb_in fb_clk refbuf
+vtdc_en tdc_en 0 {0 if trim else vdd}
+vtrim trim 0 {vdd if trim else 0}
+{code_sources(slow, fast, vdd)}
+xtdc {PORTS.replace('vss', '0')} tdc
+* power-up state of the rings
+.ic {rings}
+.option method=trap
+.control
+set wr_singlescale
+tran 5p {stop:.6e}
+wrdata {data_file} {' '.join(f'v({v})' for v in vectors)}
+.endc
+.end
+"""
+
+
+def ring_delays(time, slow_phase, fast_phase, start, stop):
+    """Stage delays of both rings from the rising edges of one phase each, fitted over [start, stop]."""
+    delays = []
+    for wave in (slow_phase, fast_phase):
+        rising = edges(time, wave, 0.5 * ngspice.corner()["vdd"], "rise")
+        rising = rising[(rising >= start) & (rising <= stop)]
+        if rising.size < 4:
+            raise BenchError(f"only {rising.size} ring edges in the trim window")
+        period = np.polyfit(np.arange(rising.size), rising, 1)[0]
+        delays.append(period / 6)
+    return delays
+
+
+def trim_window(slow, fast, name):
+    """Both rings free-running in the front end's trim window, as (tau_slow, tau_fast)."""
+    directory = ngspice.workdir()
+    data = directory / f"{name}.txt"
+    stop = TRIM_OPEN + TRIM_WINDOW
+    text = deck(f"tdc trim window, slow {slow}, fast {fast}", slow, fast, [TRIM_OPEN], [], True, stop,
+                ["xtdc.sq0", "xtdc.fq0"], data.name, high=0.5 * TRIM_WINDOW)
+    ngspice.run(text, name, directory)
+    wave = ngspice.read_wrdata(data, ["slow", "fast"])
+    return ring_delays(wave["time"], wave["slow"], wave["fast"], TRIM_OPEN + TRIM_SETTLE, stop)
+
+
+def bisect(bits, measure, too_slow):
+    """Successive approximation from the top bit; a set bit speeds the ring up."""
+    code = 0
+    tried = []
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        result = measure(trial)
+        tried.append((trial, result))
+        if too_slow(result):
+            code = trial
+    return code, tried
+
+
+def trim(log=None):
+    """Slow code until tau_s is near 90 ps, then fast code until tau_s/tau_f = k/(k-1)."""
+    target = K / (K - 1)
+    middle_fast = 1 << (FAST_BITS - 1)
+    slow, tried_slow = bisect(SLOW_BITS, lambda c: trim_window(c, middle_fast, f"trim_slow_{c}"),
+                              lambda r: r[0] > TAU_SLOW)
+    slow, (tau_slow, _) = min(tried_slow, key=lambda x: abs(x[1][0] - TAU_SLOW))
+    fast, tried_fast = bisect(FAST_BITS, lambda c: trim_window(slow, c, f"trim_fast_{c}"),
+                              lambda r: r[0] / r[1] < target)
+    fast, (tau_slow, tau_fast) = min(tried_fast, key=lambda x: abs(x[1][0] / x[1][1] - target))
+    if log:
+        for code, (ts, tf) in tried_slow + tried_fast:
+            print(f"# trim try {code}: tau_s {ts * 1e12:.2f} ps, tau_f {tf * 1e12:.2f} ps", file=log)
+    if abs(tau_slow / TAU_SLOW - 1) > 2 * SLOW_TOLERANCE:
+        raise BenchError(f"slow ring trims only to {tau_slow * 1e12:.1f} ps")
+    return {"slow": slow, "fast": fast, "tau_slow": tau_slow, "tau_fast": tau_fast,
+            "step": 2 * (tau_slow - tau_fast)}
+
+
+def read_outputs(wave, at):
+    """Digital reading of every TDC output at time AT."""
+    index = np.searchsorted(wave["time"], at)
+    if index >= wave["time"].size:
+        raise BenchError(f"no simulation data at {at:.3e} s")
+    vdd = ngspice.corner()["vdd"]
+    bits = {name: int(wave[name][index] > 0.5 * vdd) for name in OUTPUTS}
+    for name in OUTPUTS:
+        level = wave[name][index] / vdd
+        if 0.2 < level < 0.8:
+            raise BenchError(f"{name} sits at {level:.2f} of vdd when read")
+    plane = sum(bits[f"p{k}"] << k for k in range(9))
+    lap_slow = sum(bits[f"ls{i}"] << i for i in range(12))
+    lap_fast = sum(bits[f"lf{i}"] << i for i in range(12))
+    return bits["done"], bits["sign"], plane, lap_slow, lap_fast
+
+
+def convert(intervals, slow, fast, name="conversions"):
+    """Readings for a train of intervals t_fb - t_ref, one conversion each period."""
+    directory = ngspice.workdir()
+    data = directory / f"{name}.txt"
+    starts = [1e-9 + n * CONVERSION_PERIOD for n in range(len(intervals))]
+    ref_times = [t + max(0.0, -dt) for t, dt in zip(starts, intervals)]
+    fb_times = [t + max(0.0, dt) for t, dt in zip(starts, intervals)]
+    stop = starts[-1] + CONVERSION_PERIOD
+    text = deck(f"tdc conversions, slow {slow}, fast {fast}", slow, fast, ref_times, fb_times, False, stop,
+                OUTPUTS, data.name)
+    ngspice.run(text, name, directory)
+    wave = ngspice.read_wrdata(data, OUTPUTS)
+    return [read_outputs(wave, t + CONVERSION_PERIOD - 0.2e-9) for t in starts]
+
+
+def decode(readings):
+    decoder = Decoder()
+    results = []
+    for done, sign, plane, lap_slow, lap_fast in readings:
+        results.append(decoder.read(sign, plane, lap_slow, lap_fast, done=bool(done)))
+    return results
+
+
+def linearity(intervals, results):
+    """Step, offset, range and DNL of a conversion sweep.
+
+    The magnitude of each reading is |T|/step + offset plus a first-order shaped quantisation
+    error, so the running sums are fitted and the spread of their residue, less the one step that
+    an ideal quantiser leaves, is taken as the DNL bound.
+    """
+    intervals = np.asarray(intervals, dtype=float)
+    values = np.array([e for e, _ in results], dtype=float)
+    valid = np.array([v for _, v in results], dtype=bool)
+    if valid[1:].sum() < 8:
+        raise BenchError(f"only {valid.sum()} valid conversions")
+    if not valid[1:].all():
+        first_bad = int(np.nonzero(~valid[1:])[0][0]) + 1
+        raise BenchError(f"conversion {first_bad} ({intervals[first_bad] * 1e12:.0f} ps) is not valid")
+    used = slice(1, None)
+    magnitude = np.abs(values[used])
+    span = np.abs(intervals[used])
+    sign_ok = (np.sign(values[used]) == np.sign(intervals[used])) | (span < 30e-12)
+    total_in = np.cumsum(span)
+    total_out = np.cumsum(magnitude)
+    count = np.arange(1, span.size + 1)
+    design = np.column_stack([total_in, count, np.ones_like(total_in)])
+    (gain, offset, constant), *_ = np.linalg.lstsq(design, total_out, rcond=None)
+    if gain <= 0:
+        raise BenchError("conversion gain is not positive")
+    step = 1 / gain
+    residue = total_in / step + offset * count + constant - total_out
+    dnl = max(0.0, float(residue.max() - residue.min()) - 1.0)
+    error = np.abs(magnitude - (span / step + offset))
+    good = sign_ok & (error <= 2.5)
+    reach = np.inf
+    for interval, ok in zip(intervals[used], good):
+        if not ok:
+            reach = min(reach, abs(interval))
+    covered = [abs(x) for x, ok in zip(intervals[used], good) if ok and abs(x) < reach]
+    positive = max((x for x, ok in zip(intervals[used], good) if ok and x > 0 and x < reach), default=0.0)
+    negative = max((-x for x, ok in zip(intervals[used], good) if ok and x < 0 and -x < reach), default=0.0)
+    return {"step": step, "offset": offset, "dnl": dnl, "range": min(positive, negative),
+            "worst_error": float(error.max()), "covered": max(covered, default=0.0)}
+
+
+def sweep_intervals():
+    """Lock point first, a fine ramp for the DNL, then both signs out to 1.25 ns."""
+    fine = [120e-12 + n * 3.7e-12 for n in range(14)]
+    wide = []
+    for magnitude in (40e-12, 250e-12, 500e-12, 750e-12, 1000e-12, 1250e-12):
+        wide += [magnitude, -magnitude]
+    return [120e-12] + fine + wide + [-7e-12, 123e-12]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    try:
+        codes = trim(log=sys.stderr)
+        trim_cpu = cpu_seconds()
+        intervals = sweep_intervals()
+        readings = convert(intervals, codes["slow"], codes["fast"])
+        sweep = linearity(intervals, decode(readings))
+    except (ngspice.SimulationError, BenchError, MeasureError) as error:
+        print(f"tdc bench failed: {error}", file=sys.stderr)
+        return 1
+    total_cpu = cpu_seconds()
+    print(f"# trim {trim_cpu:.1f} s cpu, {len(intervals)} conversions "
+          f"{(total_cpu - trim_cpu) / len(intervals):.1f} s cpu each", file=sys.stderr)
+    print(f"# trim step {codes['step'] * 1e12:.2f} ps, offset {sweep['offset']:.2f} steps, "
+          f"worst error {sweep['worst_error']:.2f} steps", file=sys.stderr)
+    print(f"step_ps = {sweep['step'] * 1e12:.3f}")
+    print(f"range_ns = {sweep['range'] * 1e9:.3f}")
+    print(f"dnl_lsb = {sweep['dnl']:.3f}")
+    print(f"trim_slow = {codes['slow']}")
+    print(f"trim_fast = {codes['fast']}")
+    print(f"cpu_s = {total_cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
