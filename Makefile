@@ -27,8 +27,21 @@ $(BUILD)/model/%.osdi: model/%.va
 	@mkdir -p $(dir $@)
 	openvaf -o $@ $<
 
-logic:
-	@true
+VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+LOGIC_SOURCES := rtl/pll_cosim.sv $(filter-out rtl/pll_cosim.sv,$(wildcard rtl/*.sv))
+
+logic: $(BUILD)/logic/pll_cosim.vvp $(BUILD)/logic/pll_cosim.so
+
+# d_cosim wrapper for Icarus (simulation="ivlng"); the wrapper goes first for its timescale
+$(BUILD)/logic/pll_cosim.vvp: $(LOGIC_SOURCES)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s pll_cosim -o $@ $^
+
+# the same for Verilator; vlnggen names its library after a .v source, and there is none
+$(BUILD)/logic/pll_cosim.so: $(LOGIC_SOURCES)
+	@mkdir -p $(BUILD)/logic/verilator
+	cd $(BUILD)/logic/verilator && ngspice -b $(VLNGGEN) -- -Wno-fatal --top-module pll_cosim $(abspath $^) > vlnggen.log
+	mv $(BUILD)/logic/verilator/.so $@
 
 test: all
 	python3 -m pytest -q tests

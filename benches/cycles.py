@@ -18,22 +18,32 @@ from model import measure  # noqa: E402
 CYCLES = 10
 INITIAL_STEPS = 4
 STEPS_PER_CYCLE = 50
-PROBE_STOP = 30e-9
+STEP = 1 / (STEPS_PER_CYCLE * 3.2e9)
+PROBE_STOP = 45e-9
 DRIVER_RESISTANCE = 500
-TANK_KICK = 4.5e-14
+TANK_KICK = 4.5e-13
 
-# bench-held controls of the output path: reference selected, post-divider running
-HELD = {"sel": 0, "div0": 0, "div1": 0, "rst_n": 1, "clr_ref": 0}
-POWER_UP = ("init_n", "pd_rst_n")
-UNDRIVEN = {"bypass", "div0", "div1"}
+# output-path controls from the logic, by the top's pin names
+PATH_DRIVES = {"clock_select": "sel", "divide_select0": "div0", "divide_select1": "div1",
+               "postdiv_rst_n": "pd_rst_n", "ref_clear": "clr_ref", "mux_rst_n": "rst_n"}
+
+
+def drives():
+    """Every logic output that reaches the analog top, through its own driver resistance."""
+    nodes = loop.cosim_nodes()
+    result = {name: f"{name}_out" for name in nodes["fine_low"] + nodes["fine_high"] + nodes["bank"]
+              if name not in PATH_DRIVES}
+    result.update({name: f"{pin}_out" for name, pin in PATH_DRIVES.items()})
+    result["lock"] = "lock"
+    return result
 
 
 def top_pins():
     return " ".join([
         "vdd vss ref_in dco_en div_rst_n", *(f"c{i}" for i in range(5)), *(f"m{i}" for i in range(5)),
-        *loop.FINE_NODES, "fd tdc_en trim", *(f"ts{i}" for i in range(6)), *(f"tf{i}" for i in range(8)),
-        "sign", *(f"p{i}" for i in range(9)), *(f"ls{i}" for i in range(12)), *(f"lf{i}" for i in range(12)),
-        "done pd_rst_n sel div0 div1 rst_n init_n clr_ref alive ref_on pll_on ref_clk fb_clk ck_div clk_out",
+        *(f"f{i}" for i in range(64)), "fd tdc_en trim", *(f"ts{i}" for i in range(6)),
+        *(f"tf{i}" for i in range(8)), *loop.TDC_OUTPUTS[1:], loop.TDC_OUTPUTS[0],
+        "pd_rst_n sel div0 div1 rst_n init_n clr_ref alive ref_on pll_on ref_clk fb_clk ck_div clk_out",
     ])
 
 
@@ -45,50 +55,85 @@ def reference_pwl(vdd, rises, stop):
     for rise in rises:
         fall = rise + 0.5 / loop.REFERENCE_HZ
         points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
-    points = [p for p in points if p[0] <= stop] + [(stop, points[-1][1])]
+    kept = [p for p in points if p[0] < stop]
+    points = kept + [(stop, kept[-1][1])]
     text = " ".join(f"{t:.6e} {v}" for t, v in points)
     return f"vreference ref_source 0 pwl({text})\nrsource ref_source ref_in 50"
 
 
-def deck(fits, library, rises, stop):
-    vdd = ngspice.corner()["vdd"]
-    step = 1 / (STEPS_PER_CYCLE * loop.TARGET_HZ)
-    controlled = [name for name in loop.FINE_NODES + loop.BANK_NODES if name not in UNDRIVEN]
+def common(vdd, library, sampled, rises, stop):
     lines = [
-        "* ten reference cycles on transistors",
-        ngspice.includes("spice/coil.sp", "spice/dco.sp", "spice/tdc.sp", "spice/top.sp"),
-        kit_cell("sky130_fd_sc_hd__clkinv_16"),
         f"vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         reference_pwl(vdd, rises, stop),
-        f"xtop {top_pins()} top",
         "cwire_ref ref_clk 0 20f",
         "cwire_fb fb_clk 0 20f",
         "",
         "* logic outputs through driver resistance",
     ]
-    lines += [f"rdrive_{name} {name}_out {name} {DRIVER_RESISTANCE}" for name in controlled]
-    lines += [f"v{name} {name} 0 {vdd * level}" for name, level in HELD.items()]
-    lines += [f"v{name} {name} 0 pwl(0 0 1n 0 1.03n {vdd})" for name in POWER_UP]
+    lines += [f"rdrive_{net} {net} {net[:-4]} {DRIVER_RESISTANCE}" for net in drives().values()
+              if net.endswith("_out")]
     lines += [
+        f"vinit init_n 0 pwl(0 0 1n 0 1.03n {vdd})",
         "",
-        "* tank kick so that the DCO runs from the start",
-        f"ikick xtop.xdco.outn xtop.xdco.outp pulse(0 {TANK_KICK / 100e-12:.6g} 1n 10p 10p 80p 1)",
+        "* tank kick once the logic has enabled the DCO",
+        f"ikick kick_n kick_p pulse(0 {TANK_KICK / 100e-12:.6g} 1n 10p 10p 80p 1)",
         "",
         "* logic",
-        loop.logic_instance(library, True, suffix="_out", undriven=UNDRIVEN),
+        loop.logic_instance(library, sampled, drives()),
         "",
         ".option method=trap",
-        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+        f".tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
+    ]
+    return lines
+
+
+def deck(fits, library, rises, stop):
+    """The whole transistor deck."""
+    vdd = ngspice.corner()["vdd"]
+    lines = [
+        "* ten reference cycles on transistors",
+        ngspice.includes("spice/coil.sp", "spice/dco.sp", "spice/tdc.sp", "spice/top.sp"),
+        kit_cell("sky130_fd_sc_hd__clkinv_16"),
+        f"xtop {top_pins()} top",
+        *common(vdd, library, ["ref_clk", "fb_clk", "alive", *loop.TDC_OUTPUTS], rises, stop),
+    ]
+    lines = [line.replace("kick_n kick_p", "xtop.xdco.outn xtop.xdco.outp") for line in lines]
+    return "\n".join(lines + record(vdd)) + "\n"
+
+
+def probe_deck(fits, library, rises, stop):
+    """DCO, divider and logic alone, to find the divided edges before any reference edge."""
+    vdd = ngspice.corner()["vdd"]
+    codes = " ".join([*(f"c{i}" for i in range(5)), *(f"m{i}" for i in range(5)), *(f"f{i}" for i in range(64)),
+                      "fd"])
+    lines = [
+        "* divided edges of the starting DCO",
+        ngspice.includes("spice/coil.sp", "spice/dco.sp"),
+        "xbias vdd vss vbp vbn bias",
+        f"xdco vdd vss vbp dco_en {codes} ck_div ck_post dco",
+        "xdivider vdd vss ck_div div_rst_n fb_clk divider",
+        "xref vdd vss ref_in ref_clk refbuf",
+        "* next stages: the TDC's input and the post-divider's clock",
+        "cload_fb fb_clk 0 10f",
+        "cload_post ck_post 0 10f",
+        *common(vdd, library, ["ref_clk", "fb_clk"], rises, stop),
+    ]
+    lines = [line.replace("kick_n kick_p", "xdco.outn xdco.outp") for line in lines]
+    return "\n".join(lines + record(vdd)) + "\n"
+
+
+def record(vdd):
+    fine = " + ".join(f"v(f{i})" for i in range(64)) + " + v(fd)"
+    return [
         ".control",
         "set wr_singlescale",
         "run",
-        "let fine_units = (" + " + ".join(f"v({n})" for n in loop.FINE_NODES + ["fd"]) + f")/{vdd}",
+        f"let fine_units = ({fine})/{vdd}",
         "wrdata cycles.txt v(ref_clk) v(fb_clk) v(ck_div) fine_units",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def read(directory):
@@ -106,20 +151,26 @@ def read(directory):
 def reference_times(fits, probe):
     """Reference edges leading the divided edges by the target and INITIAL_STEPS.
 
-    The first edge pairs with the probe's first divided edge, so the TDC never sees a divided edge
-    without its reference edge.
+    The first one pairs with the first divided edge that closes a period of exactly 32 DCO cycles.
+    The TDC is enabled only at the first falling reference edge, so it sees no earlier divided edge.
     """
     feedback = probe["feedback"]
-    if feedback.size < 1:
-        raise measure.MeasureError("no divided edge in the probe run")
+    counts = measure.counts_between(probe["dco"], feedback) if feedback.size > 1 else np.array([])
+    steady = np.nonzero(counts == loop.RATIO)[0]
+    if steady.size == 0:
+        raise measure.MeasureError("the probe run has no divided period of 32 DCO cycles")
     lead = (loop.TARGET_STEPS + INITIAL_STEPS) * fits.tdc_step + fits.reference_delay
-    return feedback[0] - lead + np.arange(CYCLES + 2) / loop.REFERENCE_HZ
+    first = feedback[steady[0] + 1] - lead
+    if first - 0.5 / loop.REFERENCE_HZ < 2e-9:
+        raise measure.MeasureError("the DCO settles too early for the reference to initialise the logic")
+    return first + np.arange(CYCLES + 2) / loop.REFERENCE_HZ
 
 
 def right_cycles(run, step, preset_units):
     """Cycles with exactly 32 DCO edges in the divided period and a fine correction against the error.
 
-    Conversions 1 to CYCLES are judged; conversion 0 closes a divided period that began at start-up.
+    Conversions 1 to CYCLES are judged, as conversion 0 closes a period that began at start-up. An
+    error or a correction under half a step or half a unit has no clear sign and is not counted.
     """
     reference = run["reference"]
     if reference.size != CYCLES + 2:
@@ -137,7 +188,8 @@ def right_cycles(run, step, preset_units):
         after = reference[n + 1] + 0.5 / loop.REFERENCE_HZ
         correction = np.interp(after, run["time"], run["fine"]) - preset_units
         error = errors[n] - loop.TARGET_STEPS
-        opposed = correction != 0 and error != 0 and np.sign(correction) == -np.sign(error)
+        clear = abs(correction) >= 0.5 and abs(error) >= 0.5
+        opposed = clear and np.sign(correction) == -np.sign(error)
         right += int(counted and opposed)
     return right
 
@@ -146,13 +198,14 @@ def main():
     started = time.process_time()
     directory = ngspice.workdir() / "cycles"
     fit = dco.fit()
-    step, trim = loop.tdc_fit(directory / "tdc")
+    step, trim = loop.tdc_fit()
+    loop.check_tdc(step, trim)
     fits = loop.Fits(fit, 0.0, 0.0, loop.reference_delay(directory / "reference"), step, trim)
     fits.logic = loop.logic_parameters(fit, step, trim)
     library = loop.logic_library(directory / "logic", fits, behavioural_tdc=False)
 
     far = [PROBE_STOP + 1 / loop.REFERENCE_HZ]
-    ngspice.run(deck(fits, library, far, PROBE_STOP), "probe", directory / "probe", 7200)
+    ngspice.run(probe_deck(fits, library, far, PROBE_STOP), "probe", directory / "probe", 7200)
     rises = reference_times(fits, read(directory / "probe"))
     stop = rises[-1] + 0.5 / loop.REFERENCE_HZ
     ngspice.run(deck(fits, library, rises, stop), "cycles", directory / "run", 7200)
@@ -167,6 +220,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, measure.MeasureError, ValueError, ImportError, KeyError) as error:
+    except (RuntimeError, ValueError, ImportError, KeyError, AttributeError) as error:
         print(f"cycles bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import re
 import resource
 import sys
@@ -17,7 +18,8 @@ trapezoid = getattr(np, "trapezoid", None) or np.trapz
 RATIO = 32
 NOMINAL_HZ = 3.2e9
 STEPS_PER_CYCLE = 50
-KIT_CELLS = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+             / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice")
 
 
 def kit_cell(name, library=KIT_CELLS):
@@ -50,28 +52,33 @@ def divides_by(clock_edges, divided_edges, ratio=RATIO, minimum_periods=2):
     return counts.size >= minimum_periods and bool(np.all(counts == ratio))
 
 
-def causal_delays(clock_edges, divided_edges, release, ratio=RATIO):
-    """Delay from each divided edge's causing clock edge, counting from the first edge after release.
+def causal_delays(clock_edges, first_stage_edges, divided_edges, release, ratio=RATIO):
+    """Delay of each divided edge from the clock edge that started it.
 
-    The release must fall in a quiet part of the clock period, so that the first clock edge after
-    it is the one that starts the count.
+    The first stage's rising edges after release are counted: the first starts the first divided
+    edge and every (ratio / 2)-th after it the next. Each is traced back to the clock edge before it.
     """
     clock_edges = np.asarray(clock_edges, dtype=float)
+    first_stage_edges = np.asarray(first_stage_edges, dtype=float)
     divided_edges = np.asarray(divided_edges, dtype=float)
+    for edge_list in (clock_edges, first_stage_edges, divided_edges):
+        if edge_list.ndim != 1 or not np.all(np.isfinite(edge_list)) or np.any(np.diff(edge_list) <= 0):
+            raise MeasureError("edge times must be a finite, strictly increasing vector")
     if divided_edges.size == 0:
         raise MeasureError("no divided edge")
-    first = int(np.searchsorted(clock_edges, release))
-    if first == 0 or first >= clock_edges.size:
-        raise MeasureError("release is not inside the clock record")
+    starts = first_stage_edges[first_stage_edges > release]
     delays = []
     for n, t in enumerate(divided_edges):
-        index = first + ratio * n
-        if index >= clock_edges.size:
+        index = (ratio // 2) * n
+        if index >= starts.size:
             break
-        delays.append(t - clock_edges[index])
+        before = np.searchsorted(clock_edges, starts[index]) - 1
+        if before < 0:
+            raise MeasureError("a first-stage edge precedes every clock edge")
+        delays.append(t - clock_edges[before])
     delays = np.array(delays)
     if delays.size == 0 or np.any(delays <= 0):
-        raise MeasureError("a divided edge precedes its clock edge")
+        raise MeasureError("a divided edge precedes the clock edge that started it")
     return delays
 
 
@@ -119,7 +126,7 @@ def deck(frequency, stop, reference_at, clock_delay, vdd):
         ".control",
         "set wr_singlescale",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-        "wrdata divider.txt v(ck) v(fb_clk) v(rst_n) v(ref) i(vdiv)",
+        "wrdata divider.txt v(ck) v(fb_clk) v(rst_n) v(ref) i(vdiv) v(xdiv.q1)",
         ".endc",
         ".end",
     ]
@@ -132,25 +139,15 @@ def simulate(frequency, stop, reference_at, clock_delay, name, directory=None):
     text = deck(frequency, stop, reference_at, clock_delay, corner["vdd"])
     (directory / "divider.txt").unlink(missing_ok=True)
     ngspice.run(text, name, directory)
-    data = ngspice.read_wrdata(directory / "divider.txt", ["ck", "fb_clk", "rst_n", "ref", "supply"])
+    data = ngspice.read_wrdata(directory / "divider.txt", ["ck", "fb_clk", "rst_n", "ref", "supply", "first"])
     data["vdd"] = corner["vdd"]
     return data
 
 
-def release_in_low_phase(frequency, reference_at, register_delay=330e-12):
-    """Clock start delay that puts the expected rst_n rise a quarter period after a falling clock edge."""
-    period = 1.0 / frequency
-    release = reference_at + register_delay
-    # src rises at delay + n*period and the clock follows it within about 40 ps
-    fall_offset = 0.5 * period
-    return (release - fall_offset - 0.25 * period) % period
-
-
-def run_at(frequency, name, periods=3, directory=None, shift=0.0):
+def run_at(frequency, name, periods=3, directory=None, clock_delay=0.0):
     """Divided edges, clock edges and the release time at one clock frequency."""
     period = 1.0 / frequency
     reference_at = 0.5e-9
-    clock_delay = (release_in_low_phase(frequency, reference_at) + shift) % period
     stop = reference_at + 1.0e-9 + (periods + 0.5) * RATIO * period
     data = simulate(frequency, stop, reference_at, clock_delay, name, directory)
     half = 0.5 * data["vdd"]
@@ -158,6 +155,7 @@ def run_at(frequency, name, periods=3, directory=None, shift=0.0):
         "clock": edges(data["time"], data["ck"], half),
         "divided": edges(data["time"], data["fb_clk"], half),
         "release": edges(data["time"], data["rst_n"], half),
+        "first": edges(data["time"], data["first"], half),
         "reference": edges(data["time"], data["ref"], half),
         "data": data,
     }
@@ -167,6 +165,8 @@ def counts_at(frequency, name, directory=None):
     result = run_at(frequency, name, directory=directory)
     if result["release"].size != 1:
         raise MeasureError("rst_n must rise exactly once")
+    if result["divided"].size < 3:
+        return False
     return divides_by(result["clock"], result["divided"])
 
 
@@ -198,26 +198,13 @@ def fmax(start=3.2e9, ceiling=8e9, floor=1e9, resolution=0.01, directory=None):
 
 def delay_and_power(frequency=NOMINAL_HZ, directory=None):
     """Clock-to-fb_clk delay and supply power in steady counting."""
-    period = 1.0 / frequency
-    shift = 0.0
-    for attempt in range(2):
-        result = run_at(frequency, "nominal", periods=4, directory=directory, shift=shift)
-        if result["release"].size != 1:
-            raise MeasureError("rst_n must rise exactly once")
-        release = result["release"][0]
-        falls = edges(result["data"]["time"], result["data"]["ck"], 0.5 * result["data"]["vdd"], "fall")
-        last_fall = falls[falls < release]
-        if last_fall.size == 0:
-            raise MeasureError("no clock edge before the release")
-        offset = (release - last_fall[-1]) / period
-        if 0.15 < offset < 0.35:
-            break
-        shift = (offset - 0.25) * period
-    else:
-        raise MeasureError("rst_n did not rise in the low phase of the clock")
+    result = run_at(frequency, "nominal", periods=4, directory=directory)
+    if result["release"].size != 1:
+        raise MeasureError("rst_n must rise exactly once")
+    release = result["release"][0]
     if not divides_by(result["clock"], result["divided"]):
         raise MeasureError(f"divider does not count by {RATIO} at {frequency / 1e9:.2f} GHz")
-    delays = causal_delays(result["clock"], result["divided"], release)
+    delays = causal_delays(result["clock"], result["first"], result["divided"], release)
     data = result["data"]
     start, stop = result["divided"][1], result["divided"][-1]
     window = (data["time"] >= start) & (data["time"] <= stop)

@@ -25,8 +25,8 @@ EVENTS = {
                      controls=dict(sel=[(0, 0), (22.4e-9, 1)])),
     "division": dict(stop=24e-9, sources=("d2", "d8"), first="d2", last="d8",
                      controls=dict(sel=[(0, 1)], div1=[(0, 0), (12.4e-9, 1)])),
-    "reset": dict(stop=38e-9, sources=("d2", "ref"), first="d2", last="ref",
-                  controls=dict(sel=[(0, 1)], rst_n=[(0, 1), (12.4e-9, 0)])),
+    "reset": dict(stop=40e-9, sources=("d2", "ref"), first="d2", last="ref",
+                  controls=dict(sel=[(0, 1)], rst_n=[(0, 1), (10.4e-9, 0)])),
     # the reference stops during the handover and the logic clears its enable
     "lost": dict(stop=42e-9, sources=("ref", "d2"), first="ref", last="d2", reference=(2e-9, 12e-9, 22e-9),
                  controls=dict(sel=[(0, 0), (22.4e-9, 1)], clr_ref=[(0, 0), (33e-9, 1)])),

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import importlib
 import math
+import re
 import resource
 import shutil
 import subprocess
@@ -38,26 +39,82 @@ LOGIC_DELAY = 400e-12
 # stay low until then, so the DCO model holds its preset tank and enables until just after that edge
 PRESET_TIME = REFERENCE_START + 1.5e-9
 
-# d_cosim loses input edges on long time steps, so every deck with d_cosim is held to this step
-MAXIMUM_STEP = 2e-12
+# d_cosim drops input edges on steps of hundreds of ps, so every deck with it is held to 20 ps,
+# and to 2 ps where the behavioural TDC takes its edge times from the input bridges
+MAXIMUM_STEP = 20e-12
+MODEL_STEP = 2e-12
 
-# nodes of the pll_cosim ports, node p being bit 31 - p
-CONTROL_NODES = (["ref_clk", "fb_clk", "rst_n", "standby", "done", "sign"] + [f"p{i}" for i in range(9)]
-                 + ["reg_req", "reg_we"] + [f"reg_addr{i}" for i in range(4)]
-                 + [f"reg_wdata{i}" for i in range(8)] + ["spare"] * 3)
-LAP_NODES = [f"ls{i}" for i in range(12)] + [f"lf{i}" for i in range(12)] + ["spare"] * 8
-FINE_NODES = [f"f{i}" for i in range(64)]
-BANK_NODES = (["fd"] + [f"c{i}" for i in range(5)] + [f"m{i}" for i in range(5)]
-              + ["dco_en", "tdc_en", "trim"] + [f"ts{i}" for i in range(6)] + [f"tf{i}" for i in range(8)]
-              + ["div_rst_n", "bypass", "div0", "div1"])
-STATUS_NODES = (["lock", "lor", "reg_ack"] + [f"reg_rdata{i}" for i in range(8)]
-                + [f"phase{i}" for i in range(12)] + ["conversion"] + [f"word{i}" for i in range(6, 12)]
-                + ["run", "final_target"])
+# logic names that differ from the deck's nets
+NET_OF_LOGIC = {
+    "tdc_done": "done", "tdc_sign": "sign", "tdc_plane": "p", "tdc_lap_slow": "ls", "tdc_lap_fast": "lf",
+    "fine": "f", "fine_dither": "fd", "coarse_code": "c", "medium_code": "m", "tdc_trim": "trim",
+    "trim_slow": "ts", "trim_fast": "tf", "divider_rst_n": "div_rst_n", "mux_alive": "alive",
+}
 
-# inputs held at a level for these runs
+# inputs held at a level in these runs
 HELD_HIGH = {"rst_n"}
-HELD_LOW = {"standby", "reg_req", "reg_we", *(f"reg_addr{i}" for i in range(4)),
-            *(f"reg_wdata{i}" for i in range(8)), "spare"}
+
+
+def declared_widths(text):
+    widths = {}
+    for match in re.finditer(r"^\s*logic\s+(?:signed\s+)?(?:\[(\d+):(\d+)\]\s+)?([\w\s,]+);", text, re.MULTILINE):
+        width = int(match[1]) - int(match[2]) + 1 if match[1] else 1
+        for name in match[3].split(","):
+            widths[name.strip()] = width
+    return widths
+
+
+def expand(name, width, low=0):
+    net = NET_OF_LOGIC.get(name, name)
+    return [net] if width == 1 else [f"{net}{k}" for k in range(low, low + width)]
+
+
+def cosim_nodes(rtl=None):
+    """Deck net of every node of the pll_cosim ports, read from its source; node p is bit 31 - p."""
+    rtl = Path(rtl or ROOT / "rtl")
+    text = (rtl / "pll_cosim.sv").read_text()
+    widths = declared_widths(text)
+    core = {f"logic_core.{k}": v for k, v in declared_widths((rtl / "pll_logic.sv").read_text()).items()}
+    nodes = {}
+
+    for bus in ("control", "lap"):
+        table = [None] * 32
+        pattern = rf"\.(\w+)\s*\(\s*{bus}_nodes\[(\d+)(?::(\d+))?\]\s*\)"
+        for port, high, low in re.findall(pattern, text):
+            low = int(low) if low else int(high)
+            for k, net in enumerate(expand(port, int(high) - low + 1)):
+                table[low + k] = net
+        nodes[bus] = table
+
+    for bus in ("fine_low", "fine_high"):
+        match = re.search(rf"assign\s+{bus}_nodes\s*=\s*(\w+)\[(\d+):(\d+)\]\s*;", text)
+        if not match:
+            raise measure.MeasureError(f"pll_cosim: no assignment of {bus}_nodes")
+        nodes[bus] = expand(match[1], int(match[2]) - int(match[3]) + 1, int(match[3]))
+
+    for bus in ("bank", "status"):
+        match = re.search(rf"assign\s+{bus}_nodes\s*=\s*\{{(.*?)\}}\s*;", text, re.DOTALL)
+        if not match:
+            raise measure.MeasureError(f"pll_cosim: no assignment of {bus}_nodes")
+        table = []
+        for item in reversed([x.strip() for x in match[1].split(",")]):
+            part = re.fullmatch(r"([\w.]+)(?:\[(\d+):(\d+)\])?", item)
+            if not part:
+                raise measure.MeasureError(f"pll_cosim: cannot read {item!r} in {bus}_nodes")
+            name = part[1]
+            if part[2]:
+                width, low = int(part[2]) - int(part[3]) + 1, int(part[3])
+            else:
+                width, low = widths.get(name) or core.get(name), 0
+            if not width:
+                raise measure.MeasureError(f"pll_cosim: no width for {name}")
+            table += expand(name.replace("logic_core.", "state_" if bus == "status" else ""), width, low)
+        nodes[bus] = table
+
+    for bus, table in nodes.items():
+        if len(table) != 32:
+            raise measure.MeasureError(f"pll_cosim: {bus} has {len(table)} nodes, not 32")
+    return nodes
 
 
 @dataclass
@@ -83,7 +140,7 @@ def reference_deck(vdd):
         "xref vdd vss ref_in ref_clk refbuf",
         "cwire ref_clk 0 20f",
         ".option method=trap",
-        f".tran 1p {REFERENCE_START + 6e-9} 0 {MAXIMUM_STEP}",
+        f".tran 1p {REFERENCE_START + 6e-9} 0 {MODEL_STEP}",
         ".control",
         "set wr_singlescale",
         "run",
@@ -105,11 +162,18 @@ def reference_delay(directory):
     return float(buffered[0] - source[0])
 
 
-def tdc_fit(directory):
+def tdc_fit():
     """Trimmed step and trim codes from the TDC bench's bisection on the transistor rings."""
     tdc = importlib.import_module("tdc")
-    result = tdc.trim(directory=directory)
+    result = tdc.trim()
     return float(result["step"]), (int(result["slow"]), int(result["fast"]))
+
+
+def check_tdc(step, trim):
+    """Stop before a long run when the transistor TDC cannot convert near the lock point in time."""
+    tdc = importlib.import_module("tdc")
+    interval = (TARGET_STEPS + INITIAL_STEPS) * step
+    tdc.check_conversions(interval, trim[0], trim[1])
 
 
 def logic_parameters(fit, step, trim):
@@ -135,7 +199,7 @@ def fit_blocks(directory):
         divider_delay, _ = delay_job.result()
         lags = lags_job.result()
     dco_fit = dco.fit()
-    step, trim = tdc_fit(directory / "tdc")
+    step, trim = tdc_fit()
     fits = Fits(dco_fit, divider_delay, float(np.mean(lags)), reference_delay(directory / "reference"),
                 step, trim)
     fits.logic = logic_parameters(dco_fit, step, trim)
@@ -176,13 +240,16 @@ def dco_model_card(fits, first_feedback):
 
 # digital side
 
-def build_library(directory, sources, parameters):
+def build_library(directory, sources, top, parameters, timing):
     """Compile SOURCES into a d_cosim library with vlnggen, top-level PARAMETERS set."""
     directory.mkdir(parents=True, exist_ok=True)
     for stale in directory.glob("*_obj_dir"):
         shutil.rmtree(stale)
     overrides = [f"-G{name}={value}" for name, value in parameters.items()]
-    command = ["ngspice", "vlnggen", "--", "--timing", "-Wno-fatal", *overrides, *[str(s) for s in sources]]
+    # --timing only where there are delays, as the shim then links a timing object that is otherwise absent
+    options = ["--timing"] if timing else []
+    command = ["ngspice", "vlnggen", "--", *options, "-Wno-fatal", "--top-module", top, *overrides,
+               *[str(s) for s in sources]]
     proc = subprocess.run(command, cwd=directory, capture_output=True, text=True, timeout=1800)
     log = proc.stdout + proc.stderr
     (directory / "vlnggen.log").write_text(log)
@@ -195,6 +262,7 @@ def build_library(directory, sources, parameters):
 def logic_library(directory, fits, behavioural_tdc):
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if behavioural_tdc:
+        check_model_wrapper()
         sources = [ROOT / "model" / "tdc_model_cosim.v", ROOT / "model" / "tdc_model.v", *rtl]
         parameters = dict(fits.logic, STEP=f"{fits.tdc_step * 1e15:.3f}",
                           LATENCY=f"{tdc_latency(fits.tdc_step) * 1e15:.1f}")
@@ -205,7 +273,8 @@ def logic_library(directory, fits, behavioural_tdc):
         shim.write_text("`timescale 1ns/1ps\n")
         sources = [shim, *rtl]
         parameters = dict(fits.logic)
-    return build_library(directory, sources, parameters)
+    top = "tdc_model_cosim" if behavioural_tdc else "pll_cosim"
+    return build_library(directory, sources, top, parameters, timing=behavioural_tdc)
 
 
 def tdc_latency(step, k=12):
@@ -216,31 +285,40 @@ def digital_nets(node):
     return f"{node}_d"
 
 
-def logic_instance(library, transistor_tdc, suffix="", undriven=()):
+TDC_OUTPUTS = ["done", "sign", *(f"p{i}" for i in range(9)), *(f"ls{i}" for i in range(12)),
+               *(f"lf{i}" for i in range(12))]
+
+
+def settling_drives():
+    nodes = cosim_nodes()
+    drives = {name: name for name in nodes["fine_low"] + nodes["fine_high"] + nodes["bank"]}
+    drives["lock"] = "lock"
+    return drives
+
+
+def logic_instance(library, sampled, drives):
     """The d_cosim instance, its bridges and the held inputs.
 
-    Logic outputs drive the nets of their own names with SUFFIX added, except those in UNDRIVEN.
+    SAMPLED inputs come from the analog nets of their names and the others are held. DRIVES maps
+    logic outputs to the analog nets that they drive.
     """
     vdd = ngspice.corner()["vdd"]
-    sampled = ["ref_clk", "fb_clk"]
-    if transistor_tdc:
-        sampled += ["done", "sign", *(f"p{i}" for i in range(9)), *(f"ls{i}" for i in range(12)),
-                    *(f"lf{i}" for i in range(12))]
+    nodes = cosim_nodes()
 
     def input_node(name):
         if name in sampled:
             return digital_nets(name)
-        if name in HELD_HIGH:
-            return "held_high"
-        return "held_low"
+        return "held_high" if name in HELD_HIGH else "held_low"
 
     # d_cosim takes one input and one output list, the ports following each other
-    inputs = " ".join(input_node(name) for name in CONTROL_NODES + LAP_NODES)
-    status = " ".join(digital_nets("status_" + name) for name in STATUS_NODES)
-    outputs = [name for name in FINE_NODES + BANK_NODES if name not in undriven]
+    inputs = [input_node(name) for name in nodes["control"] + nodes["lap"]]
+    outputs = nodes["fine_low"] + nodes["fine_high"] + nodes["bank"] + nodes["status"]
+    missing = set(drives) - set(outputs)
+    if missing:
+        raise measure.MeasureError(f"pll_cosim has no output {sorted(missing)}")
     return "\n".join([
-        f"alogic [{inputs}]",
-        f"+ [{' '.join(digital_nets(name) for name in FINE_NODES + BANK_NODES)} {status}] logic",
+        f"alogic [{' '.join(inputs)}]",
+        f"+ [{' '.join(digital_nets('logic_' + name) for name in outputs)}] logic",
         f".model logic d_cosim simulation=\"{library}\" delay={LOGIC_DELAY}",
         "ahigh held_high held_pullup",
         "alow held_low held_pulldown",
@@ -248,10 +326,21 @@ def logic_instance(library, transistor_tdc, suffix="", undriven=()):
         ".model held_pulldown d_pulldown",
         f"asample [{' '.join(sampled)}] [{' '.join(digital_nets(n) for n in sampled)}] sampler",
         f".model sampler adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
-        f"adrive [{' '.join(digital_nets(n) for n in outputs)} {digital_nets('status_lock')}]",
-        f"+ [{' '.join(n + suffix for n in outputs)} lock] driver",
+        f"adrive [{' '.join(digital_nets('logic_' + n) for n in drives)}]",
+        f"+ [{' '.join(drives.values())}] driver",
         f".model driver dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p",
     ])
+
+
+def check_model_wrapper():
+    """The behavioural TDC wrapper taps fixed nodes of pll_cosim, so they must not have moved."""
+    nodes = cosim_nodes()
+    expected = {("control", 0): "ref_clk", ("control", 1): "fb_clk", ("control", 4): "done",
+                ("bank", 12): "tdc_en"}
+    expected.update({("lap", k): f"ls{k}" for k in range(12)})
+    for (bus, index), name in expected.items():
+        if nodes[bus][index] != name:
+            raise measure.MeasureError(f"pll_cosim moved {name}; model/tdc_model_cosim.v must follow")
 
 
 def reference_source(vdd):
@@ -292,16 +381,17 @@ def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
         "* behavioural DCO and divider",
         dco_model_card(fits, first_feedback),
         "ndco vdd vss dco_en div_rst_n c0 c1 c2 c3 c4 m0 m1 m2 m3 m4",
-        f"+ {' '.join(FINE_NODES)} fd ck fb_clk dco_fitted",
+        f"+ {' '.join(f'f{i}' for i in range(64))} fd ck fb_clk dco_fitted",
         "cwire_fb fb_clk 0 20f",
         "",
         *tdc,
         "",
         "* logic",
-        logic_instance(library, transistor_tdc),
+        logic_instance(library, ["ref_clk", "fb_clk", *(TDC_OUTPUTS if transistor_tdc else [])],
+                       settling_drives()),
         "",
         ".option method=trap",
-        f".tran 1p {stop} 0 {MAXIMUM_STEP}",
+        f".tran 1p {stop} 0 {MAXIMUM_STEP if transistor_tdc else MODEL_STEP}",
         ".control",
         f"pre_osdi {ROOT / 'build' / 'model' / 'dco.osdi'}",
         "set wr_singlescale",
@@ -343,6 +433,7 @@ def main():
     started = time.process_time()
     directory = ngspice.workdir() / "loop"
     fits = fit_blocks(directory)
+    check_tdc(fits.tdc_step, fits.tdc_trim)
     runs = settle(fits, directory)
     errors, flags = runs["transistor"]
     model_errors, _ = runs["model"]
@@ -359,6 +450,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, measure.MeasureError, ValueError, ImportError, KeyError) as error:
+    except (RuntimeError, ValueError, ImportError, KeyError, AttributeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,9 +1,6 @@
-"""Plane and lap-count decoding of the two-dimensional GRO Vernier TDC, bit for bit as rtl/tdc_decode.sv.
-
-The routing function follows the thesis on the Vernier GRO TDC (Modeling and Implementation of
-All-Digital Phase-Locked Loop Based on Vernier Gated Ring Oscillator Time-to-Digital Converter,
-section 3.3): a catch of slow edge x by fast edge y reads x*k - y*(k-1) steps.
-"""
+# Routing function after "Modeling and Implementation of All-Digital Phase-Locked Loop Based on
+# Vernier Gated Ring Oscillator Time-to-Digital Converter", section 3.3: slow edge x caught by fast
+# edge y reads x*k - y*(k-1) steps. rtl/tdc_decode.sv must match this bit for bit.
 
 K = 12
 PHASES = 3

@@ -32,7 +32,8 @@ module tdc_model #(
     end
   endtask
 
-  // the rings keep their phase between conversions, so the residue carries over
+  // the rings keep their phase between conversions, so the residue carries over, and the
+  // conversion ends LATENCY plus the interval after the later edge
   task close;
     begin
       busy = 0;
@@ -45,7 +46,7 @@ module tdc_model #(
     end
   endtask
 
-  task finish(input integer value, input real wait_time);
+  task automatic finish(input integer value, input real wait_time);
     begin
       #(wait_time);
       code <= value[11:0];

@@ -52,9 +52,6 @@ module pll_logic #(
 );
   logic reset_n;
 
-  logic done_sample, sign_sample;
-  logic [8:0] plane_sample;
-  logic [11:0] lap_slow_sample, lap_fast_sample;
   logic signed [11:0] tdc_phase, phase;
   logic tdc_conversion, conversion;
 
@@ -74,44 +71,37 @@ module pll_logic #(
     .reset_n (reset_n)
   );
 
-  // conversion sampled on the falling edge, after done
-  always_ff @(negedge ref_clk or negedge reset_n)
-    if (!reset_n) begin
-      done_sample <= 1'b0;
-      sign_sample <= 1'b0;
-      plane_sample <= '0;
-      lap_slow_sample <= '0;
-      lap_fast_sample <= '0;
-    end else begin
-      done_sample <= tdc_done;
-      sign_sample <= tdc_sign;
-      plane_sample <= tdc_plane;
-      lap_slow_sample <= tdc_lap_slow;
-      lap_fast_sample <= tdc_lap_fast;
-    end
-
-  // a behavioural TDC in the model hands over its code on the slow lap bus
+  // conversions sampled on the falling edge, after done
   generate
     if (TDC_DECODED) begin : behavioural
-      assign tdc_phase = lap_slow_sample;
+      logic done_sample;
+      logic signed [11:0] code_sample;
+
+      // a behavioural TDC in the model hands over its code on the slow lap bus
+      always_ff @(negedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+          done_sample <= 1'b0;
+          code_sample <= '0;
+        end else begin
+          done_sample <= tdc_done;
+          code_sample <= tdc_lap_slow;
+        end
+
+      assign tdc_phase = code_sample;
       assign tdc_conversion = done_sample;
     end else begin : decoder
-      logic signed [11:0] decoded_phase;
-      logic decoded_valid;
-
       tdc_decode tdc_decode (
-        .clk   (ref_clk),
-        .rst_n (reset_n),
-        .sign  (sign_sample),
-        .plane (plane_sample),
-        .lap_s (lap_slow_sample),
-        .lap_f (lap_fast_sample),
-        .e     (decoded_phase),
-        .valid (decoded_valid)
+        .clk      (ref_clk),
+        .rst_n    (reset_n),
+        .enable   (tdc_en),
+        .done     (tdc_done),
+        .sign     (tdc_sign),
+        .plane    (tdc_plane),
+        .lap_slow (tdc_lap_slow),
+        .lap_fast (tdc_lap_fast),
+        .e        (tdc_phase),
+        .valid    (tdc_conversion)
       );
-
-      assign tdc_phase = decoded_phase;
-      assign tdc_conversion = done_sample && decoded_valid;
     end
   endgenerate
 

@@ -70,8 +70,8 @@ module sequencer #(
           end
         end
 
-        // release on a reference edge; the TDC starts half a cycle later, after the
-        // divider's first edge, and the conversion sampled before SETTLE is skipped
+        // The divider is released on a reference edge and the TDC half a cycle later,
+        // after the divider's first edge. Conversions sampled before CAPTURE are skipped.
         RESTART:
           if (count == 8'd1) begin
             state <= SETTLE;

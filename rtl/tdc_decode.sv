@@ -1,5 +1,3 @@
-// Phase error from the TDC's sign, plane word and lap counts, e = (t_fb - t_ref) / step.
-// Readings are sampled on the falling edge of clk and the previous one is kept on the rising edge.
 module tdc_decode #(
   parameter int K = 12
 ) (
@@ -17,7 +15,7 @@ module tdc_decode #(
 
   localparam int MaxLaps = 63;
 
-  logic        sample_done, sample_sign;
+  logic        sample_enable, sample_done, sample_sign;
   logic [8:0]  sample_plane;
   logic [11:0] sample_slow, sample_fast;
 
@@ -25,21 +23,29 @@ module tdc_decode #(
   logic [11:0] previous_slow, previous_fast;
   logic [1:0]  previous_row, previous_column;
 
+  // the conversion has ended by the falling edge, so readings are sampled there and e is
+  // ready for the rising edge; the previous reading is kept on the rising edge
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      sample_done  <= 1'b0;
-      sample_sign  <= 1'b0;
-      sample_plane <= '0;
-      sample_slow  <= '0;
-      sample_fast  <= '0;
+      sample_enable <= 1'b0;
+      sample_done   <= 1'b0;
+      sample_sign   <= 1'b0;
+      sample_plane  <= '0;
+      sample_slow   <= '0;
+      sample_fast   <= '0;
     end else begin
-      sample_done  <= done;
-      sample_sign  <= sign;
-      sample_plane <= plane;
-      sample_slow  <= lap_slow;
-      sample_fast  <= lap_fast;
+      sample_enable <= enable;
+      sample_done   <= done;
+      sample_sign   <= sign;
+      sample_plane  <= plane;
+      sample_slow   <= lap_slow;
+      sample_fast   <= lap_fast;
     end
   end
+
+  function automatic logic one_hot3(input logic [2:0] bits);
+    return (bits[0] ^ bits[1] ^ bits[2]) & ~(bits[0] & bits[1] & bits[2]);
+  endfunction
 
   // leading column of each fast row
   logic [2:0] lead [3];
@@ -48,7 +54,7 @@ module tdc_decode #(
     for (int i = 0; i < 3; i++) begin
       for (int m = 0; m < 3; m++)
         lead[i][m] = sample_plane[3*i + m] & ~sample_plane[3*i + (m + 1) % 3];
-      row_ok[i] = $onehot(lead[i]);
+      row_ok[i] = one_hot3(lead[i]);
     end
   end
 
@@ -61,7 +67,7 @@ module tdc_decode #(
     column = 2'd0;
     for (int i = 0; i < 3; i++)
       shared[i] = row_ok[i] & row_ok[(i + 2) % 3] & (lead[i] == lead[(i + 2) % 3]);
-    plane_ok = &row_ok & $onehot(shared);
+    plane_ok = &row_ok & one_hot3(shared);
     for (int i = 0; i < 3; i++)
       if (shared[i]) begin
         row = 2'(i);
@@ -87,7 +93,7 @@ module tdc_decode #(
     fast_edges = 16'sd3 * $signed({4'd0, laps_fast}) + fast_offset(row) - fast_offset(previous_row);
     magnitude = 16'(K) * slow_edges - 16'(K - 1) * fast_edges;
     signed_error = sample_sign ? magnitude : -magnitude;
-    valid = enable & sample_done & plane_ok & have_previous
+    valid = sample_enable & sample_done & plane_ok & have_previous
           & (laps_slow <= 12'(MaxLaps)) & (laps_fast <= 12'(MaxLaps));
     if (!valid)
       e = 12'sd0;
@@ -107,7 +113,7 @@ module tdc_decode #(
       previous_row    <= '0;
       previous_column <= '0;
     end else begin
-      have_previous   <= enable & sample_done & plane_ok;
+      have_previous   <= sample_enable & sample_done & plane_ok;
       previous_slow   <= sample_slow;
       previous_fast   <= sample_fast;
       previous_row    <= row;

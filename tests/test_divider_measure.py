@@ -55,25 +55,38 @@ def test_garbled_edges_fail():
         divider.counts_between(np.array([]), divided(32))
 
 
+def first_stage(first=5, delay=0.1e-9):
+    # the first stage rises on every second clock edge from FIRST on
+    return clock()[first::2] + delay
+
+
 def test_causal_delay_known_answer():
-    release = clock()[5] - 0.3 * PERIOD
-    delays = divider.causal_delays(clock(), divided(32, delay=0.65e-9), release)
-    assert np.allclose(delays, 0.65e-9)
+    release = clock()[4] + 0.3 * PERIOD
+    delays = divider.causal_delays(clock(), first_stage(), divided(32, delay=0.65e-9), release)
+    assert np.allclose(delays, 0.65e-9, rtol=0, atol=1e-13)
 
 
-def test_causal_delay_counts_from_release():
-    # a release one period later moves the causing edge and must not give the same delay
-    release = clock()[6] - 0.3 * PERIOD
-    delays = divider.causal_delays(clock(), divided(32, delay=0.65e-9), release)
-    assert np.allclose(delays, 0.65e-9 - PERIOD)
+def test_causal_delay_counts_from_first_stage_edge_after_release():
+    # a release after the first stage's first edge moves the start by two clock edges
+    release = clock()[5] + 0.5 * PERIOD
+    delays = divider.causal_delays(clock(), first_stage(), divided(32, delay=0.65e-9), release)
+    assert np.allclose(delays, 0.65e-9 - 2 * PERIOD, rtol=0, atol=1e-13)
+
+
+def test_causal_delay_longer_than_a_period():
+    release = clock()[4] + 0.3 * PERIOD
+    delays = divider.causal_delays(clock(), first_stage(), divided(32, delay=2.3 * PERIOD), release)
+    assert np.allclose(delays, 2.3 * PERIOD, rtol=0, atol=1e-13)
 
 
 def test_causal_delay_edge_before_clock_fails():
-    release = clock()[5] - 0.3 * PERIOD
+    release = clock()[4] + 0.3 * PERIOD
     with pytest.raises(MeasureError):
-        divider.causal_delays(clock(), divided(32, delay=-0.1 * PERIOD), release)
+        divider.causal_delays(clock(), first_stage(), divided(32, delay=-0.1 * PERIOD), release)
     with pytest.raises(MeasureError):
-        divider.causal_delays(clock(), np.array([]), release)
+        divider.causal_delays(clock(), first_stage(), np.array([]), release)
+    with pytest.raises(MeasureError):
+        divider.causal_delays(clock(), first_stage()[::-1], divided(32), release)
 
 
 def fake_divider(limit, calls):

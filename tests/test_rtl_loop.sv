@@ -1,7 +1,6 @@
 `timescale 1ps / 1fs
 
-// Unit test of the loop logic around a behavioural DCO, divider and TDC. It is not
-// the logic bench; a case passes when it prints no FAIL line and its final CHECKS line.
+// unit test of the loop logic, not the logic bench
 module test_rtl_loop #(
   parameter bit  PRESET_START = 1'b0,
   parameter real OFFSET_UNITS = 4.0,
@@ -83,7 +82,7 @@ module test_rtl_loop #(
 
   always #(REFERENCE_PERIOD / 2) ref_clk = ~ref_clk;
 
-  // DCO and divider as one phase: lateness of the divided edge after the reference, in ps
+  // DCO and divider as one phase, the lateness in ps of the divided edge
   real phase = START_PHASE;
   real residue = 0.5;
   real frequency, total;
