@@ -8,11 +8,15 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists model logic test check lock-typical clean
+.PHONY: all netlists schematics model logic test check lock-typical clean
 
 all: netlists model logic
 
 netlists: $(NETLISTS)
+
+schematics:
+	python3 xschem/gen/dco.py xschem
+	python3 xschem/gen/clocks.py xschem
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)

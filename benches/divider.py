@@ -234,17 +234,28 @@ def restart_lags(frequency=NOMINAL_HZ, phases=4, directory=None):
     return np.array(lags)
 
 
+def dco_highest():
+    """The DCO's frequency with every bank off, the highest that band search can visit."""
+    import dco
+
+    measured, _, _ = dco.simulate((0, 0, 0), "all_banks_off")
+    return measured.frequency
+
+
 def main():
     directory = ngspice.workdir() / "divider"
     try:
         highest = fmax(directory=directory)
+        top = dco_highest()
         delay, power = delay_and_power(directory=directory)
         lags = restart_lags(directory=directory)
-    except (ngspice.SimulationError, MeasureError) as error:
+    except (ngspice.SimulationError, MeasureError, ValueError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"fmax_ghz = {highest / 1e9:.3f}")
+    print(f"dco_highest_ghz = {top / 1e9:.3f}")
+    print(f"headroom_pct = {100 * (highest / top - 1):.1f}")
     print(f"delay_ps = {delay * 1e12:.1f}")
     print(f"restart_lag_ps = {np.mean(lags) * 1e12:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")

@@ -17,9 +17,14 @@ SLOW_TOLERANCE = 0.01
 SLOW_BITS = 6
 FAST_BITS = 8
 TRIM_OPEN = 0.5e-9
-TRIM_WINDOW = 3.0e-9
-TRIM_SETTLE = 0.6e-9
-CONVERSION_PERIOD = 6e-9
+TRIM_WINDOW = 2.8e-9
+TRIM_START = ((20, 64), (56, 224))
+TRIM_SETTLE = 0.4e-9
+TRIM_RUNS = 7
+CONVERSION_PERIOD = 5e-9
+SHORT_PERIOD = 4e-9
+REFERENCE_PERIOD = 10e-9
+STEP_NOMINAL = 2 * TAU_SLOW / K
 EDGE = 50e-12
 
 PORTS = ("vdd vss vbn tdc_en trim ref_clk fb_clk " + " ".join(f"ts{i}" for i in range(6)) + " "
@@ -99,34 +104,52 @@ def trim_window(slow, fast, name):
     return ring_delays(wave["time"], wave["slow"], wave["fast"], TRIM_OPEN + TRIM_SETTLE, stop)
 
 
-def bisect(bits, measure, too_slow):
-    """Successive approximation from the top bit; a set bit speeds the ring up."""
-    code = 0
-    tried = []
-    for bit in reversed(range(bits)):
-        trial = code | 1 << bit
-        result = measure(trial)
-        tried.append((trial, result))
-        if too_slow(result):
-            code = trial
-    return code, tried
+def secant_code(tried, target, bits):
+    """Next integer code from the two tried codes closest to TARGET, on a curve that falls or rises monotonically."""
+    ranked = sorted(tried, key=lambda x: abs(x[1] - target))
+    (c0, v0), (c1, v1) = ranked[0], ranked[1]
+    if v1 == v0 or c1 == c0:
+        return c0
+    code = c0 + (target - v0) * (c1 - c0) / (v1 - v0)
+    return int(min(max(round(code), 0), (1 << bits) - 1))
 
 
 def trim(log=None):
-    """Slow code until tau_s is near 90 ps, then fast code until tau_s/tau_f = k/(k-1)."""
-    target = K / (K - 1)
-    middle_fast = 1 << (FAST_BITS - 1)
-    slow, tried_slow = bisect(SLOW_BITS, lambda c: trim_window(c, middle_fast, f"trim_slow_{c}"),
-                              lambda r: r[0] > TAU_SLOW)
-    slow, (tau_slow, _) = min(tried_slow, key=lambda x: abs(x[1][0] - TAU_SLOW))
-    fast, tried_fast = bisect(FAST_BITS, lambda c: trim_window(slow, c, f"trim_fast_{c}"),
-                              lambda r: r[0] / r[1] < target)
-    fast, (tau_slow, tau_fast) = min(tried_fast, key=lambda x: abs(x[1][0] / x[1][1] - target))
-    if log:
-        for code, (ts, tf) in tried_slow + tried_fast:
-            print(f"# trim try {code}: tau_s {ts * 1e12:.2f} ps, tau_f {tf * 1e12:.2f} ps", file=log)
+    """Slow code for tau_s near 90 ps and fast code for tau_s/tau_f = k/(k-1), searched together.
+
+    Each run measures both rings in the trim window. A set bit speeds a ring up, and the delay
+    falls smoothly with the code, so a secant step from the two closest tries converges in a few
+    runs. The fast target follows the latest slow delay.
+    """
+    ratio = K / (K - 1)
+    slow_tried, fast_tried = [], []
+    codes = TRIM_START[0]
+    seen = set()
+    for run in range(TRIM_RUNS):
+        if codes in seen:
+            break
+        seen.add(codes)
+        tau_slow, tau_fast = trim_window(*codes, f"trim_{codes[0]}_{codes[1]}")
+        slow_tried.append((codes[0], tau_slow))
+        fast_tried.append((codes[1], tau_fast, tau_slow))
+        if log:
+            print(f"# trim try {codes}: tau_s {tau_slow * 1e12:.2f} ps, tau_f {tau_fast * 1e12:.2f} ps", file=log)
+        if run == 0:
+            codes = TRIM_START[1]
+            continue
+        slow = secant_code(slow_tried, TAU_SLOW, SLOW_BITS)
+        slow_target = min(slow_tried, key=lambda x: abs(x[0] - slow))[1]
+        fast = secant_code([(c, f) for c, f, _ in fast_tried], slow_target / ratio, FAST_BITS)
+        codes = (slow, fast)
+
+    tried = [(s, f, ts, tf) for (s, ts), (f, tf, _) in zip(slow_tried, fast_tried)]
+    slow, tau_slow = min(slow_tried, key=lambda x: abs(x[1] - TAU_SLOW))
+    same_slow = [t for t in tried if t[0] == slow]
+    _, fast, tau_slow, tau_fast = min(same_slow, key=lambda t: abs(t[2] / t[3] - ratio))
     if abs(tau_slow / TAU_SLOW - 1) > 2 * SLOW_TOLERANCE:
         raise BenchError(f"slow ring trims only to {tau_slow * 1e12:.1f} ps")
+    if abs(tau_slow / tau_fast / ratio - 1) > 0.005:
+        raise BenchError(f"ring ratio trims only to {tau_slow / tau_fast:.4f} against {ratio:.4f}")
     return {"slow": slow, "fast": fast, "tau_slow": tau_slow, "tau_fast": tau_fast,
             "step": 2 * (tau_slow - tau_fast)}
 
@@ -148,19 +171,74 @@ def read_outputs(wave, at):
     return bits["done"], bits["sign"], plane, lap_slow, lap_fast
 
 
+def conversion_period(interval):
+    return SHORT_PERIOD if abs(interval) < 0.7e-9 else CONVERSION_PERIOD
+
+
 def convert(intervals, slow, fast, name="conversions"):
-    """Readings for a train of intervals t_fb - t_ref, one conversion each period."""
+    """Readings for a train of intervals t_fb - t_ref, one conversion each period.
+
+    Intervals under 0.7 ns get a shorter period, as their conversions should end within 3.5 ns.
+    """
     directory = ngspice.workdir()
     data = directory / f"{name}.txt"
-    starts = [1e-9 + n * CONVERSION_PERIOD for n in range(len(intervals))]
+    periods = [conversion_period(dt) for dt in intervals]
+    starts = list(1e-9 + np.concatenate([[0.0], np.cumsum(periods[:-1])]))
     ref_times = [t + max(0.0, -dt) for t, dt in zip(starts, intervals)]
     fb_times = [t + max(0.0, dt) for t, dt in zip(starts, intervals)]
-    stop = starts[-1] + CONVERSION_PERIOD
+    stop = starts[-1] + periods[-1]
     text = deck(f"tdc conversions, slow {slow}, fast {fast}", slow, fast, ref_times, fb_times, False, stop,
-                OUTPUTS, data.name)
+                OUTPUTS, data.name, high=0.5 * SHORT_PERIOD)
     ngspice.run(text, name, directory)
     wave = ngspice.read_wrdata(data, OUTPUTS)
-    return [read_outputs(wave, t + CONVERSION_PERIOD - 0.2e-9) for t in starts]
+    return [read_outputs(wave, t + period - 0.2e-9) for t, period in zip(starts, periods)]
+
+
+def check_conversions(interval, slow, fast, count=4, deadline=4.5e-9, step=None):
+    """Raises RuntimeError unless COUNT conversions at one interval end in time and decode to it."""
+    step = STEP_NOMINAL if step is None else step
+    directory = ngspice.workdir()
+    name = f"check_{round(interval * 1e12)}ps"
+    data = directory / f"{name}.txt"
+    vdd = ngspice.corner()["vdd"]
+    starts = [1e-9 + n * REFERENCE_PERIOD for n in range(count)]
+    ref_times = [t + max(0.0, -interval) for t in starts]
+    fb_times = [t + max(0.0, interval) for t in starts]
+    vectors = OUTPUTS + ["ref_clk", "fb_clk"]
+    text = deck(f"tdc conversion check at {interval * 1e12:.0f} ps, slow {slow}, fast {fast}", slow, fast,
+                ref_times, fb_times, False, starts[-1] + REFERENCE_PERIOD, vectors, data.name,
+                high=0.5 * REFERENCE_PERIOD)
+    ngspice.run(text, name, directory)
+    wave = ngspice.read_wrdata(data, vectors)
+    time = wave["time"]
+
+    clock_edges = [edges(time, wave[clock], 0.5 * vdd, "rise") for clock in ("ref_clk", "fb_clk")]
+    earliest = []
+    for ref, fb in zip(ref_times, fb_times):
+        buffered = [found[found > source] for found, source in zip(clock_edges, (ref, fb))]
+        if any(found.size == 0 for found in buffered):
+            raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: a clock edge is missing after {ref * 1e9:.1f} ns")
+        earliest.append(min(found[0] for found in buffered))
+    done = edges(time, wave["done"], 0.5 * vdd, "rise")
+    readings = []
+    for n, (edge, ref) in enumerate(zip(earliest, ref_times)):
+        ended = done[(done > edge) & (done < edge + deadline)]
+        if ended.size == 0:
+            late = done[done > edge]
+            when = f"{(late[0] - edge) * 1e9:.2f} ns" if late.size and late[0] < edge + REFERENCE_PERIOD else "never"
+            raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n} ended {when} after the "
+                               f"earlier edge, the limit is {deadline * 1e9:.2f} ns")
+        try:
+            readings.append(read_outputs(wave, ref + 0.5 * REFERENCE_PERIOD))
+        except BenchError as error:
+            raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n}: {error}") from error
+
+    expected = interval / step
+    for n, (value, valid) in enumerate(decode(readings)[1:], start=1):
+        if not valid or abs(value - expected) > 2:
+            raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n} reads "
+                               f"{value if valid else 'invalid'} against {expected:.1f} steps")
+    return readings
 
 
 def decode(readings):
@@ -214,12 +292,9 @@ def linearity(intervals, results):
 
 
 def sweep_intervals():
-    """Lock point first, a fine ramp for the DNL, then both signs out to 1.25 ns."""
-    fine = [120e-12 + n * 3.7e-12 for n in range(14)]
-    wide = []
-    for magnitude in (40e-12, 250e-12, 500e-12, 750e-12, 1000e-12, 1250e-12):
-        wide += [magnitude, -magnitude]
-    return [120e-12] + fine + wide + [-7e-12, 123e-12]
+    """A first reading, a ramp across one period of the plane (k steps) for the DNL, then both signs."""
+    ramp = [120e-12 + n * 25.7e-12 for n in range(8)]
+    return [120e-12] + ramp + [1250e-12, -1250e-12, -7e-12]
 
 
 def cpu_seconds():
@@ -236,6 +311,7 @@ def main():
         sweep = linearity(intervals, decode(readings))
     except (ngspice.SimulationError, BenchError, MeasureError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
+        print(f"# {cpu_seconds():.1f} s cpu", file=sys.stderr)
         return 1
     total_cpu = cpu_seconds()
     print(f"# trim {trim_cpu:.1f} s cpu, {len(intervals)} conversions "

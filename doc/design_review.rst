@@ -54,8 +54,8 @@ Findings of the first review
      - serious
      - rst_n requests the reference through the handshake, and a keep-alive flop holds the DCO and
        post-divider until the output has moved.
-     - The keep-alive is in the clkmux schematic. The glitch bench with reset at 16 phases is pending
-       (``thoroughlock:spec:min_pulse``).
+     - The keep-alive is in the clkmux schematic. The glitch bench runs one reset during /2 output. Reset
+       at 16 phases of a reference period at /2 and /8 is pending (``glitch_events``).
    * - R6
      - A lost reference can leave the logic or the output with no clock.
      - serious
@@ -123,8 +123,9 @@ Second reading of the plan
      - serious
      - A mutual-exclusion element between ref_clk high and the clear, in the output mux and in the
        logic's clock switch.
-     - The clkmux schematic. The glitch bench with the return time swept across the clear is pending
-       (``thoroughlock:spec:min_pulse``), and so is the logic's clock switch (``loss_of_reference``).
+     - The clkmux schematic. The glitch bench runs a reference that resumes exactly as the clear rises,
+       where the pulse passed whole. The sweep of the return time across the clear is pending
+       (``glitch_events``), and so is the logic's clock switch (``loss_of_reference``).
    * - S5
      - After wake the walk from 90 steps of restart lag takes 1.64 µs, so relock misses 2 µs, or lock
        is declared against the moving phase reference 750 ppm off.

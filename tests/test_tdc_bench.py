@@ -32,12 +32,49 @@ def test_ring_delays_stopped_ring_fails():
         tdc.ring_delays(time, square(time, 540e-12), np.zeros_like(time), 0.5e-9, 3.9e-9)
 
 
-def test_bisect_finds_the_code():
-    # a ring whose delay falls with the code, 0.6 ps a step, 90 ps at code 28.4
-    delay = lambda code: 107.0 - 0.6 * code
-    code, tried = tdc.bisect(6, delay, lambda d: d > 90.0)
-    assert code == 28
-    assert [c for c, _ in tried] == [32, 16, 24, 28, 30, 29]
+def model_rings(slow_delay, fast_delay):
+    runs = []
+
+    def window(slow, fast, name):
+        runs.append((slow, fast))
+        return slow_delay(slow) * 1e-12, fast_delay(fast) * 1e-12
+
+    return window, runs
+
+
+def test_trim_finds_both_codes(monkeypatch):
+    # slow ring 90 ps near code 28, fast ring 90.2 * 11/12 = 82.68 ps near code 246
+    window, runs = model_rings(lambda c: 107.0 - 0.6 * c, lambda c: 95.0 - 0.05 * c)
+    monkeypatch.setattr(tdc, "trim_window", window)
+    codes = tdc.trim()
+    assert (codes["slow"], codes["fast"]) == (28, 246)
+    assert codes["step"] == pytest.approx(2 * (90.2e-12 - 82.7e-12), abs=0.05e-12)
+    assert len(runs) <= tdc.TRIM_RUNS
+
+
+def test_trim_follows_a_curved_ring(monkeypatch):
+    # delay inverse to a starved current, fitted to transistor rings at tt
+    slow_delay = lambda c: 13269.0 / (119.3 + c)
+    fast_delay = lambda c: 107735.0 / (1150.0 + c)
+    window, _ = model_rings(slow_delay, fast_delay)
+    monkeypatch.setattr(tdc, "trim_window", window)
+    codes = tdc.trim()
+    assert codes["slow"] == min(range(64), key=lambda c: abs(slow_delay(c) - 90.0))
+    assert codes["tau_slow"] / codes["tau_fast"] == pytest.approx(12 / 11, rel=1e-3)
+
+
+def test_trim_fails_on_a_ring_out_of_reach(monkeypatch):
+    window, _ = model_rings(lambda c: 130.0 - 0.1 * c, lambda c: 95.0 - 0.05 * c)
+    monkeypatch.setattr(tdc, "trim_window", window)
+    with pytest.raises(tdc.BenchError):
+        tdc.trim()
+
+
+def test_secant_code_both_directions():
+    assert tdc.secant_code([(0, 107.0), (63, 69.2)], 90.0, 6) == 28
+    assert tdc.secant_code([(63, 69.2), (0, 107.0)], 90.0, 6) == 28
+    assert tdc.secant_code([(0, 10.0), (255, 265.0)], 100.0, 8) == 90
+    assert tdc.secant_code([(0, 10.0), (255, 265.0)], 900.0, 8) == 255
 
 
 def test_linearity_of_an_ideal_vernier():
