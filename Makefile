@@ -17,6 +17,7 @@ netlists: $(NETLISTS)
 schematics:
 	python3 xschem/gen/dco.py xschem
 	python3 xschem/gen/clocks.py xschem
+	python3 xschem/gen/tdc.py xschem
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)

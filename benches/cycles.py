@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -195,7 +193,6 @@ def right_cycles(run, step, preset_units):
 
 
 def main():
-    started = time.process_time()
     directory = ngspice.workdir() / "cycles"
     fit = dco.fit()
     step, trim = loop.tdc_fit()
@@ -211,9 +208,8 @@ def main():
     ngspice.run(deck(fits, library, rises, stop), "cycles", directory / "run", 7200)
 
     right = right_cycles(read(directory / "run"), step, fits.logic["PRESET_FINE"] / 64)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"right_cycles = {right}")
-    print(f"cpu_s = {time.process_time() - started + usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 

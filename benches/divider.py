@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -252,14 +251,13 @@ def main():
     except (ngspice.SimulationError, MeasureError, ValueError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"fmax_ghz = {highest / 1e9:.3f}")
     print(f"dco_highest_ghz = {top / 1e9:.3f}")
     print(f"headroom_pct = {100 * (highest / top - 1):.1f}")
     print(f"delay_ps = {delay * 1e12:.1f}")
     print(f"restart_lag_ps = {np.mean(lags) * 1e12:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 

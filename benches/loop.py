@@ -2,11 +2,9 @@
 import importlib
 import math
 import re
-import resource
 import shutil
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -173,7 +171,7 @@ def check_tdc(step, trim):
     """Stop before a long run when the transistor TDC cannot convert near the lock point in time."""
     tdc = importlib.import_module("tdc")
     interval = (TARGET_STEPS + INITIAL_STEPS) * step
-    tdc.check_conversions(interval, trim[0], trim[1])
+    tdc.check_conversions(interval, trim[0], trim[1], step=step)
 
 
 def logic_parameters(fit, step, trim):
@@ -430,7 +428,6 @@ def settle(fits, directory):
 
 
 def main():
-    started = time.process_time()
     directory = ngspice.workdir() / "loop"
     fits = fit_blocks(directory)
     check_tdc(fits.tdc_step, fits.tdc_trim)
@@ -440,10 +437,9 @@ def main():
     count = min(errors.size, model_errors.size)
     lock = measure.lock_cycles(errors, flags, TARGET_STEPS, LOCK_TOLERANCE)
     mismatch = measure.step_mismatch(errors[:count], model_errors[:count], TARGET_STEPS)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"settle_lock_cycles = {lock}")
     print(f"step_mismatch_pct = {mismatch:.1f}")
-    print(f"cpu_s = {time.process_time() - started + usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 

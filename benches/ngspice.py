@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +41,12 @@ def corner():
         "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
         "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
     }
+
+
+def cpu_seconds():
+    """CPU time of this script and of every simulation it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + usage.ru_utime + usage.ru_stime
 
 
 def workdir():

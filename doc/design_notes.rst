@@ -84,9 +84,74 @@ The trim DAC is not monotonic
 Conversions end too late
    The catch of two comparator rows in one column lasts only about 250 ps, and late comparators make it
    blink. The latched stop froze the rings 400 to 600 ps after the catch and missed several catches,
-   so done rose 3.5 to 6 ns after the reference edge with fb_clk 210 ps late, past the logic's
+   so done rose 3.5 to 8 ns after the earlier edge with fb_clk 150 to 210 ps late, past the logic's
    sampling point on the reference's falling edge. The loop and cycles benches check the conversion
-   time first and stop when it is missed.
+   time first and stop when it is missed. This is not fixed yet (next entry).
+
+The comparator resolves too late for the decoder's freeze window
+   Measured alone with 100 ps edges and 4 fF of load, tspc_cmp's output rises 231 to 247 ps and falls
+   309 to 311 ps after the clock. The decoder assumes that the rings freeze between 195 and 290 ps
+   after the catching fast edge, which the catch itself reaches only 230 to 310 ps after that edge. A
+   plainer TSPC stage gave 215 and 273 ps, so more stop logic cannot close the gap. The planned fix
+   moves the tolerance into the decoder: a sticky catch flag, a freeze delayed by about 150 ps, and the
+   three frozen phase levels of each ring read out, so that the edges between catch and freeze are
+   counted modulo three.
+
+The comparator samples rising and falling data at different moments
+   A rising input is taken up to 20 ps before the clock, a falling one only when it arrives at least
+   100 ps before. Each slow phase looks high for about 350 ps of its 540 ps period instead of 270 ps,
+   and above 360 ps a row has no leading column, so only 10 ps of margin is left at tt. The comparator
+   needs symmetric input thresholds, or the phase buffers' duty cycle must allow for the offset.
+
+The fast trim moves the slow ring
+   The fast trim current loads the shared vbn, so at slow code 29 the slow stage read 90.40, 90.17 and
+   89.90 ps at fast codes 180, 152 and 147. The trim now searches both codes together with secant steps
+   and measures both rings in every window (246 CPU s for six windows instead of 631 s for fourteen),
+   and it fails when the ratio ends more than 0.5 % from k/(k-1). In one mismatch sample the fast code
+   stalled with the ratio 0.3 % off, so the fast DAC's binary weights must be reviewed at the carries.
+
+Clock path
+----------
+
+The divider's first edge came 16 cycles late
+   Stages 2 to 5 were held only through their precharged node while their clocks sat low in reset, so
+   their outputs floated. Every stage output now has a small pull-down driven by a local reset.
+
+The divider's later stages were slow
+   Minimum-size stages took about 160 ps each, giving 835 ps from clock to fb_clk and a 1.28 ns restart
+   lag. Wider output pull-ups and evaluation stacks brought that to 651 ps and 1.04 ns.
+
+Releasing the divider's reset asynchronously made a short first period
+   A release while the clock was high gave a runt first-stage pulse, stage 2 toggled twice, and the
+   first divided period was 31 cycles, which read as a 4.34 GHz counting limit at ff_cold. Reset is now
+   asserted at once and released through a C2MOS flop on the clock's falling edge, with stage 1 held
+   high and stage 2's input held low. This adds about 0.5 ns of restart lag. A TSPC flop tried first
+   for that release sagged to 0.4 V on its held-high output and never released at 5.6 GHz.
+
+A ripple post-divider cannot be retimed
+   Three ripple stages take about 340 ps at tt, more than one DCO period, so /8 would be retimed a
+   cycle late. The post-divider is a toggle flop and 2-flop and 4-flop Johnson rings, every flop on
+   the DCO clock. Its reset state makes all three outputs fall within 5 ps of each other at tt.
+
+Held TSPC outputs sagged
+   Held-high outputs of the post-divider sagged to about 0.93 V inside a /8 pulse. A device gated by
+   the stage's internal node was added on top of the output pull-down, and the evaluation stack was
+   widened. A first fix with a 0.8 µm pull-down miscounted at ss_hot, so the pull-down, evaluation
+   stack and pull-up are now 1.5, 3.0 and 3.0 µm.
+
+Output duty cycle
+   TSPC outputs rose about 57 ps late, so /2 was 82 % high and clk_out 61 %, and skewed buffers then
+   overshot. The output buffer is sensitive to its first stage's ratio with the mux's slow edges. The
+   retuned sizes give about 296 ps high at /2 and 291 ps at clk_out.
+
+Diode clamps in the reference buffer stopped the simulator
+   The kit's diodes used as input clamps made trapezoidal integration fail at the first reference edge
+   with a time step too small. Grounded-gate nfet and gate-at-vdd pfet clamps give the same load
+   through their drain junctions.
+
+The mux's pll_on flag dipped at division changes
+   It was the OR of one enable falling and another rising, and dipped for about 100 ps at each change.
+   It now has its own flop on the PLL request.
 
 Logic
 -----

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = {
     "dco.py": ["bias", "dco_core", "dco_bank_coarse", "dco_bank_medium", "dco_bank_fine"],
     "clocks.py": ["refbuf", "divider", "postdiv", "clkmux", "outbuf"],
+    "tdc.py": ["tdc_frontend", "gro", "tspc_cmp", "lap_counter"],
 }
 FILES = [(generator, f"{block}.{suffix}") for generator, blocks in BLOCKS.items()
          for block in blocks for suffix in ("sch", "sym")]

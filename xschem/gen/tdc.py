@@ -1,0 +1,332 @@
+import argparse
+from pathlib import Path
+
+from sheet import Sheet
+
+GENERATOR = "xschem/gen/tdc.py"
+COLUMNS = 12
+
+
+# W=2 rather than 2.0, so the netlists keep their text
+def size(value):
+    return f"{value:g}"
+
+
+class Block:
+    def __init__(self, name, inouts, inputs, outputs):
+        self.sheet = Sheet(name, GENERATOR)
+        for names, direction in ((inouts, "inout"), (inputs, "in"), (outputs, "out")):
+            for port in names.split():
+                self.sheet.port(port, direction)
+        self.devices = 0
+        self.wires = []
+
+    def mos(self, kind, body, drain, gate, source, width, length, note):
+        x = 300 * (self.devices % COLUMNS)
+        y = 200 * (self.devices // COLUMNS)
+        self.devices += 1
+        self.sheet.mos(kind, f"M{self.devices}", x, y, drain, gate, source, body, W=size(width), L=size(length),
+                       note=note)
+
+    def nmos(self, drain, gate, source, width, length=0.15, note=None):
+        self.mos("nfet_01v8", "vss", drain, gate, source, width, length, note)
+
+    def pmos(self, drain, gate, source, width, length=0.15, note=None):
+        self.mos("pfet_01v8", "vdd", drain, gate, source, width, length, note)
+
+    def wire(self, net, value, note):
+        self.wires.append((net, value, note))
+
+    # wire loads go below the devices, after them in the netlist
+    def finish(self):
+        top = 200 * ((self.devices - 1) // COLUMNS + 3)
+        for i, (net, value, note) in enumerate(self.wires):
+            self.sheet.capacitor(f"C{i + 1}", 300 * (i % 8), top + 200 * (i // 8), net, value, note=note)
+        return self.sheet
+
+    # gates
+    def inverter(self, a, y, p_width=0.84, n_width=0.42, length=0.15, note=None):
+        self.pmos(y, a, "vdd", p_width, length, note=note)
+        self.nmos(y, a, "vss", n_width, length)
+
+    def nand2(self, a, b, y, p_width=0.84, n_width=0.84, note=None):
+        self.pmos(y, a, "vdd", p_width, note=note)
+        self.pmos(y, b, "vdd", p_width)
+        self.nmos(y, a, f"{y}_n", n_width)
+        self.nmos(f"{y}_n", b, "vss", n_width)
+
+    def nand3(self, a, b, c, y, p_width=0.84, n_width=1.26, note=None):
+        for i, gate in enumerate((a, b, c)):
+            self.pmos(y, gate, "vdd", p_width, note=note if i == 0 else None)
+        self.nmos(y, a, f"{y}_n1", n_width)
+        self.nmos(f"{y}_n1", b, f"{y}_n2", n_width)
+        self.nmos(f"{y}_n2", c, "vss", n_width)
+
+    def nor2(self, a, b, y, p_width=1.68, n_width=0.42, note=None):
+        self.pmos(f"{y}_p", a, "vdd", p_width, note=note)
+        self.pmos(y, b, f"{y}_p", p_width)
+        self.nmos(y, a, "vss", n_width)
+        self.nmos(y, b, "vss", n_width)
+
+    # mirror gate, y = not majority(a, b, c)
+    def inverted_majority(self, a, b, c, y, p_width=1.26, n_width=0.84, note=None):
+        self.pmos(f"{y}_x", a, "vdd", p_width, note=note)
+        self.pmos(f"{y}_x", b, "vdd", p_width)
+        self.pmos(y, c, f"{y}_x", p_width)
+        self.pmos(f"{y}_z", a, "vdd", p_width)
+        self.pmos(y, b, f"{y}_z", p_width)
+        self.nmos(y, a, f"{y}_u", n_width)
+        self.nmos(y, b, f"{y}_u", n_width)
+        self.nmos(f"{y}_u", c, "vss", n_width)
+        self.nmos(y, a, f"{y}_w", n_width)
+        self.nmos(f"{y}_w", b, "vss", n_width)
+
+    # rising-edge TSPC, qb = not d after the clock edge
+    def tspc(self, d, clock, qb, prefix, note=None):
+        x, y, a, b, c = (f"{prefix}_{node}" for node in "xyabc")
+        self.pmos(a, d, "vdd", 0.84, note=note)
+        self.pmos(x, clock, a, 0.84)
+        self.nmos(x, d, "vss", 0.42)
+        self.pmos(y, clock, "vdd", 0.42)
+        self.nmos(y, x, b, 1)
+        self.nmos(b, clock, "vss", 1)
+        self.pmos(qb, y, "vdd", 0.84)
+        self.nmos(qb, clock, c, 0.42)
+        self.nmos(c, y, "vss", 0.42)
+
+
+def gro():
+    block = Block("gro", "vdd vss", "vbn en en_b boost t0 t1 t2 t3 t4 t5 t6 t7", "q0 q1 q2")
+
+    for k, (ring_in, ring_out) in enumerate((("c", "a"), ("a", "b"), ("b", "c"))):
+        first = k == 0
+        block.pmos(f"h{k}", "en_b", "vdd", 2,
+                   note="enable switch, wide so the unstarved rise stays fast" if first else None)
+        block.pmos(ring_out, ring_in, f"h{k}", 1.5,
+                   note="pull-up at minimum L, the rise is not starved" if first else None)
+        block.nmos(ring_out, ring_in, f"f{k}", 1.5,
+                   note="starved pull-down, minimum L: at L 0.3 the load misses 90 ps" if first else None)
+        block.nmos(f"f{k}", "en", "vt", 2, note="gate to the shared starved rail vt" if first else None)
+
+    # rising-edge phases in firing order: q0 = a, q1 = c, q2 = b
+    for k, node in enumerate("acb"):
+        first = k == 0
+        block.inverter(node, f"r{k}", 1.68, 0.42,
+                       note="phase buffer, high threshold trims the duty below 2/3" if first else None)
+        block.inverter(f"r{k}", f"q{k}", 3.36, 1.68,
+                       note="second stage: sharp edges, the TSPC needs them" if first else None)
+
+    for phase in ("q1", "q2"):
+        block.pmos("vdd", phase, "vdd", 1.26, note=f"dummy of the lap counter clock load, {phase}")
+        block.nmos("vss", phase, "vss", 1.84)
+
+    block.nmos("vt", "vbn", "vss", 3, 1, note="base current, 3 units of the 1/1 mirror, about 30 uA")
+    block.nmos("vt", "vbn", "s_boost", 1, 1, note="boost strap, one unit (10 uA) for the fast ring")
+    block.nmos("s_boost", "boost", "vss", 1)
+
+    bits = [(0.5, 16), (0.5, 8), (0.5, 4), (0.5, 2), (0.5, 1), (1, 1), (2, 1), (4, 1)]
+    for i, (width, length) in enumerate(bits):
+        block.nmos("vt", "vbn", f"s{i}", width, length,
+                   note="trim lsb 0.31 uA, each bit twice the last by W/L" if i == 0 else None)
+        block.nmos(f"s{i}", f"t{i}", "vss", 2 if i >= 6 else 1)
+
+    for node in "abc":
+        block.wire(node, "1f", "ring wire")
+    block.wire("vt", "2f", "starved rail wire")
+    block.wire("en", "3f", "enable wire")
+    block.wire("en_b", "3f", "enable wire")
+    for k in range(3):
+        block.wire(f"q{k}", "4f", "phase wire to comparators")
+    return block.finish()
+
+
+def tspc_comparator():
+    block = Block("tspc_cmp", "vdd vss", "clk d", "q qb")
+
+    block.pmos("a", "d", "vdd", 1.68, note="input stage, wide pull-up so a falling d settles fast")
+    block.pmos("x", "clk", "a", 1.68)
+    block.nmos("x", "d", "vss", 0.42)
+
+    block.inverter("clk", "clk_b", 0.42, 0.42,
+                   note="precharge from a delayed clock, so y rises only after the output stack is off")
+    block.inverter("clk_b", "clk_d", 0.42, 0.42)
+    block.pmos("y", "clk_d", "vdd", 0.42, 0.3)
+    block.nmos("y", "x", "b", 1, note="evaluate stack wide so y falls first")
+    block.nmos("b", "clk", "vss", 1)
+    block.pmos("y", "s", "vdd", 0.42,
+               note="keeper on y closes a loop with the output stage, so a marginal sample regenerates")
+
+    block.pmos("s", "y", "vdd", 1.68, note="output stage strong enough to flip the latch")
+    block.nmos("s", "clk", "c", 0.84)
+    block.nmos("c", "y", "vss", 0.84)
+    block.inverter("s", "n", note="minimum latch regenerates a near-coincident sample")
+    block.inverter("n", "s", 0.42, 0.42)
+    block.inverter("n", "qb", note="output buffers off the latch")
+    block.inverter("qb", "q")
+
+    block.wire("s", "0.5f", "local wire")
+    block.wire("n", "0.5f", "local wire")
+    block.wire("q", "2f", "wire to the front end")
+    block.wire("qb", "2f", "wire to the front end")
+    return block.finish()
+
+
+def lap_counter():
+    block = Block("lap_counter", "vdd vss", "clk", " ".join(f"c{i}" for i in range(12)))
+
+    clock = "clk"
+    for i in range(3):
+        block.tspc(f"qb{i}", clock, f"qb{i}", f"t{i}", note=f"bit {i}: TSPC toggle, fast enough for the ring")
+        block.inverter(f"qb{i}", f"c{i}", note="output buffer off the dynamic node")
+        clock = f"qb{i}"
+
+    clock_b = "c2"
+    for i in range(3, 12):
+        master, master_b, master_feedback, slave, slave_feedback = (
+            f"m{i}", f"mb{i}", f"fm{i}", f"s{i}", f"fs{i}")
+        block.nmos(master, clock_b, slave_feedback, 0.42, note=f"bit {i}: static toggle, holds when hot")
+        block.pmos(master, clock, slave_feedback, 0.42)
+        block.inverter(master, master_b)
+        block.inverter(master_b, master_feedback, 0.42, 0.42)
+        block.nmos(master, clock, master_feedback, 0.42, note="clocked feedback, no ratio fight")
+        block.pmos(master, clock_b, master_feedback, 0.42)
+        block.nmos(slave, clock, master_b, 0.42)
+        block.pmos(slave, clock_b, master_b, 0.42)
+        block.inverter(slave, f"c{i}")
+        block.inverter(f"c{i}", slave_feedback, 0.84, 0.42)
+        block.nmos(slave, clock_b, slave_feedback, 0.42)
+        block.pmos(slave, clock, slave_feedback, 0.42)
+        clock, clock_b = slave_feedback, f"c{i}"
+
+    for i in range(12):
+        block.wire(f"c{i}", "3f", "output wire")
+    return block.finish()
+
+
+def frontend():
+    planes = [f"q{i}{m}" for i in range(3) for m in range(3)]
+    planes_b = [f"qb{i}{m}" for i in range(3) for m in range(3)]
+    block = Block("tdc_frontend", "vdd vss", " ".join(["tdc_en trim ref_clk fb_clk"] + planes + planes_b),
+                  "en_s en_s_b en_f en_f_b sign done " + " ".join(f"p{k}" for k in range(9)))
+
+    # edge capture
+    for name, clock in (("a", "ref_clk"), ("b", "fb_clk")):
+        block.inverter(clock, f"{name}_d1", 0.84, 0.42, 0.6, note=f"{clock} edge pulse, three long-L inverters wide")
+        block.inverter(f"{name}_d1", f"{name}_d2", 0.84, 0.42, 0.6)
+        block.inverter(f"{name}_d2", f"{name}_d3", 0.84, 0.42, 0.6)
+        block.nand2(clock, f"{name}_d3", f"{name}_pls_b")
+        block.nand2(f"{name}_pls_b", f"{name}_b", name, note=f"set latch {name}, cleared by rst_b")
+        block.nand2(name, "rst_b", f"{name}_b")
+
+    block.tspc("a", "b", "sign_b", "sg", note="sign: ref_clk first when a is set at fb_clk's capture")
+    block.inverter("sign_b", "sign")
+
+    block.tspc("trim", "ref_clk", "w_b", "tw", note="trim window, opened and closed on ref_clk")
+    block.inverter("w_b", "w")
+    block.inverter("trim", "trim_b")
+
+    # en_s_i = not (((a or b) and stop_b) or w)
+    block.pmos("es_x", "w", "vdd", 3.36,
+               note="slow enable: earlier edge until stop, or the window; wide for a fast stop")
+    block.pmos("en_s_i", "stop_b", "es_x", 3.36)
+    block.pmos("es_y", "a", "es_x", 3.36)
+    block.pmos("en_s_i", "b", "es_y", 3.36)
+    block.nmos("en_s_i", "w", "vss", 1.68)
+    block.nmos("en_s_i", "stop_b", "es_z", 1.68)
+    block.nmos("es_z", "a", "vss", 1.68)
+    block.nmos("es_z", "b", "vss", 1.68)
+
+    # en_f_i = not ((a and b and stop_b) or w)
+    block.pmos("ef_x", "w", "vdd", 3.36, note="fast enable: later edge until stop, or the window")
+    block.pmos("en_f_i", "a", "ef_x", 3.36)
+    block.pmos("en_f_i", "b", "ef_x", 3.36)
+    block.pmos("en_f_i", "stop_b", "ef_x", 3.36)
+    block.nmos("en_f_i", "w", "vss", 0.84)
+    block.nmos("en_f_i", "a", "ef_y", 1.26)
+    block.nmos("ef_y", "b", "ef_z", 1.26)
+    block.nmos("ef_z", "stop_b", "vss", 1.26)
+
+    block.inverter("en_s_i", "en_s", 2.5, 1.25, note="enable drivers, three ring switches each")
+    block.inverter("en_s", "en_s_b", 2.5, 1.25)
+    block.inverter("en_f_i", "en_f", 2.5, 1.25)
+    block.inverter("en_f", "en_f_b", 2.5, 1.25)
+
+    # hit detector
+    for i in range(3):
+        for m in range(3):
+            block.nor2(f"qb{i}{m}", f"q{i}{(m + 1) % 3}", f"lead{i}{m}", 1.68, 0.84,
+                       note="leading one of each row: q(i,m) and not q(i,m+1)" if i == m == 0 else None)
+    for m in range(3):
+        block.inverted_majority(f"lead0{m}", f"lead1{m}", f"lead2{m}", f"col_b{m}", 2.52, 1.68,
+                                note="column majority: two fast edges in one slow window" if m == 0 else None)
+    block.nand3("col_b0", "col_b1", "col_b2", "hit", 2.52, 2.52)
+    block.inverter("hit", "hit_d1", 0.84, 0.42,
+                   note="hit must outlast two inverters, so a late comparator cannot stop a conversion")
+    block.inverter("hit_d1", "hit_d2", 0.84, 0.42)
+
+    # stop
+    for i, gate in enumerate(("hit", "hit_d2", "arm", "trim_b")):
+        block.pmos("stop_set_b", gate, "vdd", 0.84, note="stop when armed and not trimming" if i == 0 else None)
+    block.nmos("stop_set_b", "hit", "ss1", 1.68)
+    block.nmos("ss1", "hit_d2", "ss2", 1.68)
+    block.nmos("ss2", "arm", "ss3", 1.68)
+    block.nmos("ss3", "trim_b", "vss", 1.68)
+    block.nand2("stop_set_b", "stop_b", "stop", note="stop latch: a short hit still stops, arm falling releases it")
+    block.nand2("stop", "arm", "stop_b")
+
+    # arm, dl5 is en_f delayed and dl4 its complement
+    chain = "en_f"
+    for k in range(6):
+        block.inverter(chain, f"dl{k}", 0.84, 0.42, 0.6,
+                       note="arm delay, long L: three fast edges refresh the plane" if k == 0 else None)
+        chain = f"dl{k}"
+    block.nor2("dl4", "hit", "arm_set", note="arm rises only while hit is low, so a stale hit never stops")
+    block.nor2("arm_set", "arm", "arm_b")
+    block.nor2("dl4", "arm_b", "arm")
+
+    block.nand3("stop_b", "trim_b", "tdc_en", "rst", note="latch reset, held while stop_b is low")
+    block.inverter("rst", "rst_b")
+
+    block.nand2("trim", "w_b", "win_b", note="done: set by stop or a closed window, cleared by en_s")
+    block.nand3("stop_b", "win_b", "done_b", "done")
+    block.nand2("done", "en_s_b", "done_b")
+
+    # plane capture
+    block.inverter("done", "cap_b", note="plane capture closes just after done")
+    block.inverter("cap_b", "cap")
+    for k in range(9):
+        i, m = divmod(k, 3)
+        block.pmos(f"pl{k}_a", f"q{i}{m}", "vdd", 0.84,
+                   note="capture latch, dynamic for one reference cycle" if k == 0 else None)
+        block.pmos(f"pl{k}", "cap", f"pl{k}_a", 0.84)
+        block.nmos(f"pl{k}", "cap_b", f"pl{k}_c", 0.42)
+        block.nmos(f"pl{k}_c", f"q{i}{m}", "vss", 0.42)
+        block.inverter(f"pl{k}", f"p{k}")
+
+    for net in ("en_s", "en_s_b", "en_f", "en_f_b"):
+        block.wire(net, "8f", "enable wire to the ring")
+    block.wire("hit", "3f", "detector wire")
+    block.wire("stop_b", "3f", "stop wire")
+    block.wire("rst_b", "3f", "latch reset wire")
+    block.wire("a", "2f", "latch wire")
+    block.wire("b", "2f", "latch wire")
+    block.wire("done", "5f", "done wire")
+    block.wire("sign", "3f", "output wire")
+    for k in range(9):
+        block.wire(f"p{k}", "3f", "output wire")
+    return block.finish()
+
+
+def blocks():
+    yield gro()
+    yield tspc_comparator()
+    yield lap_counter()
+    yield frontend()
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", type=Path, default=Path(__file__).resolve().parent.parent)
+    folder = parser.parse_args().folder
+    for sheet in blocks():
+        sheet.write(folder)
