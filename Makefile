@@ -55,9 +55,11 @@ test: all
 check: test
 	signoff run signoff/thoroughlock.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# both lock runs at tt, the second even when the first fails
 lock-typical: all
-	signoff sim signoff/thoroughlock.toml loop --corner tt
-	signoff sim signoff/thoroughlock.toml cycles --corner tt
+	signoff sim signoff/thoroughlock.toml loop --corner tt; loop=$$?; \
+	signoff sim signoff/thoroughlock.toml cycles --corner tt; cycles=$$?; \
+	exit $$((loop || cycles))
 
 clean:
 	rm -rf $(BUILD)

@@ -110,6 +110,13 @@ The fast trim moves the slow ring
    and it fails when the ratio ends more than 0.5 % from k/(k-1). In one mismatch sample the fast code
    stalled with the ratio 0.3 % off, so the fast DAC's binary weights must be reviewed at the carries.
 
+The trim does not reach the corners
+   In the first whole sign-off run the trim failed at both extremes. At ss_hot the slow ring gave only
+   three edges in the 2.8 ns trim window, so it runs far slower than 90 ps a stage at its fastest code.
+   At ff_cold the fast code could bring the ring ratio only to 1.1179 against 1.0909. The trim DACs
+   need a wider range, or the rings need range bands, before the corners can be trimmed. In one of the
+   ten mismatch samples at tt the slow ring also gave only three edges in the window.
+
 Clock path
 ----------
 

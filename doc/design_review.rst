@@ -39,8 +39,9 @@ Findings of the first review
      - serious
      - 12-bit lap counters that are never reset, trim windows on reference edges read after the rings
        stop, k = 12.
-     - The lap counters are in the TDC schematic. The tdc bench trims by a short bisection on the
-       transistor rings. The full trim sequence in the logic is pending (``calibrations``).
+     - The lap counters are in the TDC schematic. The tdc bench trims both rings by a short secant
+       search on the transistors, six or seven windows of 2.8 ns. The full trim sequence in the logic
+       is pending (``calibrations``).
    * - R4
      - A divider restart lags 0.7 to 1.35 ns, so acquisition starts 40 to 90 steps out and clips the
        fine word.
@@ -73,7 +74,9 @@ Findings of the first review
      - serious
      - The settling run's behavioural DCO gives the divided clock from its phase, and the run starts
        near lock.
-     - The loop bench, whose CPU time it prints (``loop.cpu_s``).
+     - The loop bench prints its CPU time (``loop.cpu_s``) when it completes. It stops at its TDC check
+       so far (``thoroughlock:spec:lock_typical``). The settling run with the behavioural TDC took about
+       4.5 CPU minutes at tt.
    * - R9
      - A medium trial drifts only 2.1 steps over 4 cycles, against 2 steps of shaped error.
      - minor

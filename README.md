@@ -35,22 +35,24 @@ reason, and `make check` prints that list.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Continuous DCO range | 2.873 to 3.697 GHz at tt, 2.699 to 3.550 GHz at ss_hot, 3.025 to 3.818 GHz at ff_cold | `signoff sim` of the dco_bands bench at each corner | schematic |
+| Continuous DCO range | 2.873 to 3.697 GHz at tt, 2.699 to 3.550 GHz at ss_hot, 3.025 to 3.818 GHz at ff_cold | dco_bands bench in the whole sign-off run | schematic |
 | Least coarse and medium band overlap | 2.82 and 2.14 steps at tt, 2.96 and 1.49 at ss_hot, 2.69 and 2.83 at ff_cold | as above | schematic |
 | Fine step near 3.2 GHz (mean of the 64 equal units) | 144.7 kHz at tt, 142.1 at ss_hot, 139.8 at ff_cold | as above | schematic |
 | DCO preset for 3.2 GHz at tt | coarse 16, medium 15, fine 24, fine gain 140 kHz a unit, 4.3 mA core | benches/dco.py fit, run by hand at tt | schematic |
-| Divider's highest counting frequency, headroom over the DCO | 6.00 GHz, 62.4 % at tt | `signoff sim` of the divider bench at tt | schematic |
+| Divider's highest counting frequency, headroom over the DCO's highest | 6.00 GHz and 62.4 % at tt, 4.74 GHz and 33.6 % at ss_hot, 7.15 GHz and 87.2 % at ff_cold | divider bench in the whole sign-off run (`make check`) | schematic |
 | Divider delay and restart lag at 3.2 GHz | 635 ps and 1.55 ns at tt | as above | schematic |
-| Shortest output pulse over five switching events | 86.4 % at tt, 92.1 % at ff_cold | glitch bench, by hand at tt, `signoff sim` at ff_cold | schematic |
+| Shortest output pulse over five switching events | 86.4 % at tt, 100 % at ss_hot, 92.1 % at ff_cold | glitch bench in the whole sign-off run | schematic |
 | TDC step from the trimmed ring delays | 15.18 ps (codes 29 and 152) at tt | trim of benches/tdc.py, run by hand at tt | schematic |
-| TDC conversion | does not end in time, 3.3 to 8.0 ns after the earlier edge at +150 ps | check_conversions of benches/tdc.py, run by hand at tt | schematic |
+| TDC conversion | does not end in time: 3.3 to 8.0 ns after the earlier edge at +150 ps (by hand), and 5.27 ns for one of four at +212 ps in the loop bench | check_conversions of benches/tdc.py at tt | schematic |
+| TDC trim at the extremes | fails: three ring edges in the window at ss_hot, ratio 1.1179 against 1.0909 at ff_cold | tdc bench in the whole sign-off run | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
 | Settling run with the behavioural TDC, lock cycles at the end of 1.3 µs | 83 | settling run of benches/loop.py with its model library, run by hand at tt | model, with the transistor reference buffer |
 | Settling run with the transistor TDC | not run: the loop bench stops at its TDC check | loop bench | schematic |
 | Ten transistor cycles | not run: the cycles bench stops at its TDC check | cycles bench | schematic |
 
-The figures in this table come from the runs named beside them. `signoff run` writes the full table of
-rows and corners to `build/signoff/thoroughlock/spec/table.md`.
+The figures in this table come from the runs named beside them. The whole sign-off run took 49 minutes
+on 8 cores and ended SIGNOFF OPEN. `signoff run` writes the full table of rows and corners to
+`build/signoff/thoroughlock/spec/table.md`.
 
 ## Tools
 
