@@ -1,7 +1,4 @@
-import argparse
-from pathlib import Path
-
-from sheet import Sheet
+from sheet import Sheet, write_all
 
 GENERATOR = "xschem/gen/clocks.py"
 
@@ -114,6 +111,15 @@ DIVIDER_SIZES = [
 POSTDIVIDER_SIZES = dict(p1=1.5, n1=0.75, p3=1.5, n2=3.0, p4=3.0, n4=1.5)
 
 
+def reset_release(grid):
+    grid.section("reset: asserted at once, released on a falling ck edge")
+    grid.inverter("r", "rst_n", "rst", 0.42, 0.84, note="local reset, slow is fine")
+    grid.inverter("k", "ck", "ckn", 0.84, 1.68, note="must pass the highest ck")
+    grid.tristate("sm", "rst_n", "rsm", "ck", "ckn", 0.84, 1.68, note="c2mos master, open while ck is high")
+    grid.tristate("ss", "rsm", "rsync", "ckn", "ck", 0.84, 1.68,
+                  note="c2mos slave: a held tspc output dips on every edge, this one does not")
+
+
 def divider():
     grid = Grid("divider", [("vdd", "inout"), ("vss", "inout"), ("ck", "in"), ("rst_n", "in"), ("fb_clk", "out")])
     first = dict(p1="stack of two, sized for 3.75 GHz", n1="x pull-down, half the stack",
@@ -121,12 +127,7 @@ def divider():
                  p4="q rise drives next stage and feedback", n4="two-high stack")
     clocks = ["ck", "q1", "q2", "q3", "q4"]
 
-    grid.section("reset: asserted at once, released on a falling ck edge")
-    grid.inverter("r", "rst_n", "rst", 0.42, 0.84, note="local reset, slow is fine")
-    grid.inverter("k", "ck", "ckn", 0.84, 1.68, note="must pass the highest ck")
-    grid.tristate("sm", "rst_n", "rsm", "ck", "ckn", 0.84, 1.68, note="c2mos master, open while ck is high")
-    grid.tristate("ss", "rsm", "rsync", "ckn", "ck", 0.84, 1.68,
-                  note="c2mos slave: a held tspc output dips on every edge, this one does not")
+    reset_release(grid)
     grid.nand("e", ["rst_n", "rsync"], "rst_e", 0.84, 0.84, note="fans out to every stage")
     grid.inverter("e", "rst_e", "rst_ne", 1.0, 2.0)
     grid.text("stage 1 is held with q1 high, so after any release q1 falls on the first rising ck edge "
@@ -165,12 +166,7 @@ def postdiv():
                             ("d2", "out"), ("d4", "out"), ("d8", "out")])
     sizes = POSTDIVIDER_SIZES
 
-    grid.section("reset: asserted at once, released on a falling ck edge")
-    grid.inverter("r", "rst_n", "rst", 0.42, 0.84, note="local reset, slow is fine")
-    grid.inverter("k", "ck", "ckn", 0.84, 1.68, note="must pass the highest ck")
-    grid.tristate("sm", "rst_n", "rsm", "ck", "ckn", 0.84, 1.68, note="c2mos master, open while ck is high")
-    grid.tristate("ss", "rsm", "rsync", "ckn", "ck", 0.84, 1.68,
-                  note="c2mos slave: a held tspc output dips on every edge, this one does not")
+    reset_release(grid)
     grid.nand("g", ["rst_n", "rsync"], "rst_e", 1.5, 1.5, note="fans out to every flop")
     grid.inverter("g", "rst_e", "rst_ne", 2.0, 4.0, note="releases every flop within the low phase")
     grid.text("every flop runs on ck and feeds the next directly, so no path has logic between flops")
@@ -316,8 +312,4 @@ def clkmux():
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser()
-    parser.add_argument("folder", nargs="?", type=Path, default=Path(__file__).resolve().parent.parent)
-    folder = parser.parse_args().folder
-    for block in (refbuf, divider, postdiv, clkmux, outbuf):
-        block().write(folder)
+    write_all(block() for block in (refbuf, divider, postdiv, clkmux, outbuf))

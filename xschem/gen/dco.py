@@ -1,7 +1,4 @@
-import argparse
-from pathlib import Path
-
-from sheet import Sheet
+from sheet import Sheet, write_all
 
 GENERATOR = "xschem/gen/dco.py"
 
@@ -149,8 +146,4 @@ def blocks():
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser()
-    parser.add_argument("folder", nargs="?", type=Path, default=Path(__file__).resolve().parent.parent)
-    folder = parser.parse_args().folder
-    for sheet in blocks():
-        sheet.write(folder)
+    write_all(blocks())

@@ -1,3 +1,6 @@
+import argparse
+from pathlib import Path
+
 KIT = "sky130_fd_pr"
 VERSION = "v {xschem version=3.4.5 file_version=1.2}"
 PIN_SYMBOLS = {"in": "ipin", "out": "opin", "inout": "iopin"}
@@ -98,3 +101,12 @@ class Sheet:
             # an unchanged file keeps its time stamp, so make does not netlist it again
             if not path.is_file() or path.read_text() != text:
                 path.write_text(text)
+
+
+def write_all(sheets):
+    """Write every sheet into the folder named on the command line, by default the xschem folder."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", type=Path, default=Path(__file__).resolve().parent.parent)
+    folder = parser.parse_args().folder
+    for sheet in sheets:
+        sheet.write(folder)
