@@ -80,7 +80,7 @@ def common(vdd, library, sampled, rises, stop):
         "* logic",
         loop.logic_instance(library, sampled, drives()),
         "",
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
     ]
     return lines

@@ -101,7 +101,7 @@ def deck(codes, stop_ns, kick_charge, kick_ns, enable_ns, step_s):
         "* kick into the tank",
         f"ikick xdco.outn xdco.outp pulse(0 {kick_charge / 100e-12:.6g} {kick_ns}n 10p 10p 80p 1)",
         "",
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran {step_s:.4g} {stop_ns}n 0 {step_s:.4g}",
         ".control",
         "set wr_singlescale",

@@ -103,7 +103,7 @@ def deck(frequency, stop, reference_at, clock_delay, vdd):
         "* divider bench",
         ngspice.includes(),
         kit_cell("sky130_fd_sc_hd__dfrtp_1"),
-        ".option method=trap",
+        ".option method=trap klu",
         f"vdiv vddiv 0 {vdd}",
         f"vdrv vdrv 0 {vdd}",
         f"vlog vlog 0 {vdd}",

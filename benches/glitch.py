@@ -74,7 +74,7 @@ def deck(event, vdd):
         f"* glitch bench, {event}",
         ngspice.includes(),
         kit_cell("sky130_fd_sc_hd__clkinv_16"),
-        ".option method=trap",
+        ".option method=trap klu",
         f"vclk vclk 0 {vdd}",
         f"vdrv vdrv 0 {vdd}",
         f"vlog vlog 0 {vdd}",

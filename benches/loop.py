@@ -44,7 +44,7 @@ MODEL_STEP = 2e-12
 
 # logic names that differ from the deck's nets
 NET_OF_LOGIC = {
-    "tdc_done": "done", "tdc_sign": "sign", "tdc_plane": "p", "tdc_lap_slow": "ls", "tdc_lap_fast": "lf",
+    "tdc_done": "done", "tdc_sign": "sign", "tdc_catch": "h", "tdc_phase_slow": "ps", "tdc_phase_fast": "pf", "tdc_lap_slow": "ls", "tdc_lap_fast": "lf",
     "fine": "f", "fine_dither": "fd", "coarse_code": "c", "medium_code": "m", "tdc_trim": "trim",
     "trim_slow": "ts", "trim_fast": "tf", "divider_rst_n": "div_rst_n", "mux_alive": "alive",
 }
@@ -137,7 +137,7 @@ def reference_deck(vdd):
         reference_source(vdd),
         "xref vdd vss ref_in ref_clk refbuf",
         "cwire ref_clk 0 20f",
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran 1p {REFERENCE_START + 6e-9} 0 {MODEL_STEP}",
         ".control",
         "set wr_singlescale",
@@ -283,8 +283,8 @@ def digital_nets(node):
     return f"{node}_d"
 
 
-TDC_OUTPUTS = ["done", "sign", *(f"p{i}" for i in range(9)), *(f"ls{i}" for i in range(12)),
-               *(f"lf{i}" for i in range(12))]
+TDC_OUTPUTS = ["done", "sign", *(f"h{i}" for i in range(9)), "ps0", "ps1", "ps2", "pf0", "pf1", "pf2",
+               *(f"ls{i}" for i in range(12)), *(f"lf{i}" for i in range(12))]
 
 
 def settling_drives():
@@ -360,8 +360,7 @@ def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
     tdc = []
     if transistor_tdc:
         trims = " ".join([*(f"ts{i}" for i in range(6)), *(f"tf{i}" for i in range(8))])
-        raw = " ".join(["sign", *(f"p{i}" for i in range(9)), *(f"ls{i}" for i in range(12)),
-                        *(f"lf{i}" for i in range(12)), "done"])
+        raw = " ".join([*TDC_OUTPUTS[1:], "done"])
         tdc = [
             "* transistor TDC with its bias",
             "xbias vdd vss vbp vbn bias",
@@ -388,7 +387,7 @@ def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
         logic_instance(library, ["ref_clk", "fb_clk", *(TDC_OUTPUTS if transistor_tdc else [])],
                        settling_drives()),
         "",
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran 1p {stop} 0 {MAXIMUM_STEP if transistor_tdc else MODEL_STEP}",
         ".control",
         f"pre_osdi {ROOT / 'build' / 'model' / 'dco.osdi'}",

@@ -27,10 +27,12 @@ REFERENCE_PERIOD = 10e-9
 STEP_NOMINAL = 2 * TAU_SLOW / K
 EDGE = 50e-12
 
-PORTS = ("vdd vss vbn tdc_en trim ref_clk fb_clk " + " ".join(f"ts{i}" for i in range(6)) + " "
-         + " ".join(f"tf{i}" for i in range(8)) + " sign " + " ".join(f"p{k}" for k in range(9)) + " "
-         + " ".join(f"ls{i}" for i in range(12)) + " " + " ".join(f"lf{i}" for i in range(12)) + " done")
-OUTPUTS = ["done", "sign"] + [f"p{k}" for k in range(9)] + [f"ls{i}" for i in range(12)] + [f"lf{i}" for i in range(12)]
+CATCH = [f"h{k}" for k in range(9)]
+PHASES = ["ps0", "ps1", "ps2", "pf0", "pf1", "pf2"]
+LAPS = [f"ls{i}" for i in range(12)] + [f"lf{i}" for i in range(12)]
+PORTS = " ".join(["vdd vss vbn tdc_en trim ref_clk fb_clk", *(f"ts{i}" for i in range(6)),
+                  *(f"tf{i}" for i in range(8)), "sign", *CATCH, *PHASES, *LAPS, "done"])
+OUTPUTS = ["done", "sign", *CATCH, *PHASES, *LAPS]
 
 
 class BenchError(RuntimeError):
@@ -69,10 +71,10 @@ vtrim trim 0 {vdd if trim else 0}
 xtdc {PORTS.replace('vss', '0')} tdc
 * power-up state of the rings
 .ic {rings}
-.option method=trap
+.option method=trap klu
 .control
 set wr_singlescale
-tran 5p {stop:.6e}
+tran 20p {stop:.6e}
 wrdata {data_file} {' '.join(f'v({v})' for v in vectors)}
 .endc
 .end
@@ -165,10 +167,12 @@ def read_outputs(wave, at):
         level = wave[name][index] / vdd
         if 0.2 < level < 0.8:
             raise BenchError(f"{name} sits at {level:.2f} of vdd when read")
-    plane = sum(bits[f"p{k}"] << k for k in range(9))
+    catch = sum(bits[f"h{k}"] << k for k in range(9))
+    phase_slow = sum(bits[f"ps{k}"] << k for k in range(3))
+    phase_fast = sum(bits[f"pf{k}"] << k for k in range(3))
     lap_slow = sum(bits[f"ls{i}"] << i for i in range(12))
     lap_fast = sum(bits[f"lf{i}"] << i for i in range(12))
-    return bits["done"], bits["sign"], plane, lap_slow, lap_fast
+    return bits["done"], bits["sign"], catch, phase_slow, phase_fast, lap_slow, lap_fast
 
 
 def conversion_period(interval):
@@ -244,8 +248,8 @@ def check_conversions(interval, slow, fast, count=4, deadline=4.5e-9, step=None)
 def decode(readings):
     decoder = Decoder()
     results = []
-    for done, sign, plane, lap_slow, lap_fast in readings:
-        results.append(decoder.read(sign, plane, lap_slow, lap_fast, done=bool(done)))
+    for done, sign, catch, phase_slow, phase_fast, lap_slow, lap_fast in readings:
+        results.append(decoder.read(sign, catch, phase_slow, phase_fast, lap_slow, lap_fast, done=bool(done)))
     return results
 
 

@@ -85,23 +85,31 @@ Conversions end too late
    The catch of two comparator rows in one column lasts only about 250 ps, and late comparators make it
    blink. The latched stop froze the rings 400 to 600 ps after the catch and missed several catches,
    so done rose 3.5 to 8 ns after the earlier edge with fb_clk 150 to 210 ps late, past the logic's
-   sampling point on the reference's falling edge. The loop and cycles benches check the conversion
-   time first and stop when it is missed. This is not fixed yet (next entry).
+   sampling point on the reference's falling edge. The decoder also assumed that the rings froze
+   between 195 and 290 ps after the catching fast edge, which the comparators reach only 230 to 310 ps
+   after that edge. The stop no longer races the catch. Each row and column has a catch latch, the
+   first one set freezes both rings, and the logic reads the latched row and column, both lap counts
+   and the three frozen phase levels of each ring. The phase levels give each ring's edge count at the
+   freeze exactly, and the catch row and column fix the count at the catch modulo three. The freeze
+   follows the catching edge by four to six fast edges (``FREEZE_EDGES``), a spread of two edges that
+   the row-to-row timing of the plane bounds, so the count at the catch is unambiguous.
 
-The comparator resolves too late for the decoder's freeze window
-   Measured alone with 100 ps edges and 4 fF of load, tspc_cmp's output rises 231 to 247 ps and falls
-   309 to 311 ps after the clock. The decoder assumes that the rings freeze between 195 and 290 ps
-   after the catching fast edge, which the catch itself reaches only 230 to 310 ps after that edge. A
-   plainer TSPC stage gave 215 and 273 ps, so more stop logic cannot close the gap. The planned fix
-   moves the tolerance into the decoder: a sticky catch flag, a freeze delayed by about 150 ps, and the
-   three frozen phase levels of each ring read out, so that the edges between catch and freeze are
-   counted modulo three.
+A stale comparator output made a false catch
+   With the TSPC comparator, rows 0 and 2 both led column 0 for 200 ps at tt, and a catch latch set
+   although no fast edge had overtaken a slow one. Row 2 had kept its previous output for a whole lap.
+   Its data had risen 57 ps after the clock, the input node collapsed while the evaluation stage was
+   still discharging against the keeper on y, and the ratioed fight left the old state in place. The
+   same race made a falling input count only when it came 100 ps before the clock.
 
-The comparator samples rising and falling data at different moments
-   A rising input is taken up to 20 ps before the clock, a falling one only when it arrives at least
-   100 ps before. Each slow phase looks high for about 350 ps of its 540 ps period instead of 270 ps,
-   and above 360 ps a row has no leading column, so only 10 ps of margin is left at tt. The comparator
-   needs symmetric input thresholds, or the phase buffers' duty cycle must allow for the offset.
+The TSPC comparator could not be made symmetric
+   Two TSPC variants were tried at tt with a walking data edge. With the keeper removed and the input
+   stage clocked on both sides, the input node charged too slowly through its two series pfets, so
+   falling data needed more than 60 ps of setup. With an input inverter in front, rising data needed
+   more than 60 ps. The comparator is now a static master-slave flop with transmission gates and
+   clocked feedback, which regenerates a near-coincident sample in its master loop. With a 50 ps data
+   edge it takes rising data up to 37 ps and falling data up to 7 ps before the clock, and its output
+   settles 140 to 260 ps after the clock. The cell keeps the name tspc_cmp, and the specification's
+   TSPC comparators stay on the pending list.
 
 The fast trim moves the slow ring
    The fast trim current loads the shared vbn, so at slow code 29 the slow stage read 90.40, 90.17 and

@@ -4,6 +4,7 @@
 
 K = 12
 PHASES = 3
+FREEZE_EDGES = 4
 LAP_MODULUS = 4096
 MAX_LAPS = 63
 
@@ -12,82 +13,98 @@ class GarbledReading(ValueError):
     pass
 
 
-def plane_bits(plane):
-    """The nine plane bits, p0 first, from an integer word or a sequence of bits."""
-    if isinstance(plane, int):
-        if not 0 <= plane < 1 << 9:
-            raise GarbledReading(f"plane word {plane} is wider than 9 bits")
-        return [(plane >> n) & 1 for n in range(9)]
-    bits = [int(b) for b in plane]
-    if len(bits) != 9 or any(b not in (0, 1) for b in bits):
-        raise GarbledReading(f"plane {plane!r} is not nine bits")
-    return bits
+def catch_position(catch):
+    """(fast row, slow column) of the catch latches, or None for a pattern the rings cannot make.
 
-
-def leading_column(row):
-    """The slow window in which a fast edge landed: the set bit whose successor is clear."""
-    found = [m for m in range(PHASES) if row[m] and not row[(m + 1) % PHASES]]
-    if len(found) != 1:
-        raise GarbledReading(f"row {row} has no single leading column")
-    return found[0]
-
-
-def catch_position(plane):
-    """(fast row, slow column) of the catch, where two consecutive fast edges share a window."""
-    bits = plane_bits(plane)
-    leads = [leading_column(bits[PHASES * i:PHASES * i + PHASES]) for i in range(PHASES)]
-    rows = [i for i in range(PHASES) if leads[(i - 1) % PHASES] == leads[i]]
-    if len(rows) != 1:
-        raise GarbledReading(f"plane {bits} shows {len(rows)} catches")
-    return rows[0], leads[rows[0]]
-
-
-def edge_offsets(row, column):
-    """Slow and fast edge offsets of the catch within their laps.
-
-    The rings stop after the fast edge that follows the catch and the two slow edges that follow
-    the catch window, so each lap count already includes those edges.
+    A second latch can only follow the first one row and one column later, and the first is used.
     """
-    return (column + 2) % PHASES - 2, (row + 1) % PHASES - 1
+    bits = [(row, column) for row in range(PHASES) for column in range(PHASES)
+            if catch >> (PHASES * row + column) & 1]
+    if len(bits) == 1:
+        return bits[0]
+    if len(bits) == 2:
+        for (row, column), later in (bits, bits[::-1]):
+            if later == ((row + 1) % PHASES, (column + 1) % PHASES):
+                return row, column
+    return None
+
+
+def last_phase(levels):
+    """The phase that rose last in a frozen ring, or None when the levels show no single one."""
+    found = [p for p in range(PHASES) if levels >> p & 1 and not levels >> (p + 1) % PHASES & 1]
+    return found[0] if len(found) == 1 else None
+
+
+def edges_since_catch(row, column, phase_slow, phase_fast, freeze_edges=FREEZE_EDGES):
+    """Slow and fast edges between the catch and the freeze, or None if they do not fit.
+
+    The fast count lies in freeze_edges .. freeze_edges + 2, so its phase fixes it. The slow count
+    starts at the edge that opened the catch window, and the next slow edge follows the catch by
+    less than a step, so the slow ring makes as many edges as the fast ring or one more.
+    """
+    fast = freeze_edges + (phase_fast - row - freeze_edges) % PHASES
+    extra = (phase_slow - column - fast) % PHASES
+    if extra > 1:
+        return None
+    return fast + extra, fast
 
 
 class Decoder:
     """Keeps the previous reading and turns each new one into e = (t_fb - t_ref) / step."""
 
-    def __init__(self, k=K):
+    def __init__(self, k=K, freeze_edges=FREEZE_EDGES):
         self.k = k
+        self.freeze_edges = freeze_edges
         self.previous = None
 
-    def read(self, sign, plane, lap_slow, lap_fast, done=True, enable=True):
-        if not enable or not done:
-            self.previous = None
-            return 0, False
+    def read(self, sign, catch, phase_slow, phase_fast, lap_slow, lap_fast, done=True, enable=True):
+        if sign not in (0, 1):
+            raise GarbledReading(f"sign {sign} is not a bit")
+        if not 0 <= catch < 1 << PHASES * PHASES:
+            raise GarbledReading(f"catch word {catch} is wider than 9 bits")
+        for levels in (phase_slow, phase_fast):
+            if not 0 <= levels < 1 << PHASES:
+                raise GarbledReading(f"phase word {levels} is wider than 3 bits")
         for lap in (lap_slow, lap_fast):
             if not 0 <= lap < LAP_MODULUS:
                 raise GarbledReading(f"lap count {lap} is outside 12 bits")
-        try:
-            row, column = catch_position(plane)
-        except GarbledReading:
-            self.previous = None
-            return 0, False
-        current = (lap_slow, lap_fast, row, column)
+
+        current = self.position(catch, phase_slow, phase_fast, lap_slow, lap_fast)
+        if not enable or not done:
+            current = None
         previous, self.previous = self.previous, current
-        if previous is None:
+        if current is None or previous is None:
             return 0, False
 
         laps_slow = (lap_slow - previous[0]) % LAP_MODULUS
-        laps_fast = (lap_fast - previous[1]) % LAP_MODULUS
+        laps_fast = (lap_fast - previous[2]) % LAP_MODULUS
         if laps_slow > MAX_LAPS or laps_fast > MAX_LAPS:
             return 0, False
-        slow_now, fast_now = edge_offsets(row, column)
-        slow_before, fast_before = edge_offsets(previous[2], previous[3])
-        slow = PHASES * laps_slow + slow_now - slow_before
-        fast = PHASES * laps_fast + fast_now - fast_before
+        slow = PHASES * laps_slow + current[1] - previous[1]
+        fast = PHASES * laps_fast + current[3] - previous[3]
         magnitude = self.k * slow - (self.k - 1) * fast
-        return (magnitude if sign else -magnitude), True
+        e = magnitude if sign else -magnitude
+        return max(-2047, min(2047, e)), True
+
+    def position(self, catch, phase_slow, phase_fast, lap_slow, lap_fast):
+        """Laps and edge offsets of the catch, as (lap_slow, slow, lap_fast, fast), or None.
+
+        The edge count at the catch is 3 * lap + offset. The offsets drop freeze_edges, which
+        cancels between readings.
+        """
+        caught = catch_position(catch)
+        slow_phase, fast_phase = last_phase(phase_slow), last_phase(phase_fast)
+        if caught is None or slow_phase is None or fast_phase is None:
+            return None
+        edges = edges_since_catch(*caught, slow_phase, fast_phase, self.freeze_edges)
+        if edges is None:
+            return None
+        slow_edges, fast_edges = edges
+        return (lap_slow, slow_phase - (slow_edges - self.freeze_edges),
+                lap_fast, fast_phase - (fast_edges - self.freeze_edges))
 
 
-def decode_sequence(readings, k=K):
-    """e and valid for a list of (sign, plane, lap_slow, lap_fast) readings."""
-    decoder = Decoder(k)
+def decode_sequence(readings, k=K, freeze_edges=FREEZE_EDGES):
+    """e and valid for a list of (sign, catch, phase_slow, phase_fast, lap_slow, lap_fast) readings."""
+    decoder = Decoder(k, freeze_edges)
     return [decoder.read(*reading) for reading in readings]

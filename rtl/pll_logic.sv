@@ -11,7 +11,8 @@ module pll_logic #(
   parameter logic [11:0] RHO_ACQUIRE = 12'd367,
   parameter logic [11:0] MEDIUM_STEP = 12'd1067,
   parameter logic [5:0]  TRIM_SLOW = 6'd32,
-  parameter logic [7:0]  TRIM_FAST = 8'd128
+  parameter logic [7:0]  TRIM_FAST = 8'd128,
+  parameter int          FREEZE_EDGES = 4
 ) (
   input  logic        ref_clk,
   input  logic        fb_clk,
@@ -21,7 +22,9 @@ module pll_logic #(
 
   input  logic        tdc_done,
   input  logic        tdc_sign,
-  input  logic [8:0]  tdc_plane,
+  input  logic [8:0]  tdc_catch,
+  input  logic [2:0]  tdc_phase_slow,
+  input  logic [2:0]  tdc_phase_fast,
   input  logic [11:0] tdc_lap_slow,
   input  logic [11:0] tdc_lap_fast,
 
@@ -90,17 +93,21 @@ module pll_logic #(
       assign tdc_phase = code_sample;
       assign tdc_conversion = done_sample;
     end else begin : decoder
-      tdc_decode tdc_decode (
-        .clk      (ref_clk),
-        .rst_n    (reset_n),
-        .enable   (tdc_en),
-        .done     (tdc_done),
-        .sign     (tdc_sign),
-        .plane    (tdc_plane),
-        .lap_slow (tdc_lap_slow),
-        .lap_fast (tdc_lap_fast),
-        .e        (tdc_phase),
-        .valid    (tdc_conversion)
+      tdc_decode #(
+        .FREEZE_EDGES (FREEZE_EDGES)
+      ) tdc_decode (
+        .clk        (ref_clk),
+        .rst_n      (reset_n),
+        .enable     (tdc_en),
+        .done       (tdc_done),
+        .sign       (tdc_sign),
+        .catch      (tdc_catch),
+        .phase_slow (tdc_phase_slow),
+        .phase_fast (tdc_phase_fast),
+        .lap_slow   (tdc_lap_slow),
+        .lap_fast   (tdc_lap_fast),
+        .e          (tdc_phase),
+        .valid      (tdc_conversion)
       );
     end
   endgenerate

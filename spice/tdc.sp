@@ -1,14 +1,14 @@
 * two-dimensional gated-ring-oscillator Vernier TDC
 
 .subckt tdc vdd vss vbn tdc_en trim ref_clk fb_clk ts0 ts1 ts2 ts3 ts4 ts5
-+ tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 sign p0 p1 p2 p3 p4 p5 p6 p7 p8
++ tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 sign h0 h1 h2 h3 h4 h5 h6 h7 h8 ps0 ps1 ps2 pf0 pf1 pf2
 + ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11
 + lf0 lf1 lf2 lf3 lf4 lf5 lf6 lf7 lf8 lf9 lf10 lf11 done
 
-* front end, arbiter and plane capture
+* front end, arbiter, catch latches and phase read-out
 xfront vdd vss tdc_en trim ref_clk fb_clk q00 q01 q02 q10 q11 q12 q20 q21 q22
-+ qb00 qb01 qb02 qb10 qb11 qb12 qb20 qb21 qb22
-+ en_s en_s_b en_f en_f_b sign done p0 p1 p2 p3 p4 p5 p6 p7 p8 tdc_frontend
++ qb00 qb01 qb02 qb10 qb11 qb12 qb20 qb21 qb22 sq0 sq1 sq2 fq0 fq1 fq2
++ en_s en_s_b en_f en_f_b sign done h0 h1 h2 h3 h4 h5 h6 h7 h8 ps0 ps1 ps2 pf0 pf1 pf2 tdc_frontend
 
 * slow ring uses the upper six trim bits, fast ring all eight and the boost strap
 xslow vdd vss vbn en_s en_s_b vss vss vss ts0 ts1 ts2 ts3 ts4 ts5 sq0 sq1 sq2 gro

@@ -2,6 +2,7 @@ from sheet import Sheet, write_all
 
 GENERATOR = "xschem/gen/tdc.py"
 COLUMNS = 12
+ARM_LENGTH = 0.45
 
 
 # W=2 rather than 2.0, so the netlists keep their text
@@ -127,6 +128,10 @@ def gro():
                    note="trim lsb 0.31 uA, each bit twice the last by W/L" if i == 0 else None)
         block.nmos(f"s{i}", f"t{i}", "vss", 2 if i >= 6 else 1)
 
+    # the mirror keeps sinking while the ring is frozen, so a follower from vdd takes its current
+    block.nmos("vdd", "en_b", "vt", 1.36, 1.5,
+               note="freeze dummy: W/L holds vt 30 mV under its running mean, the gate area kicks vt down on restart")
+
     for node in "abc":
         block.wire(node, "1f", "ring wire")
     block.wire("vt", "2f", "starved rail wire")
@@ -140,29 +145,29 @@ def gro():
 def tspc_comparator():
     block = Block("tspc_cmp", "vdd vss", "clk d", "q qb")
 
-    block.pmos("a", "d", "vdd", 1.68, note="input stage, wide pull-up so a falling d settles fast")
-    block.pmos("x", "clk", "a", 1.68)
-    block.nmos("x", "d", "vss", 0.42)
+    block.inverter("clk", "clk_b", 0.84, 0.42, note="local clock complement")
 
-    block.inverter("clk", "clk_b", 0.42, 0.42,
-                   note="precharge from a delayed clock, so y rises only after the output stack is off")
-    block.inverter("clk_b", "clk_d", 0.42, 0.42)
-    block.pmos("y", "clk_d", "vdd", 0.42, 0.3)
-    block.nmos("y", "x", "b", 1, note="evaluate stack wide so y falls first")
-    block.nmos("b", "clk", "vss", 1)
-    block.pmos("y", "s", "vdd", 0.42,
-               note="keeper on y closes a loop with the output stage, so a marginal sample regenerates")
+    # master, transparent while clk is low
+    block.nmos("d", "clk_b", "m", 0.84, note="input gate: the same path for rising and falling data")
+    block.pmos("d", "clk", "m", 1.26)
+    block.inverter("m", "mb", 0.84, 0.42, note="master loop regenerates a near-coincident sample")
+    block.pmos("mf_p", "mb", "vdd", 0.42)
+    block.pmos("m", "clk_b", "mf_p", 0.42)
+    block.nmos("m", "clk", "mf_n", 0.42)
+    block.nmos("mf_n", "mb", "vss", 0.42)
 
-    block.pmos("s", "y", "vdd", 1.68, note="output stage strong enough to flip the latch")
-    block.nmos("s", "clk", "c", 0.84)
-    block.nmos("c", "y", "vss", 0.84)
-    block.inverter("s", "n", note="minimum latch regenerates a near-coincident sample")
-    block.inverter("n", "s", 0.42, 0.42)
-    block.inverter("n", "qb", note="output buffers off the latch")
-    block.inverter("qb", "q")
+    # slave, transparent while clk is high
+    block.nmos("mb", "clk", "s", 0.84, note="slave gate")
+    block.pmos("mb", "clk_b", "s", 1.26)
+    block.inverter("s", "q", 1.68, 0.84, note="output drives the front end's gates")
+    block.pmos("sf_p", "q", "vdd", 0.42)
+    block.pmos("s", "clk", "sf_p", 0.42)
+    block.nmos("s", "clk_b", "sf_n", 0.42)
+    block.nmos("sf_n", "q", "vss", 0.42)
+    block.inverter("q", "qb", 1.68, 0.84)
 
+    block.wire("m", "0.5f", "local wire")
     block.wire("s", "0.5f", "local wire")
-    block.wire("n", "0.5f", "local wire")
     block.wire("q", "2f", "wire to the front end")
     block.wire("qb", "2f", "wire to the front end")
     return block.finish()
@@ -203,8 +208,10 @@ def lap_counter():
 def frontend():
     planes = [f"q{i}{m}" for i in range(3) for m in range(3)]
     planes_b = [f"qb{i}{m}" for i in range(3) for m in range(3)]
-    block = Block("tdc_frontend", "vdd vss", " ".join(["tdc_en trim ref_clk fb_clk"] + planes + planes_b),
-                  "en_s en_s_b en_f en_f_b sign done " + " ".join(f"p{k}" for k in range(9)))
+    block = Block("tdc_frontend", "vdd vss",
+                  " ".join(["tdc_en trim ref_clk fb_clk"] + planes + planes_b + ["sq0 sq1 sq2 fq0 fq1 fq2"]),
+                  "en_s en_s_b en_f en_f_b sign done " + " ".join(f"h{k}" for k in range(9))
+                  + " ps0 ps1 ps2 pf0 pf1 pf2")
 
     # edge capture
     for name, clock in (("a", "ref_clk"), ("b", "fb_clk")):
@@ -248,61 +255,67 @@ def frontend():
     block.inverter("en_f_i", "en_f", 2.5, 1.25)
     block.inverter("en_f", "en_f_b", 2.5, 1.25)
 
-    # hit detector
+    # leading one of each row
     for i in range(3):
         for m in range(3):
             block.nor2(f"qb{i}{m}", f"q{i}{(m + 1) % 3}", f"lead{i}{m}", 1.68, 0.84,
                        note="leading one of each row: q(i,m) and not q(i,m+1)" if i == m == 0 else None)
-    for m in range(3):
-        block.inverted_majority(f"lead0{m}", f"lead1{m}", f"lead2{m}", f"col_b{m}", 2.52, 1.68,
-                                note="column majority: two fast edges in one slow window" if m == 0 else None)
-    block.nand3("col_b0", "col_b1", "col_b2", "hit", 2.52, 2.52)
-    block.inverter("hit", "hit_d1", 0.84, 0.42,
-                   note="hit must outlast two inverters, so a late comparator cannot stop a conversion")
-    block.inverter("hit_d1", "hit_d2", 0.84, 0.42)
 
-    # stop
-    for i, gate in enumerate(("hit", "hit_d2", "arm", "trim_b")):
-        block.pmos("stop_set_b", gate, "vdd", 0.84, note="stop when armed and not trimming" if i == 0 else None)
-    block.nmos("stop_set_b", "hit", "ss1", 1.68)
-    block.nmos("ss1", "hit_d2", "ss2", 1.68)
-    block.nmos("ss2", "arm", "ss3", 1.68)
-    block.nmos("ss3", "trim_b", "vss", 1.68)
-    block.nand2("stop_set_b", "stop_b", "stop", note="stop latch: a short hit still stops, arm falling releases it")
-    block.nand2("stop", "arm", "stop_b")
+    # catch latches, one a row and column, cleared at the start of each conversion
+    for i in range(3):
+        before = (i + 2) % 3
+        for m in range(3):
+            k = 3 * i + m
+            first = k == 0
+            block.nand3(f"lead{i}{m}", f"lead{before}{m}", "arm", f"set_b{k}", 0.84, 1.26,
+                        note="catch: this fast edge and the one before share slow window m" if first else None)
+            block.nand2(f"set_b{k}", f"h_b{k}", f"h{k}", 1.68, 1.68,
+                        note="held until the next conversion, read by the logic" if first else None)
+            block.nand2(f"h{k}", "clr_b", f"h_b{k}", 1.68, 1.68)
+    block.nand2("en_s", "dl4", "clr_b", note="clear while the slow ring runs and the plane is not armed")
 
-    # arm, dl5 is en_f delayed and dl4 its complement
+    # stop on the first catch
+    for g in range(3):
+        block.nand3(f"h_b{3 * g}", f"h_b{3 * g + 1}", f"h_b{3 * g + 2}", f"t{g}", 1.68, 1.26,
+                    note="any catch in a group of three" if g == 0 else None)
+
+    # stop_set_b = not (trim_b and (t0 or t1 or t2)), no stop while trimming
+    block.pmos("stop_set_b", "trim_b", "vdd", 1.68, note="any catch stops, unless trimming")
+    block.pmos("ss_p1", "t0", "vdd", 3.36)
+    block.pmos("ss_p2", "t1", "ss_p1", 3.36)
+    block.pmos("stop_set_b", "t2", "ss_p2", 3.36)
+    block.nmos("stop_set_b", "trim_b", "ss_n", 2.52)
+    for g in range(3):
+        block.nmos("ss_n", f"t{g}", "vss", 1.68)
+
+    block.nand2("stop_set_b", "stop_b", "stop", 1.68, 1.68,
+                note="stop latch, released when arm falls after the freeze")
+    block.nand2("stop", "arm", "stop_b", 3.36, 3.36)
+
+    # arm: dl5 is en_f delayed and dl4 its complement
     chain = "en_f"
-    for k in range(6):
-        block.inverter(chain, f"dl{k}", 0.84, 0.42, 0.6,
-                       note="arm delay, long L: three fast edges refresh the plane" if k == 0 else None)
+    for k in range(5):
+        block.inverter(chain, f"dl{k}", 0.84, 0.42, ARM_LENGTH,
+                       note="arm delay, long L: every row samples once before a catch counts" if k == 0 else None)
         chain = f"dl{k}"
-    block.nor2("dl4", "hit", "arm_set", note="arm rises only while hit is low, so a stale hit never stops")
-    block.nor2("arm_set", "arm", "arm_b")
-    block.nor2("dl4", "arm_b", "arm")
+    block.inverter("dl4", "arm", 0.84, 0.42)
 
-    block.nand3("stop_b", "trim_b", "tdc_en", "rst", note="latch reset, held while stop_b is low")
+    block.nand3("stop_b", "trim_b", "tdc_en", "rst", note="edge latch reset, held while stop_b is low")
     block.inverter("rst", "rst_b")
 
     block.nand2("trim", "w_b", "win_b", note="done: set by stop or a closed window, cleared by en_s")
     block.nand3("stop_b", "win_b", "done_b", "done")
     block.nand2("done", "en_s_b", "done_b")
 
-    # plane capture
-    block.inverter("done", "cap_b", note="plane capture closes just after done")
-    block.inverter("cap_b", "cap")
-    for k in range(9):
-        i, m = divmod(k, 3)
-        block.pmos(f"pl{k}_a", f"q{i}{m}", "vdd", 0.84,
-                   note="capture latch, dynamic for one reference cycle" if k == 0 else None)
-        block.pmos(f"pl{k}", "cap", f"pl{k}_a", 0.84)
-        block.nmos(f"pl{k}", "cap_b", f"pl{k}_c", 0.42)
-        block.nmos(f"pl{k}_c", f"q{i}{m}", "vss", 0.42)
-        block.inverter(f"pl{k}", f"p{k}")
+    # frozen ring phases for the logic
+    for ring in "sf":
+        for k in range(3):
+            block.inverter(f"{ring}q{k}", f"{ring}r{k}", 0.84, 0.42,
+                           note="phase read-out, one small load on every ring phase" if ring == "s" and k == 0 else None)
+            block.inverter(f"{ring}r{k}", f"p{ring}{k}", 0.84, 0.42)
 
     for net in ("en_s", "en_s_b", "en_f", "en_f_b"):
         block.wire(net, "8f", "enable wire to the ring")
-    block.wire("hit", "3f", "detector wire")
     block.wire("stop_b", "3f", "stop wire")
     block.wire("rst_b", "3f", "latch reset wire")
     block.wire("a", "2f", "latch wire")
@@ -310,7 +323,9 @@ def frontend():
     block.wire("done", "5f", "done wire")
     block.wire("sign", "3f", "output wire")
     for k in range(9):
-        block.wire(f"p{k}", "3f", "output wire")
+        block.wire(f"h{k}", "3f", "output wire")
+    for name in ("ps0", "ps1", "ps2", "pf0", "pf1", "pf2"):
+        block.wire(name, "3f", "output wire")
     return block.finish()
 
 
