@@ -27,7 +27,7 @@ TARGET_HZ = 3.2e9
 TARGET_STEPS = 8
 INITIAL_STEPS = 6
 LOCK_TOLERANCE = 2
-SETTLING_STOP = 1.3e-6
+SETTLING_STOP = 1.0e-6
 REFERENCE_START = 2e-9
 REFERENCE_EDGE = 50e-12
 INDUCTANCE = 1.1e-9
@@ -171,7 +171,8 @@ def check_tdc(step, trim):
     """Stop before a long run when the transistor TDC cannot convert near the lock point in time."""
     tdc = importlib.import_module("tdc")
     interval = (TARGET_STEPS + INITIAL_STEPS) * step
-    tdc.check_conversions(interval, trim[0], trim[1], step=step)
+    _, offset = tdc.check_conversions(interval, trim[0], trim[1], step=step)
+    print(f"# tdc check at {interval * 1e12:.0f} ps: offset {offset:+.2f} steps", file=sys.stderr)
 
 
 def logic_parameters(fit, step, trim):

@@ -18,7 +18,7 @@ SLOW_BITS = 6
 FAST_BITS = 8
 TRIM_OPEN = 0.5e-9
 TRIM_WINDOW = 2.8e-9
-TRIM_START = ((20, 64), (56, 224))
+TRIM_START = ((36, 192), (56, 248))
 TRIM_SETTLE = 0.4e-9
 TRIM_RUNS = 7
 CONVERSION_PERIOD = 5e-9
@@ -81,16 +81,22 @@ wrdata {data_file} {' '.join(f'v({v})' for v in vectors)}
 """
 
 
-def ring_delays(time, slow_phase, fast_phase, start, stop):
-    """Stage delays of both rings from the rising edges of one phase each, fitted over [start, stop]."""
+def ring_delays(time, slow_phases, fast_phases, start, stop):
+    """Stage delays of both rings from the rising edges of all three phases, fitted over [start, stop].
+
+    Consecutive rising edges of a ring are two stage delays apart, and a fit over whole laps averages
+    out the stages' mismatch.
+    """
     delays = []
-    for wave in (slow_phase, fast_phase):
-        rising = edges(time, wave, 0.5 * ngspice.corner()["vdd"], "rise")
+    for phases in (slow_phases, fast_phases):
+        rising = np.sort(np.concatenate([edges(time, wave, 0.5 * ngspice.corner()["vdd"], "rise")
+                                         for wave in phases]))
         rising = rising[(rising >= start) & (rising <= stop)]
-        if rising.size < 4:
+        rising = rising[:rising.size - rising.size % 3]
+        if rising.size < 6:
             raise BenchError(f"only {rising.size} ring edges in the trim window")
-        period = np.polyfit(np.arange(rising.size), rising, 1)[0]
-        delays.append(period / 6)
+        spacing = np.polyfit(np.arange(rising.size), rising, 1)[0]
+        delays.append(spacing / 2)
     return delays
 
 
@@ -99,11 +105,13 @@ def trim_window(slow, fast, name):
     directory = ngspice.workdir()
     data = directory / f"{name}.txt"
     stop = TRIM_OPEN + TRIM_WINDOW
+    phases = [f"xtdc.{ring}q{k}" for ring in "sf" for k in range(3)]
     text = deck(f"tdc trim window, slow {slow}, fast {fast}", slow, fast, [TRIM_OPEN], [], True, stop,
-                ["xtdc.sq0", "xtdc.fq0"], data.name, high=0.5 * TRIM_WINDOW)
+                phases, data.name, high=0.5 * TRIM_WINDOW)
     ngspice.run(text, name, directory)
-    wave = ngspice.read_wrdata(data, ["slow", "fast"])
-    return ring_delays(wave["time"], wave["slow"], wave["fast"], TRIM_OPEN + TRIM_SETTLE, stop)
+    wave = ngspice.read_wrdata(data, phases)
+    return ring_delays(wave["time"], [wave[v] for v in phases[:3]], [wave[v] for v in phases[3:]],
+                       TRIM_OPEN + TRIM_SETTLE, stop)
 
 
 def secant_code(tried, target, bits):
@@ -199,7 +207,12 @@ def convert(intervals, slow, fast, name="conversions"):
 
 
 def check_conversions(interval, slow, fast, count=4, deadline=4.5e-9, step=None):
-    """Raises RuntimeError unless COUNT conversions at one interval end in time and decode to it."""
+    """Raises RuntimeError unless COUNT conversions at one interval end in time and decode alike.
+
+    Repeated readings of one interval may differ by the two steps of first-order shaping. Their mean
+    may sit off the interval by the TDC's offset, but by less than half a slow window, since a catch
+    decoded in the wrong window reads k - 1 steps away. Returns the readings and the offset in steps.
+    """
     step = STEP_NOMINAL if step is None else step
     directory = ngspice.workdir()
     name = f"check_{round(interval * 1e12)}ps"
@@ -238,11 +251,16 @@ def check_conversions(interval, slow, fast, count=4, deadline=4.5e-9, step=None)
             raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n}: {error}") from error
 
     expected = interval / step
+    values = []
     for n, (value, valid) in enumerate(decode(readings)[1:], start=1):
-        if not valid or abs(value - expected) > 2:
+        if not valid or np.sign(value) != np.sign(expected):
             raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n} reads "
                                f"{value if valid else 'invalid'} against {expected:.1f} steps")
-    return readings
+        values.append(value)
+    mean = float(np.mean(values))
+    if max(values) - min(values) > 2 or abs(mean - expected) > K / 2:
+        raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: readings {values} against {expected:.1f} steps")
+    return readings, mean - expected
 
 
 def decode(readings):

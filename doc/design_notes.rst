@@ -111,6 +111,46 @@ The TSPC comparator could not be made symmetric
    settles 140 to 260 ps after the clock. The cell keeps the name tspc_cmp, and the specification's
    TSPC comparators stay on the pending list.
 
+The starved rail collapsed while the rings were frozen
+   The mirror kept sinking current with the footers off, so vt fell to a few mV, and after an 8 ns
+   freeze the slow ring's first laps ran 529, 563 and 583 ps against 643 ps. Inside a conversion the
+   slow ring's edge spacing rose from 160 to 200 ps and the fast ring's from 157 to 174 ps, and
+   readings missed by up to 5 steps. A follower from vdd gated by en_b (W 1.36 µm, L 1.5 µm) now
+   carries the mirror current while the ring is frozen and holds vt about 30 mV under its running
+   mean. Its gate area kicks vt down at restart by about the amount that the first lap needs. After
+   the fix the first five laps are within 0.43 % of the steady period at tt at the 10 ns freeze point,
+   and within 1.15 % over 16 freeze points. At ss and ff with the tt codes the worst lap is still 3.6
+   to 5.9 % off, because the follower's vt moves twice as much across corners as the ring's own.
+
+The trim had measured the rings inside that transient
+   With vt held, slow code 29 gives 103 ps a stage, not 90 ps, because the trim windows had been timing
+   rings that were still recovering from the collapsed rail. The trim now fits the rising edges of all
+   three phases of each ring, since a slow ring at the low codes gives too few edges of one phase in
+   the 2.4 ns window. At tt it settles at slow code 48 and fast code 235.
+
+A frozen ring coasted to a fixed state
+   en_b followed en through one more inverter and the freeze dummy's gate, about 130 ps late, so the
+   headers stayed on after the footers were off and the rising transitions ran on. Every ring stopped
+   in the same state, the first edge after a restart came about 370 ps after the enable whatever the
+   state at the freeze, and the residue that first-order noise shaping needs was lost. en and en_b are
+   now each two stages from the enable gate, one of them an always-on pass gate, and they cross within
+   a few ps. After the fix the first edge after a restart comes 154 to 357 ps after the enable,
+   following the frozen state.
+
+The rings run on for one edge after the enable falls
+   The decoder had assumed four to six fast edges between the catching edge and the freeze. Counted in
+   the waveforms at tt, the rings made six or seven, because an edge already in the phase buffers
+   completes after the freeze. ``FREEZE_EDGES`` is 5 at tt, which puts six and seven inside the
+   decoder's window of three.
+
+The fast ring started late
+   The fast enable falls through three series nfets of 1.26 µm, the slow enable through two of 1.68 µm,
+   so the fast ring started about 110 ps later than the interval, 7 steps. The three are now 2.52 µm
+   wide. At tt the enables then open 140 ps apart for a 120 ps interval and 147 ps apart for -150 ps.
+   The readings still sit about 3 steps under the interval, and within 20 ps of zero the sign from the
+   arbiter and the magnitude from the rings disagree. The loop locks 8 steps from zero, where neither
+   matters, but both are TDC errors that the tdc rows will see.
+
 The fast trim moves the slow ring
    The fast trim current loads the shared vbn, so at slow code 29 the slow stage read 90.40, 90.17 and
    89.90 ps at fast codes 180, 152 and 147. The trim now searches both codes together with secant steps

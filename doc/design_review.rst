@@ -142,3 +142,114 @@ Second reading of the plan
      - A configuration of kind analog for the rings and comparators, with tdc_step and tdc_dnl taken
        from its extracted netlist.
      - Not built yet (``tdc_layout``).
+
+Review of the first loop
+------------------------
+
+The first landing was read again, with its netlists, benches, logic and the first whole sign-off run,
+and the revised plan was given to a second reader. The TDC findings below are the ones the first
+closed loop needs, and they are mended first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The comparators resolve 230 to 310 ps after their clock, later than the stop window the decoder
+       assumed, so conversions ended 3.3 to 8 ns after the earlier edge.
+     - serious
+     - A catch latch for each row and column, the first one freezes both rings, and the decoder works
+       from the latched catch and the frozen state.
+     - tests/test_tdc_code.py and tests/test_tdc_rtl.py (every catch position, every catch-to-freeze
+       delay of the window, twin and RTL bit for bit). The conversion check of the loop and cycles
+       benches at tt, where conversions end 2.4 to 4.7 ns after the earlier edge.
+   * - R12
+     - The starved rail falls to a few mV while a ring is frozen, and the first laps after a restart
+       run 16 % and 11 % short.
+     - serious
+     - A follower from vdd gated by en_b carries the mirror current while the ring is frozen. en and en_b
+       now switch together, so a frozen ring keeps its state.
+     - A hand run at tt, first five laps within 0.43 % after an 8 ns freeze (design notes). The
+       restart bench and the corners are pending (``gro_restart``, ``thoroughlock:spec:tdc_step``).
+   * - R13
+     - The slow ring reaches only 103 ps a stage at ss_hot at full code.
+     - serious
+     - Ring sized for 80 ps a stage at ss_hot, then trimmed down.
+     - Not done yet (``thoroughlock:spec:tdc_step``, ``tdc_range``).
+   * - R14
+     - The trim DAC's low bits are not binary, and the fast code moves the slow ring through vbn.
+     - serious
+     - Unit-device bits, a mirror leg for each ring, a 2-bit range band.
+     - Not done yet (``trim_dac``). The bench's trim searches both codes together meanwhile.
+   * - R15
+     - The ÷8 Johnson ring has a second cycle with 25 % pulses.
+     - serious
+     - A correction gate and a test that enumerates all 16 states.
+     - Not done yet (``postdiv_johnson``).
+   * - R16
+     - The comparator takes rising and falling data at moments 120 ps apart.
+     - serious
+     - A static master-slave comparator. With a 50 ps data edge it takes rising data up to 37 ps and
+       falling data up to 7 ps before the clock at tt.
+     - A walking-edge run at tt (design notes). The runs at three corners are pending
+       (``tspc_comparator``).
+   * - R17
+     - DNL by code density would cost about nine CPU hours a mismatch sample.
+     - serious
+     - DNL from the plane's thresholds and a coarse conversion sweep.
+     - Not built yet (``thoroughlock:spec:tdc_dnl``).
+   * - R18
+     - The logic misses its clock at the slow corner by up to 16.5 ns.
+     - serious
+     - Whole-period pipeline stages, fast adders, gains as a mantissa and a shift, the real latency in
+       the gain computation.
+     - Not done yet (``flow``, ``thoroughlock:spec:setup_slack``).
+   * - R19
+     - The divider's 1.43 to 2.22 ns restart lag makes relock 2.3 to 3.4 µs.
+     - serious
+     - A divider preload computed from the first conversion after a restart.
+     - Not built yet (``sequencer``, ``standby``).
+   * - R20
+     - Lock benches at three corners would take CI to about nine CPU hours.
+     - serious
+     - KLU for every transient, the TDC decks at a 20 ps maximum step, a settling run of 1.0 µs, and
+       every bench printing its CPU seconds.
+     - The ``cpu_s`` figure of every bench in the sign-off run.
+   * - R21
+     - The restart lag starts band search at the TDC's positive limit.
+     - serious
+     - Search restarts with a fixed preload near -2 ns, and an out-of-range trial is decided by its sign.
+     - Not built yet (``band_search``).
+   * - R22
+     - Counting edges from catch to freeze modulo three aliases by 33 steps.
+     - serious
+     - The frozen phase levels give each ring's count at the freeze, and the catch fixes the count at the
+       catch within a window of three fast edges (``FREEZE_EDGES``). A slow count outside its two
+       possible values reads invalid.
+     - tests/test_tdc_code.py, with a freeze three edges late that must decode wrong or invalid.
+   * - R23
+     - A whole-cycle preload leaves relock over 2 µs after a warm wake.
+     - serious
+     - A second restart with the preload from the latest conversion.
+     - Not built yet (``standby``).
+   * - R24
+     - A reference lost during standby hangs the wake.
+     - serious
+     - The divider runs free from DCO start, so the watchdog raises the flag.
+     - Not built yet (``loss_of_reference``).
+   * - R25
+     - A 4-bit gain mantissa spends the peaking margin.
+     - minor
+     - A 5-bit mantissa.
+     - Not built yet (``calibrations``).
+   * - R26
+     - Smaller netlist findings (bias resistor, tail current spread, buffer standby current, MIM bottom
+       plates, size notes).
+     - minor
+     - To be mended block by block.
+     - Not done yet (``review_minor``).

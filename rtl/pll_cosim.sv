@@ -14,7 +14,7 @@ module pll_cosim #(
   parameter logic [11:0] MEDIUM_STEP = 12'd1067,
   parameter logic [5:0]  TRIM_SLOW = 6'd32,
   parameter logic [7:0]  TRIM_FAST = 8'd128,
-  parameter int          FREEZE_EDGES = 4
+  parameter int          FREEZE_EDGES = 5
 ) (
   input  logic [31:0] control,
   input  logic [31:0] laps,

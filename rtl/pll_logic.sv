@@ -12,7 +12,7 @@ module pll_logic #(
   parameter logic [11:0] MEDIUM_STEP = 12'd1067,
   parameter logic [5:0]  TRIM_SLOW = 6'd32,
   parameter logic [7:0]  TRIM_FAST = 8'd128,
-  parameter int          FREEZE_EDGES = 4
+  parameter int          FREEZE_EDGES = 5
 ) (
   input  logic        ref_clk,
   input  logic        fb_clk,

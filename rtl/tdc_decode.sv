@@ -1,6 +1,6 @@
 module tdc_decode #(
   parameter int K = 12,
-  parameter int FREEZE_EDGES = 4
+  parameter int FREEZE_EDGES = 5
 ) (
   input  logic               clk,
   input  logic               rst_n,

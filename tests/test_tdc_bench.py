@@ -17,19 +17,25 @@ def square(time, period, delay=0.0):
     return np.where(((time - delay) / period) % 1.0 < 0.5, 1.8, 0.0)
 
 
+def phases(time, period, delay=0.0):
+    """The three rising-edge phases of a ring, each a third of a period after the one before."""
+    return [square(time, period, delay + k * period / 3) for k in range(3)]
+
+
 def test_ring_delays_known_periods_both_orders():
     time = np.arange(0, 4e-9, 0.5e-12)
-    slow, fast = tdc.ring_delays(time, square(time, 540e-12), square(time, 495e-12, 30e-12), 0.5e-9, 3.9e-9)
+    slow, fast = tdc.ring_delays(time, phases(time, 540e-12), phases(time, 495e-12, 30e-12), 0.5e-9, 3.9e-9)
     assert slow == pytest.approx(90e-12, rel=2e-3)
     assert fast == pytest.approx(82.5e-12, rel=2e-3)
-    fast, slow = tdc.ring_delays(time, square(time, 495e-12), square(time, 540e-12), 0.5e-9, 3.9e-9)
+    fast, slow = tdc.ring_delays(time, phases(time, 495e-12), phases(time, 540e-12), 0.5e-9, 3.9e-9)
     assert (slow, fast) == (pytest.approx(90e-12, rel=2e-3), pytest.approx(82.5e-12, rel=2e-3))
 
 
 def test_ring_delays_stopped_ring_fails():
     time = np.arange(0, 4e-9, 0.5e-12)
+    stopped = [np.zeros_like(time)] * 3
     with pytest.raises(tdc.BenchError):
-        tdc.ring_delays(time, square(time, 540e-12), np.zeros_like(time), 0.5e-9, 3.9e-9)
+        tdc.ring_delays(time, phases(time, 540e-12), stopped, 0.5e-9, 3.9e-9)
 
 
 def model_rings(slow_delay, fast_delay):

@@ -12,7 +12,7 @@ from test_tdc_code import ideal_readings, sweep
 ROOT = Path(__file__).resolve().parent.parent
 
 BENCH = """`timescale 1ns/1ps
-module bench #(parameter int FREEZE_EDGES = 4);
+module bench #(parameter int FREEZE_EDGES = 5);
   logic clk = 1'b0, rst_n = 1'b0, enable, done, sign;
   logic [8:0] catch;
   logic [2:0] phase_slow, phase_fast;

@@ -246,14 +246,20 @@ def frontend():
     block.pmos("en_f_i", "b", "ef_x", 3.36)
     block.pmos("en_f_i", "stop_b", "ef_x", 3.36)
     block.nmos("en_f_i", "w", "vss", 0.84)
-    block.nmos("en_f_i", "a", "ef_y", 1.26)
-    block.nmos("ef_y", "b", "ef_z", 1.26)
-    block.nmos("ef_z", "stop_b", "vss", 1.26)
+    block.nmos("en_f_i", "a", "ef_y", 2.52, note="three in series, as wide as the slow enable's two")
+    block.nmos("ef_y", "b", "ef_z", 2.52)
+    block.nmos("ef_z", "stop_b", "vss", 2.52)
 
-    block.inverter("en_s_i", "en_s", 2.5, 1.25, note="enable drivers, three ring switches each")
-    block.inverter("en_s", "en_s_b", 2.5, 1.25)
-    block.inverter("en_f_i", "en_f", 2.5, 1.25)
-    block.inverter("en_f", "en_f_b", 2.5, 1.25)
+    # enable drivers: en and en_b each two stages from en_x_i, so headers and footers switch together
+    # and a frozen ring keeps its state; the pass gate stands in for an inverter's delay
+    for ring in "sf":
+        block.nmos(f"en_{ring}_p", "vdd", f"en_{ring}_i", 1.68,
+                   note="always-on pass gate, matched to the inverter of the en_b path" if ring == "s" else None)
+        block.pmos(f"en_{ring}_p", "vss", f"en_{ring}_i", 3.36)
+        block.inverter(f"en_{ring}_p", f"en_{ring}", 3.36, 1.68)
+        block.inverter(f"en_{ring}_i", f"en_{ring}_n", 3.36, 1.68)
+        block.inverter(f"en_{ring}_n", f"en_{ring}_b", 5.04, 2.52,
+                       note="wider: en_b also drives the freeze dummy's gate" if ring == "s" else None)
 
     # leading one of each row
     for i in range(3):
@@ -272,12 +278,12 @@ def frontend():
             block.nand2(f"set_b{k}", f"h_b{k}", f"h{k}", 1.68, 1.68,
                         note="held until the next conversion, read by the logic" if first else None)
             block.nand2(f"h{k}", "clr_b", f"h_b{k}", 1.68, 1.68)
-    block.nand2("en_s", "dl4", "clr_b", note="clear while the slow ring runs and the plane is not armed")
+    block.nand2("en_s", "dl2", "clr_b", note="clear as the slow ring starts, until armed")
 
     # stop on the first catch
     for g in range(3):
-        block.nand3(f"h_b{3 * g}", f"h_b{3 * g + 1}", f"h_b{3 * g + 2}", f"t{g}", 1.68, 1.26,
-                    note="any catch in a group of three" if g == 0 else None)
+        block.nand3(f"set_b{3 * g}", f"set_b{3 * g + 1}", f"set_b{3 * g + 2}", f"t{g}", 1.68, 1.26,
+                    note="any catch in a group of three, taken before its latch to stop sooner" if g == 0 else None)
 
     # stop_set_b = not (trim_b and (t0 or t1 or t2)), no stop while trimming
     block.pmos("stop_set_b", "trim_b", "vdd", 1.68, note="any catch stops, unless trimming")
@@ -292,13 +298,15 @@ def frontend():
                 note="stop latch, released when arm falls after the freeze")
     block.nand2("stop", "arm", "stop_b", 3.36, 3.36)
 
-    # arm: dl5 is en_f delayed and dl4 its complement
-    chain = "en_f"
-    for k in range(5):
+    # arm: en_s delayed, and dl2 its complement. The frozen plane never shows a catch, since the
+    # freeze comes six or seven fast edges after one and the next is twelve away, so the latches need
+    # only a short clear at the start
+    chain = "en_s"
+    for k in range(3):
         block.inverter(chain, f"dl{k}", 0.84, 0.42, ARM_LENGTH,
-                       note="arm delay, long L: every row samples once before a catch counts" if k == 0 else None)
+                       note="arm delay, long enough to clear the latches" if k == 0 else None)
         chain = f"dl{k}"
-    block.inverter("dl4", "arm", 0.84, 0.42)
+    block.inverter("dl2", "arm", 0.84, 0.42)
 
     block.nand3("stop_b", "trim_b", "tdc_en", "rst", note="edge latch reset, held while stop_b is low")
     block.inverter("rst", "rst_b")
