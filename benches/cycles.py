@@ -157,14 +157,14 @@ def reference_times(fits, probe):
     steady = np.nonzero(counts == loop.RATIO)[0]
     if steady.size == 0:
         raise measure.MeasureError("the probe run has no divided period of 32 DCO cycles")
-    lead = (loop.TARGET_STEPS + INITIAL_STEPS) * fits.tdc_step + fits.reference_delay
+    lead = (fits.lock_point() + INITIAL_STEPS) * fits.tdc_step + fits.reference_delay
     first = feedback[steady[0] + 1] - lead
     if first - 0.5 / loop.REFERENCE_HZ < 2e-9:
         raise measure.MeasureError("the DCO settles too early for the reference to initialise the logic")
     return first + np.arange(CYCLES + 2) / loop.REFERENCE_HZ
 
 
-def right_cycles(run, step, preset_units):
+def right_cycles(run, step, preset_units, lock_point):
     """Cycles with exactly 32 DCO edges in the divided period and a fine correction against the error.
 
     Conversions 1 to CYCLES are judged, as conversion 0 closes a period that began at start-up. An
@@ -185,7 +185,7 @@ def right_cycles(run, step, preset_units):
         counted = measure.counts_between(run["dco"], feedback[closing - 1:closing + 1])[0] == loop.RATIO
         after = reference[n + 1] + 0.5 / loop.REFERENCE_HZ
         correction = np.interp(after, run["time"], run["fine"]) - preset_units
-        error = errors[n] - loop.TARGET_STEPS
+        error = errors[n] - lock_point
         clear = abs(correction) >= 0.5 and abs(error) >= 0.5
         opposed = clear and np.sign(correction) == -np.sign(error)
         right += int(counted and opposed)
@@ -196,8 +196,8 @@ def main():
     directory = ngspice.workdir() / "cycles"
     fit = dco.fit()
     step, trim = loop.tdc_fit()
-    loop.check_tdc(step, trim)
-    fits = loop.Fits(fit, 0.0, 0.0, loop.reference_delay(directory / "reference"), step, trim)
+    offset = loop.check_tdc(step, trim)
+    fits = loop.Fits(fit, 0.0, 0.0, loop.reference_delay(directory / "reference"), step, trim, tdc_offset=offset)
     fits.logic = loop.logic_parameters(fit, step, trim)
     library = loop.logic_library(directory / "logic", fits, behavioural_tdc=False)
 
@@ -207,7 +207,7 @@ def main():
     stop = rises[-1] + 0.5 / loop.REFERENCE_HZ
     ngspice.run(deck(fits, library, rises, stop), "cycles", directory / "run", 7200)
 
-    right = right_cycles(read(directory / "run"), step, fits.logic["PRESET_FINE"] / 64)
+    right = right_cycles(read(directory / "run"), step, fits.logic["PRESET_FINE"] / 64, fits.lock_point())
     print(f"right_cycles = {right}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0

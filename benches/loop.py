@@ -124,6 +124,11 @@ class Fits:
     tdc_step: float
     tdc_trim: tuple
     logic: dict = field(default_factory=dict)
+    tdc_offset: float = 0.0
+
+    # the interval, in steps, at which the TDC reads the loop's target
+    def lock_point(self):
+        return TARGET_STEPS - self.tdc_offset
 
 
 # block fits at the corner
@@ -168,11 +173,15 @@ def tdc_fit():
 
 
 def check_tdc(step, trim):
-    """Stop before a long run when the transistor TDC cannot convert near the lock point in time."""
+    """The TDC's offset in steps at the lock point.
+
+    Stops before a long run when the transistor TDC cannot convert there in time.
+    """
     tdc = importlib.import_module("tdc")
-    interval = (TARGET_STEPS + INITIAL_STEPS) * step
+    interval = TARGET_STEPS * step
     _, offset = tdc.check_conversions(interval, trim[0], trim[1], step=step)
     print(f"# tdc check at {interval * 1e12:.0f} ps: offset {offset:+.2f} steps", file=sys.stderr)
+    return offset
 
 
 def logic_parameters(fit, step, trim):
@@ -357,7 +366,7 @@ def first_reference(fits):
 
 def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
     vdd = ngspice.corner()["vdd"]
-    first_feedback = first_reference(fits) + (TARGET_STEPS + INITIAL_STEPS) * fits.tdc_step
+    first_feedback = first_reference(fits) + (fits.lock_point() + INITIAL_STEPS) * fits.tdc_step
     tdc = []
     if transistor_tdc:
         trims = " ".join([*(f"ts{i}" for i in range(6)), *(f"tf{i}" for i in range(8))])
@@ -430,13 +439,15 @@ def settle(fits, directory):
 def main():
     directory = ngspice.workdir() / "loop"
     fits = fit_blocks(directory)
-    check_tdc(fits.tdc_step, fits.tdc_trim)
+    fits.tdc_offset = check_tdc(fits.tdc_step, fits.tdc_trim)
     runs = settle(fits, directory)
     errors, flags = runs["transistor"]
     model_errors, _ = runs["model"]
     count = min(errors.size, model_errors.size)
-    lock = measure.lock_cycles(errors, flags, TARGET_STEPS, LOCK_TOLERANCE)
-    mismatch = measure.step_mismatch(errors[:count], model_errors[:count], TARGET_STEPS)
+    # the transistor TDC's offset, fitted by its check at this corner, moves the lock point; the
+    # behavioural TDC of the model has none
+    lock = measure.lock_cycles(errors, flags, fits.lock_point(), LOCK_TOLERANCE)
+    mismatch = measure.step_mismatch(errors[:count] + fits.tdc_offset, model_errors[:count], TARGET_STEPS)
     print(f"settle_lock_cycles = {lock}")
     print(f"step_mismatch_pct = {mismatch:.1f}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")

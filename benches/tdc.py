@@ -21,8 +21,8 @@ TRIM_WINDOW = 2.8e-9
 TRIM_START = ((36, 192), (56, 248))
 TRIM_SETTLE = 0.4e-9
 TRIM_RUNS = 7
-CONVERSION_PERIOD = 5e-9
-SHORT_PERIOD = 4e-9
+CONVERSION_PERIOD = 8e-9
+SHORT_PERIOD = 6e-9
 REFERENCE_PERIOD = 10e-9
 STEP_NOMINAL = 2 * TAU_SLOW / K
 EDGE = 50e-12
@@ -190,7 +190,7 @@ def conversion_period(interval):
 def convert(intervals, slow, fast, name="conversions"):
     """Readings for a train of intervals t_fb - t_ref, one conversion each period.
 
-    Intervals under 0.7 ns get a shorter period, as their conversions should end within 3.5 ns.
+    Intervals under 0.7 ns get a shorter period, as their conversions end within 5 ns.
     """
     directory = ngspice.workdir()
     data = directory / f"{name}.txt"
@@ -230,15 +230,17 @@ def check_conversions(interval, slow, fast, count=4, deadline=4.5e-9, step=None)
     time = wave["time"]
 
     clock_edges = [edges(time, wave[clock], 0.5 * vdd, "rise") for clock in ("ref_clk", "fb_clk")]
-    earliest = []
+    earliest, samples = [], []
     for ref, fb in zip(ref_times, fb_times):
         buffered = [found[found > source] for found, source in zip(clock_edges, (ref, fb))]
         if any(found.size == 0 for found in buffered):
             raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: a clock edge is missing after {ref * 1e9:.1f} ns")
         earliest.append(min(found[0] for found in buffered))
+        # the logic samples on ref_clk's falling edge, half a period after the buffered edge
+        samples.append(buffered[0][0] + 0.5 * REFERENCE_PERIOD)
     done = edges(time, wave["done"], 0.5 * vdd, "rise")
     readings = []
-    for n, (edge, ref) in enumerate(zip(earliest, ref_times)):
+    for n, (edge, sample) in enumerate(zip(earliest, samples)):
         ended = done[(done > edge) & (done < edge + deadline)]
         if ended.size == 0:
             late = done[done > edge]
@@ -246,7 +248,7 @@ def check_conversions(interval, slow, fast, count=4, deadline=4.5e-9, step=None)
             raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n} ended {when} after the "
                                f"earlier edge, the limit is {deadline * 1e9:.2f} ns")
         try:
-            readings.append(read_outputs(wave, ref + 0.5 * REFERENCE_PERIOD))
+            readings.append(read_outputs(wave, sample))
         except BenchError as error:
             raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n}: {error}") from error
 

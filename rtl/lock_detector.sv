@@ -12,8 +12,9 @@ module lock_detector (
   logic [4:0] count;
   logic [1:0] misses;
 
-  assign in_window = update && error >= -9'sd4 && error <= 9'sd4;
+  assign in_window = error >= -9'sd4 && error <= 9'sd4;
 
+  // a conversion that did not decode is no evidence either way, so it neither counts nor misses
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count <= '0;
@@ -23,6 +24,7 @@ module lock_detector (
       count <= '0;
       misses <= '0;
       lock <= 1'b0;
+    end else if (!update) begin
     end else if (in_window) begin
       misses <= '0;
       if (count == 5'd31)

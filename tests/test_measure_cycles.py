@@ -12,6 +12,7 @@ from model.measure import MeasureError  # noqa: E402
 STEP = 15e-12
 DCO_PERIOD = 10e-9 / 32
 PRESET = 33.0
+TARGET = 8.0
 EDGES = cycles.CYCLES + 2
 
 
@@ -33,44 +34,51 @@ def run(offsets, corrections, drop=None, extra=None):
 
 def test_all_right():
     data = run([4] * EDGES, [-3] * (EDGES - 1))
-    assert cycles.right_cycles(data, STEP, PRESET) == cycles.CYCLES
+    assert cycles.right_cycles(data, STEP, PRESET, TARGET) == cycles.CYCLES
 
 
 def test_wrong_sign_is_never_right():
     data = run([4] * EDGES, [3] * (EDGES - 1))
-    assert cycles.right_cycles(data, STEP, PRESET) == 0
+    assert cycles.right_cycles(data, STEP, PRESET, TARGET) == 0
 
 
 def test_sign_follows_the_error():
     offsets = [4, -4] * (EDGES // 2)
     right = [-np.sign(x) * 2 for x in offsets[:-1]]
     wrong = [np.sign(x) * 2 for x in offsets[:-1]]
-    assert cycles.right_cycles(run(offsets, right), STEP, PRESET) == cycles.CYCLES
-    assert cycles.right_cycles(run(offsets, wrong), STEP, PRESET) == 0
+    assert cycles.right_cycles(run(offsets, right), STEP, PRESET, TARGET) == cycles.CYCLES
+    assert cycles.right_cycles(run(offsets, wrong), STEP, PRESET, TARGET) == 0
 
 
 def test_miscount_fails_its_cycle():
     corrections = [-3] * (EDGES - 1)
     short = run([4] * EDGES, corrections, drop=32 * 5 + 10)
     long = run([4] * EDGES, corrections, extra=5e-9 + DCO_PERIOD * (32 * 5 + 10.5))
-    assert cycles.right_cycles(short, STEP, PRESET) == cycles.CYCLES - 1
-    assert cycles.right_cycles(long, STEP, PRESET) == cycles.CYCLES - 1
+    assert cycles.right_cycles(short, STEP, PRESET, TARGET) == cycles.CYCLES - 1
+    assert cycles.right_cycles(long, STEP, PRESET, TARGET) == cycles.CYCLES - 1
 
 
 def test_no_correction_or_no_error_is_not_right():
-    assert cycles.right_cycles(run([4] * EDGES, [0] * (EDGES - 1)), STEP, PRESET) == 0
-    assert cycles.right_cycles(run([0] * EDGES, [-3] * (EDGES - 1)), STEP, PRESET) == 0
+    assert cycles.right_cycles(run([4] * EDGES, [0] * (EDGES - 1)), STEP, PRESET, TARGET) == 0
+    assert cycles.right_cycles(run([0] * EDGES, [-3] * (EDGES - 1)), STEP, PRESET, TARGET) == 0
 
 
 def test_wrong_edge_count_fails():
     data = run([4] * EDGES, [-3] * (EDGES - 1))
     data["reference"] = data["reference"][:-1]
     with pytest.raises(MeasureError):
-        cycles.right_cycles(data, STEP, PRESET)
+        cycles.right_cycles(data, STEP, PRESET, TARGET)
 
 
 def test_garbled_edges_fail():
     data = run([4] * EDGES, [-3] * (EDGES - 1))
     data["feedback"] = data["feedback"][::-1]
     with pytest.raises(MeasureError):
-        cycles.right_cycles(data, STEP, PRESET)
+        cycles.right_cycles(data, STEP, PRESET, TARGET)
+
+
+def test_lock_point_moves_the_error():
+    # 4 steps past the target is on the lock point of a TDC that reads 4 steps low, so no sign is clear
+    data = run([4] * EDGES, [-3] * (EDGES - 1))
+    assert cycles.right_cycles(data, STEP, PRESET, TARGET + 4) == 0
+    assert cycles.right_cycles(data, STEP, PRESET, TARGET - 2) == cycles.CYCLES
