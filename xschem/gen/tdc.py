@@ -47,6 +47,13 @@ class Block:
         self.pmos(y, a, "vdd", p_width, length, note=note)
         self.nmos(y, a, "vss", n_width, length)
 
+    # drives y with not a while enable is high
+    def clocked_inverter(self, a, y, enable, enable_b, width=0.42):
+        self.pmos(f"{y}_{a}_p", a, "vdd", width)
+        self.pmos(y, enable_b, f"{y}_{a}_p", width)
+        self.nmos(y, enable, f"{y}_{a}_n", width)
+        self.nmos(f"{y}_{a}_n", a, "vss", width)
+
     def nand2(self, a, b, y, p_width=0.84, n_width=0.84, note=None):
         self.pmos(y, a, "vdd", p_width, note=note)
         self.pmos(y, b, "vdd", p_width)
@@ -151,19 +158,13 @@ def tspc_comparator():
     block.nmos("d", "clk_b", "m", 0.84, note="input gate: the same path for rising and falling data")
     block.pmos("d", "clk", "m", 1.26)
     block.inverter("m", "mb", 0.84, 0.42, note="master loop regenerates a near-coincident sample")
-    block.pmos("mf_p", "mb", "vdd", 0.42)
-    block.pmos("m", "clk_b", "mf_p", 0.42)
-    block.nmos("m", "clk", "mf_n", 0.42)
-    block.nmos("mf_n", "mb", "vss", 0.42)
+    block.clocked_inverter("mb", "m", "clk", "clk_b")
 
     # slave, transparent while clk is high
     block.nmos("mb", "clk", "s", 0.84, note="slave gate")
     block.pmos("mb", "clk_b", "s", 1.26)
     block.inverter("s", "q", 1.68, 0.84, note="output drives the front end's gates")
-    block.pmos("sf_p", "q", "vdd", 0.42)
-    block.pmos("s", "clk", "sf_p", 0.42)
-    block.nmos("s", "clk_b", "sf_n", 0.42)
-    block.nmos("sf_n", "q", "vss", 0.42)
+    block.clocked_inverter("q", "s", "clk_b", "clk")
     block.inverter("q", "qb", 1.68, 0.84)
 
     block.wire("m", "0.5f", "local wire")
