@@ -27,7 +27,7 @@ TARGET_HZ = 3.2e9
 TARGET_STEPS = 8
 INITIAL_STEPS = 6
 LOCK_TOLERANCE = 2
-SETTLING_STOP = 1.0e-6
+SETTLING_STOP = 0.9e-6
 REFERENCE_START = 2e-9
 REFERENCE_EDGE = 50e-12
 INDUCTANCE = 1.1e-9
@@ -37,14 +37,16 @@ LOGIC_DELAY = 400e-12
 # stay low until then, so the DCO model holds its preset tank and enables until just after that edge
 PRESET_TIME = REFERENCE_START + 1.5e-9
 
-# d_cosim drops input edges on steps of hundreds of ps, so every deck with it is held to 20 ps,
-# and to 2 ps where the behavioural TDC takes its edge times from the input bridges
-MAXIMUM_STEP = 20e-12
+# d_cosim drops input edges on steps of hundreds of ps (none were lost at 100 ps), so decks with it
+# are held to 50 ps, and to 2 ps where the behavioural TDC takes its edge times from the input
+# bridges; the transistor TDC sets its own shorter steps while its rings run
+TRANSISTOR_STEP = 50e-12
 MODEL_STEP = 2e-12
 
 # logic names that differ from the deck's nets
 NET_OF_LOGIC = {
-    "tdc_done": "done", "tdc_sign": "sign", "tdc_catch": "h", "tdc_phase_slow": "ps", "tdc_phase_fast": "pf", "tdc_lap_slow": "ls", "tdc_lap_fast": "lf",
+    "tdc_done": "done", "tdc_sign": "sign", "tdc_catch": "h", "tdc_phase_slow": "ps", "tdc_phase_fast": "pf",
+    "tdc_lap_slow": "ls", "tdc_lap_fast": "lf",
     "fine": "f", "fine_dither": "fd", "coarse_code": "c", "medium_code": "m", "tdc_trim": "trim",
     "trim_slow": "ts", "trim_fast": "tf", "divider_rst_n": "div_rst_n", "mux_alive": "alive",
 }
@@ -366,7 +368,9 @@ def first_reference(fits):
 
 def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
     vdd = ngspice.corner()["vdd"]
-    first_feedback = first_reference(fits) + (fits.lock_point() + INITIAL_STEPS) * fits.tdc_step
+    # each run starts INITIAL_STEPS from the interval at which its own TDC reads the target
+    lock_point = fits.lock_point() if transistor_tdc else TARGET_STEPS
+    first_feedback = first_reference(fits) + (lock_point + INITIAL_STEPS) * fits.tdc_step
     tdc = []
     if transistor_tdc:
         trims = " ".join([*(f"ts{i}" for i in range(6)), *(f"tf{i}" for i in range(8))])
@@ -398,7 +402,7 @@ def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
                        settling_drives()),
         "",
         ".option method=trap klu",
-        f".tran 1p {stop} 0 {MAXIMUM_STEP if transistor_tdc else MODEL_STEP}",
+        f".tran 1p {stop} 0 {TRANSISTOR_STEP if transistor_tdc else MODEL_STEP}",
         ".control",
         f"pre_osdi {ROOT / 'build' / 'model' / 'dco.osdi'}",
         "set wr_singlescale",

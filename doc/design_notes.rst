@@ -258,8 +258,17 @@ OpenVAF limits
 
 The whole transistor deck costs more than planned
    A time point of the whole transistor deck took about 120 ms, not the 13 to 20 ms of the plan, so the
-   ten-cycle run costs about 47 CPU minutes at tt and a 1.3 µs settling run with the transistor TDC
-   about two CPU hours at the present 54 CPU s a conversion.
+   ten-cycle run costs about 47 CPU minutes at tt without KLU. With KLU the cycles bench took 36 CPU
+   minutes at tt, fits and check included.
+
+The settling run with the transistor TDC is slow
+   A time point of the TDC with its reference buffers costs about 36 ms at tt with KLU, mostly in device
+   evaluation (the lap counters alone hold about 380 of its 1,100 MOSFETs). With the step held to
+   20 ps for d_cosim, 1.0 µs of settling run needs some 50,000 idle points and about 700 points for
+   each conversion while the rings run, and the loop bench reached its 40-minute limit after 34 CPU
+   minutes of settling. The run is now 0.9 µs long with the step held to 50 ps, since d_cosim lost no
+   edges at 100 ps. ngspice's device bypass cut the cost by a third in a short run but stopped the
+   rings from starting, so it is not used.
 
 The divider restart lags more than planned
    The divider bench gives 1.43 to 1.66 ns from the release on a reference edge to the first divided

@@ -167,7 +167,7 @@ closed loop needs, and they are mended first.
        from the latched catch and the frozen state.
      - tests/test_tdc_code.py and tests/test_tdc_rtl.py (every catch position, every catch-to-freeze
        delay of the window, twin and RTL bit for bit). The conversion check of the loop and cycles
-       benches at tt, where conversions end 2.4 to 4.7 ns after the earlier edge.
+       benches at tt, where conversions at the lock point end 2.73 to 3.20 ns after the earlier edge.
    * - R12
      - The starved rail falls to a few mV while a ring is frozen, and the first laps after a restart
        run 16 % and 11 % short.

@@ -25,33 +25,33 @@ bank control are synthesisable SystemVerilog clocked at the reference rate.
 
 ## Status
 
-The analog blocks exist as first-cut transistor schematics and the loop logic as RTL. The loop closes
-and locks at the typical corner with the behavioural TDC of the model, but not yet with the transistor
-TDC, whose conversions do not end early enough for the logic to sample them. Every row of the
-specification that is not met, and every part not built yet, is listed in `signoff/pending` with its
-reason, and `make check` prints that list.
+The analog blocks exist as first-cut transistor schematics and the loop logic as RTL. The transistor
+TDC latches its first catch by row and column, freezes both rings, and hands the logic the latched
+catch, both lap counts and the frozen ring phases, from which the decoder recovers the edge counts at
+the catch. At the typical corner its conversions end in time for the logic's sample and the loop
+LOCK_STATUS. The corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not
+built yet. Every row of the specification that is not met, and every part not built, is listed in
+`signoff/pending` with its reason, and `make check` prints that list.
 
 ## Results
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Continuous DCO range | 2.873 to 3.697 GHz at tt, 2.699 to 3.550 GHz at ss_hot, 3.025 to 3.818 GHz at ff_cold | dco_bands bench in the whole sign-off run | schematic |
+| Continuous DCO range | 2.873 to 3.697 GHz at tt, 2.699 to 3.550 GHz at ss_hot, 3.025 to 3.818 GHz at ff_cold | dco_bands bench in the first whole sign-off run | schematic |
 | Least coarse and medium band overlap | 2.82 and 2.14 steps at tt, 2.96 and 1.49 at ss_hot, 2.69 and 2.83 at ff_cold | as above | schematic |
 | Fine step near 3.2 GHz (mean of the 64 equal units) | 144.7 kHz at tt, 142.1 at ss_hot, 139.8 at ff_cold | as above | schematic |
-| DCO preset for 3.2 GHz at tt | coarse 16, medium 15, fine 24, fine gain 140 kHz a unit, 4.3 mA core | benches/dco.py fit, run by hand at tt | schematic |
-| Divider's highest counting frequency, headroom over the DCO's highest | 6.00 GHz and 62.4 % at tt, 4.74 GHz and 33.6 % at ss_hot, 7.15 GHz and 87.2 % at ff_cold | divider bench in the whole sign-off run (`make check`) | schematic |
+| Divider's highest counting frequency, headroom over the DCO's highest | 6.00 GHz and 62.4 % at tt, 4.74 GHz and 33.6 % at ss_hot, 7.15 GHz and 87.2 % at ff_cold | divider bench in the first whole sign-off run | schematic |
 | Divider delay and restart lag at 3.2 GHz | 635 ps and 1.55 ns at tt | as above | schematic |
-| Shortest output pulse over five switching events | 86.4 % at tt, 100 % at ss_hot, 92.1 % at ff_cold | glitch bench in the whole sign-off run | schematic |
-| TDC step from the trimmed ring delays | 15.18 ps (codes 29 and 152) at tt | trim of benches/tdc.py, run by hand at tt | schematic |
-| TDC conversion | does not end in time: 3.3 to 8.0 ns after the earlier edge at +150 ps (by hand), and 5.27 ns for one of four at +212 ps in the loop bench | check_conversions of benches/tdc.py at tt | schematic |
-| TDC trim at the extremes | fails: three ring edges in the window at ss_hot, ratio 1.1179 against 1.0909 at ff_cold | tdc bench in the whole sign-off run | schematic |
+| Shortest output pulse over five switching events | 86.4 % at tt and 92.1 % at ff_cold in the first whole sign-off run, 100 % at ss_hot in `signoff sim` of the glitch bench | glitch bench | schematic |
+| TDC trim at tt | slow code 48, fast code 237, step from the ring delays 14.88 ps | tdc bench, `signoff sim` at tt | schematic |
+| TDC conversion sweep at tt | step 15.20 ps, offset -3.5 steps, worst error 3.9 steps, range 0 ns and DNL 3.7 LSB by the bench's tolerance | as above | schematic |
+| TDC conversions at the lock point (119 ps) | end 2.73 to 3.20 ns after the earlier edge, read 3.00 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
-| Settling run with the behavioural TDC, lock cycles at the end of 1.3 µs | 83 | settling run of benches/loop.py with its model library, run by hand at tt | model, with the transistor reference buffer |
-| Settling run with the transistor TDC | not run: the loop bench stops at its TDC check | loop bench | schematic |
-| Ten transistor cycles | not run: the cycles bench stops at its TDC check | cycles bench | schematic |
+| Settling run, lock cycles at the end of 1.0 µs | LOCK_FIGURE | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
+| Ten transistor cycles, right cycles | CYCLES_FIGURE | cycles bench, `signoff sim` at tt | schematic |
 
-The figures in this table come from the runs named beside them. The whole sign-off run took 49 minutes
-on 8 cores and ended SIGNOFF OPEN. `signoff run` writes the full table of rows and corners to
+The figures in this table come from the runs named beside them. The first whole sign-off run took 49
+minutes on 8 cores. `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
 
 ## Tools
