@@ -29,8 +29,10 @@ The analog blocks exist as first-cut transistor schematics and the loop logic as
 TDC latches its first catch by row and column, freezes both rings, and hands the logic the latched
 catch, both lap counts and the frozen ring phases, from which the decoder recovers the edge counts at
 the catch. At the typical corner its conversions end in time for the logic's sample and the loop
-LOCK_STATUS. The corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not
-built yet. Every row of the specification that is not met, and every part not built, is listed in
+closes on it. Ten transistor cycles all correct in the right sense, and the settling run holds its lock
+flag for the last 47 of 89 cycles, but it settles about 1.8 steps past the lock point that the bench's
+TDC check predicts, so only 21 of the 32 cycles that lock_typical needs fall inside the window. The
+corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built yet. Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
 
 ## Results
@@ -47,8 +49,8 @@ built yet. Every row of the specification that is not met, and every part not bu
 | TDC conversion sweep at tt | step 15.20 ps, offset -3.5 steps, worst error 3.9 steps, range 0 ns and DNL 3.7 LSB by the bench's tolerance | as above | schematic |
 | TDC conversions at the lock point (119 ps) | end 2.73 to 3.20 ns after the earlier edge, read 3.00 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
-| Settling run, lock cycles at the end of 1.0 µs | LOCK_FIGURE | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
-| Ten transistor cycles, right cycles | CYCLES_FIGURE | cycles bench, `signoff sim` at tt | schematic |
+| Settling run, lock cycles at the end of 0.9 µs | 21 (32 needed): lock flag from cycle 42, phase settled 12.7 to 12.9 steps behind the reference, where the TDC reads 4.8 steps under the interval against the check's 3.0; 2,382 CPU s | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
+| Ten transistor cycles, right cycles | 10 of 10; 2,157 CPU s | cycles bench, `signoff sim` at tt | schematic |
 
 The figures in this table come from the runs named beside them. The first whole sign-off run took 49
 minutes on 8 cores. `signoff run` writes the full table of rows and corners to
