@@ -270,6 +270,15 @@ The settling run with the transistor TDC is slow
    edges at 100 ps. ngspice's device bypass cut the cost by a third in a short run but stopped the
    rings from starting, so it is not used.
 
+The loop settled past the lock point that the TDC check predicts
+   The loop bench centres its lock window on the interval at which the TDC reads the target, taken
+   from four conversions at 119 ps, which read 3.0 steps under the interval at tt. In the settling run
+   the loop held its lock flag from cycle 42 but settled 12.7 to 12.9 steps behind the reference, where
+   the TDC reads 4.8 steps under the interval, so only the last 21 cycles fell inside the window. Four
+   conversions of one interval from one frozen state do not sample the offset that the loop sees with
+   varied residues, and the TDC's transfer bends between 120 and 200 ps. Its offset and nonlinearity
+   near the lock point are the fix; a lock point fitted over the settling range would only hide them.
+
 The divider restart lags more than planned
    The divider bench gives 1.43 to 1.66 ns from the release on a reference edge to the first divided
    edge, above the plan's 0.7 to 1.35 ns. The loop-close walk absorbs it, but the relock budget must
