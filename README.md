@@ -53,7 +53,8 @@ corners, the sequencer and calibrations, the model, the flow and the drawn TDC a
 | Ten transistor cycles, right cycles | 10 of 10; 2,157 CPU s | cycles bench, `signoff sim` at tt | schematic |
 
 The figures in this table come from the runs named beside them. The first whole sign-off run took 49
-minutes on 8 cores. `signoff run` writes the full table of rows and corners to
+minutes on 8 cores. The whole sign-off run of this version took 47 minutes on 8 cores, ended SIGNOFF
+OPEN with 9 of 29 items met, and repeated the lock figures above (21 lock cycles, 10 right cycles). `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
 
 ## Tools
