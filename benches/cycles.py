@@ -197,7 +197,9 @@ def main():
     fit = dco.fit()
     step, trim = loop.tdc_fit()
     offset = loop.check_tdc(step, trim)
-    fits = loop.Fits(fit, 0.0, 0.0, loop.reference_delay(directory / "reference"), step, trim, tdc_offset=offset)
+    # the transistor divider runs here, so its fitted delay, edge and lag are not used
+    fits = loop.Fits(fit, 0.0, 0.0, 0.0, loop.reference_delay(directory / "reference"), step, trim,
+                     tdc_offset=offset)
     fits.logic = loop.logic_parameters(fit, step, trim)
     library = loop.logic_library(directory / "logic", fits, behavioural_tdc=False)
 

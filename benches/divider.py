@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ngspice  # noqa: E402
-from model.measure import MeasureError, edges  # noqa: E402
+from model.measure import MeasureError, edges, rise_times  # noqa: E402
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
@@ -120,6 +120,7 @@ def deck(frequency, stop, reference_at, clock_delay, vdd):
         "xdiv vddiv 0 ck rst_n fb_clk divider",
         "xlp fbl fb_clk vlog vlog sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xln fbl fb_clk 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "cwire fb_clk 0 20f",
     ]
     lines += [
         ".control",
@@ -196,7 +197,7 @@ def fmax(start=3.2e9, ceiling=8e9, floor=1e9, resolution=0.01, directory=None):
 
 
 def delay_and_power(frequency=NOMINAL_HZ, directory=None):
-    """Clock-to-fb_clk delay and supply power in steady counting."""
+    """Clock-to-fb_clk delay, supply power and fb_clk's 10-90 % rise time in steady counting."""
     result = run_at(frequency, "nominal", periods=4, directory=directory)
     if result["release"].size != 1:
         raise MeasureError("rst_n must rise exactly once")
@@ -210,7 +211,8 @@ def delay_and_power(frequency=NOMINAL_HZ, directory=None):
     current = -trapezoid(data["supply"][window], data["time"][window]) / (stop - start)
     if not current > 0:
         raise MeasureError("divider draws no supply current")
-    return float(np.median(delays[1:])), current * data["vdd"]
+    rises = rise_times(data["time"][window], data["fb_clk"][window], 0.1 * data["vdd"], 0.9 * data["vdd"])
+    return float(np.median(delays[1:])), current * data["vdd"], float(np.median(rises))
 
 
 def restart_lags(frequency=NOMINAL_HZ, phases=4, directory=None):
@@ -246,7 +248,7 @@ def main():
     try:
         highest = fmax(directory=directory)
         top = dco_highest()
-        delay, power = delay_and_power(directory=directory)
+        delay, power, _ = delay_and_power(directory=directory)
         lags = restart_lags(directory=directory)
     except (ngspice.SimulationError, MeasureError, ValueError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)

@@ -121,6 +121,7 @@ def cosim_nodes(rtl=None):
 class Fits:
     dco: object
     divider_delay: float
+    divider_edge: float
     restart_lag: float
     reference_delay: float
     tdc_step: float
@@ -174,14 +175,16 @@ def tdc_fit():
     return float(result["step"]), (int(result["slow"]), int(result["fast"]))
 
 
-def check_tdc(step, trim):
+def check_tdc(step, trim, divider=None):
     """The TDC's offset in steps at the lock point.
 
-    Stops before a long run when the transistor TDC cannot convert there in time.
+    DIVIDER, as (10-90 % edge, delay), drives fb_clk as the settling run's behavioural divider does;
+    without it fb_clk comes through a reference buffer, whose edge is close to the transistor
+    divider's. Stops before a long run when the transistor TDC cannot convert there in time.
     """
     tdc = importlib.import_module("tdc")
     interval = TARGET_STEPS * step
-    _, offset = tdc.check_conversions(interval, trim[0], trim[1], step=step)
+    _, offset = tdc.check_conversions(interval, trim[0], trim[1], step=step, divider=divider)
     print(f"# tdc check at {interval * 1e12:.0f} ps: offset {offset:+.2f} steps", file=sys.stderr)
     return offset
 
@@ -206,12 +209,12 @@ def fit_blocks(directory):
     with ThreadPoolExecutor(max_workers=2) as pool:
         delay_job = pool.submit(divider.delay_and_power, directory=directory / "divider")
         lags_job = pool.submit(divider.restart_lags, directory=directory / "divider_restart")
-        divider_delay, _ = delay_job.result()
+        divider_delay, _, divider_edge = delay_job.result()
         lags = lags_job.result()
     dco_fit = dco.fit()
     step, trim = tdc_fit()
-    fits = Fits(dco_fit, divider_delay, float(np.mean(lags)), reference_delay(directory / "reference"),
-                step, trim)
+    fits = Fits(dco_fit, divider_delay, divider_edge, float(np.mean(lags)),
+                reference_delay(directory / "reference"), step, trim)
     fits.logic = logic_parameters(dco_fit, step, trim)
     return fits
 
@@ -239,6 +242,7 @@ def dco_model_card(fits, first_feedback):
     lag = fits.restart_lag
     parameters = {
         "inductance": INDUCTANCE, "capacitance": base, "fine": per_fine, "dither": per_fine, "lag": lag,
+        "fb_edge": fits.divider_edge,
         "count0": RATIO + TARGET_HZ * lag - TARGET_HZ * first_feedback, "startup": fit.startup,
         "preset_time": PRESET_TIME, "preset_capacitance": preset,
     }
@@ -380,6 +384,8 @@ def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
             "xbias vdd vss vbp vbn bias",
             f"xtdc vdd vss vbn tdc_en trim ref_clk fb_clk {trims} {raw} tdc",
         ]
+    # the transistor run also keeps the TDC's outputs, which the bench decodes at the logic's sample
+    tdc_vectors = "".join(f" v({name})" for name in TDC_OUTPUTS) if transistor_tdc else ""
     lines = [
         "* settling run",
         ngspice.includes("spice/tdc.sp") if transistor_tdc else ngspice.includes(),
@@ -407,22 +413,51 @@ def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
         f"pre_osdi {ROOT / 'build' / 'model' / 'dco.osdi'}",
         "set wr_singlescale",
         "run",
-        "wrdata settling.txt v(ref_clk) v(fb_clk) v(lock)",
+        f"wrdata settling.txt v(ref_clk) v(fb_clk) v(lock){tdc_vectors}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def phase_response(directory, step):
-    """Phase error and lock flag at every reference edge after the first."""
+def phase_response(directory, step, transistor_tdc=False):
+    """Phase error and lock flag at every reference edge after the first, and for the transistor TDC
+    its reading of that edge (NaN where the conversion does not decode)."""
     vdd = ngspice.corner()["vdd"]
-    data = ngspice.read_wrdata(directory / "settling.txt", ["ref_clk", "fb_clk", "lock"])
+    vectors = ["ref_clk", "fb_clk", "lock"] + (TDC_OUTPUTS if transistor_tdc else [])
+    data = ngspice.read_wrdata(directory / "settling.txt", vectors)
     reference = measure.edges(data["time"], data["ref_clk"], vdd / 2)
     feedback = measure.edges(data["time"], data["fb_clk"], vdd / 2)
     errors = measure.phase_errors(reference, feedback, step)
     flags = np.interp(reference, data["time"], data["lock"]) > vdd / 2
-    return errors[1:], flags[1:]
+    readings = tdc_readings(data, reference) if transistor_tdc else np.full(reference.size, np.nan)
+    return errors[1:], flags[1:], readings[1:]
+
+
+def tdc_readings(data, reference):
+    """The TDC's reading of each reference edge, decoded as the logic does at ref_clk's falling edge.
+
+    A conversion with an output between the rails at the sample, or that does not decode, is NaN,
+    and so is the next one, whose lap differences it would give.
+    """
+    tdc = importlib.import_module("tdc")
+    vdd = ngspice.corner()["vdd"]
+    samples = measure.edges(data["time"], data["ref_clk"], vdd / 2, "fall")
+    decoder = tdc.Decoder()
+    readings = []
+    for edge in reference:
+        later = samples[samples > edge]
+        try:
+            if later.size == 0:
+                raise tdc.BenchError("no falling edge to sample at")
+            done, sign, catch, slow, fast, lap_slow, lap_fast = tdc.read_outputs(data, later[0])
+        except tdc.BenchError:
+            decoder.previous = None
+            readings.append(np.nan)
+            continue
+        value, valid = decoder.read(sign, catch, slow, fast, lap_slow, lap_fast, done=bool(done))
+        readings.append(value if valid else np.nan)
+    return np.array(readings, dtype=float)
 
 
 def settle(fits, directory):
@@ -437,21 +472,35 @@ def settle(fits, directory):
                 for name, library in libraries.items()}
         for job in jobs.values():
             job.result()
-    return {name: phase_response(directory / name, fits.tdc_step) for name in jobs}
+    return {name: phase_response(directory / name, fits.tdc_step, name == "transistor") for name in jobs}
 
 
 def main():
     directory = ngspice.workdir() / "loop"
     fits = fit_blocks(directory)
-    fits.tdc_offset = check_tdc(fits.tdc_step, fits.tdc_trim)
+    fits.tdc_offset = check_tdc(fits.tdc_step, fits.tdc_trim, (fits.divider_edge, fits.reference_delay))
     runs = settle(fits, directory)
-    errors, flags = runs["transistor"]
-    model_errors, _ = runs["model"]
+    errors, flags, readings = runs["transistor"]
+    model_errors, _, _ = runs["model"]
     count = min(errors.size, model_errors.size)
-    # the transistor TDC's offset, fitted by its check at this corner, moves the lock point; the
-    # behavioural TDC of the model has none
-    lock = measure.lock_cycles(errors, flags, fits.lock_point(), LOCK_TOLERANCE)
-    mismatch = measure.step_mismatch(errors[:count] + fits.tdc_offset, model_errors[:count], TARGET_STEPS)
+    # the loop holds its own TDC's reading at the target, so the lock point is the interval at which
+    # that TDC reads the target in this run, from its conversions while the lock flag is up; the
+    # behavioural TDC of the model has no offset
+    if np.any(flags & np.isfinite(readings)):
+        offset = measure.reading_offset(errors, readings, flags)
+    else:
+        # no locked cycle with a decoded conversion to take the lock point from, so the window and
+        # the comparison use the check's offset
+        offset = fits.tdc_offset
+        print("# the lock flag never rose over a decoded conversion", file=sys.stderr)
+    lock_point = TARGET_STEPS - offset
+    lock = measure.lock_cycles(errors, flags, lock_point, LOCK_TOLERANCE)
+    mismatch = measure.step_mismatch(errors[:count] + offset, model_errors[:count], TARGET_STEPS)
+    held = errors[errors.size - lock:] if lock else errors[-1:]
+    span = f"{held.min():.2f} to {held.max():.2f} steps over the lock cycles" if lock else f"{held[0]:.2f} steps at the end"
+    print(f"# tdc offset {offset:+.2f} steps in the run, {fits.tdc_offset:+.2f} by the check; "
+          f"{int(np.isnan(readings).sum())} conversions of {readings.size} did not decode; "
+          f"phase {span}, lock point {lock_point:.2f}", file=sys.stderr)
     print(f"settle_lock_cycles = {lock}")
     print(f"step_mismatch_pct = {mismatch:.1f}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")

@@ -39,12 +39,21 @@ class BenchError(RuntimeError):
     pass
 
 
-def pulse_train(name, node, times, high, vdd):
-    """A 50 ohm source with real edges, rising at each of TIMES and high for HIGH seconds."""
+def pulse_train(name, node, times, high, vdd, edge=EDGE, resistance=50):
+    """A source with real edges through RESISTANCE, rising at each of TIMES and high for HIGH seconds."""
     points = ["0 0"]
     for t in times:
-        points += [f"{t:.6e} 0", f"{t + EDGE:.6e} {vdd}", f"{t + high:.6e} {vdd}", f"{t + high + EDGE:.6e} 0"]
-    return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {node} 50"
+        points += [f"{t:.6e} 0", f"{t + edge:.6e} {vdd}", f"{t + high:.6e} {vdd}", f"{t + high + edge:.6e} 0"]
+    return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {node} {resistance}"
+
+
+def feedback_driver(times, high, vdd, divider_edge):
+    """fb_clk from 50 ohm through the reference buffer, or, given DIVIDER_EDGE, the output stage of the
+    loop's behavioural divider: a 10-90 % edge of DIVIDER_EDGE through 100 ohm into 20 fF."""
+    if divider_edge is None:
+        return f"{pulse_train('fb', 'fb_in', times, high, vdd)}\nxfbbuf vdd 0 fb_in fb_clk refbuf"
+    return (f"{pulse_train('fb', 'fb_clk', times, high, vdd, divider_edge / 0.8, 100)}\n"
+            "cfb_model fb_clk 0 20f")
 
 
 def code_sources(slow, fast, vdd):
@@ -53,18 +62,20 @@ def code_sources(slow, fast, vdd):
     return "\n".join(lines)
 
 
-def deck(title, slow, fast, ref_times, fb_times, trim, stop, vectors, data_file, high=2.5e-9):
+def deck(title, slow, fast, ref_times, fb_times, trim, stop, vectors, data_file, high=2.5e-9, divider_edge=None):
     vdd = ngspice.corner()["vdd"]
     rings = " ".join(f"v(xtdc.x{ring}.a)={vdd} v(xtdc.x{ring}.b)=0 v(xtdc.x{ring}.c)={vdd}" for ring in ("slow", "fast"))
     return f"""* {title}
 {ngspice.includes('spice/tdc.sp')}
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbn bias
-* reference and feedback through the reference buffer, each from 50 ohm
+* reference through the reference buffer from 50 ohm, and the feedback clock
 {pulse_train('ref', 'ref_in', ref_times, high, vdd)}
 xrefbuf vdd 0 ref_in ref_clk refbuf
-{pulse_train('fb', 'fb_in', fb_times, high, vdd)}
-xfbbuf vdd 0 fb_in fb_clk refbuf
+{feedback_driver(fb_times, high, vdd, divider_edge)}
+* estimated wires to the TDC, as in the loop decks
+cwire_ref ref_clk 0 20f
+cwire_fb fb_clk 0 20f
 vtdc_en tdc_en 0 {0 if trim else vdd}
 vtrim trim 0 {vdd if trim else 0}
 {code_sources(slow, fast, vdd)}
@@ -206,12 +217,15 @@ def convert(intervals, slow, fast, name="conversions"):
     return [read_outputs(wave, t + period - 0.2e-9) for t, period in zip(starts, periods)]
 
 
-def check_conversions(interval, slow, fast, count=4, deadline=4.5e-9, step=None):
+def check_conversions(interval, slow, fast, count=4, deadline=4.5e-9, step=None, divider=None):
     """Raises RuntimeError unless COUNT conversions at one interval end in time and decode alike.
 
     Repeated readings of one interval may differ by the two steps of first-order shaping. Their mean
     may sit off the interval by the TDC's offset, but by less than half a slow window, since a catch
-    decoded in the wrong window reads k - 1 steps away. Returns the readings and the offset in steps.
+    decoded in the wrong window reads k - 1 steps away. The interval is taken at the TDC's inputs.
+    DIVIDER, as (10-90 % edge, delay), drives fb_clk as the loop's behavioural divider does, its edges
+    late by the delay so that they meet the buffered reference's. Returns the readings and the offset
+    in steps.
     """
     step = STEP_NOMINAL if step is None else step
     directory = ngspice.workdir()
@@ -220,49 +234,57 @@ def check_conversions(interval, slow, fast, count=4, deadline=4.5e-9, step=None)
     vdd = ngspice.corner()["vdd"]
     starts = [1e-9 + n * REFERENCE_PERIOD for n in range(count)]
     ref_times = [t + max(0.0, -interval) for t in starts]
-    fb_times = [t + max(0.0, interval) for t in starts]
+    # the divider's ramp is edge / 0.8 long, the reference source's EDGE; their mid-points line up
+    divider_edge, shift = (None, 0.0) if divider is None else (divider[0], divider[1] + (EDGE - divider[0] / 0.8) / 2)
+    fb_times = [t + max(0.0, interval) + shift for t in starts]
     vectors = OUTPUTS + ["ref_clk", "fb_clk"]
     text = deck(f"tdc conversion check at {interval * 1e12:.0f} ps, slow {slow}, fast {fast}", slow, fast,
                 ref_times, fb_times, False, starts[-1] + REFERENCE_PERIOD, vectors, data.name,
-                high=0.5 * REFERENCE_PERIOD)
+                high=0.5 * REFERENCE_PERIOD, divider_edge=divider_edge)
     ngspice.run(text, name, directory)
     wave = ngspice.read_wrdata(data, vectors)
     time = wave["time"]
 
     clock_edges = [edges(time, wave[clock], 0.5 * vdd, "rise") for clock in ("ref_clk", "fb_clk")]
-    earliest, samples = [], []
+    earliest, samples, intervals = [], [], []
     for ref, fb in zip(ref_times, fb_times):
         buffered = [found[found > source] for found, source in zip(clock_edges, (ref, fb))]
         if any(found.size == 0 for found in buffered):
             raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: a clock edge is missing after {ref * 1e9:.1f} ns")
         earliest.append(min(found[0] for found in buffered))
+        intervals.append(buffered[1][0] - buffered[0][0])
         # the logic samples on ref_clk's falling edge, half a period after the buffered edge
         samples.append(buffered[0][0] + 0.5 * REFERENCE_PERIOD)
     done = edges(time, wave["done"], 0.5 * vdd, "rise")
     readings = []
     for n, (edge, sample) in enumerate(zip(earliest, samples)):
-        ended = done[(done > edge) & (done < edge + deadline)]
+        # the first conversion starts from the rings' power-up state and only sets the decoder's
+        # previous reading, so it must end before the next one starts but is not held to the deadline
+        limit = deadline if n else 0.5 * REFERENCE_PERIOD
+        ended = done[(done > edge) & (done < edge + limit)]
         if ended.size == 0:
             late = done[done > edge]
             when = f"{(late[0] - edge) * 1e9:.2f} ns" if late.size and late[0] < edge + REFERENCE_PERIOD else "never"
             raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n} ended {when} after the "
-                               f"earlier edge, the limit is {deadline * 1e9:.2f} ns")
+                               f"earlier edge, the limit is {limit * 1e9:.2f} ns")
         try:
             readings.append(read_outputs(wave, sample))
         except BenchError as error:
             raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n}: {error}") from error
 
-    expected = interval / step
-    values = []
+    values, expected = [], []
     for n, (value, valid) in enumerate(decode(readings)[1:], start=1):
-        if not valid or np.sign(value) != np.sign(expected):
+        at_inputs = intervals[n] / step
+        if not valid or np.sign(value) != np.sign(at_inputs):
             raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n} reads "
-                               f"{value if valid else 'invalid'} against {expected:.1f} steps")
+                               f"{value if valid else 'invalid'} against {at_inputs:.1f} steps")
         values.append(value)
-    mean = float(np.mean(values))
-    if max(values) - min(values) > 2 or abs(mean - expected) > K / 2:
-        raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: readings {values} against {expected:.1f} steps")
-    return readings, mean - expected
+        expected.append(at_inputs)
+    offset = float(np.mean(values) - np.mean(expected))
+    if max(values) - min(values) > 2 or abs(offset) > K / 2:
+        raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: readings {values} against "
+                           f"{np.mean(expected):.1f} steps")
+    return readings, offset
 
 
 def decode(readings):

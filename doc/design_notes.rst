@@ -111,6 +111,35 @@ The TSPC comparator could not be made symmetric
    settles 140 to 260 ps after the clock. The cell keeps the name tspc_cmp, and the specification's
    TSPC comparators stay on the pending list.
 
+The comparator hangs when it samples at its threshold
+   The catching comparator always samples within a step of its threshold. In a walking-edge run at tt
+   with 40 ps edges (data stepped by 1 ps a cycle, three comparators and the front end's gates as
+   load), the static master-slave comparator's clock-to-output delay grows from 135 ps to 275 ps as
+   rising data nears the threshold, about 66 ps for each factor e of the margin that remains. In a
+   check of eight conversions at 191 ps, one missed its catch: the master had not resolved when the
+   clock fell, the slave took the mid-level, q stayed near 0.8 V for 400 ps, the catch gate gave a
+   runt (0.48 V) that set no latch, and the rings ran on to the next catch, so the conversion ended
+   5.5 ns after the earlier edge, past the logic's sample. A version with both loops on small nodes
+   of their own and keepers twice as wide hung less (43 ps a factor e) but took rising data only
+   50 to 65 ps before the clock, so some slow phases were never seen high and no catch formed. Not
+   fixed; the comparator stays on the pending list.
+
+The phase edges are 100 to 160 ps long
+   The two-stage phase buffers drive about 40 fF each from a first stage with a 0.42 µm pull-down,
+   so the comparators' clock and data rise in 100 to 160 ps (10-90 %). A transmission gate closes
+   gradually over such a clock edge, and the master follows its data late: early in a conversion a
+   slow phase that had risen 44 to 69 ps before a fast edge was still seen low, so a catch in the
+   first fast edges was missed and the conversion took the next one, twelve fast edges (2 ns) later.
+   In the settling run with the fitted divider edge most conversions near the lock point ended 3.9 to
+   4.4 ns after the earlier edge, and in 3 of 89 a lap-counter bit was still between the rails at the
+   logic's sample (the ripple lasts up to 0.9 ns after the freeze); read as either level, each made
+   the next reading hundreds of steps wrong, and the loop, kicked three times, never raised its lock
+   flag in 0.9 µs. Tried: four-stage phase buffers with a taper of about three (last stage
+   10.08/5.04 µm), which gave 50 to 55 ps edges; conversions at 216 ps then ended 1.7 to 2.7 ns after
+   the earlier edge, but readings of one interval alternated by three steps, the tdc bench at tt
+   stopped on a frozen phase read at 0.44 of vdd, and the cycles bench fell to 7 right cycles of 10
+   (5 of the 10 mismatch samples gave figures, against 1). Reverted; open with lock_typical.
+
 The starved rail collapsed while the rings were frozen
    The mirror kept sinking current with the footers off, so vt fell to a few mV, and after an 8 ns
    freeze the slow ring's first laps ran 529, 563 and 583 ps against 643 ps. Inside a conversion the
@@ -271,13 +300,30 @@ The settling run with the transistor TDC is slow
    rings from starting, so it is not used.
 
 The loop settled past the lock point that the TDC check predicts
-   The loop bench centres its lock window on the interval at which the TDC reads the target, taken
-   from four conversions at 119 ps, which read 3.0 steps under the interval at tt. In the settling run
-   the loop held its lock flag from cycle 42 but settled 12.7 to 12.9 steps behind the reference, where
-   the TDC reads 4.8 steps under the interval, so only the last 21 cycles fell inside the window. Four
-   conversions of one interval from one frozen state do not sample the offset that the loop sees with
-   varied residues, and the TDC's transfer bends between 120 and 200 ps. Its offset and nonlinearity
-   near the lock point are the fix; a lock point fitted over the settling range would only hide them.
+   The loop bench centred its lock window on the interval at which the TDC reads the target, taken
+   from four conversions at 119 ps in the tdc bench's deck, which read 3.0 steps under the interval at
+   tt. In the settling run the loop held its lock flag from cycle 42 but settled 12.7 to 12.9 steps
+   behind the reference, so only the last 21 cycles fell inside the window. A hand run of the same
+   settling deck that also kept the TDC's outputs, decoded at the logic's sample, showed that the
+   loop held its own reading at the target (8 steps) from about cycle 30 on, with the reference
+   12.8 to 13.3 steps ahead: in the loop the TDC read 5.1 steps under the interval (mean over the
+   locked cycles), while single conversions in the tdc bench's deck read 2.8 to 4.3 steps under it
+   between 140 and 212 ps. The check's deck differed from the loop's. Its fb_clk came through a
+   reference buffer with a 126 ps edge, where the behavioural divider gave an edge of about 25 ps,
+   and it had none of the loop decks' 20 fF clock wires. Three conversions with a 25 ps fb_clk edge
+   read 0.7 steps lower than with the buffer, since the TDC's input stage sees a slow edge late. Fixes: the behavioural divider's edge is fitted to the transistor divider's (its bench
+   now carries the 20 fF wire), the tdc decks carry the loop decks' wires, the loop bench's check
+   drives fb_clk as the behavioural divider does, and the loop bench takes the lock point from the
+   run itself: it decodes the transistor TDC's outputs at every sample, as the logic does, and
+   centres the window where the loop's own TDC reads the target while the lock flag is up. The
+   check's offset and the run's are both printed. The TDC's offset, a static phase offset of the
+   loop, stays on the TDC rows. With the fitted divider edge the loop no longer locks in the run; the
+   entry on the phase edges in the TDC section gives why.
+
+The behavioural divider's edge was five times too sharp
+   The DCO model drove fb_clk with a 30 ps edge, while the transistor divider's output rises in
+   110 to 120 ps. The edge is part of the TDC's offset, so the model's edge is now the transistor
+   divider's 10-90 % rise, measured in the divider bench's counting run.
 
 The divider restart lags more than planned
    The divider bench gives 1.43 to 1.66 ns from the release on a reference edge to the first divided

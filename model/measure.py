@@ -43,6 +43,26 @@ def edges(time, value, threshold, direction="rise"):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def rise_times(time, value, low, high):
+    """Time from each crossing of LOW to the crossing of HIGH that completes that rising edge."""
+    if not low < high:
+        raise MeasureError("the low threshold must lie under the high one")
+    starts = edges(time, value, low, "rise")
+    ends = edges(time, value, high, "rise")
+    times = []
+    for end in ends:
+        before = starts[starts < end]
+        if before.size == 0:
+            continue
+        falls = edges(time, value, low, "fall")
+        if np.any((falls > before[-1]) & (falls < end)):
+            continue
+        times.append(end - before[-1])
+    if not times:
+        raise MeasureError("no complete rising edge between the two thresholds")
+    return np.array(times)
+
+
 def phase_errors(reference, feedback, step):
     """Phase error of each reference edge in steps, positive when the feedback edge comes later.
 
@@ -82,6 +102,24 @@ def lock_cycles(errors, flags, target, tolerance=2.0):
     good = (np.abs(errors - target) <= tolerance) & flags.astype(bool)
     bad = np.nonzero(~good)[0]
     return int(errors.size if bad.size == 0 else errors.size - 1 - bad[-1])
+
+
+def reading_offset(errors, readings, flags):
+    """Mean of a TDC's reading less the phase error over the cycles with the lock flag up.
+
+    READINGS holds NaN where a conversion did not decode; those cycles are left out.
+    """
+    errors = np.asarray(errors, dtype=float)
+    readings = np.asarray(readings, dtype=float)
+    flags = np.asarray(flags)
+    if errors.ndim != 1 or readings.shape != errors.shape or flags.shape != errors.shape:
+        raise MeasureError("errors, readings and flags must be equal-length vectors")
+    if flags.dtype != bool and not np.all(np.isin(flags, (0, 1))):
+        raise MeasureError("lock flags must be 0 or 1")
+    used = flags.astype(bool) & np.isfinite(readings) & np.isfinite(errors)
+    if not used.any():
+        raise MeasureError("no decoded reading while the lock flag is up")
+    return float(np.mean(readings[used] - errors[used]))
 
 
 def frequency(edge_times, start, stop):

@@ -32,6 +32,27 @@ def test_edges_rise_and_fall_are_distinct():
     assert falls == pytest.approx([6.01e-9, 16.01e-9, 26.01e-9, 36.01e-9], abs=1e-15)
 
 
+def test_rise_times_of_a_linear_edge():
+    time, value = square(10e-9, 1e-9, 35e-9, rise=100e-12)
+    times = measure.rise_times(time, value, 0.18, 1.62)
+    assert times == pytest.approx([80e-12] * 4, abs=1e-16)
+
+
+def test_rise_times_skip_an_edge_cut_at_the_start():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9])
+    value = np.array([1.0, 1.8, 0.0, 0.0, 1.8, 1.8])
+    assert measure.rise_times(time, value, 0.18, 1.62) == pytest.approx([0.8e-9], abs=1e-18)
+
+
+def test_rise_times_need_a_whole_edge():
+    time = np.array([0.0, 1e-9, 2e-9])
+    value = np.array([0.0, 1.0, 0.5])
+    with pytest.raises(MeasureError):
+        measure.rise_times(time, value, 0.18, 1.62)
+    with pytest.raises(MeasureError):
+        measure.rise_times(time, value, 1.62, 0.18)
+
+
 def test_edges_sine_interpolated():
     time = np.linspace(0, 5e-9, 5001)
     value = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time - 0.3)
@@ -131,6 +152,20 @@ def test_lock_cycles_garbled(errors, flags):
 
 
 # frequency
+
+def test_reading_offset_over_locked_decoded_cycles():
+    errors = np.array([20.0, 13.0, 13.2, 12.8, 13.0])
+    readings = np.array([9.0, 8.0, np.nan, 7.8, 8.0])
+    flags = np.array([False, True, True, True, True])
+    assert measure.reading_offset(errors, readings, flags) == pytest.approx(-5.0)
+
+
+def test_reading_offset_needs_a_locked_reading():
+    with pytest.raises(MeasureError):
+        measure.reading_offset([13.0, 13.0], [np.nan, 8.0], [True, False])
+    with pytest.raises(MeasureError):
+        measure.reading_offset([13.0], [8.0, 8.0], [True, True])
+
 
 def test_frequency_least_squares():
     rng = np.random.default_rng(3)

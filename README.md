@@ -28,11 +28,13 @@ bank control are synthesisable SystemVerilog clocked at the reference rate.
 The analog blocks exist as first-cut transistor schematics and the loop logic as RTL. The transistor
 TDC latches its first catch by row and column, freezes both rings, and hands the logic the latched
 catch, both lap counts and the frozen ring phases, from which the decoder recovers the edge counts at
-the catch. At the typical corner its conversions end in time for the logic's sample and the loop
-closes on it. Ten transistor cycles all correct in the right sense, and the settling run holds its lock
-flag for the last 47 of 89 cycles, but it settles about 1.8 steps past the lock point that the bench's
-TDC check predicts, so only 21 of the 32 cycles that lock_typical needs fall inside the window. The
-corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built yet. Every row of the specification that is not met, and every part not built, is listed in
+the catch. Ten transistor cycles all correct in the right sense. The settling run does not lock yet:
+with the behavioural divider's output edge fitted to the transistor divider's, the TDC's conversions
+near the lock point end about 4 ns after the earlier edge, a lap-counter bit is sometimes still
+between the rails at the logic's sample, and the wrong readings that follow keep the lock flag down
+(the design notes give the causes found: slow phase edges and a slowly regenerating comparator). The
+corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built yet.
+Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
 
 ## Results
@@ -42,19 +44,18 @@ corners, the sequencer and calibrations, the model, the flow and the drawn TDC a
 | Continuous DCO range | 2.873 to 3.697 GHz at tt, 2.699 to 3.550 GHz at ss_hot, 3.025 to 3.818 GHz at ff_cold | dco_bands bench in the first whole sign-off run | schematic |
 | Least coarse and medium band overlap | 2.82 and 2.14 steps at tt, 2.96 and 1.49 at ss_hot, 2.69 and 2.83 at ff_cold | as above | schematic |
 | Fine step near 3.2 GHz (mean of the 64 equal units) | 144.7 kHz at tt, 142.1 at ss_hot, 139.8 at ff_cold | as above | schematic |
-| Divider's highest counting frequency, headroom over the DCO's highest | 6.00 GHz and 62.4 % at tt, 4.74 GHz and 33.6 % at ss_hot, 7.15 GHz and 87.2 % at ff_cold | divider bench in the first whole sign-off run | schematic |
-| Divider delay and restart lag at 3.2 GHz | 635 ps and 1.55 ns at tt | as above | schematic |
+| Divider's highest counting frequency, headroom over the DCO's highest | 5.95 GHz and 61 % at tt with the 20 fF output wire (`signoff sim` of the divider bench); 4.74 GHz and 33.6 % at ss_hot, 7.15 GHz and 87.2 % at ff_cold in the first whole sign-off run, before the wire | divider bench | schematic |
+| Divider delay, restart lag and output edge at 3.2 GHz | 655 ps, 1.57 ns and 109 ps (10-90 %) at tt | divider bench, `signoff sim` at tt | schematic |
 | Shortest output pulse over five switching events | 86.4 % at tt and 92.1 % at ff_cold in the first whole sign-off run, 100 % at ss_hot in `signoff sim` of the glitch bench | glitch bench | schematic |
-| TDC trim at tt | slow code 48, fast code 237, step from the ring delays 14.88 ps | tdc bench, `signoff sim` at tt | schematic |
-| TDC conversion sweep at tt | step 15.20 ps, offset -3.5 steps, worst error 3.9 steps, range 0 ns and DNL 3.7 LSB by the bench's tolerance | as above | schematic |
-| TDC conversions at the lock point (119 ps) | end 2.73 to 3.20 ns after the earlier edge, read 3.00 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
+| TDC trim at tt | slow code 48, fast code 237, step from the ring delays 14.92 ps | tdc bench, `signoff sim` at tt | schematic |
+| TDC conversion sweep at tt | step 15.20 ps, offset -3.4 steps, worst error 3.2 steps, range 0 ns and DNL 3.5 LSB by the bench's tolerance; 1 of the 10 mismatch samples gave figures | tdc bench, `signoff sim` at tt | schematic |
+| TDC check at 119 ps with fb_clk driven as by the behavioural divider | reads 3.2 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
-| Settling run, lock cycles at the end of 0.9 µs | 21 (32 needed): lock flag from cycle 42, phase settled 12.7 to 12.9 steps behind the reference, where the TDC reads 4.8 steps under the interval against the check's 3.0; 2,382 CPU s | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
-| Ten transistor cycles, right cycles | 10 of 10; 2,157 CPU s | cycles bench, `signoff sim` at tt | schematic |
+| Settling run, lock cycles at the end of 0.9 µs | 0 (32 needed): the lock flag never rose; 3 of 89 conversions had a lap-counter bit between the rails at the logic's sample, and each made the next reading hundreds of steps wrong | loop bench, `signoff sim` at tt, its conversions decoded from the run's waveforms by a hand script | schematic TDC and reference buffer, behavioural DCO and divider |
+| Ten transistor cycles, right cycles | 10 of 10; 1,887 CPU s | cycles bench, `signoff sim` at tt | schematic |
 
 The figures in this table come from the runs named beside them. The first whole sign-off run took 49
-minutes on 8 cores. The whole sign-off run of this version took 47 minutes on 8 cores, ended SIGNOFF
-OPEN with 9 of 29 items met, and repeated the lock figures above (21 lock cycles, 10 right cycles). `signoff run` writes the full table of rows and corners to
+minutes on 8 cores. `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
 
 ## Tools
