@@ -111,6 +111,16 @@ The TSPC comparator could not be made symmetric
    settles 140 to 260 ps after the clock. The cell keeps the name tspc_cmp, and the specification's
    TSPC comparators stay on the pending list.
 
+A rippling lap count kicked the loop
+   A lap-counter bit still between the rails at the logic's sample is read as either level, and the
+   decoder accepted lap differences up to 63, so a wrong bit 3 to 5 made a reading 288 to 1,150
+   steps wrong, which the filter took in full. Between two catches a ring runs under 16 laps (from a
+   catch to its freeze, about 1.2 ns, then from its start to the next catch, at most 7 ns with fb_clk
+   5 ns ahead), so a lap difference over 20 now flags the reading invalid, in the model and the RTL
+   alike. In the settling run at tt this took out the large kicks, and the lock flag rose at cycle 82
+   (8 lock cycles). A wrong bit under 4 still passes: at cycle 45 one moved the phase by 0.9 steps and
+   restarted the lock count. The cure is a conversion that ends, ripple included, before the sample.
+
 The comparator hangs when it samples at its threshold
    The catching comparator always samples within a step of its threshold. In a walking-edge run at tt
    with 40 ps edges (data stepped by 1 ps a cycle, three comparators and the front end's gates as
@@ -138,7 +148,8 @@ The phase edges are 100 to 160 ps long
    10.08/5.04 µm), which gave 50 to 55 ps edges; conversions at 216 ps then ended 1.7 to 2.7 ns after
    the earlier edge, but readings of one interval alternated by three steps, the tdc bench at tt
    stopped on a frozen phase read at 0.44 of vdd, and the cycles bench fell to 7 right cycles of 10
-   (5 of the 10 mismatch samples gave figures, against 1). Reverted; open with lock_typical.
+   (5 of the 10 mismatch samples gave figures, against 1); a settling run with them was stopped
+   before it ended. Reverted; open with lock_typical.
 
 The starved rail collapsed while the rings were frozen
    The mirror kept sinking current with the footers off, so vt fell to a few mV, and after an 8 ns

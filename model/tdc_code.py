@@ -6,7 +6,11 @@ K = 12
 PHASES = 3
 FREEZE_EDGES = 5
 LAP_MODULUS = 4096
-MAX_LAPS = 63
+# Between two catches a ring runs at most from one catch to its freeze (FREEZE_EDGES + 2 fast edges,
+# about 1.2 ns) and then from its start to the next catch (|T| + k fast edges, at most 7 ns with
+# fb_clk 5 ns ahead): under 16 laps. A lap count read while its counter still ripples can be off by
+# the weight of a high bit, so a difference over 20 laps flags the reading invalid, not a kick.
+MAX_LAPS = 20
 
 
 class GarbledReading(ValueError):

@@ -16,7 +16,8 @@ module tdc_decode #(
   output logic               valid
 );
 
-  localparam int MaxLaps = 63;
+  // laps a ring can run between two catches, with margin; model/tdc_code.py gives the budget
+  localparam int MaxLaps = 20;
   localparam logic [1:0] FreezeBack = 2'((3 - FREEZE_EDGES % 3) % 3);
 
   logic        sample_enable, sample_done, sample_sign;

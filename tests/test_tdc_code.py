@@ -179,11 +179,21 @@ def test_swapped_sign_is_caught():
     assert decode_sequence(flipped)[2][0] < -20
 
 
-def test_clamp():
+def test_lap_limit():
     first = (1, 1 << 4, 0b001, 0b100, 32, 34)
-    far = (1, 1 << 4, 0b001, 0b100, 32 + 63, 34)
-    assert decode_sequence([first, far])[1] == (2047, True)
-    assert decode_sequence([first, (0,) + far[1:]])[1] == (-2047, True)
+    near = (1, 1 << 4, 0b001, 0b100, 32 + 20, 34 + 20)
+    assert decode_sequence([first, near])[1] == (60, True)
+    for far in ((1, 1 << 4, 0b001, 0b100, 32 + 21, 34), (1, 1 << 4, 0b001, 0b100, 32, 34 + 21)):
+        assert decode_sequence([first, far])[1] == (0, False)
+
+
+def test_rippling_lap_bit_is_invalid():
+    intervals = [8.0, 8.3, 7.9, 8.1]
+    readings = ideal_readings(intervals)
+    # bit 4 of the fast lap count still high at the sample, as when the counter ripples
+    readings[2] = readings[2][:5] + (readings[2][5] ^ 1 << 4,)
+    results = decode_sequence(readings)
+    assert not results[2][1] and not results[3][1]
 
 
 BAD_CATCHES = {

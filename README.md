@@ -28,11 +28,12 @@ bank control are synthesisable SystemVerilog clocked at the reference rate.
 The analog blocks exist as first-cut transistor schematics and the loop logic as RTL. The transistor
 TDC latches its first catch by row and column, freezes both rings, and hands the logic the latched
 catch, both lap counts and the frozen ring phases, from which the decoder recovers the edge counts at
-the catch. Ten transistor cycles all correct in the right sense. The settling run does not lock yet:
-with the behavioural divider's output edge fitted to the transistor divider's, the TDC's conversions
-near the lock point end about 4 ns after the earlier edge, a lap-counter bit is sometimes still
-between the rails at the logic's sample, and the wrong readings that follow keep the lock flag down
-(the design notes give the causes found: slow phase edges and a slowly regenerating comparator). The
+the catch. Ten transistor cycles all correct in the right sense. The settling run does not hold lock long
+enough yet: with the behavioural divider's output edge fitted to the transistor divider's, the TDC's
+conversions near the lock point end 3.4 to 4.1 ns after the earlier edge, a lap-counter bit is
+sometimes still between the rails at the logic's sample, and a wrong reading that follows delays the
+lock flag to cycle 82 of 89 (the design notes give the causes found: slow phase edges and a slowly
+regenerating comparator). The
 corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built yet.
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
@@ -51,8 +52,8 @@ Every row of the specification that is not met, and every part not built, is lis
 | TDC conversion sweep at tt | step 15.20 ps, offset -3.4 steps, worst error 3.2 steps, range 0 ns and DNL 3.5 LSB by the bench's tolerance; 1 of the 10 mismatch samples gave figures | tdc bench, `signoff sim` at tt | schematic |
 | TDC check at 119 ps with fb_clk driven as by the behavioural divider | reads 3.2 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
-| Settling run, lock cycles at the end of 0.9 µs | 0 (32 needed): the lock flag never rose; 3 of 89 conversions had a lap-counter bit between the rails at the logic's sample, and each made the next reading hundreds of steps wrong | loop bench, `signoff sim` at tt, its conversions decoded from the run's waveforms by a hand script | schematic TDC and reference buffer, behavioural DCO and divider |
-| Ten transistor cycles, right cycles | 10 of 10; 1,887 CPU s | cycles bench, `signoff sim` at tt | schematic |
+| Settling run, lock cycles at the end of 0.9 µs | 8 (32 needed): lock flag from cycle 82; the TDC read 3.9 steps under the interval in the run and 3.2 in the bench's check; 11 of 89 conversions did not decode; 2,454 CPU s | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
+| Ten transistor cycles, right cycles | 10 of 10; 2,079 CPU s | cycles bench, `signoff sim` at tt | schematic |
 
 The figures in this table come from the runs named beside them. The first whole sign-off run took 49
 minutes on 8 cores. `signoff run` writes the full table of rows and corners to
