@@ -129,10 +129,11 @@ The comparator hangs when it samples at its threshold
    check of eight conversions at 191 ps, one missed its catch: the master had not resolved when the
    clock fell, the slave took the mid-level, q stayed near 0.8 V for 400 ps, the catch gate gave a
    runt (0.48 V) that set no latch, and the rings ran on to the next catch, so the conversion ended
-   5.5 ns after the earlier edge, past the logic's sample. A version with both loops on small nodes
-   of their own and keepers twice as wide hung less (43 ps a factor e) but took rising data only
-   50 to 65 ps before the clock, so some slow phases were never seen high and no catch formed. Not
-   fixed; the comparator stays on the pending list.
+   5.5 ns after the earlier edge, past the logic's sample. Two versions with both loops on small nodes
+   of their own were tried. With keepers twice as wide, rising data had to come 63 ps before the
+   clock, so in the TDC some slow phases were never seen high and no catch formed; with the keepers
+   as before, it had to come 51 ps before, and a marginal sample took 43 ps a factor e. Neither is
+   used; the comparator stays on the pending list.
 
 The phase edges are 100 to 160 ps long
    The two-stage phase buffers drive about 40 fF each from a first stage with a 0.42 µm pull-down,
@@ -149,7 +150,16 @@ The phase edges are 100 to 160 ps long
    the earlier edge, but readings of one interval alternated by three steps, the tdc bench at tt
    stopped on a frozen phase read at 0.44 of vdd, and the cycles bench fell to 7 right cycles of 10
    (5 of the 10 mismatch samples gave figures, against 1); a settling run with them was stopped
-   before it ended. Reverted; open with lock_typical.
+   before it ended. Reverted; open with lock_typical. Also tried: arming the catch latches sooner,
+   with the arm delay's inverters at L 0.15 µm instead of 0.45 µm, so that a catch in the first fast
+   edges counts; the latches then caught at the start, and most conversions of a sweep did not
+   decode. Reverted.
+
+The check's first conversion ran past the deadline
+   The first conversion of the loop's check starts from the rings' power-up state and only gives the
+   decoder its previous reading. In a hand run of the check with the divider's edge it ended 4.58 ns
+   after the earlier edge, past the 4.5 ns deadline, and stopped the check. It must now end within
+   half a reference period; the deadline holds for the conversions that are decoded.
 
 The starved rail collapsed while the rings were frozen
    The mirror kept sinking current with the footers off, so vt fell to a few mV, and after an 8 ns
@@ -311,25 +321,25 @@ The settling run with the transistor TDC is slow
    rings from starting, so it is not used.
 
 The loop settled past the lock point that the TDC check predicts
-   The loop bench centred its lock window on the interval at which the TDC reads the target, taken
-   from four conversions at 119 ps in the tdc bench's deck, which read 3.0 steps under the interval at
-   tt. In the settling run the loop held its lock flag from cycle 42 but settled 12.7 to 12.9 steps
-   behind the reference, so only the last 21 cycles fell inside the window. A hand run of the same
-   settling deck that also kept the TDC's outputs, decoded at the logic's sample, showed that the
-   loop held its own reading at the target (8 steps) from about cycle 30 on, with the reference
-   12.8 to 13.3 steps ahead: in the loop the TDC read 5.1 steps under the interval (mean over the
-   locked cycles), while single conversions in the tdc bench's deck read 2.8 to 4.3 steps under it
-   between 140 and 212 ps. The check's deck differed from the loop's. Its fb_clk came through a
-   reference buffer with a 126 ps edge, where the behavioural divider gave an edge of about 25 ps,
-   and it had none of the loop decks' 20 fF clock wires. Three conversions with a 25 ps fb_clk edge
-   read 0.7 steps lower than with the buffer, since the TDC's input stage sees a slow edge late. Fixes: the behavioural divider's edge is fitted to the transistor divider's (its bench
-   now carries the 20 fF wire), the tdc decks carry the loop decks' wires, the loop bench's check
-   drives fb_clk as the behavioural divider does, and the loop bench takes the lock point from the
-   run itself: it decodes the transistor TDC's outputs at every sample, as the logic does, and
-   centres the window where the loop's own TDC reads the target while the lock flag is up. The
-   check's offset and the run's are both printed. The TDC's offset, a static phase offset of the
-   loop, stays on the TDC rows. With the fitted divider edge the loop no longer locks in the run; the
-   entry on the phase edges in the TDC section gives why.
+   The loop bench centred its lock window on the interval at which the TDC reads the target, taken from
+   four conversions at 119 ps in the tdc bench's deck, which read 3.0 steps under the interval at tt.
+   In the settling run the loop held its lock flag from cycle 42 but settled 12.7 to 12.9 steps behind
+   the reference, so only the last 21 cycles fell inside the window. A hand run of the same settling
+   deck that also kept the TDC's outputs, decoded at the logic's sample, showed that the loop held its
+   own reading at the target (8 steps) from about cycle 30 on, with the reference 12.8 to 13.3 steps
+   ahead: in the loop the TDC read 5.1 steps under the interval (mean over the locked cycles), while
+   single conversions in the tdc bench's deck read 2.8 to 4.3 steps under it between 140 and 212 ps.
+   The check's deck differed from the loop's. Its fb_clk came through a reference buffer with a 126 ps
+   edge, where the behavioural divider gave an edge of about 25 ps, and it had none of the loop decks'
+   20 fF clock wires. Three conversions with a 25 ps fb_clk edge read 0.7 steps lower than with the
+   buffer, since the TDC's input stage sees a slow edge late. Fixes: the behavioural divider's edge is
+   fitted to the transistor divider's (its bench now carries the 20 fF wire), the tdc decks carry the
+   loop decks' wires, the loop bench's check drives fb_clk as the behavioural divider does, and the
+   loop bench takes the lock point from the run itself: it decodes the transistor TDC's outputs at
+   every sample, as the logic does, and centres the window where the loop's own TDC reads the target
+   while the lock flag is up. The check's offset and the run's are both printed. The TDC's offset, a
+   static phase offset of the loop, stays on the TDC rows. With the fitted divider edge the loop no
+   longer locks in the run; the entry on the phase edges in the TDC section gives why.
 
 The behavioural divider's edge was five times too sharp
    The DCO model drove fb_clk with a 30 ps edge, while the transistor divider's output rises in
