@@ -14,6 +14,9 @@ from divider import kit_cell  # noqa: E402
 from model import measure  # noqa: E402
 
 CYCLES = 10
+# above the lock point, where conversions read alike (below it, between about 15 and 19 steps at tt,
+# readings alternate); at two steps the error came out near one step and the corrections' sign was
+# not clear in 7 of 10 cycles
 INITIAL_STEPS = 4
 STEPS_PER_CYCLE = 50
 STEP = 1 / (STEPS_PER_CYCLE * 3.2e9)
@@ -196,7 +199,8 @@ def main():
     directory = ngspice.workdir() / "cycles"
     fit = dco.fit()
     step, trim = loop.tdc_fit()
-    offset = loop.check_tdc(step, trim)
+    # the check converts where the run does, above the lock point
+    offset = loop.check_tdc(step, trim, steps=loop.CHECK_STEPS + INITIAL_STEPS)
     # the transistor divider runs here, so its fitted delay, edge and lag are not used
     fits = loop.Fits(fit, 0.0, 0.0, 0.0, loop.reference_delay(directory / "reference"), step, trim,
                      tdc_offset=offset)

@@ -24,8 +24,16 @@ ROOT = ngspice.ROOT
 REFERENCE_HZ = 100e6
 RATIO = 32
 TARGET_HZ = 3.2e9
-TARGET_STEPS = 8
-INITIAL_STEPS = 6
+# the logic's target reading (rtl/phase_align.sv's TARGET, in steps). At tt the TDC reads about 5
+# steps under the interval, so the loop locks near 21 steps (320 ps), where a conversion ends about
+# 3.1 ns after the earlier edge. Near 10 steps the first coincidence came within the first three fast
+# edges, before the catch is armed, and every conversion waited twelve edges more (2 ns); between
+# about 15 and 19 steps conversions alternate between two coincidences and readings swing by 4 to 7
+TARGET_STEPS = 16
+# the check converts where the loop will lock: the target plus the TDC's offset at tt
+CHECK_STEPS = 20
+# the run starts above its lock point, so that it never crosses the span where readings alternate
+INITIAL_STEPS = 4
 LOCK_TOLERANCE = 2
 SETTLING_STOP = 0.9e-6
 REFERENCE_START = 2e-9
@@ -175,15 +183,15 @@ def tdc_fit():
     return float(result["step"]), (int(result["slow"]), int(result["fast"]))
 
 
-def check_tdc(step, trim, divider=None):
-    """The TDC's offset in steps at the lock point.
+def check_tdc(step, trim, divider=None, steps=CHECK_STEPS):
+    """The TDC's offset in steps at an interval of STEPS, by default the loop's lock point.
 
     DIVIDER, as (10-90 % edge, delay), drives fb_clk as the settling run's behavioural divider does;
     without it fb_clk comes through a reference buffer, whose edge is close to the transistor
     divider's. Stops before a long run when the transistor TDC cannot convert there in time.
     """
     tdc = importlib.import_module("tdc")
-    interval = TARGET_STEPS * step
+    interval = steps * step
     _, offset = tdc.check_conversions(interval, trim[0], trim[1], step=step, divider=divider)
     print(f"# tdc check at {interval * 1e12:.0f} ps: offset {offset:+.2f} steps", file=sys.stderr)
     return offset

@@ -120,6 +120,10 @@ A rippling lap count kicked the loop
    alike. In the settling run at tt this took out the large kicks, and the lock flag rose at cycle 82
    (8 lock cycles). A wrong bit under 4 still passes: at cycle 45 one moved the phase by 0.9 steps and
    restarted the lock count. The cure is a conversion that ends, ripple included, before the sample.
+   The twelve bits serve the trim windows; a conversion needs only the laps since the previous catch,
+   so the decoder now takes the lap differences from the low five bits. A carry ripples about 170 ps a
+   bit through the static stages (1.04 ns to bit 7 in the settling run at tt, which left it between
+   the rails at the sample in cycle 66), while bit 4 settles within 0.52 ns of the ring's last edge.
 
 The comparator hangs when it samples at its threshold
    The catching comparator always samples within a step of its threshold. In a walking-edge run at tt
@@ -154,6 +158,36 @@ The phase edges are 100 to 160 ps long
    with the arm delay's inverters at L 0.15 µm instead of 0.45 µm, so that a catch in the first fast
    edges counts; the latches then caught at the start, and most conversions of a sweep did not
    decode. Reverted.
+
+The first coincidence came before the catch was armed
+   In hand runs of the tdc deck at tt that kept the plane's internal nodes (six conversions at 160 ps
+   and six at 280 ps, fb_clk driven as by the behavioural divider), a catch formed when a fast phase
+   trailed a slow one by 10 to 35 ps at the phase buffers' outputs. At 160 ps the fast ring's first
+   edges already trailed by only 15 to 20 ps, so the coincidence fell within the first three fast
+   edges, before the arm and before every row of comparators had sampled in this conversion. No catch
+   formed there, and the conversion waited for the next coincidence, twelve fast edges later: done
+   rose 3.6 to 3.9 ns after the earlier edge. At 280 ps the coincidence came six to eight fast edges
+   in, and done rose 3.0 to 3.1 ns after the earlier edge; one conversion in six caught about five
+   fast edges sooner and read 4 steps low. The loop had locked near 10 steps,
+   where every conversion took the second coincidence. The logic's target is now 15 steps, so the
+   loop locks near 20 steps (the TDC reads 4 to 5 steps under the interval at tt), and the loop
+   bench's check converts there. The plan's 8-step target kept the arbiter away from its metastable
+   point, and 15 steps still does. The arm is not moved, since arming sooner let stale rows form
+   catches. The dead zone of about three fast edges stays a TDC fault: at another corner or mismatch
+   sample the lock point can fall into it.
+
+A frozen node at the phase buffer's threshold rose late
+   In a hand run of 21 conversions between 140 and 200 ps at tt, a ring node frozen while rising held
+   0.95 to 1.01 V, at the first buffer stage's threshold. That stage, balanced, moved its output
+   slowly, and in 12 of the 21 conversions a phase rose 200 to 860 ps after the enable fell. In the
+   settling run a slow-ring phase rose 0.78 ns after the ring stopped, clocked the lap counter, and
+   left bit 2 between the rails at the logic's sample (cycle 45); the next reading was 283 steps
+   wrong. Tried: a weak keeper from each phase back to the first stage's output (0.42/0.42 µm at
+   L 0.5 µm); it moved the threshold but regenerated only through the 40 fF phase wire, and late
+   edges reached 1.56 ns. A Schmitt-trigger first stage slowed the slow ring (102 against 97 ps a
+   stage at slow code 36), and the fast ring's trim then failed. Both reverted. With the lock point
+   moved, conversions end about 0.7 ns sooner, so most late edges settle before the sample; a
+   read-out that resolves a frozen phase at once stays open.
 
 The check's first conversion ran past the deadline
    The first conversion of the loop's check starts from the rings' power-up state and only gives the
@@ -198,7 +232,7 @@ The fast ring started late
    so the fast ring started about 110 ps later than the interval, 7 steps. The three are now 2.52 µm
    wide. At tt the enables then open 140 ps apart for a 120 ps interval and 147 ps apart for -150 ps.
    The readings still sit about 3 steps under the interval, and within 20 ps of zero the sign from the
-   arbiter and the magnitude from the rings disagree. The loop locks 8 steps from zero, where neither
+   arbiter and the magnitude from the rings disagree. The loop locks 15 steps from zero, where neither
    matters, but both are TDC errors that the tdc rows will see.
 
 The fast trim moves the slow ring
@@ -340,6 +374,34 @@ The loop settled past the lock point that the TDC check predicts
    while the lock flag is up. The check's offset and the run's are both printed. The TDC's offset, a
    static phase offset of the loop, stays on the TDC rows. With the fitted divider edge the loop no
    longer locks in the run; the entry on the phase edges in the TDC section gives why.
+
+The loop crossed the span where readings alternate
+   Runs of the loop bench at tt (``signoff sim``) after the low-bit decoder and the target moved from
+   8 steps: with the target at 14 steps and the run started 6 steps below its lock point, 19 lock
+   cycles. Between about 15 and 19 steps of interval the conversions alternated between two
+   coincidences (done 1.8 to 1.9 ns or 2.9 to 3.4 ns after the earlier edge) and readings swung by 4
+   to 7 steps about the interval's; one such pair at 19.0 steps, on the way in, restarted the lock
+   count at cycle 36. Started 4 steps above instead, the loop settled to 18.7 steps, inside that span,
+   and its lock flag never rose. With the target at 15 steps it gave 21 cycles started 4 below and 24
+   started 4 above: both runs held 20.5 to 21.1 steps, but a lap count read wrong (a bit between the
+   rails, or a count that moved at the sample) gave pairs of readings 70 to 150 steps wrong, at cycles
+   32, and 6 and 30, and restarted the count. With the target at 16 steps, started 4 above, the loop
+   held 21.2 to 21.8 steps over its lock cycles and gave 48 of them; 3 of 89 conversions did not decode
+   and none read wrong. The target is 16 steps and the run starts above it. The wrong lap counts are
+   the TDC's late phase edges (the entry on the frozen node in the TDC section), which a run at 15
+   steps met twice in 89 cycles; nothing here removes them.
+
+The cycles bench needs a clear error to judge a correction
+   With the target at 14 steps and the start 6 steps below its lock point, the cycles bench gave 10
+   right cycles of 10 at tt. With 15 steps its check there (194 ps, fb_clk through a reference buffer)
+   read a lap bit at 0.70 of vdd and stopped the bench.
+   Started 2 steps above instead, with the target at 15 steps, the measured error was only 0.85 to
+   1.28 steps, and the fine word's sign followed the TDC's quantisation: 3 right cycles of 10. The
+   bench starts 4 steps above its lock point, as it did before the target moved. With the target at
+   16 steps, starts 4, 5 and 6 steps above gave 9 right cycles of 10 each (1,870, 1,844 and 1,868
+   CPU s): in cycle 1 the fine word rose 1.18 units whatever the error (+2.8 to +4.9 steps), so that
+   first change does not come from a reading, and with the start below the lock point it had happened
+   to oppose the error. Open: lock_cycles_typical is pending.
 
 The behavioural divider's edge was five times too sharp
    The DCO model drove fb_clk with a 30 ps edge, while the transistor divider's output rises in

@@ -49,12 +49,12 @@ def rise_times(time, value, low, high):
         raise MeasureError("the low threshold must lie under the high one")
     starts = edges(time, value, low, "rise")
     ends = edges(time, value, high, "rise")
+    falls = edges(time, value, low, "fall")
     times = []
     for end in ends:
         before = starts[starts < end]
         if before.size == 0:
             continue
-        falls = edges(time, value, low, "fall")
         if np.any((falls > before[-1]) & (falls < end)):
             continue
         times.append(end - before[-1])

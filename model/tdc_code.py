@@ -6,6 +6,11 @@ K = 12
 PHASES = 3
 FREEZE_EDGES = 5
 LAP_MODULUS = 4096
+# The counters have twelve bits for the trim windows, but a conversion needs only the laps since the
+# previous catch, under 16, so the decoder takes the differences of the low five bits. A carry into
+# the upper bits ripples about 170 ps a bit (1.04 ns to bit 7 in the settling run at tt) and can
+# still be moving at the logic's sample, while bit 4 settles within about 0.5 ns of the last edge.
+LAP_BITS = 5
 # Between two catches a ring runs at most from one catch to its freeze (FREEZE_EDGES + 2 fast edges,
 # about 1.2 ns) and then from its start to the next catch (|T| + k fast edges, at most 7 ns with
 # fb_clk 5 ns ahead): under 16 laps. A lap count read while its counter still ripples can be off by
@@ -80,8 +85,8 @@ class Decoder:
         if current is None or previous is None:
             return 0, False
 
-        laps_slow = (lap_slow - previous[0]) % LAP_MODULUS
-        laps_fast = (lap_fast - previous[2]) % LAP_MODULUS
+        laps_slow = (lap_slow - previous[0]) % (1 << LAP_BITS)
+        laps_fast = (lap_fast - previous[2]) % (1 << LAP_BITS)
         if laps_slow > MAX_LAPS or laps_fast > MAX_LAPS:
             return 0, False
         slow = PHASES * laps_slow + current[1] - previous[1]

@@ -18,6 +18,8 @@ module tdc_decode #(
 
   // laps a ring can run between two catches, with margin; model/tdc_code.py gives the budget
   localparam int MaxLaps = 20;
+  // only the low bits of the lap counts, which settle first; the upper bits serve the trim
+  localparam int LapBits = 5;
   localparam logic [1:0] FreezeBack = 2'((3 - FREEZE_EDGES % 3) % 3);
 
   logic        sample_enable, sample_done, sample_sign;
@@ -26,7 +28,7 @@ module tdc_decode #(
   logic [11:0] sample_slow, sample_fast;
 
   logic              have_previous;
-  logic [11:0]       previous_slow, previous_fast;
+  logic [LapBits-1:0] previous_slow, previous_fast;
   logic signed [3:0] previous_slow_offset, previous_fast_offset;
 
   // the conversion has ended by the falling edge, so readings are sampled there and e is
@@ -112,18 +114,18 @@ module tdc_decode #(
   end
 
   logic               reading_ok;
-  logic [11:0]        laps_slow, laps_fast;
+  logic [LapBits-1:0] laps_slow, laps_fast;
   logic signed [15:0] slow_edges, fast_edges, magnitude, signed_error;
   always_comb begin
     reading_ok = sample_enable & sample_done & catch_ok & phases_ok & slow_ok;
-    laps_slow = sample_slow - previous_slow;
-    laps_fast = sample_fast - previous_fast;
-    slow_edges = 16'sd3 * $signed({4'd0, laps_slow}) + 16'(slow_offset) - 16'(previous_slow_offset);
-    fast_edges = 16'sd3 * $signed({4'd0, laps_fast}) + 16'(fast_offset) - 16'(previous_fast_offset);
+    laps_slow = sample_slow[LapBits-1:0] - previous_slow;
+    laps_fast = sample_fast[LapBits-1:0] - previous_fast;
+    slow_edges = 16'sd3 * $signed(16'(laps_slow)) + 16'(slow_offset) - 16'(previous_slow_offset);
+    fast_edges = 16'sd3 * $signed(16'(laps_fast)) + 16'(fast_offset) - 16'(previous_fast_offset);
     magnitude = 16'(K) * slow_edges - 16'(K - 1) * fast_edges;
     signed_error = sample_sign ? magnitude : -magnitude;
     valid = reading_ok & have_previous
-          & (laps_slow <= 12'(MaxLaps)) & (laps_fast <= 12'(MaxLaps));
+          & (laps_slow <= LapBits'(MaxLaps)) & (laps_fast <= LapBits'(MaxLaps));
     if (!valid)
       e = 12'sd0;
     else if (signed_error > 16'sd2047)
@@ -143,8 +145,8 @@ module tdc_decode #(
       previous_fast_offset <= '0;
     end else begin
       have_previous        <= reading_ok;
-      previous_slow        <= sample_slow;
-      previous_fast        <= sample_fast;
+      previous_slow        <= sample_slow[LapBits-1:0];
+      previous_fast        <= sample_fast[LapBits-1:0];
       previous_slow_offset <= slow_offset;
       previous_fast_offset <= fast_offset;
     end

@@ -19,7 +19,7 @@ module test_rtl_loop #(
   localparam real FINE_GAIN = 150.0e3;
   localparam real MEDIUM_GAIN = 2.5e6;
   localparam real CENTRE = 3.2e9;
-  localparam int  TARGET = 8;
+  localparam int  TARGET = 16;
 
   logic ref_clk = 1'b0;
   logic fb_clk = 1'b0;

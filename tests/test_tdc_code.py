@@ -187,6 +187,15 @@ def test_lap_limit():
         assert decode_sequence([first, far])[1] == (0, False)
 
 
+def test_upper_lap_bits_are_not_read():
+    intervals = [8.0, 8.3, 7.9, 8.1]
+    readings = ideal_readings(intervals)
+    expected = decode_sequence(readings)
+    # bit 7 of the fast lap count still rippling at the sample, and bit 11 of the slow one
+    readings[2] = readings[2][:4] + (readings[2][4] ^ 1 << 11, readings[2][5] ^ 1 << 7)
+    assert decode_sequence(readings) == expected
+
+
 def test_rippling_lap_bit_is_invalid():
     intervals = [8.0, 8.3, 7.9, 8.1]
     readings = ideal_readings(intervals)
@@ -228,9 +237,9 @@ def test_invalid_reading_keeps_the_decoder_going():
     good = (1, 1 << 4, 0b001, 0b100, 32, 34)
     decoder = Decoder()
     decoder.read(*good)
-    assert decoder.read(*good[:4], 32 + 64, 34) == (0, False)
+    assert decoder.read(*good[:4], 32 + 25, 34) == (0, False)
     # a reading too far from its reference is still a reference for the next one
-    assert decoder.read(*good[:4], 32 + 70, 34 + 2)[1]
+    assert decoder.read(*good[:4], 32 + 31, 34 + 2)[1]
     assert decoder.read(*good, done=False) == (0, False)
     assert decoder.read(*good) == (0, False)
     assert decoder.read(*good, enable=False) == (0, False)

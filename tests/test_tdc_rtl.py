@@ -93,6 +93,8 @@ def test_rtl_matches_python(tmp_path):
     readings[30] = (1, 0) + readings[30][2:]
     readings[40] = (0,) + readings[40][1:]
     readings[50] = readings[50][:6] + ((readings[49][6] + 100) % 4096,) + readings[50][7:]
+    readings[55] = readings[55][:6] + ((readings[54][6] + 26) % 4096,) + readings[55][7:]
+    readings[58] = readings[58][:7] + ((readings[58][7] ^ 1 << 9),)
     readings[60] = readings[60][:6] + (readings[59][6], (readings[59][7] + 63) % 4096)
     expected = python_twin(readings)
     assert sum(valid for _, valid in expected) > 340

@@ -28,12 +28,11 @@ bank control are synthesisable SystemVerilog clocked at the reference rate.
 The analog blocks exist as first-cut transistor schematics and the loop logic as RTL. The transistor
 TDC latches its first catch by row and column, freezes both rings, and hands the logic the latched
 catch, both lap counts and the frozen ring phases, from which the decoder recovers the edge counts at
-the catch. Ten transistor cycles all correct in the right sense. The settling run does not hold lock long
-enough yet: with the behavioural divider's output edge fitted to the transistor divider's, the TDC's
-conversions near the lock point end 3.4 to 4.1 ns after the earlier edge, a lap-counter bit is
-sometimes still between the rails at the logic's sample, and a wrong reading that follows delays the
-lock flag to cycle 82 of 89 (the design notes give the causes found: slow phase edges and a slowly
-regenerating comparator). The
+the catch. At tt the settling run holds lock for 48 cycles; in ten transistor cycles nine correct in
+the right sense, and the first change of the fine word does not yet come from a reading. The loop locks with the reference about 21 steps ahead (a target reading of 16
+steps), where conversions end about 3.1 ns after the earlier edge; the TDC still has a span of
+intervals where its readings alternate and late phase edges that can make a lap count read wrong
+(the design notes give both). The
 corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built yet.
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
@@ -50,11 +49,10 @@ Every row of the specification that is not met, and every part not built, is lis
 | Shortest output pulse over five switching events | 86.4 % at tt and 92.1 % at ff_cold in the first whole sign-off run, 100 % at ss_hot in `signoff sim` of the glitch bench | glitch bench | schematic |
 | TDC trim at tt | slow code 48, fast code 237, step from the ring delays 14.92 ps | tdc bench, `signoff sim` at tt | schematic |
 | TDC conversion sweep at tt | step 15.20 ps, offset -3.4 steps, worst error 3.2 steps, range 0 ns and DNL 3.5 LSB by the bench's tolerance; 1 of the 10 mismatch samples gave figures | tdc bench, `signoff sim` at tt | schematic |
-| TDC check at 119 ps with fb_clk driven as by the behavioural divider | reads 3.2 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
+| TDC check at 298 ps with fb_clk driven as by the behavioural divider | reads 4.2 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
-| Settling run, lock cycles at the end of 0.9 µs | 8 (32 needed): lock flag from cycle 82; the TDC read 3.9 steps under the interval in the run and 3.2 in the bench's check; 11 of 89 conversions did not decode; 2,454 CPU s | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
-| Ten transistor cycles, right cycles | 10 of 10; 2,079 CPU s | cycles bench, `signoff sim` at tt | schematic |
-
+| Settling run, lock cycles at the end of 0.9 µs | 48 (32 needed): the TDC read 5.4 steps under the interval in the run and 4.2 in the bench's check; 3 of 89 conversions did not decode; phase 21.2 to 21.8 steps over the lock cycles; 2,181 CPU s | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
+| Ten transistor cycles, right cycles | 9 of 10 (10 needed): the fine word's first change, in cycle 1, has the wrong sign; 1,870 CPU s | cycles bench, `signoff sim` at tt | schematic |
 The figures in this table come from the runs named beside them. The first whole sign-off run took 49
 minutes on 8 cores. `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
