@@ -14,6 +14,12 @@ from divider import kit_cell  # noqa: E402
 from model import measure  # noqa: E402
 
 CYCLES = 10
+# conversion 0 closes the start-up period and conversion 1 is the warm-up, whose correction the
+# logic takes from the preset start rather than from a settled reading
+WARM_UP = 1
+# the thermometer keeps line 0 on at code 0, and the dither's mean is the word's fraction, so the
+# fine lines of an uncorrected word average the word plus one unit
+ALWAYS_ON_UNITS = 1
 # above the lock point, where conversions read alike (below it, between about 15 and 19 steps at tt,
 # readings alternate); at two steps the error came out near one step and the corrections' sign was
 # not clear in 7 of 10 cycles
@@ -164,35 +170,38 @@ def reference_times(fits, probe):
     first = feedback[steady[0] + 1] - lead
     if first - 0.5 / loop.REFERENCE_HZ < 2e-9:
         raise measure.MeasureError("the DCO settles too early for the reference to initialise the logic")
-    return first + np.arange(CYCLES + 2) / loop.REFERENCE_HZ
+    return first + np.arange(CYCLES + WARM_UP + 2) / loop.REFERENCE_HZ
 
 
-def right_cycles(run, step, preset_units, lock_point):
-    """Cycles with exactly 32 DCO edges in the divided period and a fine correction against the error.
+def right_cycles(run, step, rest_units, lock_point):
+    """Warm-up and judged cycles with exactly 32 DCO edges in the divided period and a fine correction
+    against the error, as (warm_up, right).
 
-    Conversions 1 to CYCLES are judged, as conversion 0 closes a period that began at start-up. An
-    error or a correction under half a step or half a unit has no clear sign and is not counted.
+    REST_UNITS is the fine lines' mean for a word with no correction. An error or a correction under
+    half a step or half a unit has no clear sign and is not counted.
     """
     reference = run["reference"]
-    if reference.size != CYCLES + 2:
-        raise measure.MeasureError(f"{reference.size} reference edges, expected {CYCLES + 2}")
+    if reference.size != CYCLES + WARM_UP + 2:
+        raise measure.MeasureError(f"{reference.size} reference edges, expected {CYCLES + WARM_UP + 2}")
     feedback = run["feedback"]
     errors = measure.phase_errors(reference, feedback, step)
-    right = 0
-    for n in range(1, CYCLES + 1):
+    verdicts = []
+    for n in range(1, CYCLES + WARM_UP + 1):
         if np.isnan(errors[n]):
+            verdicts.append(False)
             continue
         closing = np.argmin(np.abs(feedback - reference[n]))
         if closing == 0:
+            verdicts.append(False)
             continue
         counted = measure.counts_between(run["dco"], feedback[closing - 1:closing + 1])[0] == loop.RATIO
         after = reference[n + 1] + 0.5 / loop.REFERENCE_HZ
-        correction = np.interp(after, run["time"], run["fine"]) - preset_units
+        correction = np.interp(after, run["time"], run["fine"]) - rest_units
         error = errors[n] - lock_point
         clear = abs(correction) >= 0.5 and abs(error) >= 0.5
         opposed = clear and np.sign(correction) == -np.sign(error)
-        right += int(counted and opposed)
-    return right
+        verdicts.append(bool(counted and opposed))
+    return int(sum(verdicts[:WARM_UP])), int(sum(verdicts[WARM_UP:]))
 
 
 def main():
@@ -213,7 +222,9 @@ def main():
     stop = rises[-1] + 0.5 / loop.REFERENCE_HZ
     ngspice.run(deck(fits, library, rises, stop), "cycles", directory / "run", 7200)
 
-    right = right_cycles(read(directory / "run"), step, fits.logic["PRESET_FINE"] / 64, fits.lock_point())
+    rest = fits.logic["PRESET_FINE"] / 64 + ALWAYS_ON_UNITS
+    warm_up, right = right_cycles(read(directory / "run"), step, rest, fits.lock_point())
+    print(f"warm_up_right = {warm_up}")
     print(f"right_cycles = {right}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
