@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists schematics model logic test check lock-typical clean
+.PHONY: all netlists schematics model logic test check lock-typical tdc-blocks clean
 
 all: netlists model logic
 
@@ -18,6 +18,9 @@ schematics:
 	python3 xschem/gen/dco.py xschem
 	python3 xschem/gen/clocks.py xschem
 	python3 xschem/gen/tdc.py xschem
+	python3 xschem/gen/plane.py xschem
+	python3 xschem/gen/gro.py xschem
+	python3 xschem/gen/tdc_control.py xschem
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -60,6 +63,14 @@ lock-typical: all
 	signoff sim signoff/thoroughlock.toml loop --corner tt; loop=$$?; \
 	signoff sim signoff/thoroughlock.toml cycles --corner tt; cycles=$$?; \
 	exit $$((loop || cycles))
+
+# the rebuilt TDC's block benches and its whole-TDC bench at one corner, recorded in doc/design_notes.rst
+TDC_CORNER ?= ss_hot
+TDC_BENCHES ?= arbiter plane gro tdc_control vernier_tdc
+
+tdc-blocks: all
+	status=0; for bench in $(TDC_BENCHES); do \
+	  signoff sim benches/vernier.toml $$bench --corner $(TDC_CORNER) || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,634 @@
+#!/usr/bin/env python3
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "xschem" / "gen"))
+
+import gro as ring_cells  # noqa: E402
+import ngspice  # noqa: E402
+from model import tdc_linearity, vernier_code  # noqa: E402
+from model.measure import MeasureError, edges, rise_times  # noqa: E402
+from model.vernier_code import K, Decoder  # noqa: E402
+
+TAU_SLOW = 90e-12
+STEP_NOMINAL = 2 * TAU_SLOW / K
+RATIO = K / (K - 1)
+SLOW_BITS = 6
+FAST_BITS = 8
+BAND_BITS = 2
+EDGE = 50e-12
+REFERENCE_PERIOD = 10e-9
+SAMPLE_DELAY = 0.5 * REFERENCE_PERIOD
+# the loop's target reading, in steps
+LOCK_STEPS = 8
+
+# trim-mode window: opened by one ref_clk edge and closed by the next
+TRIM_OPEN = 0.6e-9
+TRIM_WINDOW = 3.0e-9
+TRIM_SETTLE = 1.0e-9
+# counters are cleared while the rings are frozen at power-up
+CLEAR_UNTIL = 0.3e-9
+CLEAR_READ = 0.55e-9
+SLOW_TOLERANCE = 0.01
+RATIO_TOLERANCE = 0.0005
+TRIM_RUNS = 8
+# full-code edge count: slow edges in one reference period of the short trim-mode window
+FULL_CODE_WINDOW = REFERENCE_PERIOD
+# freeze sweep: trim-mode windows 520 ps long move each freeze 20 ps back on the slow ring's 540 ps lap and
+# 25 ps on along the fast ring's 495 ps lap, so forty of them leave no gap over 20 ps on either
+FREEZE_WINDOW = 520e-12
+FREEZE_COUNT = 40
+FREEZE_GAP = 1.1e-9
+FREEZE_READ = 0.9e-9
+
+CATCH = [f"h{k}" for k in range(9)]
+PHASES = ["ps0", "ps1", "ps2", "pf0", "pf1", "pf2"]
+COUNTERS = {ring: ([f"l{ring}{i}" for i in range(12)], [f"m{ring}{i}" for i in range(5)],
+                   [f"n{ring}{i}" for i in range(5)]) for ring in "sf"}
+COUNTER_NETS = [net for ring in "sf" for group in COUNTERS[ring] for net in group]
+OUTPUTS = ["done", "sign", *CATCH, *PHASES, *COUNTER_NETS]
+RING_PHASES = [f"xtdc.{ring}q{k}" for ring in "sf" for k in range(3)]
+# ring nodes of gro_slow and gro_fast, for the power-up state
+RING_NODES = ("a", "b", "c")
+# the starved rail and the freeze hold's capacitor: the logic trims before it converts, so every deck
+# starts them where the latest trim window left them running, not at power-up
+RAIL_NODES = ("vt", "h")
+RAILS = {}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def is_sample():
+    """A mismatch sample runs the trim, the comparator walk and the thresholds alone."""
+    return bool(os.environ.get("SIGNOFF_SEED"))
+
+
+def ports():
+    bits = lambda prefix, count: [f"{prefix}{i}" for i in range(count)]  # noqa: E731
+    return " ".join(["vdd vss vbn tdc_en trim cnt_clr ref_clk fb_clk", "bs0 bs1", *bits("ts", SLOW_BITS),
+                     "bf0 bf1", *bits("tf", FAST_BITS), "sign", *CATCH, *PHASES,
+                     *COUNTERS["s"][0], *COUNTERS["s"][1], *COUNTERS["s"][2],
+                     *COUNTERS["f"][0], *COUNTERS["f"][1], *COUNTERS["f"][2], "done"])
+
+
+def pulse_train(name, node, times, high, vdd, edge=EDGE, resistance=50):
+    """A source with real edges through RESISTANCE, rising at each of TIMES and high for HIGH seconds."""
+    points = ["0 0"]
+    for t in times:
+        points += [f"{t:.6e} 0", f"{t + edge:.6e} {vdd}", f"{t + high:.6e} {vdd}", f"{t + high + edge:.6e} 0"]
+    return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {node} {resistance}"
+
+
+def feedback_driver(times, high, vdd, divider_edge):
+    """fb_clk from 50 ohm through the reference buffer, or, given DIVIDER_EDGE, the output stage of the
+    loop's behavioural divider: a 10-90 % edge of DIVIDER_EDGE through 100 ohm into 20 fF."""
+    if divider_edge is None:
+        return f"{pulse_train('fb', 'fb_in', times, high, vdd)}\nxfbbuf vdd 0 fb_in fb_clk refbuf"
+    return (f"{pulse_train('fb', 'fb_clk', times, high, vdd, divider_edge / 0.8, 100)}\n"
+            "cfb_model fb_clk 0 20f")
+
+
+def code_sources(codes, vdd):
+    """Level sources for the bands and trim codes, CODES as (slow band, slow code, fast band, fast code)."""
+    slow_band, slow, fast_band, fast = codes
+    levels = [(f"bs{i}", slow_band >> i & 1) for i in range(BAND_BITS)]
+    levels += [(f"ts{i}", slow >> i & 1) for i in range(SLOW_BITS)]
+    levels += [(f"bf{i}", fast_band >> i & 1) for i in range(BAND_BITS)]
+    levels += [(f"tf{i}", fast >> i & 1) for i in range(FAST_BITS)]
+    return "\n".join(f"v{net} {net} 0 {vdd if bit else 0}" for net, bit in levels)
+
+
+def deck(title, codes, ref_times, fb_times, trim, stop, vectors, data_file, high=2.5e-9, divider_edge=None,
+         max_step=20e-12):
+    vdd = ngspice.corner()["vdd"]
+    state = dict(zip(RING_NODES, (vdd, 0, vdd)))
+    rings = " ".join(f"v(xtdc.x{ring}.{node})={level}" for ring in ("slow", "fast") for node, level in state.items())
+    rings += "".join(f" v(xtdc.x{ring}.{node})={level:.4f}" for (ring, node), level in sorted(RAILS.items()))
+    return f"""* {title}
+{ngspice.includes('spice/tdc_plane.sp', 'spice/vernier_tdc.sp')}
+vdd vdd 0 {vdd}
+xbias vdd 0 vbp vbn bias
+* reference through the reference buffer from 50 ohm, and the feedback clock
+{pulse_train('ref', 'ref_in', ref_times, high, vdd)}
+xrefbuf vdd 0 ref_in ref_clk refbuf
+{feedback_driver(fb_times, high, vdd, divider_edge)}
+* estimated wires to the TDC, as in the loop decks
+cwire_ref ref_clk 0 20f
+cwire_fb fb_clk 0 20f
+vtdc_en tdc_en 0 {0 if trim else vdd}
+vtrim trim 0 {vdd if trim else 0}
+vcnt_clr cnt_clr 0 pwl(0 {vdd} {CLEAR_UNTIL:.4e} {vdd} {CLEAR_UNTIL + EDGE:.4e} 0)
+{code_sources(codes, vdd)}
+xtdc {ports().replace('vss', '0')} vernier_tdc
+* power-up state of the rings
+.ic {rings}
+.option method=trap klu
+.control
+set wr_singlescale
+tran {max_step:.3e} {stop:.6e}
+wrdata {data_file} {' '.join(f'v({v})' for v in vectors)}
+.endc
+.end
+"""
+
+
+def rising_edges(time, phases, start, stop):
+    """Rising edges of a ring's three phases, merged in time order, within [start, stop]."""
+    vdd = ngspice.corner()["vdd"]
+    found = np.sort(np.concatenate([edges(time, wave, 0.5 * vdd, "rise") for wave in phases]))
+    return found[(found >= start) & (found <= stop)]
+
+
+def ring_delay(rising):
+    """Stage delay from a ring's merged rising edges over whole laps: two stage delays an edge."""
+    rising = rising[:rising.size - rising.size % 3]
+    if rising.size < 6:
+        raise BenchError(f"only {rising.size} ring edges in the window")
+    return np.polyfit(np.arange(rising.size), rising, 1)[0] / 2
+
+
+def trim_window(codes, name, window=TRIM_WINDOW):
+    """Both rings free-running in one trim-mode window at CODES.
+
+    Returns the stage delays, each ring's rising edges from its start, the phases' 10-90 % edges
+    and their high times.
+    """
+    directory = ngspice.workdir()
+    data = directory / f"{name}.txt"
+    stop = TRIM_OPEN + window + 0.3e-9
+    rails = [f"xtdc.x{ring}.{node}" for ring in ("slow", "fast") for node in RAIL_NODES]
+    text = deck(f"tdc trim window {codes}", codes, [TRIM_OPEN], [], True, stop, RING_PHASES + rails, data.name,
+                high=window)
+    ngspice.run(text, name, directory)
+    wave = ngspice.read_wrdata(data, RING_PHASES + rails)
+    time = wave["time"]
+    running = np.searchsorted(time, TRIM_OPEN + window - 20e-12)
+    levels = {(ring, node): float(wave[f"xtdc.x{ring}.{node}"][running]) for ring in ("slow", "fast") for node in RAIL_NODES}
+    vdd = ngspice.corner()["vdd"]
+    result = {"codes": codes}
+    settle, close = TRIM_OPEN + TRIM_SETTLE, TRIM_OPEN + window
+    for ring, phases in (("slow", RING_PHASES[:3]), ("fast", RING_PHASES[3:])):
+        waves = [wave[p] for p in phases]
+        every = rising_edges(time, waves, TRIM_OPEN, close)
+        result[ring] = ring_delay(every[(every >= settle)])
+        result[f"{ring}_edges"] = every - every[0]
+        rises = np.concatenate([rise_times(time, w, 0.1 * vdd, 0.9 * vdd) for w in waves])
+        result[f"{ring}_edge_time"] = float(rises.max()) if rises.size else np.nan
+        highs = []
+        for w in waves:
+            up = edges(time, w, 0.5 * vdd, "rise")
+            down = edges(time, w, 0.5 * vdd, "fall")
+            highs += [down[down > u][0] - u for u in up if u > settle and np.any((down > u) & (down < close))]
+        result[f"{ring}_high"] = (min(highs), max(highs)) if highs else (np.nan, np.nan)
+    result["rails"] = levels
+    RAILS.update(levels)
+    return result
+
+
+def mirror_current(ring, band, code):
+    """Starving current of a ring in DAC units: the band legs scale the base and the trim units alike."""
+    spec = ring_cells.SLOW if ring == "slow" else ring_cells.FAST
+    legs = ring_cells.N_STARVE + sum(count for bit, count in enumerate(ring_cells.BANDS) if band >> bit & 1)
+    return legs / ring_cells.N_STARVE * (spec["base"] + spec["unit"] * code)
+
+
+def settings(ring):
+    bits = SLOW_BITS if ring == "slow" else FAST_BITS
+    return [(band, code) for band in range(1 << BAND_BITS) for code in range(1 << bits)]
+
+
+def predict(ring, tried, target):
+    """The band and code whose current the two tries nearest TARGET put at TARGET, on tau = a / I + c.
+
+    Of the settings that give about that current, the one whose code is nearest its DAC's middle is
+    taken, so that the trim keeps room on both sides.
+    """
+    points = sorted({(mirror_current(ring, *s), tau) for s, tau in tried}, key=lambda p: abs(p[1] - target))
+    if len(points) < 2:
+        raise BenchError(f"{ring} ring: two tries are needed to predict its code")
+    (i0, t0), (i1, t1) = points[0], points[1]
+    if i0 == i1 or t0 == t1:
+        raise BenchError(f"{ring} ring: its delay does not move with its current")
+    a = (t0 - t1) / (1 / i0 - 1 / i1)
+    c = t0 - a / i0
+    if not target > c or a <= 0:
+        raise BenchError(f"{ring} ring cannot reach {target * 1e12:.2f} ps (floor {c * 1e12:.2f} ps)")
+    wanted = a / (target - c)
+    bits = SLOW_BITS if ring == "slow" else FAST_BITS
+    candidates = settings(ring)
+    best = min(abs(mirror_current(ring, *s) - wanted) for s in candidates)
+    close = [s for s in candidates if abs(mirror_current(ring, *s) - wanted) <= best + 1e-9 * wanted
+             or abs(mirror_current(ring, *s) / wanted - 1) < 0.5 * RATIO_TOLERANCE]
+    return min(close, key=lambda s: (abs(s[1] - (1 << bits - 1)), s))
+
+
+def trim(log=None):
+    """Bands and codes for tau_s within 1 % of 90 ps and tau_s / tau_f = k / (k - 1) within 0.05 %.
+
+    Every trim-mode window measures both rings. The first runs both at full code, which also gives
+    the rings' speed floor and the full-code edge count, and the second near the middle of band 1.
+    Later runs take each ring's band and code from its two tries nearest the target, and the fast
+    target follows the latest slow delay. The search ends with a bracket of the fast code and its
+    neighbour.
+    """
+    full = {"slow": (3, (1 << SLOW_BITS) - 1), "fast": (3, (1 << FAST_BITS) - 1)}
+    start = {"slow": (1, 1 << SLOW_BITS - 1), "fast": (1, 1 << FAST_BITS - 1)}
+    tried = {"slow": [], "fast": []}
+    windows = {}
+
+    def run(setting):
+        codes = (*setting["slow"], *setting["fast"])
+        if codes not in windows:
+            windows[codes] = trim_window(codes, "trim_" + "_".join(map(str, codes)))
+            found = windows[codes]
+            tried["slow"].append((setting["slow"], found["slow"]))
+            tried["fast"].append((setting["fast"], found["fast"]))
+            if log:
+                print(f"# trim {codes}: tau_s {found['slow'] * 1e12:.3f} ps, tau_f {found['fast'] * 1e12:.3f} ps, "
+                      f"ratio {found['slow'] / found['fast']:.5f}", file=log)
+        return windows[codes]
+
+    floor = run(full)
+    run(start)
+    setting = dict(start)
+    for _ in range(TRIM_RUNS - 2):
+        slow_now = min(tried["slow"], key=lambda x: abs(x[1] - TAU_SLOW))
+        slow_done = abs(slow_now[1] / TAU_SLOW - 1) <= 0.5 * SLOW_TOLERANCE
+        setting["slow"] = slow_now[0] if slow_done else predict("slow", tried["slow"], TAU_SLOW)
+        slow_tau = slow_now[1] if slow_done else TAU_SLOW
+        setting["fast"] = predict("fast", tried["fast"], slow_tau / RATIO)
+        found = run(setting)
+        if slow_done and abs(found["slow"] / found["fast"] / RATIO - 1) <= RATIO_TOLERANCE:
+            break
+
+    # bracket: the code and the next one up, a step once if both lie on one side, the nearer kept
+    band, code = setting["fast"]
+    top = (1 << FAST_BITS) - 1
+
+    def error(fast_code):
+        found = run({"slow": setting["slow"], "fast": (band, fast_code)})
+        return found["slow"] / found["fast"] / RATIO - 1
+
+    low = min(code, top - 1)
+    if error(low) > 0 and error(low + 1) > 0 and low > 0:
+        low -= 1
+    elif error(low) < 0 and error(low + 1) < 0 and low + 1 < top:
+        low += 1
+    fast = min((low, low + 1), key=lambda c: abs(error(c)))
+    best = run({"slow": setting["slow"], "fast": (band, fast)})
+    RAILS.update(best["rails"])
+    if abs(best["slow"] / TAU_SLOW - 1) > SLOW_TOLERANCE:
+        raise BenchError(f"slow ring trims only to {best['slow'] * 1e12:.2f} ps")
+    if abs(error(fast)) > RATIO_TOLERANCE:
+        raise BenchError(f"ring ratio trims only to {best['slow'] / best['fast']:.5f} against {RATIO:.5f}")
+    return {"codes": best["codes"], "tau_slow": best["slow"], "tau_fast": best["fast"],
+            "step": 2 * (best["slow"] - best["fast"]), "window": best, "floor": floor,
+            "dac_step": abs(error(low + 1) - error(low)), "runs": len(windows),
+            "full_code_edges": int(FULL_CODE_WINDOW // (2 * floor["slow"]))}
+
+
+def freeze_sweep(codes, count=FREEZE_COUNT, length=FREEZE_WINDOW, name="freeze_sweep"):
+    """Trim-mode windows of LENGTH, each frozen at a new point of both rings' laps, read as the logic reads.
+
+    For each window, each ring's edge count is decoded from its latched levels and three counters and
+    compared with the rising edges of its buffered phases since the clear. Returns the failures of
+    each ring and the number of freezes.
+    """
+    vdd = ngspice.corner()["vdd"]
+    directory = ngspice.workdir()
+    data = directory / f"{name}.txt"
+    opens = [1e-9 + n * (length + FREEZE_GAP) for n in range(count)]
+    closes = [t + length for t in opens]
+    stop = closes[-1] + FREEZE_READ + 0.1e-9
+    vectors = OUTPUTS + RING_PHASES
+    text = deck(f"tdc freeze sweep, codes {codes}", codes, sorted(opens + closes), [], True, stop, vectors,
+                data.name, high=0.2e-9)
+    # trim is taken on each ref_clk edge: high at an opening edge, low at a closing one
+    points = ["0 0"]
+    for t in opens:
+        points += [f"{t - 0.3e-9:.6e} 0", f"{t - 0.3e-9 + EDGE:.6e} {vdd}", f"{t + 0.2e-9:.6e} {vdd}",
+                   f"{t + 0.2e-9 + EDGE:.6e} 0"]
+    text = text.replace(f"vtrim trim 0 {vdd}", f"vtrim trim 0 pwl({' '.join(points)})")
+    ngspice.run(text, name, directory)
+    wave = ngspice.read_wrdata(data, vectors)
+    rises = {n: edges(wave["time"], wave[n], 0.5 * vdd, "rise") for n in RING_PHASES}
+    cleared = cleared_reading(wave)
+    failures = {"slow": 0, "fast": 0}
+    for close in closes:
+        reading = read_outputs(wave, close + FREEZE_READ)
+        for ring, phases in (("slow", RING_PHASES[:3]), ("fast", RING_PHASES[3:])):
+            levels = reading[f"levels_{ring}"]
+            start = vernier_code.last_phase(cleared[f"levels_{ring}"])
+            counts = [reading[f"count_{ring}{p}"] for p in range(3)]
+            decoded = vernier_code.ring_edges(levels, counts, vernier_code.PHASES - 1 if start is None else start)
+            true = sum(int(np.count_nonzero(rises[n] < close + FREEZE_READ)) for n in phases)
+            if decoded is None or (decoded - 2 - true) % vernier_code.EDGE_MODULUS:
+                failures[ring] += 1
+    return failures, count
+
+
+def read_outputs(wave, at, checked=None):
+    """The TDC's reading at time AT, as the decoder takes it.
+
+    An output in CHECKED between the rails fails. By default these are done, sign, the catch latches,
+    the latched phases and the low five bits of the counter that the decoder takes for each ring: a
+    counter on a phase frozen mid-transition may sit anywhere, and the decoder never reads it.
+    """
+    index = np.searchsorted(wave["time"], at)
+    if index >= wave["time"].size:
+        raise BenchError(f"no simulation data at {at:.3e} s")
+    vdd = ngspice.corner()["vdd"]
+    level = {name: wave[name][index] / vdd for name in OUTPUTS}
+    bits = {name: int(value > 0.5) for name, value in level.items()}
+
+    def word(prefix, width):
+        return sum(bits[f"{prefix}{i}"] << i for i in range(width))
+
+    reading = {"done": bits["done"], "sign": bits["sign"], "catch": word("h", 9),
+               "levels_slow": word("ps", 3), "levels_fast": word("pf", 3),
+               "count_slow0": word("ls", 12), "count_slow1": word("ms", 5), "count_slow2": word("ns", 5),
+               "count_fast0": word("lf", 12), "count_fast1": word("mf", 5), "count_fast2": word("nf", 5)}
+    if checked is None and not reading["done"]:
+        # a conversion with no catch by the sample is frozen by that same edge, and the decoder
+        # takes it as invalid from done alone
+        checked = ["done"]
+    elif checked is None:
+        checked = ["done", "sign", *CATCH, *PHASES]
+        for ring in "sf":
+            phase = vernier_code.clear_phase(reading["levels_slow" if ring == "s" else "levels_fast"])
+            if phase is not None:
+                checked += COUNTERS[ring][phase][:vernier_code.COUNT_BITS]
+    for name in checked:
+        if 0.2 < level[name] < 0.8:
+            raise BenchError(f"{name} sits at {level[name]:.2f} of vdd when read")
+    return reading
+
+
+def cleared_reading(wave):
+    """The reading after the power-up clear. The decoder's restart takes the frozen levels alone, and the
+    sign and catch latches may still sit where power-up left them."""
+    return read_outputs(wave, CLEAR_UNTIL + CLEAR_READ, PHASES + COUNTER_NETS)
+
+
+def decode(cleared, readings, base=None):
+    """(e, valid) for each reading after CLEARED, the reading taken with the counters just cleared."""
+    reader = decoder(base)
+    reader.read(cleared, restart=True)
+    return [reader.read(reading) for reading in readings]
+
+
+def conversion_deck(name, codes, starts, intervals, stop, vectors, divider_edge=None):
+    """Conversions at INTERVALS (t_fb - t_ref), one a reference period from STARTS, with the counters
+    cleared before the first."""
+    directory = ngspice.workdir()
+    data = directory / f"{name}.txt"
+    ref_times = [t + max(0.0, -dt) for t, dt in zip(starts, intervals)]
+    fb_times = [t + max(0.0, dt) for t, dt in zip(starts, intervals)]
+    text = deck(f"tdc conversions, codes {codes}", codes, ref_times, fb_times, False, stop, vectors, data.name,
+                high=0.5 * REFERENCE_PERIOD, divider_edge=divider_edge)
+    ngspice.run(text, name, directory)
+    return ngspice.read_wrdata(data, vectors), ref_times, fb_times
+
+
+def buffered_edges(wave, sources):
+    """The first edge of ref_clk and of fb_clk after each pair of source edges, and the logic's sample."""
+    vdd = ngspice.corner()["vdd"]
+    time = wave["time"]
+    found = [edges(time, wave[clock], 0.5 * vdd, "rise") for clock in ("ref_clk", "fb_clk")]
+    pairs = []
+    for ref, fb in sources:
+        after = [f[f > s] for f, s in zip(found, (ref, fb))]
+        if any(a.size == 0 for a in after):
+            raise BenchError(f"a clock edge is missing after {ref * 1e9:.2f} ns")
+        pairs.append((after[0][0], after[1][0]))
+    return pairs
+
+
+def catch_to_freeze(wave, earlier, sample, catch_index):
+    """Slow and fast rising edges from the catch to the frozen state, as the decoder's window counts them.
+
+    The catching edge is row i's last fast edge before its catch latch set, and the slow count runs
+    from column m's last edge before that.
+    """
+    vdd = ngspice.corner()["vdd"]
+    time = wave["time"]
+    row, column = divmod(catch_index, 3)
+    latch = edges(time, wave[f"h{catch_index}"], 0.5 * vdd, "rise")
+    latch = latch[(latch > earlier) & (latch < sample)]
+    if latch.size == 0:
+        raise BenchError(f"catch latch h{catch_index} never set in this conversion")
+    rises = {name: edges(time, wave[name], 0.5 * vdd, "rise") for name in RING_PHASES}
+    fast_row = rises[RING_PHASES[3 + row]]
+    catching = fast_row[(fast_row > earlier) & (fast_row < latch[0])]
+    slow_column = rises[RING_PHASES[column]]
+    opening = slow_column[(slow_column > earlier) & (slow_column < (catching[-1] if catching.size else 0))]
+    if catching.size == 0 or opening.size == 0:
+        raise BenchError("no catching edge before the catch latch")
+    fast = sum(int(np.count_nonzero((r > catching[-1]) & (r < sample))) for name, r in rises.items()
+               if name in RING_PHASES[3:])
+    slow = sum(int(np.count_nonzero((r > opening[-1]) & (r < sample))) for name, r in rises.items()
+               if name in RING_PHASES[:3])
+    return slow, fast, float(latch[0] - catching[-1])
+
+
+def convert(intervals, codes, name="conversions", divider_edge=None, base=None):
+    """Conversions at INTERVALS, each judged at the logic's sample on ref_clk's falling edge.
+
+    Returns, for each, the interval at the TDC's inputs, the decoded (e, valid), the catch-to-freeze
+    counts (None where no catch set), and the time from the earlier edge to done.
+    """
+    starts = [1e-9 + n * REFERENCE_PERIOD for n in range(len(intervals))]
+    stop = starts[-1] + REFERENCE_PERIOD
+    vectors = OUTPUTS + ["ref_clk", "fb_clk"] + RING_PHASES
+    wave, ref_times, fb_times = conversion_deck(name, codes, starts, intervals, stop, vectors, divider_edge)
+    vdd = ngspice.corner()["vdd"]
+    done = edges(wave["time"], wave["done"], 0.5 * vdd, "rise")
+    # the phase latches hold the power-up state once the clear is over
+    cleared = cleared_reading(wave)
+    readings, results = [], []
+    for (ref, fb) in buffered_edges(wave, list(zip(ref_times, fb_times))):
+        earlier, sample = min(ref, fb), ref + SAMPLE_DELAY
+        reading = read_outputs(wave, sample)
+        ended = done[(done > earlier) & (done < sample)]
+        counts = None
+        if reading["catch"] and reading["catch"] & (reading["catch"] - 1) == 0:
+            counts = catch_to_freeze(wave, earlier, sample, reading["catch"].bit_length() - 1)
+        readings.append(reading)
+        results.append({"interval": fb - ref, "counts": counts,
+                        "done_after": float(ended[0] - earlier) if ended.size else np.nan})
+    for result, decoded in zip(results, decode(cleared, readings, base)):
+        result["e"], result["valid"] = decoded
+    return results
+
+
+def check_conversions(interval, codes, count=4, deadline=4.5e-9, step=None, divider=None):
+    """Raises RuntimeError unless COUNT conversions at one interval end in time and decode alike.
+
+    Repeated readings of one interval may differ by the two steps of first-order shaping. Their mean
+    may sit off the interval by the TDC's offset, but by less than half a slow window, since a catch
+    decoded in the wrong window reads k - 1 steps away. The interval is taken at the TDC's inputs.
+    DIVIDER, as (10-90 % edge, delay), drives fb_clk as the loop's behavioural divider does, its edges
+    late by the delay so that they meet the buffered reference's. Returns the readings and the offset
+    in steps.
+    """
+    step = STEP_NOMINAL if step is None else step
+    name = f"check_{round(interval * 1e12)}ps"
+    # the divider's ramp is edge / 0.8 long, the reference source's EDGE; their mid-points line up
+    divider_edge, shift = (None, 0.0) if divider is None else (divider[0], divider[1] + (EDGE - divider[0] / 0.8) / 2)
+    try:
+        results = convert([interval + shift] * count, codes, name, divider_edge)
+    except BenchError as error:
+        raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: {error}") from error
+    values, expected = [], []
+    for n, result in enumerate(results):
+        limit = deadline if n else 0.5 * REFERENCE_PERIOD
+        if not result["done_after"] <= limit:
+            raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n} ended "
+                               f"{result['done_after'] * 1e9:.2f} ns after the earlier edge, the limit is "
+                               f"{limit * 1e9:.2f} ns")
+        # the first conversion runs from the power-up state, whose edge counts need not sit in the
+        # window of a catch, so it only sets the decoder's previous reading
+        if n == 0:
+            continue
+        at_inputs = result["interval"] / step
+        if not result["valid"] or np.sign(result["e"]) != np.sign(at_inputs):
+            raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: conversion {n} reads "
+                               f"{result['e'] if result['valid'] else 'invalid'} against {at_inputs:.1f} steps")
+        values.append(result["e"])
+        expected.append(at_inputs)
+    offset = float(np.mean(values) - np.mean(expected))
+    if max(values) - min(values) > 2 or abs(offset) > K / 2:
+        raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: readings {values} against "
+                           f"{np.mean(expected):.1f} steps")
+    return results, offset
+
+
+def sweep_intervals(step):
+    """A first conversion, one slow window at the lock point, then both signs out to 1.2 ns."""
+    lock = [(LOCK_STEPS + n + 0.37) * step for n in range(K + 1)]
+    coarse = [s * x for x in (0.3e-9, 0.6e-9, 0.9e-9, 1.05e-9, 1.2e-9) for s in (1, -1)]
+    return [lock[0]] + lock + coarse
+
+
+def transfer(results):
+    """Step, offset, worst error and range of a conversion sweep, all conversions after the first.
+
+    A reading's magnitude is |T|/step + offset plus a first-order shaped quantisation error, so the
+    running sums of the magnitudes are fitted against those of the intervals. A reading counts as
+    right when its sign is the interval's and it lies within 2.5 steps of the fit; the range is the
+    least |T| on either side below which every reading is right.
+    """
+    used = results[1:]
+    valid = np.array([r["valid"] for r in used])
+    if valid.sum() < 8:
+        raise BenchError(f"only {int(valid.sum())} of {len(used)} conversions decoded")
+    span = np.array([abs(r["interval"]) for r in used])
+    values = np.array([r["e"] for r in used], dtype=float)
+    total_in, total_out = np.cumsum(span[valid]), np.cumsum(np.abs(values[valid]))
+    count = np.arange(1, total_in.size + 1)
+    design = np.column_stack([total_in, count, np.ones_like(total_in)])
+    (gain, offset, _), *_ = np.linalg.lstsq(design, total_out, rcond=None)
+    if gain <= 0:
+        raise BenchError("conversion gain is not positive")
+    step = 1 / gain
+    signs = np.array([np.sign(r["e"]) == np.sign(r["interval"]) for r in used])
+    error = np.where(valid, np.abs(np.abs(values) - (span / step + offset)), np.inf)
+    good = valid & signs & (error <= 2.5)
+    reach = {}
+    for side in (1, -1):
+        mine = [(abs(r["interval"]), ok) for r, ok in zip(used, good) if np.sign(r["interval"]) == side]
+        bad = [x for x, ok in mine if not ok]
+        limit = min(bad, default=np.inf)
+        reach[side] = max((x for x, ok in mine if ok and x < limit), default=0.0)
+    return {"step": step, "offset": float(offset), "worst_error": float(error[valid].max()),
+            "range": min(reach.values()), "valid": int(valid.sum()), "count": len(used),
+            "wrong_sign": int(np.count_nonzero(valid & ~signs))}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def plane_dnl(window, offsets, lock_steps=8):
+    """Mean step and DNL of the plane from the trim window's edge times and the comparators' offsets,
+    over three slow windows from the lock point."""
+    step = 2 * (window["slow"] - window["fast"])
+    low = (lock_steps - 0.5) * step
+    return tdc_linearity.linearity(window["slow_edges"], window["fast_edges"], low, low + 3 * K * step, offsets)
+
+
+def print_figures(figures, file=sys.stdout, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.4g}" if isinstance(value, float) else f"{prefix}{name} = {value}", file=file)
+
+
+def main():
+    figures = {}
+    log = sys.stderr
+    try:
+        result = trim(log=log)
+        codes = result["codes"]
+        window = result["window"]
+        print(f"# trim codes (slow band, slow, fast band, fast) {codes} after {result['runs']} windows; "
+              f"full code {result['floor']['slow'] * 1e12:.2f} and {result['floor']['fast'] * 1e12:.2f} ps a stage",
+              file=log)
+        figures.update({
+            "trim_slow_band": codes[0], "trim_slow": codes[1], "trim_fast_band": codes[2], "trim_fast": codes[3],
+            "tau_slow_ps": window["slow"] * 1e12, "tau_fast_ps": window["fast"] * 1e12,
+            "ratio_error_pct": 100 * (window["slow"] / window["fast"] / RATIO - 1),
+            "fast_dac_step_pct": 100 * result["dac_step"],
+            "full_code_slow_ps": result["floor"]["slow"] * 1e12, "full_code_fast_ps": result["floor"]["fast"] * 1e12,
+            "full_code_edges": result["full_code_edges"],
+            "slow_edge_ps": window["slow_edge_time"] * 1e12, "fast_edge_ps": window["fast_edge_time"] * 1e12,
+            "slow_high_min_ps": window["slow_high"][0] * 1e12, "fast_high_max_ps": window["fast_high"][1] * 1e12,
+        })
+        offsets, walk = comparators(codes, log)
+        figures.update(walk)
+        dnl = plane_dnl(window, offsets)
+        figures["plane_step_ps"] = dnl["step"] * 1e12
+        figures["dnl_lsb"] = dnl["dnl"]
+        if not is_sample():
+            failures, freezes = freeze_sweep(codes)
+            figures.update({"freeze_failures_slow": failures["slow"], "freeze_failures_fast": failures["fast"],
+                            "freezes": freezes})
+            step = result["step"]
+            results = convert(sweep_intervals(step), codes)
+            sweep = transfer(results)
+            counts = [r["counts"] for r in results if r["counts"] is not None]
+            if not counts:
+                raise BenchError("no conversion set a single catch latch")
+            fast_counts = [c[1] for c in counts]
+            figures.update({
+                "step_ps": sweep["step"] * 1e12, "offset_steps": sweep["offset"],
+                "worst_error_steps": sweep["worst_error"], "range_ns": sweep["range"] * 1e9,
+                "valid_conversions": sweep["valid"], "conversions": sweep["count"],
+                "wrong_sign": sweep["wrong_sign"],
+                "catch_to_freeze_least": min(fast_counts), "catch_to_freeze_greatest": max(fast_counts),
+                "catch_to_latch_ps": max(c[2] for c in counts) * 1e12,
+                "done_after_ns": max(r["done_after"] for r in results) * 1e9,
+            })
+        else:
+            figures["step_ps"] = dnl["step"] * 1e12
+    except (ngspice.SimulationError, BenchError, MeasureError) as error:
+        print(f"tdc bench failed: {error}", file=log)
+        # what was measured before the failure, as comments, so that no row is judged on it
+        print_figures(figures, log, "# ")
+        print(f"# {cpu_seconds():.1f} s cpu", file=log)
+        return 1
+    print_figures(figures)
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import gro  # noqa: E402
+
+VDD = 1.8
+STEP = 0.5e-12
+
+
+def phase(time, tau, offset, high, edge):
+    """A ring phase of period 6 tau, rising at OFFSET, high for HIGH, with linear 0-100 % edges of EDGE."""
+    period = 6 * tau
+    t = np.mod(time - offset, period)
+    wave = np.clip(t / edge, 0, 1) * (t < high) + np.clip(1 - (t - high) / edge, 0, 1) * (t >= high)
+    return VDD * wave
+
+
+@pytest.fixture(autouse=True)
+def supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def test_stage_delay_from_three_phases():
+    tau = 90e-12
+    time = np.arange(0, 6e-9, STEP)
+    phases = [phase(time, tau, 0.1e-9 + 2 * k * tau, 3 * tau, 50e-12) for k in range(3)]
+    assert gro.stage_delay(time, phases, 1e-9, 5e-9) == pytest.approx(tau, rel=1e-4)
+
+
+def test_stage_delay_needs_laps():
+    time = np.arange(0, 1e-9, STEP)
+    with pytest.raises(gro.BenchError):
+        gro.stage_delay(time, [np.zeros_like(time)] * 3, 0, 1e-9)
+
+
+def test_edges_and_high_time():
+    tau = 82.5e-12
+    time = np.arange(0, 4e-9, STEP)
+    wave = phase(time, tau, 0.05e-9, 230e-12, 50e-12)
+    rise, fall, shortest, longest = gro.transitions(time, wave, 0.5e-9, 3.5e-9)
+    assert rise == pytest.approx(40e-12, abs=1e-12)
+    assert fall == pytest.approx(40e-12, abs=1e-12)
+    assert shortest == pytest.approx(230e-12, abs=1e-12)
+    assert longest == pytest.approx(230e-12, abs=1e-12)
+
+
+def test_stuck_phase_reads_as_infinite_edge():
+    time = np.arange(0, 2e-9, STEP)
+    rise, fall, shortest, _ = gro.transitions(time, np.full_like(time, VDD), 0, 2e-9)
+    assert rise == np.inf and fall == np.inf and shortest == 0
+
+
+def test_band_choice_prefers_the_middle():
+    spans = [(130e-12, 110e-12), (112e-12, 95e-12), (96e-12, 83e-12), (87e-12, 78e-12)]
+    search = gro.Search(log=None)
+    assert search.choose_band(spans, 82.5e-12) == 3
+    assert search.choose_band(spans, 100e-12) == 1
+    assert search.choose_band(spans, 70e-12) is None
+
+
+def test_phase_order():
+    tau = 90e-12
+    time = np.arange(0, 4e-9, STEP)
+    phases = [phase(time, tau, 0.1e-9 + 2 * k * tau, 3 * tau, 50e-12) for k in range(3)]
+    gro.check_order(time, phases, 0.5e-9, 3e-9)
+    with pytest.raises(gro.BenchError):
+        gro.check_order(time, [phases[0], phases[2], phases[1]], 0.5e-9, 3e-9)

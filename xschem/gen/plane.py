@@ -1,0 +1,106 @@
+from block import Block
+from sheet import write_all
+
+GENERATOR = "xschem/gen/plane.py"
+ROWS = 3
+FLAG_DELAY = 4
+
+
+class CatchBlock(Block):
+    def nand4(self, inputs, y, n_width=1.68, p_width=0.84, note=None):
+        for i, gate in enumerate(inputs):
+            self.pmos(y, gate, "vdd", p_width, note=note if i == 0 else None)
+        chain = [y] + [f"{y}_n{k}" for k in range(1, len(inputs))] + ["vss"]
+        for k, gate in enumerate(inputs):
+            self.nmos(chain[k], gate, chain[k + 1], n_width)
+
+    def nor3(self, a, b, c, y, p_width=2.52, n_width=0.42, note=None):
+        self.pmos(f"{y}_p1", a, "vdd", p_width, note=note)
+        self.pmos(f"{y}_p2", b, f"{y}_p1", p_width)
+        self.pmos(y, c, f"{y}_p2", p_width)
+        for gate in (a, b, c):
+            self.nmos(y, gate, "vss", n_width)
+
+    # set-dominant hold, y_b = not (set or (y and keep))
+    def aoi21(self, y, keep, set_, y_b, note=None):
+        self.pmos(f"{y_b}_p", set_, "vdd", 1.68, note=note)
+        self.pmos(y_b, y, f"{y_b}_p", 1.68)
+        self.pmos(y_b, keep, f"{y_b}_p", 1.68)
+        self.nmos(y_b, set_, "vss", 0.84)
+        self.nmos(y_b, y, f"{y_b}_n", 0.84)
+        self.nmos(f"{y_b}_n", keep, "vss", 0.84)
+
+
+def catch():
+    arbiters = range(3 * ROWS)
+    inputs = " ".join([*(f"sf{k}" for k in arbiters), *(f"ff{k}" for k in arbiters), "fq0 fq1 fq2 en_f clr_catch"])
+    outputs = " ".join([*(f"h{k}" for k in arbiters), "caught", "clr0 clr1 clr2"])
+    block = CatchBlock("tdc_catch", "vdd vss", inputs, outputs, GENERATOR)
+
+    block.inverter("en_f", "frozen", 3.36, 1.68, note="frozen while the fast ring is stopped, drives nine gates")
+    block.inverter("clr_catch", "keep", 5.04, 2.52, note="catch latch hold, drives nine latches within the clear pulse")
+
+    # row arm: the row's latches stay clear until its first rising fast edge after the release
+    for i in range(ROWS):
+        first = i == 0
+        block.inverter(f"fq{i}", f"fq{i}_b", 1.68, 0.84, note="fast phase complement" if first else None)
+        block.nor2("frozen", f"seen{i}_b", f"seen{i}", 1.68, 0.42,
+                   note="fast phase seen low since the release" if first else None)
+        block.nor2(f"fq{i}_b", f"seen{i}", f"seen{i}_b", 0.84, 0.42)
+        block.nand2(f"fq{i}", f"seen{i}", f"rise{i}_b", 0.84, 1.68,
+                    note="then seen high: the first real sample" if first else None)
+        block.nand2("en_f", f"armed{i}", f"clr{i}", 3.36, 1.68,
+                    note="clr stays high until the arm, drives three rows" if first else None)
+        block.nand2(f"rise{i}_b", f"clr{i}", f"armed{i}", 1.68, 1.68)
+
+    # freshness flags: set by the row's own edge once its latches have taken the new lap,
+    # cleared one inverter after the row before starts its next lap
+    for i in range(ROWS):
+        first = i == 0
+        previous = f"fq{i}"
+        for k in range(FLAG_DELAY):
+            node = f"fd{i}_{k}"
+            block.inverter(previous, node, note="flag set delay, longer than the latch opening" if first and k == 0 else None)
+            previous = node
+        block.aoi21(f"flag{i}", f"fq{(i - 1) % ROWS}_b", previous, f"flag{i}_b",
+                    note="set-dominant flag: set by the row's delayed edge" if first else None)
+        block.inverter(f"flag{i}_b", f"flag{i}", 1.68, 0.84)
+
+    # catch (i, m) = slow first (i-1, m), fast first (i-1, m+1), fast first (i, m+1), row i fresh
+    for i in range(ROWS):
+        for m in range(3):
+            k = 3 * i + m
+            before = 3 * ((i - 1) % ROWS)
+            terms = [f"sf{before + m}", f"ff{before + (m + 1) % 3}", f"ff{3 * i + (m + 1) % 3}", f"flag{i}"]
+            first = k == 0
+            block.nand4(terms, f"set{k}_b", note="catch gate, 1.68 stack for a fast set" if first else None)
+            block.nand2(f"set{k}_b", f"h{k}_b", f"h{k}", note="catch latch" if first else None)
+            block.nand2(f"h{k}", "keep", f"h{k}_b")
+
+    for g in range(3):
+        block.nor3(f"h{3 * g}", f"h{3 * g + 1}", f"h{3 * g + 2}", f"none{g}",
+                   note="caught: two levels for a short freeze path" if g == 0 else None)
+    block.pmos("caught", "none0", "vdd", 5.04)
+    block.pmos("caught", "none1", "vdd", 5.04)
+    block.pmos("caught", "none2", "vdd", 5.04)
+    block.nmos("caught", "none0", "caught_n1", 5.04, note="wide stack: caught must fall within the clear, before the arm")
+    block.nmos("caught_n1", "none1", "caught_n2", 5.04)
+    block.nmos("caught_n2", "none2", "vss", 5.04)
+
+    for k in arbiters:
+        block.wire(f"sf{k}", "3f", "comparator output wire")
+        block.wire(f"ff{k}", "3f", "comparator output wire")
+        block.wire(f"set{k}_b", "0.5f", "catch gate to latch")
+        block.wire(f"h{k}", "2f", "catch to read-out")
+    for i in range(ROWS):
+        block.wire(f"clr{i}", "3f", "row clear wire")
+        block.wire(f"flag{i}", "3f", "flag wire to the row's catch gates")
+        block.wire(f"fq{i}_b", "1f", "flag keep wire")
+    block.wire("frozen", "2f", "freeze wire")
+    block.wire("keep", "3f", "catch clear wire")
+    block.wire("caught", "5f", "caught wire to the freeze")
+    return block.finish()
+
+
+if __name__ == "__main__":
+    write_all([catch()])
