@@ -249,6 +249,109 @@ The trim does not reach the corners
    need a wider range, or the rings need range bands, before the corners can be trimmed. In one of the
    ten mismatch samples at tt the slow ring also gave only three edges in the window.
 
+Rebuilt TDC
+-----------
+
+The rebuilt TDC has its own cells (tdc_arbiter, tdc_catch, gro_slow, gro_fast, tdc_control,
+phase_latch, lap_counter12, lap_counter5), the netlists spice/tdc_plane.sp and spice/vernier_tdc.sp,
+the decoder model/vernier_code.py with rtl/vernier_decode.sv, and the block benches run by
+``make tdc-blocks``. The loop, the cycles bench and the tdc bench of the sign-off still use the first
+cut's TDC. Figures below are schematic, from the block benches named, run by hand at the corner named.
+
+The arbiter's output latch is too slow
+   The arbiter core (two cross-coupled NAND2 gates with 2 µm lvt nfets, inputs at the top of the
+   stacks) regenerates with about 16 to 20 ps at tt and 24 to 28 ps at ss_hot, but the buffer, clocked
+   inverters and output filter behind it add about 240 ps at tt: a clean held decision takes 645 ps at
+   0.1 ps of margin at tt (budget 250 ps) and none comes at ss_hot below 0.3 ps, where the core's
+   nodes have not split when the fast phase falls (benches/arbiter.py). Each arbiter input loads its
+   phase with about 20 fF by gate area, four times the plan's 5 fF. Open: wider cross pull-ups in the
+   core, buffers with a lower threshold and lighter clocked devices.
+
+Arbiter trials that failed
+   Input pull-ups of 0.42 µm, meant to slow the grant's move at the fast fall, left the nodes
+   recovering at the next lap. A shared tail in the latch's input pair shorted its outputs while both
+   arbiter nodes were high, and the latch state coupled back into the arbiter and moved its threshold
+   by about 10 ps, so buffers now separate them and the hold loop is off while the fast phase is high.
+   Delay-chain release and arm windows took 150 to 250 ps at ss_hot and were dropped for an arm per
+   row in tdc_catch. Inputs at the bottom of the stacks left the stack nodes holding the last lap, 5 ps
+   of hysteresis; with them on top it is 0.2 to 1.1 ps. The threshold still moves with the previous
+   lap's decision by 1.09 ps at ss_hot, and over ten mismatch samples at tt it spans -1.38 to
+   +0.01 ps (sigma 0.48 ps), three of them outside ±1 ps.
+
+The plane catches at tt and ff_cold but not at ss_hot
+   benches/plane.py walks the interval across one step with ring-like phases: 19 of 19 intervals set
+   the right catch at ff_cold, 18 of 19 at tt (at 1.5 ps from a threshold the decision came after the
+   row's flag had dropped, and h7 set instead of h3), and none of 8 at ss_hot, where the slow arbiter
+   latch missed coincidences and caught never rose. Idle catch-latch inputs dip to 0.79 to 0.89 of vdd
+   at ff_cold. These runs predate the two catch fixes below.
+
+The catch latches did not clear
+   In the first whole-TDC conversions at tt, the latch set by one conversion stayed set into the
+   next, so caught froze the rings at once and the fast ring never ran again. The clear's hold line
+   came from a minimum inverter driving nine latches, which fell only to 0.79 V within the 170 ps
+   clear pulse. The inverter is now 5.04/2.52 µm.
+
+caught fell after the arm, and the fast ring's enable crept up
+   With the latches clearing, caught fell about 250 ps after the clear (a three-high stack of 1.68 µm
+   nfets), after armed had risen for a conversion at 125 ps, so the run gate pulled the fast ring's
+   enable back down and its pull-up went on through a 0.42 µm device: en_f took about 1 ns to reach
+   1.6 V and the fast ring ran slow at the start of every conversion. The caught stack is now 5.04 µm
+   with 5.04 µm pull-ups, and the run gate's pull-up on caught matches the one on armed (10.08 µm).
+   Not yet rerun through the plane and freeze benches.
+
+The freeze hold starts from nothing
+   In whole-TDC conversions the fast ring's starved rail sat at 0.08 V at the start of a conversion
+   and rose to its running 0.3 V over about 1 ns: the freeze hold samples its replica only while the
+   ring runs, and from power-up a 2 ns conversion in every 10 ns does not charge its 0.5 pF. The logic
+   trims before it converts, which charges the hold, so vernier_tdc.py starts every deck with the
+   rails and holds where its latest trim window left them. The restart error after an 8 ns freeze is
+   still 1.4 to 1.7 % at ss_hot, 0.7 to 0.9 % at tt and up to 2.1 % under mismatch (benches/gro.py),
+   against 0.5 %: the follower's drain voltage differs from the replica's. Open: a cascode on the
+   follower.
+
+Trim windows that start away from the rail disagree
+   The starved rail settles over several nanoseconds, so a window of 1 ns settling read 81.6 ps for
+   the fast ring at band 1, code 128 after a full-code window, and 85.1 ps at code 127 after others.
+   benches/gro.py starts each window from the rail level of runs in the same band and settles 5 ns,
+   which trims both rings at every corner and in nine of ten mismatch samples at tt, at 26 windows and
+   about 5 CPU minutes a corner with the phases loaded by 40 fF. The whole-TDC search in vernier_tdc.py
+   does not do this yet.
+
+Ring sizing
+   A 1.5/0.42, 6/2, 20/7 µm buffer taper left the slow phases above mid-rail at ss_hot, and a
+   3/2/2/3 µm ring on a 5 to 1 mirror ran 86.6 and 83.7 ps at full code there. The ring is 4/3/2/3 µm
+   on a 90-unit mirror with 2.4/0.84 (slow) or 1.6/1.2 (fast), 8/3.5 and 30/9 µm buffers: full code
+   gives 74.95 and 79.29 ps at ss_hot, the slow phase is high 93 to 106 ps longer than the fast one,
+   and the edges are 50 to 52 ps. Full code leaves the rail at 50 to 62 mV (slow) and 134 to 230 mV
+   (fast), above the plan's 15 mV, because the fast DAC's fine steps span only 2.8 to 1 in current.
+
+The fast DAC steps too coarsely
+   The fast ring's code for 82.5 ps moves about 2.5 to 1 across the corners (the bias current 1.55 to
+   1, the ring's need 1.4 to 1), so four bands of a 1.345 span only just cover it, and the mean step is
+   0.057 to 0.073 % of the ratio against 0.05 %. Under mismatch the 0.42/2 µm unit gives carry steps up
+   to 0.26 %, and one of ten samples trimmed 0.057 % off. Open: a larger unit and thermometer top bits.
+
+Front-end trials
+   The first freeze path took 142 ps from caught at tt through a 10 µm en_b inverter on the go node;
+   a one-stage run gate with a pass gate to en and an inverter to en_b takes 72 to 77 ps. Chains of
+   five L = 1 µm inverters took 2.3 ns and made the catch clear 484 ps wide, so the clear is taken from
+   the edge latches. A hot TSPC counter bit flipped within 3.4 ns of a freeze and needed weak keepers,
+   whose first form fought the precharge and stopped the count. In trim mode the edge pulses set the
+   edge latches through their reset, so the pulses are gated by it. Bit 4 still settles 0.83 ns
+   (tt) and 0.99 ns (ss_hot) after the last edge against about 0.5 ns, and in 5 of 108 freezes a
+   latched phase that the counter choice excludes changed after done.
+
+A counter on the phase in flight sits between the rails
+   At the logic's sample, the counter on a phase frozen mid-transition read 0.47 to 0.79 of vdd in the
+   whole-TDC conversions. The decoder never reads that counter, so the benches check only the counter
+   it chooses, and a conversion without done is invalid from done alone.
+
+Whole-TDC conversions are costly
+   In a first single-threaded run at tt, five conversions of 10 ns on the whole TDC took about three
+   minutes, some 35 s each, against about 10 CPU s for the first cut's. The planned sweep of 24
+   conversions would then take about 14 minutes at a corner, over the plan's 10 for the whole tdc
+   bench.
+
 Clock path
 ----------
 
@@ -401,7 +504,9 @@ The cycles bench needs a clear error to judge a correction
    16 steps, starts 4, 5 and 6 steps above gave 9 right cycles of 10 each (1,870, 1,844 and 1,868
    CPU s): in cycle 1 the fine word rose 1.18 units whatever the error (+2.8 to +4.9 steps), so that
    first change does not come from a reading, and with the start below the lock point it had happened
-   to oppose the error. Open: lock_cycles_typical is pending.
+   to oppose the error. Fixed: each cycle is now judged against the fine lines' rest level (the
+   preset word plus the always-on unit, the dither's mean included), after one warm-up conversion
+   that is printed apart. Ten right cycles of ten at tt, 1,895 CPU s.
 
 The behavioural divider's edge was five times too sharp
    The DCO model drove fb_clk with a 30 ps edge, while the transistor divider's output rises in

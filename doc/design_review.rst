@@ -253,3 +253,126 @@ closed loop needs, and they are mended first.
      - minor
      - To be mended block by block.
      - Not done yet (``review_minor``).
+
+Review of the TDC's comparators and read-out
+--------------------------------------------
+
+The fourth landing's TDC failures were traced to the comparators and the read-out, and trial
+simulations chose the circuits of the rebuilt TDC. Its cells are built and measured at block level;
+the loop and the sign-off still run the first cut's TDC, so most rows below name a block bench and
+the pending row that stands for the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The plane's static master-slave comparator does not regenerate (about 66 ps a factor e), so a
+       catch at its threshold hung 400 ps and was missed.
+     - serious
+     - tdc_arbiter: a symmetric NAND2 arbiter driven by the phases, with a dual-rail held output.
+     - benches/arbiter.py (walking edge at three corners, thresholds over ten mismatch samples at
+       tt). Its budget is missed (``tspc_comparator``, ``tdc_rebuild``).
+   * - R28
+     - Phase edges of 100 to 160 ps made a slow phase that rose 44 to 69 ps early read low.
+     - serious
+     - Three-stage tapered buffers in gro_slow and gro_fast, 50 to 52 ps at ss_hot into 40 fF.
+     - benches/gro.py at three corners. The edges under the real loads wait for the whole-TDC bench
+       (``tdc_rebuild``).
+   * - R29
+     - The arm hid three fast edges, and arming sooner catches on stale rows.
+     - serious
+     - A row arm in tdc_catch, latches cleared while the fast ring is frozen, catches of decided
+       signals only.
+     - tests/test_vernier_code.py (event model from the rows of power-up, a trim window, a good
+       conversion and a wake); benches/plane.py.
+   * - R30
+     - The freeze path spans two edges and moves with the corner.
+     - serious
+     - A one-stage run gate in tdc_control (72 to 77 ps from caught at tt) and a window placed from
+       a table.
+     - benches/tdc_control.py (freeze timing at three corners). The catch-to-freeze counts of real
+       conversions are not measured yet (``tdc_rebuild``).
+   * - R31
+     - A lap count and frozen phases taken at different moments disagree by a lap.
+     - serious
+     - Regenerative phase latches clocked about 300 ps after the freeze, a counter on every phase,
+       and the counter clear of both transitions chosen by the latched levels.
+     - benches/tdc_control.py freeze sweep (no step other than 0 or 1 in 108 freezes, old rings);
+       tests/test_phase_choice.py and tests/test_vernier_code.py (each ambiguous level read both
+       ways).
+   * - R32
+     - The cycles bench judged the first correction against the preset word, 1.17 units under the
+       fine lines, and counted a cycle with no reading.
+     - serious
+     - Each cycle is judged against the rest level (preset plus the always-on unit and the dither's
+       mean), after one warm-up conversion printed apart.
+     - tests/test_measure_cycles.py; the cycles bench at tt (10 of 10).
+   * - R33
+     - The fast trim's binary search ends up to 0.27 % off the ratio.
+     - minor
+     - A bracket of the code and the next one after the search, and bands.
+     - benches/gro.py (within 0.05 % at three corners and nine of ten samples). The DAC step is
+       0.057 to 0.073 % against 0.05 % (``trim_dac``).
+   * - R34
+     - A decision can change when a phase falls.
+     - minor
+     - A latch transparent while the fast phase is high, and slow phases high longer than fast ones.
+     - benches/arbiter.py (both phases falling in either order, fails at ss_hot); benches/gro.py
+       (slow high 93 to 106 ps longer).
+   * - R35
+     - The positive range is shorter than planned.
+     - minor
+     - The plan's figures corrected; band search keeps its phase negative.
+     - Not measured on the rebuilt TDC yet (``thoroughlock:spec:tdc_range``).
+   * - R36
+     - The planned sense-amplifier flip-flop does not regenerate.
+     - serious
+     - The arbiter of R27 with a dual-rail latch and a row arm.
+     - benches/arbiter.py, as for R27.
+   * - R37
+     - One fixed decode window cannot hold at every corner.
+     - serious
+     - A window base from a table indexed by the full-code slow edge count.
+     - tests/test_vernier_code.py (every count in each window and one outside). The table holds
+       placeholders until the catch-to-freeze counts are measured (``tdc_rebuild``).
+   * - R38
+     - Rows read false leading ones after the release.
+     - serious
+     - Catch gates of decided signals only and a row arm.
+     - tests/test_vernier_code.py (event model, the newest slow edge 0.05 to 100 ps before each of
+       the first three fast edges, a fast phase frozen high); benches/plane.py.
+   * - R39
+     - A falling slow phase moves a held decision.
+     - serious
+     - The catch no longer reads the older comparator of its row; slow phases high 30 ps longer; a
+       conversion with no catch ended at the sample.
+     - benches/gro.py (high times); benches/tdc_control.py (time-out). The conversions across one
+       step at ss_hot are not run (``tdc_rebuild``).
+   * - R40
+     - The slow trim code does not tell the corner.
+     - serious
+     - The window placed from the full-code slow edge count, counted again at every wake.
+     - tests/test_vernier_code.py (table lookup). The count's measurement and the crossings are not
+       run (``tdc_rebuild``, ``corners``).
+   * - R41
+     - Standby breaks the counters' relation.
+     - serious
+     - Counters cleared together while frozen, the clear state loaded into the decoder.
+     - tests/test_vernier_code.py and tests/test_vernier_rtl.py (restart from every clear state).
+       The logic's wake is not built (``standby``).
+   * - R42
+     - A request latch in the slow input is too slow.
+     - serious
+     - The arbiter driven by the phases themselves.
+     - benches/arbiter.py, as for R27.
+   * - R43
+     - A row still holding last lap's decision catches one row late.
+     - serious
+     - A freshness flag for each row qualifies its catches; catch latches set by full pulses.
+     - benches/plane.py (19 of 19 at ff_cold, 18 of 19 at tt, 0 of 8 at ss_hot; ``tdc_rebuild``).
