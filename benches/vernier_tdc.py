@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import importlib.util
 import os
 import resource
 import sys
@@ -9,10 +10,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "xschem" / "gen"))
 
-import gro as ring_cells  # noqa: E402
 import ngspice  # noqa: E402
+from tdc import feedback_driver, pulse_train  # noqa: E402
+
+# the ring generator's sizes set the bands' weights; benches/gro.py takes the module name gro
+GENERATORS = Path(__file__).resolve().parent.parent / "xschem" / "gen"
+sys.path.append(str(GENERATORS))
+_spec = importlib.util.spec_from_file_location("ring_cells", GENERATORS / "gro.py")
+ring_cells = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ring_cells)
 from model import tdc_linearity, vernier_code  # noqa: E402
 from model.measure import MeasureError, edges, rise_times  # noqa: E402
 from model.vernier_code import K, Decoder  # noqa: E402
@@ -78,23 +85,6 @@ def ports():
                      "bf0 bf1", *bits("tf", FAST_BITS), "sign", *CATCH, *PHASES,
                      *COUNTERS["s"][0], *COUNTERS["s"][1], *COUNTERS["s"][2],
                      *COUNTERS["f"][0], *COUNTERS["f"][1], *COUNTERS["f"][2], "done"])
-
-
-def pulse_train(name, node, times, high, vdd, edge=EDGE, resistance=50):
-    """A source with real edges through RESISTANCE, rising at each of TIMES and high for HIGH seconds."""
-    points = ["0 0"]
-    for t in times:
-        points += [f"{t:.6e} 0", f"{t + edge:.6e} {vdd}", f"{t + high:.6e} {vdd}", f"{t + high + edge:.6e} 0"]
-    return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {node} {resistance}"
-
-
-def feedback_driver(times, high, vdd, divider_edge):
-    """fb_clk from 50 ohm through the reference buffer, or, given DIVIDER_EDGE, the output stage of the
-    loop's behavioural divider: a 10-90 % edge of DIVIDER_EDGE through 100 ohm into 20 fF."""
-    if divider_edge is None:
-        return f"{pulse_train('fb', 'fb_in', times, high, vdd)}\nxfbbuf vdd 0 fb_in fb_clk refbuf"
-    return (f"{pulse_train('fb', 'fb_clk', times, high, vdd, divider_edge / 0.8, 100)}\n"
-            "cfb_model fb_clk 0 20f")
 
 
 def code_sources(codes, vdd):

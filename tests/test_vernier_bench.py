@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import vernier_tdc  # noqa: E402
+
+STEP = 15e-12
+
+
+def sweep(step=STEP, offset=0.0, flip=None):
+    results = []
+    for interval in vernier_tdc.sweep_intervals(STEP):
+        value = round(interval / step + np.sign(interval) * offset)
+        if flip is not None and flip(interval):
+            value = -value
+        results.append({"interval": interval, "e": int(value), "valid": True})
+    return results
+
+
+def test_transfer_of_an_ideal_tdc():
+    found = vernier_tdc.transfer(sweep())
+    assert found["step"] == pytest.approx(STEP, rel=0.01)
+    assert abs(found["offset"]) < 0.6
+    assert found["range"] == pytest.approx(1.2e-9)
+    assert found["wrong_sign"] == 0
+
+
+def test_transfer_catches_a_doubled_step_and_an_offset():
+    assert vernier_tdc.transfer(sweep(2 * STEP))["step"] == pytest.approx(2 * STEP, rel=0.01)
+    assert vernier_tdc.transfer(sweep(offset=-3))["offset"] == pytest.approx(-3, abs=0.6)
+
+
+def test_transfer_range_stops_at_a_wrong_sign_on_either_side():
+    positive = vernier_tdc.transfer(sweep(flip=lambda t: t > 0.8e-9))
+    negative = vernier_tdc.transfer(sweep(flip=lambda t: t < -0.5e-9))
+    assert positive["range"] == pytest.approx(0.6e-9)
+    assert negative["range"] == pytest.approx(0.3e-9)
+    assert positive["wrong_sign"] == 3
+
+
+def test_transfer_fails_with_too_few_conversions():
+    results = sweep()
+    for result in results[3:]:
+        result["valid"] = False
+    with pytest.raises(vernier_tdc.BenchError):
+        vernier_tdc.transfer(results)
+
+
+def test_predict_finds_the_setting_of_a_charge_limited_ring():
+    # tau = a / I + c with the ring's own mirror currents
+    def tau(setting):
+        return 6e-8 / vernier_tdc.mirror_current("slow", *setting) + 25e-12
+
+    tried = [((3, 63), tau((3, 63))), ((1, 32), tau((1, 32)))]
+    band, code = vernier_tdc.predict("slow", tried, 90e-12)
+    assert tau((band, code)) == pytest.approx(90e-12, rel=0.005)
+    tried.reverse()
+    assert vernier_tdc.predict("slow", tried, 90e-12) == (band, code)
+
+
+def test_predict_refuses_an_unreachable_delay():
+    def tau(setting):
+        return 6e-8 / vernier_tdc.mirror_current("fast", *setting) + 95e-12
+
+    tried = [((3, 255), tau((3, 255))), ((1, 128), tau((1, 128)))]
+    with pytest.raises(vernier_tdc.BenchError):
+        vernier_tdc.predict("fast", tried, 90e-12)
+
+
+def test_ring_delay_from_merged_edges():
+    edges = 1e-9 + 2 * 90e-12 * np.arange(30)
+    assert vernier_tdc.ring_delay(edges) == pytest.approx(90e-12, rel=1e-9)
+    with pytest.raises(vernier_tdc.BenchError):
+        vernier_tdc.ring_delay(edges[:4])
