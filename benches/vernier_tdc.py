@@ -38,8 +38,8 @@ LOCK_STEPS = 8
 
 # trim-mode window: opened by one ref_clk edge and closed by the next
 TRIM_OPEN = 0.6e-9
-TRIM_WINDOW = 3.0e-9
-TRIM_SETTLE = 1.0e-9
+TRIM_WINDOW = 2.8e-9
+TRIM_SETTLE = 0.6e-9
 # counters are cleared while the rings are frozen at power-up
 CLEAR_UNTIL = 0.3e-9
 CLEAR_READ = 0.55e-9
@@ -68,6 +68,10 @@ RING_NODES = ("a", "b", "c")
 # starts them where the latest trim window left them running, not at power-up
 RAIL_NODES = ("vt", "h")
 RAILS = {}
+RAIL_TOLERANCE = 2e-3
+RAIL_RUNS = 3
+# a slow lap, over which a running rail is averaged
+LAP_SPAN = 0.55e-9
 
 
 class BenchError(RuntimeError):
@@ -150,8 +154,20 @@ def trim_window(codes, name, window=TRIM_WINDOW):
     """Both rings free-running in one trim-mode window at CODES.
 
     Returns the stage delays, each ring's rising edges from its start, the phases' 10-90 % edges
-    and their high times.
+    and their high times. A starved rail settles over nanoseconds, so a window whose rail moved
+    by more than RAIL_TOLERANCE over its measurement is run again from the rail it ended at.
     """
+    for attempt in range(RAIL_RUNS):
+        result = window_run(codes, f"{name}_{attempt}", window)
+        if max(result["rail_drift"].values()) <= RAIL_TOLERANCE:
+            break
+    else:
+        drift = max(result["rail_drift"].values())
+        raise BenchError(f"the starved rails still moved {drift * 1e3:.1f} mV in window {codes}")
+    return result
+
+
+def window_run(codes, name, window):
     directory = ngspice.workdir()
     data = directory / f"{name}.txt"
     stop = TRIM_OPEN + window + 0.3e-9
@@ -161,11 +177,22 @@ def trim_window(codes, name, window=TRIM_WINDOW):
     ngspice.run(text, name, directory)
     wave = ngspice.read_wrdata(data, RING_PHASES + rails)
     time = wave["time"]
-    running = np.searchsorted(time, TRIM_OPEN + window - 20e-12)
-    levels = {(ring, node): float(wave[f"xtdc.x{ring}.{node}"][running]) for ring in ("slow", "fast") for node in RAIL_NODES}
     vdd = ngspice.corner()["vdd"]
     result = {"codes": codes}
     settle, close = TRIM_OPEN + TRIM_SETTLE, TRIM_OPEN + window
+
+    # rails as lap means at the measurement's start and end; the hold node is taken as it ends
+    first = (time >= settle) & (time < settle + LAP_SPAN)
+    last = (time >= close - LAP_SPAN) & (time < close)
+    levels, drift = {}, {}
+    for ring in ("slow", "fast"):
+        rail = wave[f"xtdc.x{ring}.vt"]
+        levels[(ring, "vt")] = float(rail[last].mean())
+        levels[(ring, "h")] = float(wave[f"xtdc.x{ring}.h"][np.searchsorted(time, close - 20e-12)])
+        drift[ring] = abs(float(rail[last].mean() - rail[first].mean()))
+    result["rails"], result["rail_drift"] = levels, drift
+    RAILS.update(levels)
+
     for ring, phases in (("slow", RING_PHASES[:3]), ("fast", RING_PHASES[3:])):
         waves = [wave[p] for p in phases]
         every = rising_edges(time, waves, TRIM_OPEN, close)
@@ -179,8 +206,6 @@ def trim_window(codes, name, window=TRIM_WINDOW):
             down = edges(time, w, 0.5 * vdd, "fall")
             highs += [down[down > u][0] - u for u in up if u > settle and np.any((down > u) & (down < close))]
         result[f"{ring}_high"] = (min(highs), max(highs)) if highs else (np.nan, np.nan)
-    result["rails"] = levels
-    RAILS.update(levels)
     return result
 
 
