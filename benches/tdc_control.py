@@ -531,6 +531,8 @@ def summary(sweep, log=sys.stdout):
     print(f"{sweep['corner']} freeze sweep: {sweep['failures']} failures in {sweep['ring_readings']} ring readings "
           f"({sweep['freezes']} freezes); {sweep['failures_past_90']} with a rise counted only past 90 % of its swing",
           file=log)
+    print(f"freeze_failures = {sweep['failures']}", file=log)
+    print(f"freeze_readings = {sweep['ring_readings']}", file=log)
 
 
 def main():
