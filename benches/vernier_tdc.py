@@ -64,12 +64,12 @@ OUTPUTS = ["done", "sign", *CATCH, *PHASES, *COUNTER_NETS]
 RING_PHASES = [f"xtdc.{ring}q{k}" for ring in "sf" for k in range(3)]
 # ring nodes of gro_slow and gro_fast, for the power-up state
 RING_NODES = ("a", "b", "c")
-# the starved rail and the freeze hold's capacitor: the logic trims before it converts, so every deck
-# starts them where the latest trim window left them running, not at power-up
-RAIL_NODES = ("vt", "h")
+# the starved rail, the freeze hold's capacitor and its replica's gate: the logic trims before it
+# converts, so every deck starts them where the latest trim window left them running
+RAIL_NODES = ("vt", "h", "g")
 RAILS = {}
 RAIL_TOLERANCE = 2e-3
-RAIL_RUNS = 3
+RAIL_RUNS = 4
 # a slow lap, over which a running rail is averaged
 LAP_SPAN = 0.55e-9
 
@@ -188,7 +188,8 @@ def window_run(codes, name, window):
     for ring in ("slow", "fast"):
         rail = wave[f"xtdc.x{ring}.vt"]
         levels[(ring, "vt")] = float(rail[last].mean())
-        levels[(ring, "h")] = float(wave[f"xtdc.x{ring}.h"][np.searchsorted(time, close - 20e-12)])
+        for node in RAIL_NODES[1:]:
+            levels[(ring, node)] = float(wave[f"xtdc.x{ring}.{node}"][np.searchsorted(time, close - 20e-12)])
         drift[ring] = abs(float(rail[last].mean() - rail[first].mean()))
     result["rails"], result["rail_drift"] = levels, drift
     RAILS.update(levels)
