@@ -297,7 +297,10 @@ caught fell after the arm, and the fast ring's enable crept up
    enable back down and its pull-up went on through a 0.42 µm device: en_f took about 1 ns to reach
    1.6 V and the fast ring ran slow at the start of every conversion. The caught stack is now 5.04 µm
    with 5.04 µm pull-ups, and the run gate's pull-up on caught matches the one on armed (10.08 µm).
-   Not yet rerun through the plane and freeze benches.
+   With both fixes the plane deck at tt set the right catch in 28 of 30 runs (at 58.0 ps the catch
+   latched 540 ps after its edge, and at 58.5 ps h7 set instead of h3), 179 to 183 ps from decision to
+   catch latch, 1,166 CPU s; the freeze sweep at tt gave no failure in 72 ring readings
+   (``make tdc-blocks TDC_CORNER=tt``).
 
 The freeze hold starts from nothing
    In whole-TDC conversions the fast ring's starved rail sat at 0.08 V at the start of a conversion
@@ -314,8 +317,10 @@ Trim windows that start away from the rail disagree
    the fast ring at band 1, code 128 after a full-code window, and 85.1 ps at code 127 after others.
    benches/gro.py starts each window from the rail level of runs in the same band and settles 5 ns,
    which trims both rings at every corner and in nine of ten mismatch samples at tt, at 26 windows and
-   about 5 CPU minutes a corner with the phases loaded by 40 fF. The whole-TDC search in vernier_tdc.py
-   does not do this yet.
+   about 5 CPU minutes a corner with the phases loaded by 40 fF. In the whole TDC, vernier_tdc.py runs a
+   window again from the rails it ended at until they hold within 2 mV over the measurement; at full
+   code at tt the rails still moved 55.7 mV after three such runs of 2.8 ns, because the hold's 0.5 pF
+   and the replica's gate charge through the replica's small current.
 
 Ring sizing
    A 1.5/0.42, 6/2, 20/7 µm buffer taper left the slow phases above mid-rail at ss_hot, and a
