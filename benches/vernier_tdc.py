@@ -181,15 +181,16 @@ def window_run(codes, name, window):
     result = {"codes": codes}
     settle, close = TRIM_OPEN + TRIM_SETTLE, TRIM_OPEN + window
 
-    # rails as lap means at the measurement's start and end; the hold node is taken as it ends
+    # rails as lap means at the measurement's start and end. The hold samples the replica's gate through
+    # a small switch and needs far longer than a window to reach it, as it does in the logic's long trim,
+    # so the next deck starts the hold at the gate's running level
     first = (time >= settle) & (time < settle + LAP_SPAN)
     last = (time >= close - LAP_SPAN) & (time < close)
     levels, drift = {}, {}
     for ring in ("slow", "fast"):
         rail = wave[f"xtdc.x{ring}.vt"]
-        levels[(ring, "vt")] = float(rail[last].mean())
-        for node in RAIL_NODES[1:]:
-            levels[(ring, node)] = float(wave[f"xtdc.x{ring}.{node}"][np.searchsorted(time, close - 20e-12)])
+        gate = float(wave[f"xtdc.x{ring}.g"][last].mean())
+        levels.update({(ring, "vt"): float(rail[last].mean()), (ring, "g"): gate, (ring, "h"): gate})
         drift[ring] = abs(float(rail[last].mean() - rail[first].mean()))
     result["rails"], result["rail_drift"] = levels, drift
     RAILS.update(levels)
