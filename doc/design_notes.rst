@@ -307,7 +307,7 @@ The freeze hold starts from nothing
    and rose to its running 0.3 V over about 1 ns: the freeze hold samples its replica only while the
    ring runs, and from power-up a 2 ns conversion in every 10 ns does not charge its 0.5 pF. The logic
    trims before it converts, which charges the hold, so vernier_tdc.py starts every deck with the
-   rails and holds where its latest trim window left them. The restart error after an 8 ns freeze is
+   rail where its latest trim window left it and the hold at the replica gate's running level. The restart error after an 8 ns freeze is
    still 1.4 to 1.7 % at ss_hot, 0.7 to 0.9 % at tt and up to 2.1 % under mismatch (benches/gro.py),
    against 0.5 %: the follower's drain voltage differs from the replica's. Open: a cascode on the
    follower.
@@ -318,9 +318,14 @@ Trim windows that start away from the rail disagree
    benches/gro.py starts each window from the rail level of runs in the same band and settles 5 ns,
    which trims both rings at every corner and in nine of ten mismatch samples at tt, at 26 windows and
    about 5 CPU minutes a corner with the phases loaded by 40 fF. In the whole TDC, vernier_tdc.py runs a
-   window again from the rails it ended at until they hold within 2 mV over the measurement; at full
-   code at tt the rails still moved 55.7 mV after three such runs of 2.8 ns, because the hold's 0.5 pF
-   and the replica's gate charge through the replica's small current.
+   window again from the rails it ended at until they hold within 2 mV over the measurement. Started
+   from the previous window's hold level, the rails at full code at tt still moved 52.7 mV after four
+   runs of 2.8 ns: the hold samples the replica's gate through a small switch and rose only about 30 mV
+   a window. With the hold started at the gate's running level, the fast rail held within 2 mV, but the
+   slow ring's frozen rail sat at 85 to 92 mV against 57 mV running and took about 1.4 ns to return
+   after the start, 21.2 mV of drift over the measurement, so the search stopped at its first window.
+   That return is the restart error of the freeze hold at full code, and every conversion would run
+   inside it. Open, with the cascode on the follower.
 
 Ring sizing
    A 1.5/0.42, 6/2, 20/7 µm buffer taper left the slow phases above mid-rail at ss_hot, and a
