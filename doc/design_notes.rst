@@ -278,6 +278,18 @@ Arbiter trials that failed
    lap's decision by 1.09 ps at ss_hot, and over ten mismatch samples at tt it spans -1.38 to
    +0.01 ps (sigma 0.48 ps), three of them outside ±1 ps.
 
+A mutual-exclusion filter speeds the arbiter but not the plane
+   A trial cell took the held output straight from the core's nodes through the classic
+   mutual-exclusion filter, with one light clocked inverter on the fast phase (2 µm cross pull-ups,
+   1.5 µm input pull-ups). In the walking deck it was clean 228 ps after the later edge at 10 ps of
+   margin and 353 ps at 0.1 ps at tt, 298 and 378 ps at 10 and 1 ps at ss_hot, 274 ps at 0.1 ps at
+   ff_cold, with the threshold within 0.07 ps of zero both ways at every corner and about 5 to 6 fF
+   on each input. Below 0.3 ps at ss_hot it stayed undecided: the core's nodes were only 0.4 V apart
+   when the fast phase fell, and the filter passes nothing until they split by a threshold, so the
+   latch has nothing to regenerate. The last lap's decision cleared about 200 ps into the new lap,
+   and in the plane deck at ss_hot a stale catch set before the right one in both intervals run. The
+   cell was not adopted. Its figures name a cell that is not in the project.
+
 The plane catches at tt and ff_cold but not at ss_hot
    benches/plane.py walks the interval across one step with ring-like phases: 19 of 19 intervals set
    the right catch at ff_cold, 18 of 19 at tt (at 1.5 ps from a threshold the decision came after the
