@@ -225,7 +225,7 @@ def main():
         # mismatch samples: one threshold, after a fast-first lap, in one process a sample
         skew0, arrival0 = threshold(runs, "ff", 1e-14)
         print(f"threshold = {arrival0 * 1e12:.4f} ps after a fast-first lap")
-        print(f"cpu = {ngspice.cpu_seconds():.1f} s")
+        print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
         return 0
     with ThreadPoolExecutor(2) as pool:
         (skew0, arrival0), (skew1, arrival1) = pool.map(lambda before: threshold(runs, before), ("ff", "sf"))
@@ -280,7 +280,7 @@ def main():
         print(f"slow falls first, 0.1 ps {expect}: {r['decision']}{'' if ok else ' WRONG'}")
 
     print(f"failures = {failures}")
-    print(f"cpu = {ngspice.cpu_seconds():.1f} s")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 1 if failures else 0
 
 

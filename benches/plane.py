@@ -271,7 +271,7 @@ def main():
     if dips:
         print(f"deepest dip on an idle catch-latch input: {min(dips):.2f} of vdd")
     print(f"runs = {len(results)}, failures = {failures}")
-    print(f"cpu = {ngspice.cpu_seconds():.1f} s")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 1 if failures else 0
 
 

@@ -567,6 +567,7 @@ def main():
         summary(sweep)
         results["sweep"] = sweep
     (directory / f"{args.corner}_{args.only or 'all'}.json").write_text(json.dumps(results, indent=1, default=str))
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
