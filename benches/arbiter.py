@@ -191,10 +191,16 @@ def walk(header, netlist, skew, folder, slow_high=SLOW_HIGH, before="ff"):
     return result
 
 
-def threshold(runs, before, resolution=1e-15):
-    low, high = -20e-12, 20e-12
+def threshold(runs, before, resolution=1e-15, bracket=20e-12):
+    """Skew and arrival difference at which the decision flips, bisected from +-BRACKET.
+
+    A bracket that does not hold both decisions is widened once to +-20 ps.
+    """
+    low, high = -bracket, bracket
     lo = runs(low, before=before)
     hi = runs(high, before=before)
+    if (lo["decision"] != "sf" or hi["decision"] != "ff") and bracket < 20e-12:
+        return threshold(runs, before, resolution, 20e-12)
     if lo["decision"] != "sf" or hi["decision"] != "ff":
         raise ngspice.SimulationError(f"no crossing between -20 and +20 ps: {lo['decision']} {hi['decision']}")
     while high - low > resolution:
@@ -209,6 +215,80 @@ def threshold(runs, before, resolution=1e-15):
     return (low + high) / 2, (lo["arrival"] + hi["arrival"]) / 2
 
 
+def characterise(header, netlist, folder, margins=MARGINS, resolution=1e-15, bracket=20e-12, log=sys.stdout):
+    """Thresholds, held-decision delays by margin, time constants and aperture of one comparator.
+
+    Returns the figures and the number of failures: a wrong or undecided held output, a losing output
+    that rose, or a decision changed by the slow phase falling first.
+    """
+    def runs(skew, slow_high=SLOW_HIGH, before="ff"):
+        return walk(header, netlist, skew, folder, slow_high, before)
+
+    # slow edge later than the fast one by skew at the sources; sf means the slow phase rose first
+    with ThreadPoolExecutor(2) as pool:
+        (skew0, arrival0), (skew1, arrival1) = pool.map(
+            lambda before: threshold(runs, before, resolution, bracket), ("ff", "sf"))
+    figures = {"threshold_after_fast_ps": arrival0 * 1e12, "threshold_after_slow_ps": arrival1 * 1e12}
+    print(f"threshold = {arrival0 * 1e12:.4f} ps after a fast-first lap, {arrival1 * 1e12:.4f} ps after a "
+          f"slow-first lap (slow minus fast arrival at the comparator)", file=log)
+
+    # margins from the threshold that holds after the opposite decision
+    points = [(side, m) for m in margins for side in ("slow", "fast")]
+    skews = [skew0 - m * 1e-12 if side == "slow" else skew1 + m * 1e-12 for side, m in points]
+    # each point follows a lap that decided the other way
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(lambda point: runs(point[1], before="ff" if point[0] == "slow" else "sf"),
+                                zip([side for side, _ in points], skews)))
+    failures = 0
+    fit = {"sf": [], "ff": []}
+    print(" margin_ps  side  decision  clean_ps  nodes_apart_ps  loser_peak  kick_mV  kick_settled_ps", file=log)
+    for (side, margin), r in zip(points, results):
+        expect = "sf" if side == "slow" else "ff"
+        if r["decision"] != expect:
+            failures += 1
+            print(f"{margin:9.2f}  {side}  {r['decision']}  wrong or undecided", file=log)
+            continue
+        fit[expect].append((math.log(margin), r["clean"], r["split"]))
+        print(f"{margin:9.2f}  {side}  {r['decision']:>8}  {r['clean'] * 1e12:8.1f}  {r['split'] * 1e12:14.1f}"
+              f"  {r['loser_peak']:10.3f}"
+              f"  {r['kick'] * 1e3:7.1f}  {r['kick_settled'] * 1e12:8.1f}", file=log)
+        if r["loser_peak"] > 0.1:
+            failures += 1
+            print(f"   the losing output rose to {r['loser_peak']:.2f} of vdd", file=log)
+        for reference in (0.1, 0.01):
+            if math.isclose(margin, reference):
+                key = f"clean_{side}_{str(reference).replace('.', 'p')}ps_ps"
+                figures[key] = r["clean"] * 1e12
+
+    for side, found in fit.items():
+        small = [p for p in found if p[0] <= math.log(1.0)]
+        if len(small) < 3:
+            continue
+        x, held, nodes = np.array(small).T
+        slope, offset = np.polyfit(x, held, 1)
+        at_01 = offset + slope * math.log(0.1)
+        at_001 = offset + slope * math.log(0.01)
+        aperture = 2 * math.exp((BUDGET - offset) / slope) if slope < 0 else float("nan")
+        figures[f"held_tau_{side}_ps"] = -slope * 1e12
+        figures[f"aperture_{side}_ps"] = aperture
+        print(f"{side}: held output {-slope * 1e12:.1f} ps a factor e, {at_01 * 1e12:.1f} ps at 0.1 ps, "
+              f"{at_001 * 1e12:.1f} ps at 0.01 ps, aperture at {BUDGET * 1e12:.0f} ps = {aperture:.4f} ps", file=log)
+        good = np.isfinite(nodes)
+        if good.sum() >= 3:
+            node_slope = np.polyfit(x[good], nodes[good], 1)[0]
+            figures[f"core_tau_{side}_ps"] = -node_slope * 1e12
+            print(f"{side}: arbiter nodes {-node_slope * 1e12:.1f} ps a factor e", file=log)
+
+    # the slow phase falling before the fast one, a decision either way
+    for skew, expect in ((skew0 - 0.1e-12, "sf"), (skew1 + 0.1e-12, "ff")):
+        r = runs(skew, slow_high=FAST_HIGH - 40e-12, before="ff" if expect == "sf" else "sf")
+        ok = r["decision"] == expect
+        failures += not ok
+        print(f"slow falls first, 0.1 ps {expect}: {r['decision']}{'' if ok else ' WRONG'}", file=log)
+    figures["comparator_failures"] = failures
+    return figures, failures
+
+
 def main():
     header, netlist = sources()
     parser = argparse.ArgumentParser()
@@ -217,68 +297,14 @@ def main():
     args, _ = parser.parse_known_args()
     folder = ngspice.workdir() / f"arbiter_walk_{args.corner}"
 
-    def runs(skew, slow_high=SLOW_HIGH, before="ff"):
-        return walk(header, netlist, skew, folder, slow_high, before)
-
-    # slow edge later than the fast one by skew at the sources; sf means the slow phase rose first
     if args.threshold_only:
         # mismatch samples: one threshold, after a fast-first lap, in one process a sample
-        skew0, arrival0 = threshold(runs, "ff", 1e-14)
+        skew0, arrival0 = threshold(lambda skew, before: walk(header, netlist, skew, folder, SLOW_HIGH, before),
+                                    "ff", 1e-14)
         print(f"threshold = {arrival0 * 1e12:.4f} ps after a fast-first lap")
         print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
         return 0
-    with ThreadPoolExecutor(2) as pool:
-        (skew0, arrival0), (skew1, arrival1) = pool.map(lambda before: threshold(runs, before), ("ff", "sf"))
-    print(f"threshold = {arrival0 * 1e12:.4f} ps after a fast-first lap, {arrival1 * 1e12:.4f} ps after a "
-          f"slow-first lap (slow minus fast arrival at the comparator)")
-
-    # margins from the threshold that holds after the opposite decision
-    points = [(side, m) for m in MARGINS for side in ("slow", "fast")]
-    skews = [skew0 - m * 1e-12 if side == "slow" else skew1 + m * 1e-12 for side, m in points]
-    # each point follows a lap that decided the other way
-    with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda point: runs(point[1], before="ff" if point[0] == "slow" else "sf"),
-                                zip([side for side, _ in points], skews)))
-    failures = 0
-    fit = {"sf": [], "ff": []}
-    print(" margin_ps  side  decision  clean_ps  nodes_apart_ps  loser_peak  kick_mV  kick_settled_ps")
-    for (side, margin), r in zip(points, results):
-        expect = "sf" if side == "slow" else "ff"
-        if r["decision"] != expect:
-            failures += 1
-            print(f"{margin:9.2f}  {side}  {r['decision']}  wrong or undecided")
-            continue
-        fit[expect].append((math.log(margin), r["clean"], r["split"]))
-        print(f"{margin:9.2f}  {side}  {r['decision']:>8}  {r['clean'] * 1e12:8.1f}  {r['split'] * 1e12:14.1f}"
-              f"  {r['loser_peak']:10.3f}"
-              f"  {r['kick'] * 1e3:7.1f}  {r['kick_settled'] * 1e12:8.1f}")
-        if r["loser_peak"] > 0.1:
-            failures += 1
-            print(f"   the losing output rose to {r['loser_peak']:.2f} of vdd")
-
-    for side, points in fit.items():
-        small = [p for p in points if p[0] <= math.log(1.0)]
-        if len(small) < 3:
-            continue
-        x, held, nodes = np.array(small).T
-        slope, offset = np.polyfit(x, held, 1)
-        at_01 = offset + slope * math.log(0.1)
-        at_001 = offset + slope * math.log(0.01)
-        aperture = 2 * math.exp((BUDGET - offset) / slope) if slope < 0 else float("nan")
-        print(f"{side}: held output {-slope * 1e12:.1f} ps a factor e, {at_01 * 1e12:.1f} ps at 0.1 ps, "
-              f"{at_001 * 1e12:.1f} ps at 0.01 ps, aperture at {BUDGET * 1e12:.0f} ps = {aperture:.4f} ps")
-        good = np.isfinite(nodes)
-        if good.sum() >= 3:
-            node_slope = np.polyfit(x[good], nodes[good], 1)[0]
-            print(f"{side}: arbiter nodes {-node_slope * 1e12:.1f} ps a factor e")
-
-    # the slow phase falling before the fast one, a decision either way
-    for skew, expect in ((skew0 - 0.1e-12, "sf"), (skew1 + 0.1e-12, "ff")):
-        r = runs(skew, slow_high=FAST_HIGH - 40e-12, before="ff" if expect == "sf" else "sf")
-        ok = r["decision"] == expect
-        failures += not ok
-        print(f"slow falls first, 0.1 ps {expect}: {r['decision']}{'' if ok else ' WRONG'}")
-
+    _, failures = characterise(header, netlist, folder)
     print(f"failures = {failures}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 1 if failures else 0

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 
+import arbiter  # noqa: E402
 import ngspice  # noqa: E402
 from tdc import feedback_driver, pulse_train  # noqa: E402
 
@@ -38,8 +39,10 @@ LOCK_STEPS = 8
 
 # trim-mode window: opened by one ref_clk edge and closed by the next
 TRIM_OPEN = 0.6e-9
-TRIM_WINDOW = 2.8e-9
-TRIM_SETTLE = 0.6e-9
+# the rings start 0.55 ns (tt) to 1 ns (ss_hot) after the opening edge, and each ring's delay is
+# measured from 1.5 ns after its own first edge, once its rail has settled
+TRIM_WINDOW = 4.6e-9
+TRIM_SETTLE = 1.5e-9
 # counters are cleared while the rings are frozen at power-up
 CLEAR_UNTIL = 0.3e-9
 CLEAR_READ = 0.55e-9
@@ -49,11 +52,16 @@ TRIM_RUNS = 8
 # full-code edge count: slow edges in one reference period of the short trim-mode window
 FULL_CODE_WINDOW = REFERENCE_PERIOD
 # freeze sweep: trim-mode windows 520 ps long move each freeze 20 ps back on the slow ring's 540 ps lap and
-# 25 ps on along the fast ring's 495 ps lap, so forty of them leave no gap over 20 ps on either
+# 25 ps on along the fast ring's 495 ps lap, so 28 of them leave no gap over 20 ps on either
 FREEZE_WINDOW = 520e-12
-FREEZE_COUNT = 40
+FREEZE_COUNT = 28
 FREEZE_GAP = 1.1e-9
 FREEZE_READ = 0.9e-9
+
+# comparator walk: margins in ps, and the threshold's bisection from +-5 ps to 0.01 ps
+COMPARATOR_MARGINS = (1, 0.1, 0.01)
+COMPARATOR_RESOLUTION = 1e-14
+COMPARATOR_BRACKET = 5e-12
 
 CATCH = [f"h{k}" for k in range(9)]
 PHASES = ["ps0", "ps1", "ps2", "pf0", "pf1", "pf2"]
@@ -62,13 +70,17 @@ COUNTERS = {ring: ([f"l{ring}{i}" for i in range(12)], [f"m{ring}{i}" for i in r
 COUNTER_NETS = [net for ring in "sf" for group in COUNTERS[ring] for net in group]
 OUTPUTS = ["done", "sign", *CATCH, *PHASES, *COUNTER_NETS]
 RING_PHASES = [f"xtdc.{ring}q{k}" for ring in "sf" for k in range(3)]
+CONVERSION_VECTORS = OUTPUTS + ["ref_clk", "fb_clk"] + RING_PHASES
 # ring nodes of gro_slow and gro_fast, for the power-up state
 RING_NODES = ("a", "b", "c")
 # the starved rail, the freeze hold's capacitor and its replica's gate: the logic trims before it
 # converts, so every deck starts them where the latest trim window left them running
 RAIL_NODES = ("vt", "h", "g")
 RAILS = {}
-RAIL_TOLERANCE = 2e-3
+# a window is settled when its delays over the first and last two thirds of the measurement agree within
+# this; the full-code window gives the speed floor alone
+SETTLED = 2e-3
+FLOOR_SETTLED = 5e-3
 RAIL_RUNS = 4
 # a slow lap, over which a running rail is averaged
 LAP_SPAN = 0.55e-9
@@ -150,24 +162,25 @@ def ring_delay(rising):
     return np.polyfit(np.arange(rising.size), rising, 1)[0] / 2
 
 
-def trim_window(codes, name, window=TRIM_WINDOW):
+def trim_window(codes, name, window=TRIM_WINDOW, settle=TRIM_SETTLE, settled=SETTLED):
     """Both rings free-running in one trim-mode window at CODES.
 
     Returns the stage delays, each ring's rising edges from its start, the phases' 10-90 % edges
-    and their high times. A starved rail settles over nanoseconds, so a window whose rail moved
-    by more than RAIL_TOLERANCE over its measurement is run again from the rail it ended at.
+    and their high times. A starved rail settles over nanoseconds, so a window whose delays over the
+    first and second half of its measurement differ by more than SETTLED is run again from the rails
+    it ended at.
     """
     for attempt in range(RAIL_RUNS):
-        result = window_run(codes, f"{name}_{attempt}", window)
-        if max(result["rail_drift"].values()) <= RAIL_TOLERANCE:
+        result = window_run(codes, f"{name}_{attempt}", window, settle)
+        if max(result["unsettled"].values()) <= settled:
             break
     else:
-        drift = max(result["rail_drift"].values())
-        raise BenchError(f"the starved rails still moved {drift * 1e3:.1f} mV in window {codes}")
+        moved = max(result["unsettled"].values())
+        raise BenchError(f"the ring delays still moved {moved * 100:.3f} % within window {codes}")
     return result
 
 
-def window_run(codes, name, window):
+def window_run(codes, name, window, settle=TRIM_SETTLE):
     directory = ngspice.workdir()
     data = directory / f"{name}.txt"
     stop = TRIM_OPEN + window + 0.3e-9
@@ -179,15 +192,20 @@ def window_run(codes, name, window):
     time = wave["time"]
     vdd = ngspice.corner()["vdd"]
     result = {"codes": codes}
-    settle, close = TRIM_OPEN + TRIM_SETTLE, TRIM_OPEN + window
+    close = TRIM_OPEN + window
+    starts = {ring: rising_edges(time, [wave[p] for p in phases], TRIM_OPEN, close)
+              for ring, phases in (("slow", RING_PHASES[:3]), ("fast", RING_PHASES[3:]))}
+    if any(found.size == 0 for found in starts.values()):
+        raise BenchError(f"a ring never started in window {codes}")
+    begin = {ring: float(found[0]) + settle for ring, found in starts.items()}
 
     # rails as lap means at the measurement's start and end. The hold samples the replica's gate through
     # a small switch and needs far longer than a window to reach it, as it does in the logic's long trim,
     # so the next deck starts the hold at the gate's running level
-    first = (time >= settle) & (time < settle + LAP_SPAN)
     last = (time >= close - LAP_SPAN) & (time < close)
     levels, drift = {}, {}
     for ring in ("slow", "fast"):
+        first = (time >= begin[ring]) & (time < begin[ring] + LAP_SPAN)
         rail = wave[f"xtdc.x{ring}.vt"]
         gate = float(wave[f"xtdc.x{ring}.g"][last].mean())
         levels.update({(ring, "vt"): float(rail[last].mean()), (ring, "g"): gate, (ring, "h"): gate})
@@ -197,8 +215,12 @@ def window_run(codes, name, window):
 
     for ring, phases in (("slow", RING_PHASES[:3]), ("fast", RING_PHASES[3:])):
         waves = [wave[p] for p in phases]
-        every = rising_edges(time, waves, TRIM_OPEN, close)
-        result[ring] = ring_delay(every[(every >= settle)])
+        every = starts[ring]
+        measured = every[(every >= begin[ring])]
+        result[ring] = ring_delay(measured)
+        part = max(6, 2 * measured.size // 3)
+        result.setdefault("unsettled", {})[ring] = abs(
+            ring_delay(measured[measured.size - part:]) / ring_delay(measured[:part]) - 1)
         result[f"{ring}_edges"] = every - every[0]
         rises = np.concatenate([rise_times(time, w, 0.1 * vdd, 0.9 * vdd) for w in waves])
         result[f"{ring}_edge_time"] = float(rises.max()) if rises.size else np.nan
@@ -206,7 +228,7 @@ def window_run(codes, name, window):
         for w in waves:
             up = edges(time, w, 0.5 * vdd, "rise")
             down = edges(time, w, 0.5 * vdd, "fall")
-            highs += [down[down > u][0] - u for u in up if u > settle and np.any((down > u) & (down < close))]
+            highs += [down[down > u][0] - u for u in up if u > begin[ring] and np.any((down > u) & (down < close))]
         result[f"{ring}_high"] = (min(highs), max(highs)) if highs else (np.nan, np.nan)
     return result
 
@@ -262,19 +284,22 @@ def trim(log=None):
     tried = {"slow": [], "fast": []}
     windows = {}
 
-    def run(setting):
+    def run(setting, settled=SETTLED):
         codes = (*setting["slow"], *setting["fast"])
         if codes not in windows:
-            windows[codes] = trim_window(codes, "trim_" + "_".join(map(str, codes)))
+            windows[codes] = trim_window(codes, "trim_" + "_".join(map(str, codes)), settled=settled)
             found = windows[codes]
             tried["slow"].append((setting["slow"], found["slow"]))
             tried["fast"].append((setting["fast"], found["fast"]))
             if log:
                 print(f"# trim {codes}: tau_s {found['slow'] * 1e12:.3f} ps, tau_f {found['fast'] * 1e12:.3f} ps, "
-                      f"ratio {found['slow'] / found['fast']:.5f}", file=log)
+                      f"ratio {found['slow'] / found['fast']:.5f}, halves apart "
+                      f"{max(found['unsettled'].values()) * 100:.3f} %, rails "
+                      f"{found['rails'][('slow', 'vt')] * 1e3:.1f} and {found['rails'][('fast', 'vt')] * 1e3:.1f} mV",
+                      file=log, flush=True)
         return windows[codes]
 
-    floor = run(full)
+    floor = run(full, FLOOR_SETTLED)
     run(start)
     setting = dict(start)
     for _ in range(TRIM_RUNS - 2):
@@ -396,11 +421,11 @@ def cleared_reading(wave):
     return read_outputs(wave, CLEAR_UNTIL + CLEAR_READ, PHASES + COUNTER_NETS)
 
 
-def decode(cleared, readings, base=None):
+def decode(cleared, readings, base=None, trim_edges=0):
     """(e, valid) for each reading after CLEARED, the reading taken with the counters just cleared."""
-    reader = decoder(base)
+    reader = Decoder(base=base)
     reader.read(cleared, restart=True)
-    return [reader.read(reading) for reading in readings]
+    return [reader.read(reading, trim_edges=trim_edges) for reading in readings]
 
 
 def conversion_deck(name, codes, starts, intervals, stop, vectors, divider_edge=None):
@@ -457,7 +482,7 @@ def catch_to_freeze(wave, earlier, sample, catch_index):
     return slow, fast, float(latch[0] - catching[-1])
 
 
-def convert(intervals, codes, name="conversions", divider_edge=None, base=None):
+def convert(intervals, codes, name="conversions", divider_edge=None, base=None, trim_edges=0):
     """Conversions at INTERVALS, each judged at the logic's sample on ref_clk's falling edge.
 
     Returns, for each, the interval at the TDC's inputs, the decoded (e, valid), the catch-to-freeze
@@ -465,8 +490,14 @@ def convert(intervals, codes, name="conversions", divider_edge=None, base=None):
     """
     starts = [1e-9 + n * REFERENCE_PERIOD for n in range(len(intervals))]
     stop = starts[-1] + REFERENCE_PERIOD
-    vectors = OUTPUTS + ["ref_clk", "fb_clk"] + RING_PHASES
-    wave, ref_times, fb_times = conversion_deck(name, codes, starts, intervals, stop, vectors, divider_edge)
+    wave, ref_times, fb_times = conversion_deck(name, codes, starts, intervals, stop, CONVERSION_VECTORS,
+                                                divider_edge)
+    return conversions(wave, ref_times, fb_times, base, trim_edges)
+
+
+def conversions(wave, ref_times, fb_times, base=None, trim_edges=0):
+    """The readings of a conversion deck's waveform WAVE, whose sources gave the edges at REF_TIMES and
+    FB_TIMES, decoded with the window BASE or the one that TRIM_EDGES places."""
     vdd = ngspice.corner()["vdd"]
     done = edges(wave["time"], wave["done"], 0.5 * vdd, "rise")
     # the phase latches hold the power-up state once the clear is over
@@ -482,7 +513,7 @@ def convert(intervals, codes, name="conversions", divider_edge=None, base=None):
         readings.append(reading)
         results.append({"interval": fb - ref, "counts": counts,
                         "done_after": float(ended[0] - earlier) if ended.size else np.nan})
-    for result, decoded in zip(results, decode(cleared, readings, base)):
+    for result, decoded in zip(results, decode(cleared, readings, base, trim_edges)):
         result["e"], result["valid"] = decoded
     return results
 
@@ -530,9 +561,10 @@ def check_conversions(interval, codes, count=4, deadline=4.5e-9, step=None, divi
 
 
 def sweep_intervals(step):
-    """A first conversion, one slow window at the lock point, then both signs out to 1.2 ns."""
-    lock = [(LOCK_STEPS + n + 0.37) * step for n in range(K + 1)]
-    coarse = [s * x for x in (0.3e-9, 0.6e-9, 0.9e-9, 1.05e-9, 1.2e-9) for s in (1, -1)]
+    """A first conversion, every second code of one slow window at the lock point, then both signs out
+    to 1.2 ns."""
+    lock = [(LOCK_STEPS + n + 0.37) * step for n in range(0, K + 1, 2)]
+    coarse = [s * x for x in (0.35e-9, 0.7e-9, 1.05e-9, 1.2e-9) for s in (1, -1)]
     return [lock[0]] + lock + coarse
 
 
@@ -584,6 +616,28 @@ def plane_dnl(window, offsets, lock_steps=8):
     return tdc_linearity.linearity(window["slow_edges"], window["fast_edges"], low, low + 3 * K * step, offsets)
 
 
+def comparators(log):
+    """The plane comparator's walking-edge run with its loads, and the nine offsets for the DNL.
+
+    At a corner the nine comparators are alike, so one is walked in full and its threshold after a
+    slow-first lap, the state in which a catch finds them, stands for all nine. A mismatch sample walks
+    the threshold of one comparator alone, so the sample's DNL holds the rings' mismatch and one drawn
+    comparator offset, not the spread between the nine.
+    """
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = ngspice.workdir() / "comparator"
+    if is_sample():
+        runs = lambda skew, before: arbiter.walk(header, netlist, skew, folder, arbiter.SLOW_HIGH, before)  # noqa: E731
+        _, arrival = arbiter.threshold(runs, "sf", COMPARATOR_RESOLUTION, COMPARATOR_BRACKET)
+        figures = {"threshold_after_slow_ps": arrival * 1e12}
+    else:
+        figures, _ = arbiter.characterise(header, netlist, folder, COMPARATOR_MARGINS, COMPARATOR_RESOLUTION,
+                                          COMPARATOR_BRACKET, log)
+        arrival = figures["threshold_after_slow_ps"] * 1e-12
+    # a comparator sees the slow edge first when slow - fast < threshold, so its offset is -threshold
+    return np.full((3, 3), -arrival), figures
+
+
 def print_figures(figures, file=sys.stdout, prefix=""):
     for name, value in figures.items():
         print(f"{prefix}{name} = {value:.4g}" if isinstance(value, float) else f"{prefix}{name} = {value}", file=file)
@@ -608,8 +662,9 @@ def main():
             "full_code_edges": result["full_code_edges"],
             "slow_edge_ps": window["slow_edge_time"] * 1e12, "fast_edge_ps": window["fast_edge_time"] * 1e12,
             "slow_high_min_ps": window["slow_high"][0] * 1e12, "fast_high_max_ps": window["fast_high"][1] * 1e12,
+            "trim_drift_pct": 100 * max(window["unsettled"].values()),
         })
-        offsets, walk = comparators(codes, log)
+        offsets, walk = comparators(log)
         figures.update(walk)
         dnl = plane_dnl(window, offsets)
         figures["plane_step_ps"] = dnl["step"] * 1e12
@@ -619,20 +674,25 @@ def main():
             figures.update({"freeze_failures_slow": failures["slow"], "freeze_failures_fast": failures["fast"],
                             "freezes": freezes})
             step = result["step"]
-            results = convert(sweep_intervals(step), codes)
-            sweep = transfer(results)
+            trim_edges = result["full_code_edges"]
+            results = convert(sweep_intervals(step), codes, trim_edges=trim_edges)
             counts = [r["counts"] for r in results if r["counts"] is not None]
             if not counts:
                 raise BenchError("no conversion set a single catch latch")
             fast_counts = [c[1] for c in counts]
             figures.update({
+                "window_base": vernier_code.window_base(trim_edges),
+                "catch_to_freeze_least": min(fast_counts), "catch_to_freeze_greatest": max(fast_counts),
+                "catch_to_latch_ps": max(c[2] for c in counts) * 1e12,
+                "done_after_ns": float(np.nanmax([r["done_after"] for r in results])) * 1e9,
+                "unfinished_conversions": sum(1 for r in results if np.isnan(r["done_after"])),
+            })
+            sweep = transfer(results)
+            figures.update({
                 "step_ps": sweep["step"] * 1e12, "offset_steps": sweep["offset"],
                 "worst_error_steps": sweep["worst_error"], "range_ns": sweep["range"] * 1e9,
                 "valid_conversions": sweep["valid"], "conversions": sweep["count"],
                 "wrong_sign": sweep["wrong_sign"],
-                "catch_to_freeze_least": min(fast_counts), "catch_to_freeze_greatest": max(fast_counts),
-                "catch_to_latch_ps": max(c[2] for c in counts) * 1e12,
-                "done_after_ns": max(r["done_after"] for r in results) * 1e9,
             })
         else:
             figures["step_ps"] = dnl["step"] * 1e12

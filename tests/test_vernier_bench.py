@@ -37,9 +37,9 @@ def test_transfer_catches_a_doubled_step_and_an_offset():
 def test_transfer_range_stops_at_a_wrong_sign_on_either_side():
     positive = vernier_tdc.transfer(sweep(flip=lambda t: t > 0.8e-9))
     negative = vernier_tdc.transfer(sweep(flip=lambda t: t < -0.5e-9))
-    assert positive["range"] == pytest.approx(0.6e-9)
-    assert negative["range"] == pytest.approx(0.3e-9)
-    assert positive["wrong_sign"] == 3
+    assert positive["range"] == pytest.approx(0.7e-9)
+    assert negative["range"] == pytest.approx(0.35e-9)
+    assert positive["wrong_sign"] == 2
 
 
 def test_transfer_fails_with_too_few_conversions():
