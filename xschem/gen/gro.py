@@ -40,13 +40,14 @@ P_UNIT = (0.42, 2)
 N_MIRROR = (1, 0.25)
 N_DIODE = 25
 N_STARVE = 90
-BANDS = (29, 67)
-SWITCH = (6, 12)
+BANDS = (30, 70)
+SWITCH = (6, 13)
 DIODE_UNITS = 288
 REPLICA = 10
-REPLICA_P = (4, 1)
-FOLLOWER = (0.84, 0.5)
-FOLLOWER_RATIO = 7.2
+REPLICA_P = (32, 2)
+REPLICA_KIND = "pfet_01v8_lvt"
+FOLLOWER = (2, 0.5)
+SWITCH_UNIT = 0.84
 
 
 def gro(spec):
@@ -103,27 +104,28 @@ def gro(spec):
         block.nmos("vt", f"b{i}", f"sb{i}", SWITCH[i],
                    note="band switch, wide to keep the rail low" if i == 0 else None)
 
-    # freeze hold: a replica takes a tenth of the rail current through a copy of the hold switch, and its gate
-    # voltage, sampled while the ring runs, drives a follower that takes the other nine tenths at the same vt
-    # while frozen, so the mirror never leaves its operating point
+    # freeze hold. A tenth of the mirror, its drain held at vt by a matched pair on one gate, takes the current
+    # that the mirror takes at the rail's level, triode or not. The pair's gate, sampled while the ring runs,
+    # drives nine copies of its diode that give the other nine tenths while frozen
     for i, count in enumerate((N_STARVE, *BANDS)):
-        units = round(count / REPLICA)
+        units = count // REPLICA
         if i == 0:
-            block.units("nfet_01v8", "rn", "ng", "vss", n_width, n_length, units, note="replica leg, a tenth")
+            block.units("nfet_01v8", "x", "ng", "vss", n_width, n_length, units, note="replica leg, a tenth")
         else:
             block.units("nfet_01v8", f"rb{i - 1}", "ng", "vss", n_width, n_length, units)
-            block.nmos("rn", f"b{i - 1}", f"rb{i - 1}", 0.84)
-    block.pmos("rn", "rn", "vdd", *REPLICA_P, note="replica current mirror")
-    block.pmos("g", "rn", "vdd", *REPLICA_P)
-    block.nmos("g", "g", "rs", *FOLLOWER, note="replica of a ninth of the follower")
-    block.nmos("rs", "vdd", "vt", FOLLOWER[0], note="replica of a ninth of the hold switch")
-    block.nmos("h", "en", "g", 0.42, note="sample while running")
-    block.pmos("h", "en_b", "g", 0.42)
-    block.nmos("vss", "h", "vss", 8, 8, note="hold capacitor, about 0.5 pF against the follower's source step")
-    block.nmos("vdd", "h", "d", FOLLOWER[0] * FOLLOWER_RATIO, FOLLOWER[1],
-               note="freeze follower, under nine replicas: its larger drain voltage makes it stronger")
-    block.nmos("d", "en_b", "vt", FOLLOWER[0] * (REPLICA - 1),
-               note="hold switch: the follower drives vt only while frozen")
+            block.nmos("x", f"b{i - 1}", f"rb{i - 1}", round(SWITCH[i - 1] * units / count, 2))
+    block.units(REPLICA_KIND, "rn", "rn", "vdd", *REPLICA_P, 1, note="replica mirror, lvt for headroom")
+    block.units("nfet_01v8", "rn", "g", "ys", *FOLLOWER, 1, note="holds the replica drain at vt")
+    block.units("nfet_01v8", "ys", "vdd", "x", SWITCH_UNIT, 0.15, 1)
+    block.units(REPLICA_KIND, "g", "rn", "vdd", *REPLICA_P, 1)
+    block.units("nfet_01v8", "g", "g", "rs", *FOLLOWER, 1)
+    block.units("nfet_01v8", "rs", "vdd", "vt", SWITCH_UNIT, 0.15, 1, note="copy of a hold switch unit")
+    block.nmos("h", "en", "g", 2, note="sample while running, wide to track within a few ns")
+    block.pmos("h", "en_b", "g", 2)
+    block.nmos("vss", "h", "vss", 24, 8, note="hold capacitor, about 1.5 pF against the follower's source step")
+    block.units("nfet_01v8", "vdd", "h", "d", *FOLLOWER, REPLICA - 1, note="freeze follower, nine units")
+    block.units("nfet_01v8", "d", "en_b", "vt", SWITCH_UNIT, 0.15, REPLICA - 1,
+                note="hold switch: the follower drives vt only while frozen")
 
     for node in nodes:
         block.wire(node, "1f", "ring wire")
