@@ -324,6 +324,25 @@ The freeze hold starts from nothing
    against 0.5 %: the follower's drain voltage differs from the replica's. Open: a cascode on the
    follower.
 
+A saturated replica misreads a mirror in triode
+   The first freeze hold's replica leg drained into a pfet diode, so it ran saturated while the
+   starving mirror sat in triode at low vt, and the follower over-supplied the frozen rail (85 to
+   92 mV against 57 mV running at full code at tt). The replica's drain is now held at vt by a matched
+   nfet pair on one gate, whose diode sets the follower's gate, and the pair's pfet mirror is a long
+   lvt device for headroom and matching. A single wide follower had needed a ratio of 7.2 for 9
+   because of its narrow-width shift, so the follower is nine unit copies of the diode. Its source
+   floats while the ring runs and falls to vt at the freeze, which pulled a 0.5 pF hold down about
+   30 mV and the rail 16 mV, so the hold capacitor is 1.5 pF. The band legs are 30 and 70 units, so
+   that every replica leg is exactly a tenth. Two trials failed. Nine copies of the replica's whole
+   branch with a sampled pfet source left the frozen rail undefined below its level, and dummy mirror
+   legs that kept those copies running doubled the load on the mirror gate and coupled into it at
+   every freeze, so the laps after a restart ran 2 to 4 % short for several nanoseconds.
+
+The first lap after a restart at full code runs short
+   The enable edges of a freeze kick the isolated foot and header nodes beyond the rails (a foot at
+   -0.22 V and a header at 1.95 V at tt), and with the rail held within 1 mV the first lap after an
+   8 ns freeze at full code still ran 3.5 % short at tt for the slow ring. Open.
+
 Trim windows that start away from the rail disagree
    The starved rail settles over several nanoseconds, so a window of 1 ns settling read 81.6 ps for
    the fast ring at band 1, code 128 after a full-code window, and 85.1 ps at code 127 after others.
