@@ -254,7 +254,11 @@ def predict(ring, tried, target):
     points = sorted({(mirror_current(ring, *s), tau) for s, tau in tried}, key=lambda p: abs(p[1] - target))
     if len(points) < 2:
         raise BenchError(f"{ring} ring: two tries are needed to predict its code")
-    (i0, t0), (i1, t1) = points[0], points[1]
+    # the nearest tries on either side of the target where there are such, since two close tries
+    # below it extrapolate the floor badly
+    below = [p for p in points if p[1] < target]
+    above = [p for p in points if p[1] > target]
+    (i0, t0), (i1, t1) = (below[0], above[0]) if below and above else points[:2]
     if i0 == i1 or t0 == t1:
         raise BenchError(f"{ring} ring: its delay does not move with its current")
     a = (t0 - t1) / (1 / i0 - 1 / i1)
