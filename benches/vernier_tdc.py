@@ -135,6 +135,16 @@ wrdata {data_file} {' '.join(f'v({v})' for v in vectors)}
 """
 
 
+def initial_state(instance="xtdc"):
+    """The .ic terms of deck() for a TDC instantiated as INSTANCE: the rings' power-up state and the
+    rails and holds where the latest trim window left them."""
+    vdd = ngspice.corner()["vdd"]
+    state = dict(zip(RING_NODES, (vdd, 0, vdd)))
+    terms = [f"v({instance}.x{ring}.{node})={level}" for ring in ("slow", "fast") for node, level in state.items()]
+    terms += [f"v({instance}.x{ring}.{node})={level:.4f}" for (ring, node), level in sorted(RAILS.items())]
+    return " ".join(terms)
+
+
 def rising_edges(time, phases, start, stop):
     """Rising edges of a ring's three phases, merged in time order, within [start, stop]."""
     vdd = ngspice.corner()["vdd"]
@@ -396,6 +406,11 @@ def cleared_reading(wave):
     return read_outputs(wave, CLEAR_UNTIL + CLEAR_READ, PHASES + COUNTER_NETS)
 
 
+def decoder(base=None):
+    """The logic's decoder, its window placed by BASE or, without it, by the window table."""
+    return Decoder(base=base)
+
+
 def decode(cleared, readings, base=None):
     """(e, valid) for each reading after CLEARED, the reading taken with the counters just cleared."""
     reader = decoder(base)
@@ -487,22 +502,22 @@ def convert(intervals, codes, name="conversions", divider_edge=None, base=None):
     return results
 
 
-def check_conversions(interval, codes, count=4, deadline=4.5e-9, step=None, divider=None):
+def check_conversions(interval, codes, count=4, deadline=4.5e-9, step=None, divider=None, base=None):
     """Raises RuntimeError unless COUNT conversions at one interval end in time and decode alike.
 
     Repeated readings of one interval may differ by the two steps of first-order shaping. Their mean
     may sit off the interval by the TDC's offset, but by less than half a slow window, since a catch
     decoded in the wrong window reads k - 1 steps away. The interval is taken at the TDC's inputs.
     DIVIDER, as (10-90 % edge, delay), drives fb_clk as the loop's behavioural divider does, its edges
-    late by the delay so that they meet the buffered reference's. Returns the readings and the offset
-    in steps.
+    late by the delay so that they meet the buffered reference's. BASE places the decoder's window as
+    the logic's WINDOW_BASE does. Returns the readings and the offset in steps.
     """
     step = STEP_NOMINAL if step is None else step
     name = f"check_{round(interval * 1e12)}ps"
     # the divider's ramp is edge / 0.8 long, the reference source's EDGE; their mid-points line up
     divider_edge, shift = (None, 0.0) if divider is None else (divider[0], divider[1] + (EDGE - divider[0] / 0.8) / 2)
     try:
-        results = convert([interval + shift] * count, codes, name, divider_edge)
+        results = convert([interval + shift] * count, codes, name, divider_edge, base)
     except BenchError as error:
         raise RuntimeError(f"tdc check at {interval * 1e12:.0f} ps: {error}") from error
     values, expected = [], []
