@@ -255,8 +255,9 @@ Rebuilt TDC
 The rebuilt TDC has its own cells (tdc_arbiter, tdc_catch, gro_slow, gro_fast, tdc_control,
 phase_latch, lap_counter12, lap_counter5), the netlists spice/tdc_plane.sp and spice/vernier_tdc.sp,
 the decoder model/vernier_code.py with rtl/vernier_decode.sv, and the block benches run by
-``make tdc-blocks``. The loop, the cycles bench and the tdc bench of the sign-off still use the first
-cut's TDC. Figures below are schematic, from the block benches named, run by hand at the corner named.
+``make tdc-blocks``. The loop and cycles benches run on it, and the tdc bench of the sign-off still
+uses the first cut's TDC. Figures below are schematic, from the benches named, run by hand at the
+corner named unless a ``signoff sim`` run is named.
 
 The arbiter's output latch is too slow
    The arbiter core (two cross-coupled NAND2 gates with 2 µm lvt nfets, inputs at the top of the
@@ -373,6 +374,25 @@ Whole-TDC conversions are costly
    minutes, some 35 s each, against about 10 CPU s for the first cut's. The planned sweep of 24
    conversions would then take about 14 minutes at a corner, over the plan's 10 for the whole tdc
    bench.
+
+The whole-TDC bench could not decode
+   benches/vernier_tdc.py decoded every conversion through a decoder() that it never defined, so
+   convert() and its conversion check stopped once the trim had passed. It now has decoder(base), the
+   model decoder with its window placed by the base or by the table.
+
+The counter clear overlapped a conversion at a wake
+   The first form of the logic's clear followed standby on the rising edge, half a cycle before
+   tdc_en fell, so the counters were cleared while a conversion could be running
+   (tests/test_rtl_clear.py). The clear now starts only once tdc_en is low, tdc_en is held low through
+   standby, and the clear ends half a cycle before tdc_en rises again. At power-up this puts the
+   first conversion two reference cycles later than before.
+
+The loop and cycles benches stop in the whole-TDC trim at tt
+   In ``signoff sim`` at tt both benches stop at the trim's first window at full code, where the slow
+   ring's starved rail still drifts 21.2 mV over the measurement after four runs, against 2 mV (see
+   the freeze hold above). With the tolerance eased by hand to 25 mV the window at band 1, mid code
+   drifted 30.1 mV, and at 60 mV the search stopped on its fourth window, where its two nearest tries
+   (90.9 ps at slow band 0, code 27 and 92.3 ps at code 28) put the slow ring's floor at 184 ps.
 
 Clock path
 ----------
