@@ -20,9 +20,8 @@ WARM_UP = 1
 # the thermometer keeps line 0 on at code 0, and the dither's mean is the word's fraction, so the
 # fine lines of an uncorrected word average the word plus one unit
 ALWAYS_ON_UNITS = 1
-# above the lock point, where conversions read alike (below it, between about 15 and 19 steps at tt,
-# readings alternate); at two steps the error came out near one step and the corrections' sign was
-# not clear in 7 of 10 cycles
+# above the lock point; on the first cut's TDC, two steps left the error near one step, and the
+# corrections' sign was not clear in 7 of 10 cycles
 INITIAL_STEPS = 4
 STEPS_PER_CYCLE = 50
 STEP = 1 / (STEPS_PER_CYCLE * 3.2e9)

@@ -29,6 +29,7 @@ TARGET_HZ = 3.2e9
 TARGET_STEPS = 8
 # the rebuilt TDC's offset at the target is not known before its check, so the check converts there
 CHECK_STEPS = TARGET_STEPS
+# the run starts above its lock point
 INITIAL_STEPS = 4
 LOCK_TOLERANCE = 2
 SETTLING_STOP = 0.9e-6
