@@ -210,7 +210,7 @@ def main():
     fit = dco.fit()
     step, trim, base = loop.tdc_fit()
     # the check converts where the run does, above the lock point
-    offset = loop.check_tdc(step, trim, base, steps=loop.CHECK_STEPS + INITIAL_STEPS)
+    offset, base = loop.check_tdc(step, trim, base, steps=loop.CHECK_STEPS + INITIAL_STEPS)
     # the transistor divider runs here, so its fitted delay, edge and lag are not used
     fits = loop.Fits(fit, 0.0, 0.0, 0.0, loop.reference_delay(directory / "reference"), step, trim, base,
                      tdc_offset=offset)

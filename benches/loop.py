@@ -201,24 +201,45 @@ def tdc_fit():
     return float(result["step"]), codes, base
 
 
+def fitting_base(counts, base):
+    """The window base nearest BASE whose three-edge window holds every catch-to-freeze count, or None."""
+    fitting = [b for b in range(max(counts) - 2, min(counts) + 1) if 0 <= b <= vernier_code.MAX_BASE]
+    return min(fitting, key=lambda b: (abs(b - base), b)) if fitting else None
+
+
 def check_tdc(step, trim, base, divider=None, steps=CHECK_STEPS):
-    """The TDC's offset in steps at an interval of STEPS, by default the loop's target.
+    """The TDC's offset in steps at an interval of STEPS, by default the loop's target, and the window base.
 
     DIVIDER, as (10-90 % edge, delay), drives fb_clk as the settling run's behavioural divider does;
     without it fb_clk comes through a reference buffer, whose edge is close to the transistor
-    divider's. Stops before a long run when the transistor TDC cannot convert there in time, or
-    when a measured catch-to-freeze count lies outside the window that BASE gives the decoder.
+    divider's. Stops before a long run when the transistor TDC cannot convert there in time.
+
+    The decoder's table still holds placeholders, so the check's measured catch-to-freeze counts
+    judge BASE. Where they lie outside its window, the base that holds them replaces it and the check
+    runs once more; counts that no base holds stop the bench.
     """
     tdc = importlib.import_module("vernier_tdc")
     interval = steps * step
-    results, offset = tdc.check_conversions(interval, trim, step=step, divider=divider, base=base)
-    counts = [r["counts"][1] for r in results[1:] if r["counts"] is not None]
-    print(f"# tdc check at {interval * 1e12:.0f} ps: offset {offset:+.2f} steps, catch-to-freeze fast "
-          f"edges {counts}", file=sys.stderr)
-    outside = [count for count in counts if not base <= count <= base + 2]
-    if outside:
-        raise measure.MeasureError(f"catch-to-freeze counts {outside} lie outside window base {base} .. {base + 2}")
-    return offset
+
+    def check(base):
+        results, offset = tdc.check_conversions(interval, trim, step=step, divider=divider, base=base)
+        counts = [r["counts"][1] for r in results[1:] if r["counts"] is not None]
+        print(f"# tdc check at {interval * 1e12:.0f} ps, window base {base}: offset {offset:+.2f} steps, "
+              f"catch-to-freeze fast edges {counts}", file=sys.stderr)
+        if not counts:
+            raise measure.MeasureError("no conversion of the tdc check set a single catch latch")
+        return offset, counts, all(base <= count <= base + 2 for count in counts)
+
+    offset, counts, held = check(base)
+    if held:
+        return offset, base
+    found = fitting_base(counts, base)
+    if found is not None:
+        offset, counts, held = check(found)
+    if not held:
+        raise measure.MeasureError(f"catch-to-freeze counts {counts} lie outside every window tried, "
+                                   f"the last from base {base if found is None else found}")
+    return offset, found
 
 
 def logic_parameters(fit, step, trim, base):
@@ -531,8 +552,9 @@ def settle(fits, directory):
 def main():
     directory = ngspice.workdir() / "loop"
     fits = fit_blocks(directory)
-    fits.tdc_offset = check_tdc(fits.tdc_step, fits.tdc_trim, fits.window_base,
-                                (fits.divider_edge, fits.reference_delay))
+    fits.tdc_offset, fits.window_base = check_tdc(fits.tdc_step, fits.tdc_trim, fits.window_base,
+                                                  (fits.divider_edge, fits.reference_delay))
+    fits.logic["WINDOW_BASE"] = fits.window_base
     runs = settle(fits, directory)
     errors, flags, readings = runs["transistor"]
     model_errors, _, _ = runs["model"]

@@ -147,3 +147,40 @@ def test_constant_output_nodes_are_spare(text, tmp_path):
     nodes = loop.cosim_nodes(rtl)
     assert nodes["tdc_control"][:5] == ["cnt_clr", "bs0", "bs1", "bf0", "bf1"]
     assert all(name.startswith(loop.SPARE) for name in nodes["tdc_control"][32 - width:])
+
+
+def test_fitting_base_holds_every_count():
+    assert loop.fitting_base([6, 6, 7], 3) == 5
+    assert loop.fitting_base([4, 5], 4) == 4
+    assert loop.fitting_base([3, 7], 3) is None
+
+
+def fake_check(counts_by_base, calls):
+    def check_conversions(interval, codes, step=None, divider=None, base=None):
+        calls.append(base)
+        results = [{"counts": None}] + [{"counts": (count + 1, count, 2e-10)} for count in counts_by_base[base]]
+        return results, -1.5
+    return check_conversions
+
+
+def test_check_moves_the_window_to_the_measured_counts(monkeypatch):
+    calls = []
+    monkeypatch.setattr(vernier_tdc, "check_conversions", fake_check({3: [6, 6, 7], 5: [6, 7, 6]}, calls))
+    assert loop.check_tdc(15e-12, (0, 27, 2, 40), 3) == (-1.5, 5)
+    assert calls == [3, 5]
+
+
+def test_check_keeps_a_window_that_holds_the_counts(monkeypatch):
+    calls = []
+    monkeypatch.setattr(vernier_tdc, "check_conversions", fake_check({4: [4, 6, 5]}, calls))
+    assert loop.check_tdc(15e-12, (0, 27, 2, 40), 4) == (-1.5, 4)
+    assert calls == [4]
+
+
+@pytest.mark.parametrize("counts", [{3: [2, 6]}, {3: [6, 6], 4: [3, 3]}])
+def test_check_stops_on_counts_outside_every_window(counts, monkeypatch):
+    calls = []
+    monkeypatch.setattr(vernier_tdc, "check_conversions", fake_check(counts, calls))
+    with pytest.raises(loop.measure.MeasureError):
+        loop.check_tdc(15e-12, (0, 27, 2, 40), 3)
+    assert len(calls) == len(counts)
