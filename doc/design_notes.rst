@@ -393,6 +393,11 @@ The loop and cycles benches stop in the whole-TDC trim at tt
    the freeze hold above). With the tolerance eased by hand to 25 mV the window at band 1, mid code
    drifted 30.1 mV, and at 60 mV the search stopped on its fourth window, where its two nearest tries
    (90.9 ps at slow band 0, code 27 and 92.3 ps at code 28) put the slow ring's floor at 184 ps.
+   Conversions at codes picked by hand (slow band 0, code 27, fast band 2, code 0, a ring ratio of
+   1.108 and a step of 18.3 ps) set a catch in 2 of 5 conversions at 146.6 ps and 1 of 5 at 219.9 ps.
+   The others had no done by the logic's sample. Every catch counted 6 fast edges to the freeze,
+   where the table's placeholder entries give a window base of 3 for the 84 full-code edges, so the
+   loop bench takes the base from the check's counts when the table's window misses them.
 
 Clock path
 ----------
