@@ -344,6 +344,14 @@ The first lap after a restart at full code runs short
    -0.22 V and a header at 1.95 V at tt), and with the rail held within 1 mV the first lap after an
    8 ns freeze at full code still ran 3.5 % short at tt for the slow ring. Open.
 
+The freeze hold's replica loop could rest with no current
+   The matched pair and its pfet mirror form a loop that also holds with every device off. In the
+   whole TDC at ss_hot the power-up solve left the hold capacitor at about 0.1 V, and once the ring ran,
+   the sample switch pulled the pair's gate down to it, so the pair's gate stayed near 0.15 V, the
+   frozen rail fell to a few millivolts and the rings' laps drifted 1.7 % within a trim window. A
+   skewed inverter on the pair's gate now pulls the replica diode down while that gate is low, and
+   lets go once it is up.
+
 Trim windows that start away from the rail disagree
    The starved rail settles over several nanoseconds, so a window of 1 ns settling read 81.6 ps for
    the fast ring at band 1, code 128 after a full-code window, and 85.1 ps at code 127 after others.

@@ -120,6 +120,11 @@ def gro(spec):
     block.units(REPLICA_KIND, "g", "rn", "vdd", *REPLICA_P, 1)
     block.units("nfet_01v8", "g", "g", "rs", *FOLLOWER, 1)
     block.units("nfet_01v8", "rs", "vdd", "vt", SWITCH_UNIT, 0.15, 1, note="copy of a hold switch unit")
+    # the replica loop also rests with no current at all, as a DC solve at ss_hot found it, so a
+    # skewed inverter pulls the replica diode down until the pair's gate is up
+    block.pmos("su", "g", "vdd", 0.42, 2, note="start-up sense, weak pull-up for a low threshold")
+    block.nmos("su", "g", "vss", 1)
+    block.units("nfet_01v8", "rn", "su", "vss", 0.42, 1, 1, note="start-up pull on the replica diode")
     block.nmos("h", "en", "g", 2, note="sample while running, wide to track within a few ns")
     block.pmos("h", "en_b", "g", 2)
     block.nmos("vss", "h", "vss", 24, 8, note="hold capacitor, about 1.5 pF against the follower's source step")
