@@ -38,7 +38,7 @@ SAMPLE_DELAY = 0.5 * REFERENCE_PERIOD
 LOCK_STEPS = 8
 
 # trim-mode window: opened by one ref_clk edge and closed by the next
-TRIM_OPEN = 0.6e-9
+TRIM_OPEN = 1.0e-9
 # the rings start 0.55 ns (tt) to 1 ns (ss_hot) after the opening edge, and each ring's delay is
 # measured from 1.5 ns after its own first edge, once its rail has settled
 TRIM_WINDOW = 4.6e-9
@@ -55,8 +55,10 @@ FULL_CODE_WINDOW = REFERENCE_PERIOD
 # 25 ps on along the fast ring's 495 ps lap, so 28 of them leave no gap over 20 ps on either
 FREEZE_WINDOW = 520e-12
 FREEZE_COUNT = 28
-FREEZE_GAP = 1.1e-9
-FREEZE_READ = 0.9e-9
+# the rings stop about 0.85 ns (tt) after the closing source edge and the counters settle within 1 ns of
+# their last edge at ss_hot, so each freeze is read 2 ns after its close and the next window opens after it
+FREEZE_GAP = 2.4e-9
+FREEZE_READ = 2.0e-9
 
 # comparator walk: margins in ps, and the threshold's bisection from +-5 ps to 0.01 ps
 COMPARATOR_MARGINS = (1, 0.1, 0.01)
@@ -81,7 +83,7 @@ RAILS = {}
 # this; the full-code window gives the speed floor alone
 SETTLED = 2e-3
 FLOOR_SETTLED = 5e-3
-RAIL_RUNS = 4
+RAIL_RUNS = 5
 # a slow lap, over which a running rail is averaged
 LAP_SPAN = 0.55e-9
 
@@ -93,6 +95,15 @@ class BenchError(RuntimeError):
 def is_sample():
     """A mismatch sample runs the trim, the comparator walk and the thresholds alone."""
     return bool(os.environ.get("SIGNOFF_SEED"))
+
+
+def rails():
+    """The rail and hold levels that decks start from. Before any trim window the hold starts at half the
+    supply, near the follower's gate for a mid-range rail at every corner, since the power-up solve
+    leaves the isolated hold wherever leakage puts it."""
+    if RAILS:
+        return RAILS
+    return {(ring, node): 0.5 * ngspice.corner()["vdd"] for ring in ("slow", "fast") for node in ("h", "g")}
 
 
 def ports():
@@ -118,7 +129,7 @@ def deck(title, codes, ref_times, fb_times, trim, stop, vectors, data_file, high
     vdd = ngspice.corner()["vdd"]
     state = dict(zip(RING_NODES, (vdd, 0, vdd)))
     rings = " ".join(f"v(xtdc.x{ring}.{node})={level}" for ring in ("slow", "fast") for node, level in state.items())
-    rings += "".join(f" v(xtdc.x{ring}.{node})={level:.4f}" for (ring, node), level in sorted(RAILS.items()))
+    rings += "".join(f" v(xtdc.x{ring}.{node})={level:.4f}" for (ring, node), level in sorted(rails().items()))
     return f"""* {title}
 {ngspice.includes('spice/tdc_plane.sp', 'spice/vernier_tdc.sp')}
 vdd vdd 0 {vdd}
@@ -153,7 +164,7 @@ def initial_state(instance="xtdc"):
     vdd = ngspice.corner()["vdd"]
     state = dict(zip(RING_NODES, (vdd, 0, vdd)))
     terms = [f"v({instance}.x{ring}.{node})={level}" for ring in ("slow", "fast") for node, level in state.items()]
-    terms += [f"v({instance}.x{ring}.{node})={level:.4f}" for (ring, node), level in sorted(RAILS.items())]
+    terms += [f"v({instance}.x{ring}.{node})={level:.4f}" for (ring, node), level in sorted(rails().items())]
     return " ".join(terms)
 
 
@@ -210,16 +221,21 @@ def window_run(codes, name, window, settle=TRIM_SETTLE):
     begin = {ring: float(found[0]) + settle for ring, found in starts.items()}
 
     # rails as lap means at the measurement's start and end. The hold samples the replica's gate through
-    # a small switch and needs far longer than a window to reach it, as it does in the logic's long trim,
-    # so the next deck starts the hold at the gate's running level
+    # a switch into 1.5 pF, and while the ring runs the hold drags that gate with it, so the hold takes
+    # far longer than a window to settle, as it does in the logic's long trim. The next deck starts the
+    # hold raised by what the frozen rail lacked against the running one, the follower's gain being
+    # about one, and the gate with it
     last = (time >= close - LAP_SPAN) & (time < close)
+    frozen = (time > TRIM_OPEN - 0.4e-9) & (time < TRIM_OPEN)
     levels, drift = {}, {}
     for ring in ("slow", "fast"):
         first = (time >= begin[ring]) & (time < begin[ring] + LAP_SPAN)
         rail = wave[f"xtdc.x{ring}.vt"]
-        gate = float(wave[f"xtdc.x{ring}.g"][last].mean())
-        levels.update({(ring, "vt"): float(rail[last].mean()), (ring, "g"): gate, (ring, "h"): gate})
+        running = float(rail[last].mean())
+        hold = float(wave[f"xtdc.x{ring}.h"][frozen].mean()) + running - float(rail[frozen].mean())
+        levels.update({(ring, "vt"): running, (ring, "g"): hold, (ring, "h"): hold})
         drift[ring] = abs(float(rail[last].mean() - rail[first].mean()))
+        result[f"{ring}_frozen_rail"] = float(rail[frozen].mean())
     result["rails"], result["rail_drift"] = levels, drift
     RAILS.update(levels)
 
@@ -309,7 +325,9 @@ def trim(log=None):
                 print(f"# trim {codes}: tau_s {found['slow'] * 1e12:.3f} ps, tau_f {found['fast'] * 1e12:.3f} ps, "
                       f"ratio {found['slow'] / found['fast']:.5f}, halves apart "
                       f"{max(found['unsettled'].values()) * 100:.3f} %, rails "
-                      f"{found['rails'][('slow', 'vt')] * 1e3:.1f} and {found['rails'][('fast', 'vt')] * 1e3:.1f} mV",
+                      f"{found['rails'][('slow', 'vt')] * 1e3:.1f} and {found['rails'][('fast', 'vt')] * 1e3:.1f} mV "
+                      f"running, {found['slow_frozen_rail'] * 1e3:.1f} and {found['fast_frozen_rail'] * 1e3:.1f} mV "
+                      f"frozen",
                       file=log, flush=True)
         return windows[codes]
 
@@ -320,6 +338,13 @@ def trim(log=None):
         slow_now = min(tried["slow"], key=lambda x: abs(x[1] - TAU_SLOW))
         slow_done = abs(slow_now[1] / TAU_SLOW - 1) <= 0.5 * SLOW_TOLERANCE
         setting["slow"] = slow_now[0] if slow_done else predict("slow", tried["slow"], TAU_SLOW)
+        # a prediction already tried, where the DAC's step there is not what the model takes, moves
+        # one code towards the target
+        again = [tau for s, tau in tried["slow"] if s == setting["slow"]]
+        if not slow_done and again:
+            band, code = setting["slow"]
+            code += 1 if again[0] > TAU_SLOW else -1
+            setting["slow"] = (band, min(max(code, 0), (1 << SLOW_BITS) - 1))
         slow_tau = slow_now[1] if slow_done else TAU_SLOW
         setting["fast"] = predict("fast", tried["fast"], slow_tau / RATIO)
         found = run(setting)
