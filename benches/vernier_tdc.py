@@ -720,26 +720,33 @@ def main():
             step = result["step"]
             trim_edges = result["full_code_edges"]
             results = convert(sweep_intervals(step), codes, trim_edges=trim_edges)
-            counts = [r["counts"] for r in results if r["counts"] is not None]
-            if not counts:
-                raise BenchError("no conversion set a single catch latch")
-            fast_counts = [c[1] for c in counts]
             figures.update({
                 "window_base": vernier_code.window_base(trim_edges),
-                "catch_to_freeze_least": min(fast_counts), "catch_to_freeze_greatest": max(fast_counts),
-                "catch_to_latch_ps": max(c[2] for c in counts) * 1e12,
-                "done_after_ns": float(np.nanmax([r["done_after"] for r in results])) * 1e9,
+                "conversions": len(results) - 1,
+                "valid_conversions": sum(1 for r in results[1:] if r["valid"]),
                 "unfinished_conversions": sum(1 for r in results if np.isnan(r["done_after"])),
             })
-            sweep = transfer(results)
-            figures.update({
-                "step_ps": sweep["step"] * 1e12, "offset_steps": sweep["offset"],
-                "worst_error_steps": sweep["worst_error"], "range_ns": sweep["range"] * 1e9,
-                "valid_conversions": sweep["valid"], "conversions": sweep["count"],
-                "wrong_sign": sweep["wrong_sign"],
-            })
-        else:
-            figures["step_ps"] = dnl["step"] * 1e12
+            if any(np.isfinite(r["done_after"]) for r in results):
+                figures["done_after_ns"] = float(np.nanmax([r["done_after"] for r in results])) * 1e9
+            counts = [r["counts"] for r in results if r["counts"] is not None]
+            if counts:
+                fast_counts = [c[1] for c in counts]
+                figures.update({
+                    "catch_to_freeze_least": min(fast_counts), "catch_to_freeze_greatest": max(fast_counts),
+                    "catch_to_latch_ps": max(c[2] for c in counts) * 1e12,
+                })
+            # too few decoded conversions leave step, offset and range unmeasured, and their rows fail
+            # for want of a figure
+            try:
+                sweep = transfer(results)
+            except BenchError as error:
+                print(f"# no transfer: {error}", file=log)
+            else:
+                figures.update({
+                    "step_ps": sweep["step"] * 1e12, "offset_steps": sweep["offset"],
+                    "worst_error_steps": sweep["worst_error"], "range_ns": sweep["range"] * 1e9,
+                    "wrong_sign": sweep["wrong_sign"],
+                })
     except (ngspice.SimulationError, BenchError, MeasureError) as error:
         print(f"tdc bench failed: {error}", file=log)
         # what was measured before the failure, as comments, so that no row is judged on it
