@@ -25,18 +25,17 @@ bank control are synthesisable SystemVerilog clocked at the reference rate.
 
 ## Status
 
-The analog blocks exist as first-cut transistor schematics and the loop logic as RTL. The TDC has been
-rebuilt on regenerative arbiters, trimmed rings with tapered buffers and a read-out with a counter on
-every phase (spice/vernier_tdc.sp, model/vernier_code.py, rtl/vernier_decode.sv), and the loop and
-cycles benches run on it. The logic decodes its catch, sign, frozen levels and six counters, drives
-its bands and trim codes, and clears its counters while the rings are frozen at power-up and at every
-wake. The loop locks at a target reading of 8 steps. Both benches stop at tt in the rebuilt TDC's
-trim, whose first window at full code sees the slow ring's starved rail drift 21.2 mV after the
-freeze, so they have no figures on the rebuilt TDC yet. The figures of the settling run and the ten
-transistor cycles below come from the first cut's TDC, which locked at 16 steps. The sign-off's tdc
-bench still measures the first cut's TDC, and the rebuilt arbiter's held output is still too slow
-and its plane sets no catch at ss_hot. The corners, the sequencer and calibrations, the model, the
-flow and the drawn TDC are not built either.
+The analog blocks exist as first-cut transistor schematics and the loop logic as RTL. The loop runs on
+the first cut's TDC, which latches its first catch by row and column, freezes both rings, and hands the
+logic the latched catch, both lap counts and the frozen ring phases. At tt the settling run holds lock
+for 48 cycles, and all ten transistor cycles correct in the right sense. The loop locks with the
+reference about 21 steps ahead (a target reading of 16 steps), where that TDC converts soonest.
+
+The TDC is being rebuilt on regenerative arbiters, trimmed rings with tapered buffers and a read-out
+with a counter on every phase (spice/vernier_tdc.sp, model/vernier_code.py, rtl/vernier_decode.sv).
+Its cells are built and measured by their block benches (`make tdc-blocks`), but its arbiter's held
+output is still too slow and its plane sets no catch at ss_hot, so it is not in the loop yet. The
+corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built either.
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
 
@@ -52,10 +51,10 @@ Every row of the specification that is not met, and every part not built, is lis
 | Shortest output pulse over five switching events | 86.4 % at tt and 92.1 % at ff_cold in the first whole sign-off run, 100 % at ss_hot in `signoff sim` of the glitch bench | glitch bench | schematic |
 | TDC trim at tt | slow code 48, fast code 237, step from the ring delays 14.92 ps | tdc bench, `signoff sim` at tt | schematic |
 | TDC conversion sweep at tt | step 15.20 ps, offset -3.4 steps, worst error 3.2 steps, range 0 ns and DNL 3.5 LSB by the bench's tolerance; 1 of the 10 mismatch samples gave figures | tdc bench, `signoff sim` at tt | schematic |
-| First cut's TDC check at 298 ps with fb_clk driven as by the behavioural divider | reads 4.2 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
+| TDC check at 298 ps with fb_clk driven as by the behavioural divider | reads 4.2 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
-| Settling run on the first cut's TDC, lock cycles at the end of 0.9 µs | 48 (32 needed): the TDC read 5.4 steps under the interval in the run and 4.2 in the bench's check; 3 of 89 conversions did not decode; phase 21.2 to 21.8 steps over the lock cycles; 2,181 CPU s | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
-| Ten transistor cycles on the first cut's TDC, right cycles | 10 of 10, each judged against the fine lines' rest level after one warm-up conversion; 1,895 CPU s | cycles bench, `signoff sim` at tt | schematic |
+| Settling run, lock cycles at the end of 0.9 µs | 48 (32 needed): the TDC read 5.4 steps under the interval in the run and 4.2 in the bench's check; 3 of 89 conversions did not decode; phase 21.2 to 21.8 steps over the lock cycles; 2,181 CPU s | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
+| Ten transistor cycles, right cycles | 10 of 10, each judged against the fine lines' rest level after one warm-up conversion; 1,895 CPU s | cycles bench, `signoff sim` at tt | schematic |
 | Rebuilt TDC arbiter, clean held decision | 285 to 289 ps at 10 ps of margin and 645 ps at 0.1 ps at tt; none below 0.3 ps at ss_hot; threshold -1.38 to +0.01 ps over ten mismatch samples at tt | benches/arbiter.py by hand | schematic |
 | Rebuilt TDC plane, right catch over one step | 19 of 19 intervals at ff_cold, 18 of 19 at tt, 0 of 8 at ss_hot | benches/plane.py by hand | schematic |
 | Rebuilt rings, full code and trim | 74.95 and 79.29 ps a stage at full code at ss_hot; trimmed to 89.70 to 90.01 and 82.26 to 82.53 ps, ratio within 0.033 % at three corners; 50 to 52 ps edges at ss_hot into 40 fF | benches/gro.py by hand | schematic |
