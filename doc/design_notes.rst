@@ -357,15 +357,10 @@ Trim windows that start away from the rail disagree
    the fast ring at band 1, code 128 after a full-code window, and 85.1 ps at code 127 after others.
    benches/gro.py starts each window from the rail level of runs in the same band and settles 5 ns,
    which trims both rings at every corner and in nine of ten mismatch samples at tt, at 26 windows and
-   about 5 CPU minutes a corner with the phases loaded by 40 fF. In the whole TDC, vernier_tdc.py runs a
-   window again from the rails it ended at until they hold within 2 mV over the measurement. Started
-   from the previous window's hold level, the rails at full code at tt still moved 52.7 mV after four
-   runs of 2.8 ns: the hold samples the replica's gate through a small switch and rose only about 30 mV
-   a window. With the hold started at the gate's running level, the fast rail held within 2 mV, but the
-   slow ring's frozen rail sat at 85 to 92 mV against 57 mV running and took about 1.4 ns to return
-   after the start, 21.2 mV of drift over the measurement, so the search stopped at its first window.
-   That return is the restart error of the freeze hold at full code, and every conversion would run
-   inside it. Open, with the cascode on the follower.
+   about 5 CPU minutes a corner with the phases loaded by 40 fF. The first whole-TDC trim ran a window
+   again until its rails held within 2 mV over the measurement, and stopped at its first window at full
+   code, where the slow ring's frozen rail sat at 85 to 92 mV against 57 mV running and took about
+   1.4 ns to return (the saturated replica above).
 
 Ring sizing
    A 1.5/0.42, 6/2, 20/7 µm buffer taper left the slow phases above mid-rail at ss_hot, and a
@@ -407,24 +402,50 @@ The whole-TDC bench could not decode
    convert() and its conversion check stopped once the trim had passed. It now has decoder(base), the
    model decoder with its window placed by the base or by the table.
 
-The counter clear overlapped a conversion at a wake
-   The first form of the logic's clear followed standby on the rising edge, half a cycle before
-   tdc_en fell, so the counters were cleared while a conversion could be running
-   (tests/test_rtl_clear.py). The clear now starts only once tdc_en is low, tdc_en is held low through
-   standby, and the clear ends half a cycle before tdc_en rises again. At power-up this puts the
-   first conversion two reference cycles later than before.
+The loop on the rebuilt TDC waits for its conversions
+   The loop's logic was ported to the rebuilt TDC (vernier_decode in pll_logic, a counter clear at
+   power-up and wake, band outputs, two 32-bit ring ports in pll_cosim, the lock point back at 8 steps)
+   and the loop and cycles benches ran it, but both stopped in the whole-TDC trim at tt, and the
+   rebuilt TDC's conversions then set a catch in 2 of 16 at tt (below). The port was reverted, so the
+   loop and cycles benches run the first cut's TDC again, and it stands in the history of main. Two
+   faults of the port were mended before the revert. The first form of its counter clear followed
+   standby on the rising edge, half a cycle before tdc_en fell, so the counters were cleared while a
+   conversion could run; the clear then started only once tdc_en was low and ended half a cycle before
+   it rose. And catches at codes picked by hand counted 6 fast edges to the freeze, where the table's
+   placeholder gives a window base of 3 for 84 full-code edges.
 
-The loop and cycles benches stop in the whole-TDC trim at tt
-   In ``signoff sim`` at tt both benches stop at the trim's first window at full code, where the slow
-   ring's starved rail still drifts 21.2 mV over the measurement after four runs, against 2 mV (see
-   the freeze hold above). With the tolerance eased by hand to 25 mV the window at band 1, mid code
-   drifted 30.1 mV, and at 60 mV the search stopped on its fourth window, where its two nearest tries
-   (90.9 ps at slow band 0, code 27 and 92.3 ps at code 28) put the slow ring's floor at 184 ps.
-   Conversions at codes picked by hand (slow band 0, code 27, fast band 2, code 0, a ring ratio of
-   1.108 and a step of 18.3 ps) set a catch in 2 of 5 conversions at 146.6 ps and 1 of 5 at 219.9 ps.
-   The others had no done by the logic's sample. Every catch counted 6 fast edges to the freeze,
-   where the table's placeholder entries give a window base of 3 for the 84 full-code edges, so the
-   loop bench takes the base from the check's counts when the table's window misses them.
+Whole-TDC trim windows
+   In the whole TDC the rings start 0.55 ns (tt) to 1 ns (ss_hot) after the window's opening edge, and
+   the hold drags the replica's gate while the ring runs, so a window that starts from a hold away from
+   its level drifts for nanoseconds. vernier_tdc.py measures each ring from 1.5 ns after its own first
+   edge, runs a window again until its delays over the first and last two thirds agree within 0.2 %,
+   and starts each deck with the hold raised by what the frozen rail lacked against the running one
+   (before the first window, at half the supply, since the power-up solve leaves the isolated hold at
+   leakage level, 0.1 V at ss_hot). At tt the search then took 7 windows to band 0, code 32 and band 2,
+   code 28: 89.77 and 82.32 ps, a ratio 0.031 % under 12/11, the windows settled within 0.08 %. At
+   ss_hot the slow ring read 91.09 and 91.14 ps at band 1, codes 35 and 36, where the model of the DAC
+   expects 0.7 % apart, and the prediction repeated code 36, so the search stopped 1.3 % slow; a
+   repeated prediction now moves one code on.
+
+The freeze sweep read its freezes too early
+   The sweep read each freeze 0.9 ns after its closing source edge, but the rings stop about 0.85 ns
+   after it at tt and the counters settle up to 1 ns later, so 21 of 28 slow and 28 of 28 fast readings
+   disagreed with the ring edges. Read again 1.5 ns after the close, the same waveform gave none. Each
+   freeze is now read 2 ns after its close, and the next window opens 2.4 ns after it.
+
+The rebuilt TDC seldom catches in its own conversions
+   At the trimmed codes at tt (band 0, code 32 and band 2, code 28), the sweep of 16 conversions set a
+   single catch latch in 2 (at 210 and -704 ps), 4 to 6 fast edges before the freeze and 419 ps after
+   the catching edge, and 14 had no done by the logic's sample, so none decoded and the tdc bench gives
+   no step, offset or range. The plane bench with ring-like phases catches at tt (28 of 30). In the
+   whole TDC the rings resume from where the last conversion froze them, so a conversion's first
+   coincidence comes anywhere within a slow window, and hand conversions at an untrimmed setting showed
+   the caught flag still high from the last conversion after the slow ring's release, which stopped
+   and restarted it, and 343 ps from a catch latch to caught. Open.
+
+Whole-TDC bench cost
+   At tt the bench took 1,544 CPU s (trim 7 windows, comparator walk 308 s, freeze sweep, 16
+   conversions at about 35 s each), against the plan's 600 s a corner.
 
 Clock path
 ----------
