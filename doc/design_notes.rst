@@ -437,11 +437,15 @@ The rebuilt TDC seldom catches in its own conversions
    At the trimmed codes at tt (band 0, code 32 and band 2, code 28), the sweep of 16 conversions set a
    single catch latch in 2 (at 210 and -704 ps), 4 to 6 fast edges before the freeze and 419 ps after
    the catching edge, and 14 had no done by the logic's sample, so none decoded and the tdc bench gives
-   no step, offset or range. The plane bench with ring-like phases catches at tt (28 of 30). In the
-   whole TDC the rings resume from where the last conversion froze them, so a conversion's first
-   coincidence comes anywhere within a slow window, and hand conversions at an untrimmed setting showed
-   the caught flag still high from the last conversion after the slow ring's release, which stopped
-   and restarted it, and 343 ps from a catch latch to caught. Open.
+   no step, offset or range. The plane bench with ring-like phases catches at tt (28 of 30). A rerun of
+   the first conversions with the plane's nodes saved shows why. The fast edge of row 1 passed the slow
+   edge of column 2 by 6 ps at 4.037 ns, and comparator (1, 2) raised its fast-first output 387 ps
+   later. By then comparator (0, 1) had decided again on row 0's next lap and fell 122 ps later, and
+   row 1's freshness flag fell 14 ps after that, so catch gate (1, 1) gave a 70 ps pulse and its latch
+   did not set. The comparator's held decision (380 ps at 1 ps of margin and 645 ps at 0.1 ps at tt)
+   is too slow for the catch's timing, which the plan built on a decision within 250 ps. The caught
+   flag also came up set from the power-up solve and fell only 293 ps after the clear, after the slow
+   ring's release, which stopped the ring for 143 ps and restarted it. Open.
 
 Whole-TDC bench cost
    At tt the bench took 1,544 CPU s (trim 7 windows, comparator walk 308 s, freeze sweep, 16
