@@ -221,10 +221,9 @@ def window_run(codes, name, window, settle=TRIM_SETTLE):
     begin = {ring: float(found[0]) + settle for ring, found in starts.items()}
 
     # rails as lap means at the measurement's start and end. The hold samples the replica's gate through
-    # a switch into 1.5 pF, and while the ring runs the hold drags that gate with it, so the hold takes
-    # far longer than a window to settle, as it does in the logic's long trim. The next deck starts the
-    # hold raised by what the frozen rail lacked against the running one, the follower's gain being
-    # about one, and the gate with it
+    # a switch into 1.5 pF, and while the ring runs the two pull each other together, so they settle far
+    # slower than a window, as they do in the logic's long trim. The next deck starts the hold at the
+    # gate's running level, where a long trim leaves both
     last = (time >= close - LAP_SPAN) & (time < close)
     frozen = (time > TRIM_OPEN - 0.4e-9) & (time < TRIM_OPEN)
     levels, drift = {}, {}
@@ -232,7 +231,7 @@ def window_run(codes, name, window, settle=TRIM_SETTLE):
         first = (time >= begin[ring]) & (time < begin[ring] + LAP_SPAN)
         rail = wave[f"xtdc.x{ring}.vt"]
         running = float(rail[last].mean())
-        hold = float(wave[f"xtdc.x{ring}.h"][frozen].mean()) + running - float(rail[frozen].mean())
+        hold = float(wave[f"xtdc.x{ring}.g"][last].mean())
         levels.update({(ring, "vt"): running, (ring, "g"): hold, (ring, "h"): hold})
         drift[ring] = abs(float(rail[last].mean() - rail[first].mean()))
         result[f"{ring}_frozen_rail"] = float(rail[frozen].mean())
@@ -350,6 +349,9 @@ def trim(log=None):
         found = run(setting)
         if slow_done and abs(found["slow"] / found["fast"] / RATIO - 1) <= RATIO_TOLERANCE:
             break
+
+    # the slow setting nearest its target, should the search end before one within half the tolerance
+    setting["slow"] = min(tried["slow"], key=lambda x: abs(x[1] - TAU_SLOW))[0]
 
     # bracket: the code and the next one up, a step once if both lie on one side, the nearer kept
     band, code = setting["fast"]
