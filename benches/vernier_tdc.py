@@ -244,10 +244,12 @@ def window_run(codes, name, window, settle=TRIM_SETTLE):
 
 
 def mirror_current(ring, band, code):
-    """Starving current of a ring in DAC units: the band legs scale the base and the trim units alike."""
+    """Starving current of a ring in DAC units: the band legs scale the base and the trim units alike, and
+    each set band bit takes its cut off the base."""
     spec = ring_cells.SLOW if ring == "slow" else ring_cells.FAST
-    legs = ring_cells.N_STARVE + sum(count for bit, count in enumerate(ring_cells.BANDS) if band >> bit & 1)
-    return legs / ring_cells.N_STARVE * (spec["base"] + spec["unit"] * code)
+    legs = spec["starve"] + sum(count for count, bits in spec["bands"] if all(band >> bit & 1 for bit in bits))
+    base = spec["base"] - sum(cut for bit, cut in enumerate(spec["cuts"]) if band >> bit & 1)
+    return legs / spec["starve"] * (base + spec["unit"] * code)
 
 
 def settings(ring):
