@@ -71,10 +71,11 @@ def code_lines(ring, band, code, vdd):
 
 
 def vectors():
-    return [f"{ring}_q{k}" for ring in RINGS for k in range(3)] + [f"x{ring}.vt" for ring in RINGS]
+    return ([f"{ring}_q{k}" for ring in RINGS for k in range(3)] + [f"x{ring}.vt" for ring in RINGS]
+            + [f"x{ring}.g" for ring in RINGS])
 
 
-def deck(setting, stop, freeze, directory, data, rails=None):
+def deck(setting, stop, freeze, directory, data, rails=None, holds=None):
     vdd = ngspice.corner()["vdd"]
     rings = []
     for ring, bits in RINGS.items():
@@ -86,6 +87,8 @@ def deck(setting, stop, freeze, directory, data, rails=None):
     start = " ".join(f"v(x{ring}.a)={vdd} v(x{ring}.b)=0 v(x{ring}.c)={vdd}" for ring in RINGS)
     if rails:
         start += " " + " ".join(f"v(x{ring}.vt)={rails[ring]:.4f}" for ring in RINGS)
+    if holds:
+        start += " " + " ".join(f"v(x{ring}.h)={holds[ring]:.4f} v(x{ring}.g)={holds[ring]:.4f}" for ring in RINGS)
     title = ", ".join(f"{ring} band {band} code {code}" for ring, (band, code) in setting.items())
     rings_text = "\n".join(rings)
     return f"""* gated rings, {title}
@@ -109,11 +112,11 @@ wrdata {data} {' '.join(f'v({v})' for v in vectors())}
 """
 
 
-def simulate(setting, stop, freeze=None, name=None, rails=None):
+def simulate(setting, stop, freeze=None, name=None, rails=None, holds=None):
     directory = ngspice.workdir()
     name = name or "gro_" + "_".join(f"{ring}{band}x{code}" for ring, (band, code) in setting.items())
     data = f"{name}.txt"
-    ngspice.run(deck(setting, stop, freeze, directory, data, rails), name, directory)
+    ngspice.run(deck(setting, stop, freeze, directory, data, rails, holds), name, directory)
     return ngspice.read_wrdata(directory / data, vectors())
 
 
@@ -186,24 +189,25 @@ def measure(wave, start, stop):
             "high_max": max(f[3] for f in found),
             "vt": float(np.trapezoid(vt[inside], time[inside]) / (time[inside][-1] - time[inside][0])),
             "vt_end": float(np.mean(vt[(time >= stop - 1e-9) & (time <= stop)])),
+            "g_end": float(np.mean(wave[f"x{ring}.g"][(time >= stop - 1e-9) & (time <= stop)])),
         }
     return result
 
 
-def window(setting, length=WINDOW, rails=None, settle=SETTLE):
+def window(setting, length=WINDOW, rails=None, settle=SETTLE, holds=None):
     stop = settle + length
-    return measure(simulate(setting, stop, rails=rails), settle, stop)
+    return measure(simulate(setting, stop, rails=rails, holds=holds), settle, stop)
 
 
-def restart(setting, rails=None):
+def restart(setting, rails=None, holds=None, name="gro_restart"):
     """Laps after an 8 ns freeze against the steady laps before it, for both rings.
 
-    Returns the steady measurement and the worst relative error of the first five laps of each ring.
+    Returns the steady measurement and the relative error of each of the first laps of each ring.
     """
     frozen = SETTLE + WINDOW
     resumed = frozen + FREEZE + ENABLE_EDGE
     stop = resumed + 0.8e-9 * (RESTART_LAPS + 1)
-    wave = simulate(setting, stop, freeze=(frozen, frozen + FREEZE), name="gro_restart", rails=rails)
+    wave = simulate(setting, stop, freeze=(frozen, frozen + FREEZE), name=name, rails=rails, holds=holds)
     steady = measure(wave, SETTLE, frozen)
     vdd = ngspice.corner()["vdd"]
     errors = {}
@@ -349,7 +353,7 @@ def trim(log=sys.stderr):
     return {
         "spans": spans, "full": full, "slow_band": slow_band, "slow": slow, "fast_band": fast_band, "fast": fast,
         "tau_slow": found["slow"]["tau"], "tau_fast": found["fast"]["tau"], "ratio_error": error,
-        "vt_slow": found["slow"]["vt"], "vt_fast": found["fast"]["vt"],
+        "vt_slow": found["slow"]["vt"], "vt_fast": found["fast"]["vt"], "found": found,
         "bracket_step": step, "carry_step": carry_step, "slow_spread": (max(held) - min(held)) / np.mean(held),
         "runs": search.runs,
     }
@@ -413,13 +417,26 @@ def main():
     try:
         result = trim()
         setting = {"slow": (result["slow_band"], result["slow"]), "fast": (result["fast_band"], result["fast"])}
-        steady, errors = restart(setting, {"slow": result["vt_slow"], "fast": result["vt_fast"]})
+        # the freeze hold starts at its replica gate's running level, as after the trim's windows
+        found = result["found"]
+        steady, errors = restart(setting, {ring: found[ring]["vt_end"] for ring in RINGS},
+                                 {ring: found[ring]["g_end"] for ring in RINGS})
+        # the full-code window started from a guessed rail, so one more window settles rail and hold
+        full = result["full"]
+        top = {"slow": (3, (1 << RINGS["slow"]) - 1), "fast": (3, (1 << RINGS["fast"]) - 1)}
+        settled = window(top, WINDOW, {ring: full[ring]["vt_end"] for ring in RINGS},
+                         holds={ring: full[ring]["g_end"] for ring in RINGS})
+        _, full_errors = restart(top, {ring: settled[ring]["vt_end"] for ring in RINGS},
+                                 {ring: settled[ring]["g_end"] for ring in RINGS}, name="gro_restart_full")
     except (ngspice.SimulationError, BenchError) as error:
         print(f"gro bench failed: {error}")
         print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
         return 1
     report(result, steady, errors, result["full"])
-    print(f"runs = {result['runs'] + 1}")
+    for ring in RINGS:
+        print(f"# {ring} laps after the freeze at full code, %: " + " ".join(f"{100 * e:+.2f}" for e in full_errors[ring]))
+        print(f"restart_full_{ring}_pct = {100 * max(full_errors[ring], key=abs):.2f}")
+    print(f"runs = {result['runs'] + 3}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     ok = (abs(result["tau_slow"] / TAU_SLOW - 1) <= SLOW_TOLERANCE and abs(result["ratio_error"]) <= RATIO_TOLERANCE)
     return 0 if ok else 1
