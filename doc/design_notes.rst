@@ -333,16 +333,45 @@ A saturated replica misreads a mirror in triode
    lvt device for headroom and matching. A single wide follower had needed a ratio of 7.2 for 9
    because of its narrow-width shift, so the follower is nine unit copies of the diode. Its source
    floats while the ring runs and falls to vt at the freeze, which pulled a 0.5 pF hold down about
-   30 mV and the rail 16 mV, so the hold capacitor is 1.5 pF. The band legs are 30 and 70 units, so
-   that every replica leg is exactly a tenth. Two trials failed. Nine copies of the replica's whole
+   30 mV and the rail 16 mV, so the hold capacitor is 1.5 pF. The slow ring's band legs are 30 and
+   70 units, and the fast ring's 30, 70 and 30 units on a 110-unit mirror, so that every replica leg
+   is exactly a tenth. Two trials failed. Nine copies of the replica's whole
    branch with a sampled pfet source left the frozen rail undefined below its level, and dummy mirror
    legs that kept those copies running doubled the load on the mirror gate and coupled into it at
    every freeze, so the laps after a restart ran 2 to 4 % short for several nanoseconds.
 
 The first lap after a restart at full code runs short
-   The enable edges of a freeze kick the isolated foot and header nodes beyond the rails (a foot at
-   -0.22 V and a header at 1.95 V at tt), and with the rail held within 1 mV the first lap after an
-   8 ns freeze at full code still ran 3.5 % short at tt for the slow ring. Open.
+   The enable edges of a freeze kicked the isolated foot and header nodes beyond the rails (a foot at
+   -0.22 V and a header at 1.95 V at tt), which bent the first fall of the ring node after the restart
+   so that its phase buffer answered late: at one freeze point at full code at tt the slow ring's node
+   kept its first lap within 0.4 % while its phase ran 3.8 % short. Each foot and header now has a
+   half-size dummy on the other enable, its drain and source on the node (1.5 µm nfet on en_b, 2 µm
+   pfet on en). In freeze decks at full code at tt the slow ring's node then kept its first lap within
+   0.1 % at three freeze points, and the fast ring's second to fourth laps were within 0.07 % at two of
+   three, against 0.05 to 0.28 % before. A 2 µm dummy on the rail, gated by en_b, took back the 3 to 5
+   mV by which the feet lift the rail for about a nanosecond at a restart, and cut the fast ring's
+   first lap at full code from 1.01 to 0.73 % at ff_cold and from 0.88 to 0.64 % at ss_hot, but at the
+   trimmed codes, where the rail sits at 170 to 520 mV, it pulled the rail below its level, and the
+   fast ring's laps at ff_cold ran 0.48, 0.26 and 0.20 % short against 0.11 % without it. It was not
+   kept.
+
+A phase buffer loses its state in a freeze
+   The phase buffers are not gated, so during a freeze the nodes of a buffer carry on to the levels
+   that the frozen ring node gives them in DC. A buffer caught inside an edge then starts after the
+   restart from another point than the one it had reached, and the first phase edge after the restart
+   comes early or late by up to about 45 ps, while the ring's own node keeps its lap. The benches
+   measure one freeze point, so their first-lap figures are one sample of this spread. Over eight
+   freeze points 50 ps apart at the trimmed codes, the first lap after an 8 ns freeze was within 0.5 %
+   at 7 of 8 points for the slow ring (worst 0.70 %) and 6 of 8 for the fast ring (worst 7.8 % long) at
+   tt, at 4 of 8 (worst 1.03 % short) and 6 of 8 (worst 8.7 % long) at ss_hot, and at 7 of 8 for both
+   rings at ff_cold (worst 0.79 and 0.92 %). The later laps were within 0.2 %, except 0.53 % after the
+   worst first lap. At full code the buffers' inner nodes do not reach the rails between edges, and
+   over six points 60 ps apart at tt the slow ring's first lap ran 2.8 to 3.9 % short at four of them
+   while its node kept the lap within 0.9 %. A first buffer stage 1.5 times wider brought the worst
+   there to 0.73 % but slowed the slow ring by 14 %, and a second stage two thirds as wide made it 5.2
+   %. A keeper on the first stage's output (0.42/0.5 and 0.42/1 µm) stopped the fast ring's phases at
+   full code, since the first stage then no longer rose within the fast ring's low half. Open: phase
+   buffers whose state survives a freeze while their outputs still settle for the phase latches.
 
 Trim windows that start away from the rail disagree
    The starved rail settles over several nanoseconds, so a window of 1 ns settling read 81.6 ps for
@@ -362,16 +391,31 @@ Trim windows that start away from the rail disagree
 Ring sizing
    A 1.5/0.42, 6/2, 20/7 µm buffer taper left the slow phases above mid-rail at ss_hot, and a
    3/2/2/3 µm ring on a 5 to 1 mirror ran 86.6 and 83.7 ps at full code there. The ring is 4/3/2/3 µm
-   on a 90-unit mirror with 2.4/0.84 (slow) or 1.6/1.2 (fast), 8/3.5 and 30/9 µm buffers: full code
-   gives 74.95 and 79.29 ps at ss_hot, the slow phase is high 93 to 106 ps longer than the fast one,
-   and the edges are 50 to 52 ps. Full code leaves the rail at 50 to 62 mV (slow) and 134 to 230 mV
-   (fast), above the plan's 15 mV, because the fast DAC's fine steps span only 2.8 to 1 in current.
+   on a 90-unit (slow) or 110-unit (fast) mirror with 2.4/0.84 (slow) or 1.6/1.2 (fast), 8/3.5 and
+   30/9 µm buffers: full code gives 73.87 and 79.38 ps at ss_hot, the slow phase is high 94 to 108 ps
+   longer than the fast one, and the edges are 50 to 52 ps. Full code leaves the rail at 52 to 56 mV
+   (slow) and 141 to 241 mV (fast), above the plan's 15 mV, because the fast DAC's fine steps span
+   only 2.2 to 1 in current.
 
 The fast DAC steps too coarsely
-   The fast ring's code for 82.5 ps moves about 2.5 to 1 across the corners (the bias current 1.55 to
-   1, the ring's need 1.4 to 1), so four bands of a 1.345 span only just cover it, and the mean step is
-   0.057 to 0.073 % of the ratio against 0.05 %. Under mismatch the 0.42/2 µm unit gives carry steps up
-   to 0.26 %, and one of ten samples trimmed 0.057 % off. Open: a larger unit and thermometer top bits.
+   The fast ring's need for 82.5 ps moves about 2 to 1 across the corners, and at the lowest band a
+   code step moves the delay by about 0.63 of its step in current, against 0.45 near the ring's floor
+   at ss_hot. Four bands of one relative span (740 base units and a 1.345 span) could not keep the mean
+   step under 0.05 % of the ratio, which was 0.057 to 0.074 %, and still reach 80 ps at full code at
+   ss_hot. The fast DAC's base is now 1220 units, of which a set b0 switches off 80 and a set b1 160,
+   so that the higher bands, where the delay follows the current less, take larger steps. Its mirror is
+   110 units with band legs of 30 units (b0), 70 units (b1) and 30 units (both bits, through two series
+   switches), and its local diode is 477 units. The mean step is 0.040 to 0.048 % in every band at the
+   three corners, and the fast ring trims at band 0 code 75 (ff_cold), band 2 code 59 (tt) and band 3
+   code 135 (ss_hot). Full code gives 79.38 ps at ss_hot. The mismatch samples, whose carry steps
+   reached 0.26 % with the 0.42/2 µm unit, have not been run on this DAC.
+
+The bench froze the rings before the hold had settled
+   benches/gro.py started each deck with the hold at the operating point's level and froze the rings
+   7.5 ns later, while the hold follows the replica gate through its switch with a time constant of
+   several nanoseconds, so at the freeze the hold was still 3 to 11 mV from the gate's running level.
+   The bench now starts the hold and the gate at the gate's level from the trim window, as
+   vernier_tdc.py does, and measures the restart at full code as well as at the trimmed codes.
 
 Front-end trials
    The first freeze path took 142 ps from caught at tt through a 10 µm en_b inverter on the go node;
