@@ -348,8 +348,8 @@ The first lap after a restart at full code runs short
    half-size dummy on the other enable, its drain and source on the node (1.5 µm nfet on en_b, 2 µm
    pfet on en). In freeze decks at full code at tt the slow ring's node then kept its first lap within
    0.1 % at three freeze points, and the fast ring's second to fourth laps were within 0.07 % at two of
-   three, against 0.05 to 0.28 % before. A 2 µm dummy on the rail, gated by en_b, took back the 3 to 5
-   mV by which the feet lift the rail for about a nanosecond at a restart, and cut the fast ring's
+   three, against 0.05 to 0.28 % before. A 2 µm dummy on the rail, gated by en_b, took back the 3 to
+   5 mV by which the feet lift the rail for about a nanosecond at a restart, and cut the fast ring's
    first lap at full code from 1.01 to 0.73 % at ff_cold and from 0.88 to 0.64 % at ss_hot, but at the
    trimmed codes, where the rail sits at 170 to 520 mV, it pulled the rail below its level, and the
    fast ring's laps at ff_cold ran 0.48, 0.26 and 0.20 % short against 0.11 % without it. It was not
@@ -367,11 +367,16 @@ A phase buffer loses its state in a freeze
    rings at ff_cold (worst 0.79 and 0.92 %). The later laps were within 0.2 %, except 0.53 % after the
    worst first lap. At full code the buffers' inner nodes do not reach the rails between edges, and
    over six points 60 ps apart at tt the slow ring's first lap ran 2.8 to 3.9 % short at four of them
-   while its node kept the lap within 0.9 %. A first buffer stage 1.5 times wider brought the worst
-   there to 0.73 % but slowed the slow ring by 14 %, and a second stage two thirds as wide made it 5.2
-   %. A keeper on the first stage's output (0.42/0.5 and 0.42/1 µm) stopped the fast ring's phases at
-   full code, since the first stage then no longer rose within the fast ring's low half. Open: phase
-   buffers whose state survives a freeze while their outputs still settle for the phase latches.
+   while its node kept the lap within 0.9 %. At full code at ff_cold over six points 45 ps apart, the
+   first laps were within 0.5 % at 2 of 6 points for the slow ring (3.6 to 3.9 % short at three, 9.7 %
+   long at one) and 3 of 6 for the fast ring (worst 6.5 % long), against 3 and 2 of 6 for the cells
+   before the dummies and the new fast DAC, whose fast ring's second to fourth laps ran 0.06 to 0.52 %
+   long against at most 0.17 % now, except 0.47 % after the 6.5 % first lap. A first buffer stage 1.5
+   times wider brought the worst at tt to 0.73 % but slowed the slow ring by 14 %, and a second stage
+   two thirds as wide made it 5.2 %. A keeper on the first stage's output (0.42/0.5 and 0.42/1 µm)
+   stopped the fast ring's phases at full code, since the first stage then no longer rose within the
+   fast ring's low half. Open: phase buffers whose state survives a freeze while their outputs still
+   settle for the phase latches.
 
 Trim windows that start away from the rail disagree
    The starved rail settles over several nanoseconds, so a window of 1 ns settling read 81.6 ps for
@@ -407,8 +412,10 @@ The fast DAC steps too coarsely
    110 units with band legs of 30 units (b0), 70 units (b1) and 30 units (both bits, through two series
    switches), and its local diode is 477 units. The mean step is 0.040 to 0.048 % in every band at the
    three corners, and the fast ring trims at band 0 code 75 (ff_cold), band 2 code 59 (tt) and band 3
-   code 135 (ss_hot). Full code gives 79.38 ps at ss_hot. The mismatch samples, whose carry steps
-   reached 0.26 % with the 0.42/2 µm unit, have not been run on this DAC.
+   code 135 (ss_hot). The bracket's step at the trimmed code is 0.047 % at ss_hot and ff_cold but
+   0.053 % at tt, so a step between two codes can still pass 0.05 % where the band's mean does not.
+   Full code gives 79.38 ps at ss_hot. The mismatch samples, whose carry steps reached 0.26 % with the
+   0.42/2 µm unit, have not been run on this DAC.
 
 The bench froze the rings before the hold had settled
    benches/gro.py started each deck with the hold at the operating point's level and froze the rings
