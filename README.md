@@ -33,9 +33,12 @@ reference about 21 steps ahead (a target reading of 16 steps), where that TDC co
 
 The TDC is being rebuilt on regenerative arbiters, trimmed rings with tapered buffers and a read-out
 with a counter on every phase (spice/vernier_tdc.sp, model/vernier_code.py, rtl/vernier_decode.sv).
-Its cells are built and measured by their block benches (`make tdc-blocks`), but its arbiter's held
-output is still too slow and its plane sets no catch at ss_hot, so it is not in the loop yet. The
-corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built either.
+The sign-off's tdc bench runs it: the trim of both rings, the comparator's walking-edge run, the DNL
+from the plane's thresholds, a freeze sweep and a conversion sweep. Its conversions seldom catch,
+because the arbiter's held decision (645 ps at 0.1 ps of margin at tt) is slower than the catch's
+timing allows, so the bench gives no step or range yet, and the loop stays on the first cut's TDC.
+A port of the loop's logic and benches to the rebuilt TDC was made and reverted until it converts.
+The corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built.
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
 
@@ -88,8 +91,8 @@ bash .ci/run
 `make check` alone runs pytest and then `signoff run signoff/thoroughlock.toml`, and prints
 `signoff/pending` whatever the verdict.
 
-`make tdc-blocks TDC_CORNER=ss_hot` runs the rebuilt TDC's block benches and its whole-TDC bench at one
-corner through `signoff sim` with benches/vernier.toml, outside the sign-off.
+`make tdc-blocks TDC_CORNER=ss_hot` runs the rebuilt TDC's block benches (arbiter, plane, rings, front
+end) and the whole-TDC bench at one corner through `signoff sim` with benches/vernier.toml.
 
 ## Files
 
