@@ -290,6 +290,36 @@ A mutual-exclusion filter speeds the arbiter but not the plane
    and in the plane deck at ss_hot a stale catch set before the right one in both intervals run. The
    cell was not adopted. Its figures name a cell that is not in the project.
 
+A core that holds until both phases are low decides every margin but leaves runts
+   A trial cell restored each core node only while both phases were low (a pull-up gated by the
+   node's own phase in series with one gated by a buffered copy of the other), so a grant stayed
+   put when either phase fell first. Clocked inverters on the two core nodes fed a latch whose cross
+   pull-downs ran only while the fast phase was low, and each output came through a high-threshold
+   NAND gate with clr and an inverter. At ss_hot it decided right at every margin from 10 to
+   0.01 ps on both sides and in both slow-falls-first cases, where today's cell decides nothing
+   below 0.3 ps (and is clean only 478 ps after the later edge at 10 ps). The held output was clean 323 ps after the later edge at 10 ps of margin, 448 ps
+   at 0.1 ps and 601 ps at 0.01 ps (slow side; the fast side was 314, 438 and 517 ps). At tt the
+   figures were 243, 343 and 386 ps, with the threshold at -0.13 and +0.15 ps. The cell was not
+   adopted, for three reasons. At 0.3 ps of margin and below the losing output rose to 0.45 to 0.98
+   of vdd after the winner was clean, because the latch's cross pull-ups were always on and held
+   the previous lap's state against clocked inverters driven from core nodes still near 0.8 V. The
+   series restore was too slow for the core's load, and after a slow-first lap node a was still
+   near 1.55 V when the next lap began, so at ss_hot the threshold moved from -1.44 ps after a
+   fast-first lap to +3.96 ps after a slow-first one. Each phase also carried 10.5 µm of gate.
+   Its figures name a cell that is not in the project.
+
+Sampling latch trials that failed
+   Nfet pass devices from the core nodes to a sampling latch passed only about 0.95 V at ss_hot, so
+   a NOR output on the latch node left the losing output at 0.5 V. Transmission gates fixed the
+   level, but the latch's pull-down stayed on for one inverter delay after the fast phase rose and
+   pulled the core node low through the pass device, so at 20 ps of skew the core decided slow
+   first. The latch was therefore coupled to the core through gates only. A filter output (a pfet
+   from one latch node, gated by the other) made the clocked inverters drive the output load, and
+   the held node crept from 1.1 to 1.4 V over 300 ps, so the trial cell above buffered each output
+   with a NAND gate and an inverter. With the latch's head switched by a delayed fast phase, the
+   previous lap's state held for about 100 ps into the new lap, and with the head removed it held
+   until the core had split.
+
 The plane catches at tt and ff_cold but not at ss_hot
    benches/plane.py walks the interval across one step with ring-like phases: 19 of 19 intervals set
    the right catch at ff_cold, 18 of 19 at tt (at 1.5 ps from a threshold the decision came after the
