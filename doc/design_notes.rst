@@ -264,8 +264,11 @@ The arbiter's output latch is too slow
    inverters and output filter behind it add about 240 ps at tt: a clean held decision takes 645 ps at
    0.1 ps of margin at tt (budget 250 ps) and none comes at ss_hot below 0.3 ps, where the core's
    nodes have not split when the fast phase falls (benches/arbiter.py). Each arbiter input loads its
-   phase with about 20 fF by gate area, four times the plan's 5 fF. Open: wider cross pull-ups in the
-   core, buffers with a lower threshold and lighter clocked devices.
+   phase with about 20 fF by gate area, four times the plan's 5 fF. A rerun at ss_hot gave
+   thresholds of -1.34 and -0.25 ps after a fast-first and a slow-first lap, a clean held decision
+   478 ps after the later edge at 10 ps of margin and 732 ps at 1 ps, and nine failures: nothing was
+   decided below 0.3 ps (below 1 ps on the slow side) nor in either slow-falls-first case. Open:
+   wider cross pull-ups in the core, buffers with a lower threshold and lighter clocked devices.
 
 Arbiter trials that failed
    Input pull-ups of 0.42 µm, meant to slow the grant's move at the fast fall, left the nodes
@@ -290,23 +293,47 @@ A mutual-exclusion filter speeds the arbiter but not the plane
    and in the plane deck at ss_hot a stale catch set before the right one in both intervals run. The
    cell was not adopted. Its figures name a cell that is not in the project.
 
-A core that holds until both phases are low decides every margin but leaves runts
-   A trial cell restored each core node only while both phases were low (a pull-up gated by the
-   node's own phase in series with one gated by a buffered copy of the other), so a grant stayed
-   put when either phase fell first. Clocked inverters on the two core nodes fed a latch whose cross
-   pull-downs ran only while the fast phase was low, and each output came through a high-threshold
-   NAND gate with clr and an inverter. At ss_hot it decided right at every margin from 10 to
-   0.01 ps on both sides and in both slow-falls-first cases, where today's cell decides nothing
-   below 0.3 ps (and is clean only 478 ps after the later edge at 10 ps). The held output was clean 323 ps after the later edge at 10 ps of margin, 448 ps
-   at 0.1 ps and 601 ps at 0.01 ps (slow side; the fast side was 314, 438 and 517 ps). At tt the
-   figures were 243, 343 and 386 ps, with the threshold at -0.13 and +0.15 ps. The cell was not
-   adopted, for three reasons. At 0.3 ps of margin and below the losing output rose to 0.45 to 0.98
-   of vdd after the winner was clean, because the latch's cross pull-ups were always on and held
-   the previous lap's state against clocked inverters driven from core nodes still near 0.8 V. The
-   series restore was too slow for the core's load, and after a slow-first lap node a was still
-   near 1.55 V when the next lap began, so at ss_hot the threshold moved from -1.44 ps after a
-   fast-first lap to +3.96 ps after a slow-first one. Each phase also carried 10.5 µm of gate.
-   Its figures name a cell that is not in the project.
+A core that holds until both phases are low decides every margin but misses the plane
+   A trial cell kept the core (2 µm lvt nfets, inputs at the top of the stacks) but restored each
+   node only while both phases were low, through a 2 µm device on its own phase in series with a
+   5 µm device on a buffered copy of the other phase. A phase that falls first then moves no grant,
+   and a grant not yet clean at the fast fall goes on resolving in the core until the slow phase
+   falls. Clocked inverters on the two core nodes gave p = not a and q = not b while the fast phase
+   was high, with lvt pull-downs that kept p and q low while the core sat near mid-rail and a
+   pull-down on the fast phase's complement that cleared both for an inverter delay after the fast
+   rise. From the fast fall a cross-coupled loop, its pull-ups switched at the nodes, held p and q,
+   and each output was p or q through an inverter switching well above their metastable level.
+   In the walking deck it had no failure at any corner, slow-falls-first cases included (clean held
+   decision on the slow side, the fast side within 10 ps of it):
+
+   ======== ================= ============================== ========== ========== =====
+   corner   threshold (ps)    clean at 10, 1, 0.1, 0.01 ps   held per e nodes per e cpu_s
+   ======== ================= ============================== ========== ========== =====
+   ss_hot   -0.04 and +0.85   372, 394, 438 and 550 ps       33.6 ps    30.6 ps    622
+   tt       +0.11 and -0.11   289, 311, 343 and 386 ps       15.9 ps    27.5 ps    715
+   ff_cold  +0.11 and -0.05   224, 239, 270 and 300 ps       13.3 ps    21.9 ps    607
+   ======== ================= ============================== ========== ========== =====
+
+   It still missed the 250 ps at 0.1 ps: at ss_hot the core's nodes were half the supply apart only
+   235 ps after the later edge, and p, q and the output added about 200 ps. Each phase carried
+   9.9 µm of gate, and the kick on the later phase was 75 mV at ss_hot, as in the present cell. In
+   the plane deck at tt it set the right catch in 25 of 30 intervals, 433 to 456 ps after the
+   catching edge and 150 to 160 ps from decision to catch latch. From 56.5 to 58.5 ps, where
+   fast first (1, 1) is 1.5 to 3.5 ps from its threshold, that decision came about 300 ps after its
+   edge, and row 0's decisions, which the catch also reads, were cleared when row 0's phase rose
+   again 330 ps after the catching edge, so h3 never set and h7 caught instead (at 56.5 ps h3 set
+   476 ps after its edge). At ss_hot it set no catch in any of 30 intervals, since its decisions
+   came 370 to 440 ps after their edges, after that clear. The present cell fails there only at
+   58.0 and 58.5 ps. It keeps showing the last lap's decision for about 200 ps into the new lap (at
+   ss_hot), which leaves the catch more time. The cell was not adopted, and its figures name a cell
+   that is not in the project.
+
+   An earlier form of it had always-on loop pull-ups and no clearing pull-downs, so the loop held
+   the last lap's state against clocked inverters driven from core nodes near 0.8 V. The losing
+   output then rose to 0.45 to 0.98 of vdd after the winner was clean at 0.3 ps of margin and below
+   at ss_hot. Its restore devices were 1.5 and 3 µm, and after a slow-first lap node a was still near
+   1.55 V when the next lap began, so at ss_hot the threshold moved from -1.44 ps after a fast-first
+   lap to +3.96 ps after a slow-first one.
 
 Sampling latch trials that failed
    Nfet pass devices from the core nodes to a sampling latch passed only about 0.95 V at ss_hot, so
@@ -316,9 +343,10 @@ Sampling latch trials that failed
    first. The latch was therefore coupled to the core through gates only. A filter output (a pfet
    from one latch node, gated by the other) made the clocked inverters drive the output load, and
    the held node crept from 1.1 to 1.4 V over 300 ps, so the trial cell above buffered each output
-   with a NAND gate and an inverter. With the latch's head switched by a delayed fast phase, the
-   previous lap's state held for about 100 ps into the new lap, and with the head removed it held
-   until the core had split.
+   from its latch node. With one head for the whole loop, switched by a delayed fast phase, the last
+   lap's state held for about 100 ps into the new lap. With the head on the fast phase it still held
+   for well over 100 ps, because the loop's pull-ups kept the shared head node's charge on the high
+   side.
 
 The plane catches at tt and ff_cold but not at ss_hot
    benches/plane.py walks the interval across one step with ring-like phases: 19 of 19 intervals set
