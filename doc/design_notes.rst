@@ -353,7 +353,11 @@ The plane catches at tt and ff_cold but not at ss_hot
    the right catch at ff_cold, 18 of 19 at tt (at 1.5 ps from a threshold the decision came after the
    row's flag had dropped, and h7 set instead of h3), and none of 8 at ss_hot, where the slow arbiter
    latch missed coincidences and caught never rose. Idle catch-latch inputs dip to 0.79 to 0.89 of vdd
-   at ff_cold. These runs predate the two catch fixes below.
+   at ff_cold. These runs predate the two catch fixes below. After them, at ss_hot, h3 set in the 18
+   intervals from 45.0 to 53.5 ps, 576 to 621 ps after the catching edge and 264 to 274 ps from
+   decision to catch latch (with a runt on its set input in five), but caught stayed low in every
+   run, nothing set from 54.0 to 58.5 ps, and h7 set at 59.0 and 59.5 ps, so no interval passed
+   (1,031 CPU s).
 
 The catch latches did not clear
    In the first whole-TDC conversions at tt, the latch set by one conversion stayed set into the
