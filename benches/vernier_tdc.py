@@ -84,6 +84,8 @@ RAILS = {}
 SETTLED = 2e-3
 FLOOR_SETTLED = 5e-3
 RAIL_RUNS = 5
+# the largest move of the hold's starting level from one run of a window to the next
+HOLD_STEP = 0.25
 # a slow lap, over which a running rail is averaged
 LAP_SPAN = 0.55e-9
 
@@ -187,18 +189,40 @@ def trim_window(codes, name, window=TRIM_WINDOW, settle=TRIM_SETTLE, settled=SET
     """Both rings free-running in one trim-mode window at CODES.
 
     Returns the stage delays, each ring's rising edges from its start, the phases' 10-90 % edges
-    and their high times. A starved rail settles over nanoseconds, so a window whose delays over the
-    first and second half of its measurement differ by more than SETTLED is run again from the rails
-    it ended at.
+    and their high times. While a ring runs, its hold and the replica's gate pull each other to a
+    common level over tens of nanoseconds, as in the logic's long trim, and the replica's current into
+    the rail moves the ring's delay with them. A window whose delays over the first and last two thirds
+    of its measurement differ by more than SETTLED is run again, its hold started where the secant
+    through the earlier runs puts the hold equal to the gate's running level.
     """
+    tried = {"slow": [], "fast": []}
     for attempt in range(RAIL_RUNS):
+        start = rails()
         result = window_run(codes, f"{name}_{attempt}", window, settle)
         if max(result["unsettled"].values()) <= settled:
             break
+        for ring in ("slow", "fast"):
+            hold = start[(ring, "h")]
+            tried[ring].append((hold, result["gate_running"][ring] - hold))
+            RAILS[(ring, "h")] = RAILS[(ring, "g")] = next_hold(tried[ring])
     else:
         moved = max(result["unsettled"].values())
         raise BenchError(f"the ring delays still moved {moved * 100:.3f} % within window {codes}")
     return result
+
+
+def next_hold(tried):
+    """The hold level at which the gate's running level equals it, from (hold, gate - hold) pairs.
+
+    One pair gives the gate's level itself; more give the secant through the last two, limited to
+    HOLD_STEP from the last hold.
+    """
+    hold, gap = tried[-1]
+    if len(tried) < 2 or tried[-2][0] == hold or tried[-2][1] == gap:
+        return hold + gap
+    previous, previous_gap = tried[-2]
+    found = hold - gap * (hold - previous) / (gap - previous_gap)
+    return min(max(found, hold - HOLD_STEP), hold + HOLD_STEP)
 
 
 def window_run(codes, name, window, settle=TRIM_SETTLE):
@@ -233,6 +257,7 @@ def window_run(codes, name, window, settle=TRIM_SETTLE):
         running = float(rail[last].mean())
         hold = float(wave[f"xtdc.x{ring}.g"][last].mean())
         levels.update({(ring, "vt"): running, (ring, "g"): hold, (ring, "h"): hold})
+        result.setdefault("gate_running", {})[ring] = hold
         drift[ring] = abs(float(rail[last].mean() - rail[first].mean()))
         result[f"{ring}_frozen_rail"] = float(rail[frozen].mean())
     result["rails"], result["rail_drift"] = levels, drift
