@@ -314,6 +314,83 @@ caught fell after the arm, and the fast ring's enable crept up
    catch latch, 1,166 CPU s; the freeze sweep at tt gave no failure in 72 ring readings
    (``make tdc-blocks TDC_CORNER=tt``).
 
+The freeze path and the clear were slow
+   In whole-TDC conversions at tt the catch latch reached caught 343 ps after it set, and both
+   enables fell 466 ps after it: each NOR3 of three catch latches pulled its output down through a
+   0.42 µm nfet into the 5.04 µm gates of the caught stack. The rings ran five or six fast edges
+   from the catching edge to the freeze. The same gates made the clear late. The catch latches let
+   go about 130 ps after the hold line fell, and the catch gates held no set, but caught then fell
+   through a three-high pfet stack and a three-high nfet stack, 280 ps after the latches and after
+   armed, so the run gate stopped the slow ring again for 133 ps and that conversion and the next
+   caught nothing.
+
+   caught is now one wired level. Each catch latch drives a 3.36 µm nfet on caught_b, which keep
+   precharges during the clear and a 0.42 µm keeper holds, and a 16.8/3.36 µm inverter skewed for
+   the rise drives the run gates, whose stack is now 13.44 µm. Each latch has its own 1.26 µm clear
+   device on clr_catch, and clr_catch is the NAND of the two edge pulses, a stage ahead of the edge
+   latches, so the later edge clears once more before the fast ring starts. The run gate is armed by
+   run_armed, taken from both edge latches through three long-L inverters, which rises after both
+   enables are up. Every start then goes through the same 10.08 µm pull-up whatever the interval,
+   where before the fast ring started through armed's pull-up or caught's depending on whether the
+   arm had come, and the 1.68 µm pull-up on caught only holds go. The stop latch keeps armed.
+
+   The figures below come from a freeze-path deck (tdc_control, tdc_catch, both rings and the phase
+   latches, with the catch gate's inputs driven) and, for the first column, from whole-TDC
+   conversions at the untrimmed codes (1, 11, 2, 40), both run by hand. Times are from the catch
+   latch's rise to each net's mid-supply crossing; the last column is the time by which caught is
+   low before en_s rises.
+
+   ========  ==============  ======  ============  ==========  =========  =======  ============
+   Corner    en low (conv.)  caught  en_s, en_f    en_b high   phase_clk  done     caught early
+   ========  ==============  ======  ============  ==========  =========  =======  ============
+   ss_hot    204 ps          119 ps  199 ps        209 ps      348 ps     670 ps   136 ps
+   tt        155, 156 ps     93 ps   152 ps        165 ps      270 ps     506 ps   116 ps
+   ff_cold   113 ps          73 ps   112 ps        125 ps      211 ps     388 ps   98 ps
+   ========  ==============  ======  ============  ==========  =========  =======  ============
+
+   phase_clk and done are counted from the freeze, and done now follows phase_clk through two short
+   inverters. Both rings start about 320 ps after their edge latches at tt, within 3 ps of each
+   other (401 and 414 ps at ss_hot). A catch gate that still asserted its set during the clear would
+   fight the clear device and leave h between the rails; the arbiters are cleared then, so none
+   does. In the conversions the rings ran three fast edges from the catching edge to the freeze,
+   against five or six before, counted at the phase outputs, and the catch latch set 340 to 380 ps
+   after the catching edge at tt and 500 ps at ss_hot.
+
+   ===========  =======  =======  ==============================================  =======
+   Bench        Corner   Spacing  Result                                          CPU s
+   ===========  =======  =======  ==============================================  =======
+   plane        tt       0.5 ps   29 of 30 right (h7 at 58.5 ps, as before),      1,082
+                                  143 to 150 ps decision to latch, dip 0.95
+   plane        ff_cold  1 ps     15 of 15 right, 101 to 109 ps, dip 0.82         553
+   plane        ss_hot   1 ps     none passes: h3 in 10 with its set input only   515
+                                  at 0.11 to 0.31 of vdd (a runt to the bench),
+                                  no catch at 55 to 58 ps, h7 at 59 ps,
+                                  229 to 243 ps
+   tdc_control  tt       20 ps    72 of 72 ring readings right                    650
+   tdc_control  ss_hot   20 ps    69 of 72 right                                  567
+   tdc_control  ff_cold  20 ps    72 of 72 right                                  1,063
+   ===========  =======  =======  ==============================================  =======
+
+   The plane runs at 1 ps spacing were made by hand with ``--spacing 1.0``. With the latch's set
+   pull-up at 0.84 µm the ss_hot set input stopped at 0.66 of vdd and the chain took 272 ps, so the
+   pull-up is 2.52 µm. The three tdc_control failures at ss_hot are all in the first lap: a frozen
+   phase rose 540 ps after the freeze, after phase_clk (361 ps), so the latched state lacked that
+   edge and the count read one low. The netlists before this change fail the same way there once in
+   72 (the fast ring at the first freeze, 1,200 ps, 762 CPU s); this change starts the rings 29 ps
+   later and freezes them 43 ps sooner after caught, so the sweep's freezes fall elsewhere in that
+   lap. In one freeze of 36 at tt a latched phase settled 19 ps after done. In the time-out case
+   done rises 920 ps (ss_hot), 720 ps (tt) and 575 ps (ff_cold) after the sample, so the conversion
+   is flagged.
+
+Whole-TDC conversions at untrimmed codes seldom catch
+   With the rings at 80 and 69 ps a stage (codes 1, 11, 2, 40), two of three conversions caught at
+   tt, none of three with fb_clk 40 ps later, and one of three at ss_hot and at ff_cold. In one
+   missed coincidence at tt a fast-first decision at 21 ps of margin came 369 ps after its edge and
+   overlapped its row's flag by about 100 ps, so the catch gate's output fell only to 1.2 V. At
+   ff_cold a catch gate gave a runt to 0.48 V, which drove its catch latch to 1.06 V and let it fall
+   back, and caught did not move. The flags are timed for 82.5 ps stages, so these runs do not judge
+   the catch. Open, for trimmed conversions.
+
 The freeze hold starts from nothing
    In whole-TDC conversions the fast ring's starved rail sat at 0.08 V at the start of a conversion
    and rose to its running 0.3 V over about 1 ns: the freeze hold samples its replica only while the

@@ -14,13 +14,6 @@ class CatchBlock(Block):
         for k, gate in enumerate(inputs):
             self.nmos(chain[k], gate, chain[k + 1], n_width)
 
-    def nor3(self, a, b, c, y, p_width=2.52, n_width=0.42, note=None):
-        self.pmos(f"{y}_p1", a, "vdd", p_width, note=note)
-        self.pmos(f"{y}_p2", b, f"{y}_p1", p_width)
-        self.pmos(y, c, f"{y}_p2", p_width)
-        for gate in (a, b, c):
-            self.nmos(y, gate, "vss", n_width)
-
     # set-dominant hold, y_b = not (set or (y and keep))
     def aoi21(self, y, keep, set_, y_b, note=None):
         self.pmos(f"{y_b}_p", set_, "vdd", 1.68, note=note)
@@ -38,7 +31,7 @@ def catch():
     block = CatchBlock("tdc_catch", "vdd vss", inputs, outputs, GENERATOR)
 
     block.inverter("en_f", "frozen", 3.36, 1.68, note="frozen while the fast ring is stopped, drives nine gates")
-    block.inverter("clr_catch", "keep", 5.04, 2.52, note="catch latch hold, drives nine latches within the clear pulse")
+    block.inverter("clr_catch", "keep", 6.72, 5.04, note="catch latch hold and caught precharge, within the clear pulse")
 
     # row arm: the row's latches stay clear until its first rising fast edge after the release
     for i in range(ROWS):
@@ -74,18 +67,21 @@ def catch():
             terms = [f"sf{before + m}", f"ff{before + (m + 1) % 3}", f"ff{3 * i + (m + 1) % 3}", f"flag{i}"]
             first = k == 0
             block.nand4(terms, f"set{k}_b", note="catch gate, 1.68 stack for a fast set" if first else None)
-            block.nand2(f"set{k}_b", f"h{k}_b", f"h{k}", note="catch latch" if first else None)
-            block.nand2(f"h{k}", "keep", f"h{k}_b")
+            block.pmos(f"h{k}", f"set{k}_b", "vdd", 2.52, note="catch latch, wider on the set side only" if first else None)
+            block.pmos(f"h{k}", f"h{k}_b", "vdd", 0.84)
+            block.nmos(f"h{k}", f"set{k}_b", f"h{k}_n", 0.84)
+            block.nmos(f"h{k}_n", f"h{k}_b", "vss", 0.84)
+            block.nmos(f"h{k}", "clr_catch", "vss", 1.26,
+                       note="direct clear, a stage ahead of keep, so h is low before either ring runs" if first else None)
+            block.nand2(f"h{k}", "keep", f"h{k}_b", 0.84, 0.84)
 
-    for g in range(3):
-        block.nor3(f"h{3 * g}", f"h{3 * g + 1}", f"h{3 * g + 2}", f"none{g}",
-                   note="caught: two levels for a short freeze path" if g == 0 else None)
-    block.pmos("caught", "none0", "vdd", 5.04)
-    block.pmos("caught", "none1", "vdd", 5.04)
-    block.pmos("caught", "none2", "vdd", 5.04)
-    block.nmos("caught", "none0", "caught_n1", 5.04, note="wide stack: caught must fall within the clear, before the arm")
-    block.nmos("caught_n1", "none1", "caught_n2", 5.04)
-    block.nmos("caught_n2", "none2", "vss", 5.04)
+    # caught: one wired level, precharged by the clear and kept high by a weak keeper. The latches
+    # clear directly on clr_catch, a stage before keep, so the precharge meets no latch still set
+    block.pmos("caught_b", "keep", "vdd", 3.36, note="precharge while clearing")
+    block.pmos("caught_b", "caught", "vdd", 0.42, note="weak keeper while nothing is caught")
+    for k in arbiters:
+        block.nmos("caught_b", f"h{k}", "vss", 3.36, note="any catch latch pulls caught_b" if k == 0 else None)
+    block.inverter("caught_b", "caught", 16.8, 3.36, note="skewed for a fast rise, drives both run gates")
 
     for k in arbiters:
         block.wire(f"sf{k}", "3f", "comparator output wire")
@@ -98,6 +94,7 @@ def catch():
         block.wire(f"fq{i}_b", "1f", "flag keep wire")
     block.wire("frozen", "2f", "freeze wire")
     block.wire("keep", "3f", "catch clear wire")
+    block.wire("caught_b", "2f", "caught_b wire")
     block.wire("caught", "5f", "caught wire to the freeze")
     return block.finish()
 

@@ -3,9 +3,10 @@ from sheet import write_all
 
 GENERATOR = "xschem/gen/tdc_control.py"
 PULSE_LENGTH = 0.3
-CLEAR_LENGTH = 0.2
+ARM_LENGTH = 0.2
+RUN_ARM_LENGTH = 0.3
 LATCH_DELAY_LENGTH = 0.3
-DONE_LENGTH = 0.3
+DONE_LENGTH = 0.15
 TSPC_BITS = 5
 
 
@@ -18,19 +19,19 @@ class FrontEnd(Block):
         return node
 
     def pass_gate(self, a, y, note=None):
-        self.nmos(y, "vdd", a, 4.2, note=note)
-        self.pmos(y, "vss", a, 4.2)
+        self.nmos(y, "vdd", a, 6.72, note=note)
+        self.pmos(y, "vss", a, 6.72)
 
-    # go = not ((caught and armed) or idle). caught can still be falling from the last conversion when
-    # armed rises, so its pull-up is as strong as armed's: a weak one left the fast ring's enable
-    # creeping up for a nanosecond
+    # go = not ((caught and run_armed) or idle). caught falls within the clear pulse and run_armed rises
+    # only after both rings have started, so every start goes through the run_armed pull-up, whatever
+    # the interval, and the caught pull-up only holds go
     def run_gate(self, idle, go, note=None):
-        self.nmos(go, "caught", f"{go}_n", 6.72, note=note)
-        self.nmos(f"{go}_n", "armed", "vss", 6.72)
+        self.nmos(go, "caught", f"{go}_n", 13.44, note=note)
+        self.nmos(f"{go}_n", "run_armed", "vss", 13.44)
         self.nmos(go, idle, "vss", 5.04)
         self.pmos(f"{go}_p", idle, "vdd", 10.08)
-        self.pmos(go, "armed", f"{go}_p", 10.08)
-        self.pmos(go, "caught", f"{go}_p", 10.08)
+        self.pmos(go, "run_armed", f"{go}_p", 10.08)
+        self.pmos(go, "caught", f"{go}_p", 1.68)
 
     # y = not ((a and b) or (c and d))
     def aoi22(self, a, b, c, d, y, note=None):
@@ -52,7 +53,7 @@ def tdc_control():
     for name, clock in (("a", "ref_clk"), ("b", "fb_clk")):
         block.delay_chain(clock, [f"{name}_d1", f"{name}_d2", f"{name}_d3"], PULSE_LENGTH,
                           f"{clock} edge pulse, three long-L inverters wide")
-        block.nand3(clock, f"{name}_d3", "rst_b", f"{name}_pls_b",
+        block.nand3(clock, f"{name}_d3", "rst_b", f"{name}_pls_b", 1.68, 2.52,
                     note="no set while held in reset, so trim mode and a stop ignore the clocks" if name == "a" else None)
         block.nand2(f"{name}_pls_b", f"{name}_b", name, 1.68, 1.68, note=f"set latch {name}, cleared by rst_b")
         block.nand2(name, "rst_b", f"{name}_b", 1.68, 1.68)
@@ -68,19 +69,17 @@ def tdc_control():
     block.inverter("w_b", "w", 2.52, 1.26)
     block.inverter("trim", "trim_b")
 
-    # clear pulse and arm, both from the earlier edge
+    # catch clear: either edge pulse itself, a stage ahead of the edge latches. The later edge clears
+    # again, harmlessly, since no catch can come before the fast ring starts
+    block.nand2("a_pls_b", "b_pls_b", "clr_catch", 5.04, 5.04, note="drives nine latches and their hold")
+
+    # stop latch arm from the earlier edge, run gate arm once both rings have started
     block.nand2("a_b", "b_b", "start", note="start: either edge latch set")
-    block.inverter("start", "k1", 0.42, 0.42, CLEAR_LENGTH, note="clear pulse width")
-    # clr_catch_b = not ((a or b) and k1), one stage sooner than from start
-    block.nmos("clr_catch_b", "k1", "cc_n", 1.68, note="clear from the edge latches themselves, ahead of the rings")
-    block.nmos("cc_n", "a", "vss", 1.68)
-    block.nmos("cc_n", "b", "vss", 1.68)
-    block.pmos("clr_catch_b", "k1", "vdd", 3.36)
-    block.pmos("cc_p", "a", "vdd", 1.68)
-    block.pmos("clr_catch_b", "b", "cc_p", 1.68)
-    block.inverter("clr_catch_b", "clr_catch", 5.04, 2.52, note="drives the catch latches' clear")
-    block.delay_chain("k1", ["k2", "k3"], CLEAR_LENGTH, "arm after the clear has let caught fall")
+    block.delay_chain("start", ["k1", "k2", "k3"], ARM_LENGTH, "stop arm, after caught has fallen")
     block.inverter("k3", "armed", 3.36, 1.68)
+    block.nor2("a_b", "b_b", "both", 1.68, 0.84, note="both edges in")
+    block.delay_chain("both", ["r1", "r2", "r3"], RUN_ARM_LENGTH, "run arm, after the fast ring's enable is up")
+    block.inverter("r3", "run_armed", 5.04, 2.52)
 
     # stop latch: a catch once armed, or ref_clk's fall while a conversion runs
     block.aoi22("caught", "armed", "fall", "start", "stop_set_b", note="stop on a catch or the time-out")
