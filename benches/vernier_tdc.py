@@ -197,7 +197,7 @@ def trim_window(codes, name, window=TRIM_WINDOW, settle=TRIM_SETTLE, settled=SET
     """
     tried = {"slow": [], "fast": []}
     for attempt in range(RAIL_RUNS):
-        start = rails()
+        start = dict(rails())
         result = window_run(codes, f"{name}_{attempt}", window, settle)
         if max(result["unsettled"].values()) <= settled:
             break
