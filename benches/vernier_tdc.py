@@ -84,6 +84,10 @@ RAILS = {}
 SETTLED = 2e-3
 FLOOR_SETTLED = 5e-3
 RAIL_RUNS = 5
+BRACKET_STEPS = 4
+# a rerun window whose delays repeat the last run's within this has its hold settled, and what moves
+# within it is the restart's own tail
+REPEATED = 2e-4
 # the largest move of the hold's starting level from one run of a window to the next
 HOLD_STEP = 0.25
 # a slow lap, over which a running rail is averaged
@@ -193,14 +197,19 @@ def trim_window(codes, name, window=TRIM_WINDOW, settle=TRIM_SETTLE, settled=SET
     common level over tens of nanoseconds, as in the logic's long trim, and the replica's current into
     the rail moves the ring's delay with them. A window whose delays over the first and last two thirds
     of its measurement differ by more than SETTLED is run again, its hold started where the secant
-    through the earlier runs puts the hold equal to the gate's running level.
+    through the earlier runs puts the hold equal to the gate's running level, until two runs repeat
+    within REPEATED. The delays are fitted over the last two thirds of the measurement.
     """
     tried = {"slow": [], "fast": []}
+    last = None
     for attempt in range(RAIL_RUNS):
         start = dict(rails())
         result = window_run(codes, f"{name}_{attempt}", window, settle)
         if max(result["unsettled"].values()) <= settled:
             break
+        if last and all(abs(result[ring] / last[ring] - 1) <= REPEATED for ring in ("slow", "fast")):
+            break
+        last = result
         for ring in ("slow", "fast"):
             hold = start[(ring, "h")]
             tried[ring].append((hold, result["gate_running"][ring] - hold))
@@ -267,10 +276,10 @@ def window_run(codes, name, window, settle=TRIM_SETTLE):
         waves = [wave[p] for p in phases]
         every = starts[ring]
         measured = every[(every >= begin[ring])]
-        result[ring] = ring_delay(measured)
         part = max(6, 2 * measured.size // 3)
-        result.setdefault("unsettled", {})[ring] = abs(
-            ring_delay(measured[measured.size - part:]) / ring_delay(measured[:part]) - 1)
+        # the last two thirds, farthest from the restart
+        result[ring] = ring_delay(measured[measured.size - part:])
+        result.setdefault("unsettled", {})[ring] = abs(result[ring] / ring_delay(measured[:part]) - 1)
         result[f"{ring}_edges"] = every - every[0]
         rises = np.concatenate([rise_times(time, w, 0.1 * vdd, 0.9 * vdd) for w in waves])
         result[f"{ring}_edge_time"] = float(rises.max()) if rises.size else np.nan
@@ -377,10 +386,15 @@ def trim(log=None):
         if slow_done and abs(found["slow"] / found["fast"] / RATIO - 1) <= RATIO_TOLERANCE:
             break
 
-    # the slow setting nearest its target, should the search end before one within half the tolerance
-    setting["slow"] = min(tried["slow"], key=lambda x: abs(x[1] - TAU_SLOW))[0]
+    # the slow setting nearest its target, should the search end before one within half the tolerance,
+    # and the fast setting predicted for it
+    slow_best = min(tried["slow"], key=lambda x: abs(x[1] - TAU_SLOW))
+    if setting["slow"] != slow_best[0]:
+        setting["slow"] = slow_best[0]
+        setting["fast"] = predict("fast", tried["fast"], slow_best[1] / RATIO)
 
-    # bracket: the code and the next one up, a step once if both lie on one side, the nearer kept
+    # bracket: the code and the next one up, moved a code at a time while both lie on one side, the
+    # nearer kept
     band, code = setting["fast"]
     top = (1 << FAST_BITS) - 1
 
@@ -389,10 +403,13 @@ def trim(log=None):
         return found["slow"] / found["fast"] / RATIO - 1
 
     low = min(code, top - 1)
-    if error(low) > 0 and error(low + 1) > 0 and low > 0:
-        low -= 1
-    elif error(low) < 0 and error(low + 1) < 0 and low + 1 < top:
-        low += 1
+    for _ in range(BRACKET_STEPS):
+        if error(low) > 0 and error(low + 1) > 0 and low > 0:
+            low -= 1
+        elif error(low) < 0 and error(low + 1) < 0 and low + 1 < top:
+            low += 1
+        else:
+            break
     fast = min((low, low + 1), key=lambda c: abs(error(c)))
     best = run({"slow": setting["slow"], "fast": (band, fast)})
     RAILS.update(best["rails"])

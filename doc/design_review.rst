@@ -258,9 +258,9 @@ Review of the TDC's comparators and read-out
 --------------------------------------------
 
 The fourth landing's TDC failures were traced to the comparators and the read-out, and trial
-simulations chose the circuits of the rebuilt TDC. Its cells are built and measured at block level;
-the loop and the sign-off still run the first cut's TDC, so most rows below name a block bench and
-the pending row that stands for the rest.
+simulations chose the circuits of the rebuilt TDC. Its cells are built and measured at block level,
+and the sign-off's tdc bench runs the whole rebuilt TDC, but the loop still runs the first cut's TDC,
+so most rows below name a block bench and the pending row that stands for the rest.
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +282,8 @@ the pending row that stands for the rest.
      - Phase edges of 100 to 160 ps made a slow phase that rose 44 to 69 ps early read low.
      - serious
      - Three-stage tapered buffers in gro_slow and gro_fast, 50 to 52 ps at ss_hot into 40 fF.
-     - benches/gro.py at three corners. The edges under the real loads wait for the whole-TDC bench
-       (``tdc_rebuild``).
+     - benches/gro.py at three corners; the tdc bench prints the phases' edges under the plane's,
+       counters' and latches' loads.
    * - R29
      - The arm hid three fast edges, and arming sooner catches on stale rows.
      - serious
@@ -294,10 +294,12 @@ the pending row that stands for the rest.
    * - R30
      - The freeze path spans two edges and moves with the corner.
      - serious
-     - A one-stage run gate in tdc_control (72 to 77 ps from caught at tt) and a window placed from
-       a table.
-     - benches/tdc_control.py (freeze timing at three corners). The catch-to-freeze counts of real
-       conversions are not measured yet (``tdc_rebuild``).
+     - A one-stage run gate in tdc_control, caught as one wired node on the catch latches (152 ps
+       from a catch latch to the frozen rings at tt, 199 ps at ss_hot), and a window placed from a
+       table.
+     - benches/tdc_control.py (freeze timing at three corners); the tdc bench's conversions print
+       the catch-to-freeze counts, but too few conversions catch to fill the table
+       (``tdc_rebuild``).
    * - R31
      - A lap count and frozen phases taken at different moments disagree by a lap.
      - serious
