@@ -605,17 +605,22 @@ The loop on the rebuilt TDC waits for its conversions
    placeholder gives a window base of 3 for 84 full-code edges.
 
 Whole-TDC trim windows
-   In the whole TDC the rings start 0.55 ns (tt) to 1 ns (ss_hot) after the window's opening edge, and
-   the hold drags the replica's gate while the ring runs, so a window that starts from a hold away from
-   its level drifts for nanoseconds. vernier_tdc.py measures each ring from 1.5 ns after its own first
-   edge, runs a window again until its delays over the first and last two thirds agree within 0.2 %,
-   and starts each deck with the hold raised by what the frozen rail lacked against the running one
-   (before the first window, at half the supply, since the power-up solve leaves the isolated hold at
-   leakage level, 0.1 V at ss_hot). At tt the search then took 7 windows to band 0, code 32 and band 2,
-   code 28: 89.77 and 82.32 ps, a ratio 0.031 % under 12/11, the windows settled within 0.08 %. At
-   ss_hot the slow ring read 91.09 and 91.14 ps at band 1, codes 35 and 36, where the model of the DAC
-   expects 0.7 % apart, and the prediction repeated code 36, so the search stopped 1.3 % slow; a
-   repeated prediction now moves one code on.
+   In the whole TDC the rings start 0.55 ns (tt) to 1 ns (ss_hot) after the window's opening edge.
+   While a ring runs, its hold capacitor and the replica's gate pull each other to one level, slowly
+   because only the replica's current moves them, and the replica's current into the rail moves the
+   ring's delay with them: at ss_hot, five runs of one window, each started from the hold level the
+   last one ended at, read the slow ring from 89.1 to 92.4 ps and were still moving. vernier_tdc.py
+   now fits each ring from 1.5 ns after its own first edge over the last two thirds of the window,
+   and runs a window again, its hold started where the secant through the earlier runs puts the hold
+   equal to the gate's running level, until the delays over the first and last two thirds agree within
+   0.2 % or two runs repeat within 0.02 %. Before the first window the hold starts at half the supply,
+   since the power-up solve leaves the isolated hold at leakage level (0.1 V at ss_hot). In a mismatch
+   sample at tt the hold settled in three runs, and the fast ring's delay still rose 0.6 % over the
+   1.5 ns after its settle point, the tail of its restart with the frozen rail 12 mV above the running
+   one. At ss_hot the slow ring read 91.09 and 91.14 ps at band 1, codes 35 and 36, where the DAC's
+   model expects 0.7 % apart, and the prediction repeated code 36, so a repeated prediction now moves
+   one code on; the bracket starts from a fast code predicted for the best slow setting and walks up to
+   four codes.
 
 The freeze sweep read its freezes too early
    The sweep read each freeze 0.9 ns after its closing source edge, but the rings stop about 0.85 ns
