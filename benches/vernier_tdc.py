@@ -86,8 +86,9 @@ FLOOR_SETTLED = 5e-3
 RAIL_RUNS = 5
 BRACKET_STEPS = 4
 # a rerun window whose delays repeat the last run's within this has its hold settled, and what moves
-# within it is the restart's own tail
-REPEATED = 2e-4
+# within it is the restart's own tail; under mismatch a fast ring still moved 0.06 % between runs with
+# its hold 2 mV apart, so a trim holds the ratio only to about this
+REPEATED = 1e-3
 # the largest move of the hold's starting level from one run of a window to the next
 HOLD_STEP = 0.25
 # a slow lap, over which a running rail is averaged

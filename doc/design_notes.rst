@@ -613,7 +613,7 @@ Whole-TDC trim windows
    now fits each ring from 1.5 ns after its own first edge over the last two thirds of the window,
    and runs a window again, its hold started where the secant through the earlier runs puts the hold
    equal to the gate's running level, until the delays over the first and last two thirds agree within
-   0.2 % or two runs repeat within 0.02 %. Before the first window the hold starts at half the supply,
+   0.2 % or two runs repeat within 0.1 %. Before the first window the hold starts at half the supply,
    since the power-up solve leaves the isolated hold at leakage level (0.1 V at ss_hot). In a mismatch
    sample at tt the hold settled in three runs, and the fast ring's delay still rose 0.6 % over the
    1.5 ns after its settle point, the tail of its restart with the frozen rail 12 mV above the running
