@@ -229,7 +229,7 @@ def characterise(header, netlist, folder, margins=MARGINS, resolution=1e-15, bra
         (skew0, arrival0), (skew1, arrival1) = pool.map(
             lambda before: threshold(runs, before, resolution, bracket), ("ff", "sf"))
     figures = {"threshold_after_fast_ps": arrival0 * 1e12, "threshold_after_slow_ps": arrival1 * 1e12}
-    print(f"threshold = {arrival0 * 1e12:.4f} ps after a fast-first lap, {arrival1 * 1e12:.4f} ps after a "
+    print(f"# threshold {arrival0 * 1e12:.4f} ps after a fast-first lap, {arrival1 * 1e12:.4f} ps after a "
           f"slow-first lap (slow minus fast arrival at the comparator)", file=log)
 
     # margins from the threshold that holds after the opposite decision
