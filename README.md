@@ -52,16 +52,20 @@ Every row of the specification that is not met, and every part not built, is lis
 | Divider's highest counting frequency, headroom over the DCO's highest | 5.95 GHz and 61 % at tt with the 20 fF output wire (`signoff sim` of the divider bench); 4.74 GHz and 33.6 % at ss_hot, 7.15 GHz and 87.2 % at ff_cold in the first whole sign-off run, before the wire | divider bench | schematic |
 | Divider delay, restart lag and output edge at 3.2 GHz | 655 ps, 1.57 ns and 109 ps (10-90 %) at tt | divider bench, `signoff sim` at tt | schematic |
 | Shortest output pulse over five switching events | 86.4 % at tt and 92.1 % at ff_cold in the first whole sign-off run, 100 % at ss_hot in `signoff sim` of the glitch bench | glitch bench | schematic |
-| TDC trim at tt | slow code 48, fast code 237, step from the ring delays 14.92 ps | tdc bench, `signoff sim` at tt | schematic |
-| TDC conversion sweep at tt | step 15.20 ps, offset -3.4 steps, worst error 3.2 steps, range 0 ns and DNL 3.5 LSB by the bench's tolerance; 1 of the 10 mismatch samples gave figures | tdc bench, `signoff sim` at tt | schematic |
+| First cut's TDC, trim and conversion sweep at tt | slow code 48, fast code 237, step 15.20 ps, offset -3.4 steps, worst error 3.2 steps, range 0 ns and DNL 3.5 LSB by the bench's tolerance | benches/tdc.py, `signoff sim` at tt, before the tdc bench took the rebuilt TDC | schematic |
 | TDC check at 298 ps with fb_clk driven as by the behavioural divider | reads 4.2 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
 | Settling run, lock cycles at the end of 0.9 µs | 48 (32 needed): the TDC read 5.4 steps under the interval in the run and 4.2 in the bench's check; 3 of 89 conversions did not decode; phase 21.2 to 21.8 steps over the lock cycles; 2,181 CPU s | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
 | Ten transistor cycles, right cycles | 10 of 10, each judged against the fine lines' rest level after one warm-up conversion; 1,895 CPU s | cycles bench, `signoff sim` at tt | schematic |
-| Rebuilt TDC arbiter, clean held decision | 285 to 289 ps at 10 ps of margin and 645 ps at 0.1 ps at tt; none below 0.3 ps at ss_hot; threshold -1.38 to +0.01 ps over ten mismatch samples at tt | benches/arbiter.py by hand | schematic |
-| Rebuilt TDC plane, right catch over one step | 19 of 19 intervals at ff_cold, 18 of 19 at tt, 0 of 8 at ss_hot | benches/plane.py by hand | schematic |
-| Rebuilt rings, full code and trim | 74.95 and 79.29 ps a stage at full code at ss_hot; trimmed to 89.70 to 90.01 and 82.26 to 82.53 ps, ratio within 0.033 % at three corners; 50 to 52 ps edges at ss_hot into 40 fF | benches/gro.py by hand | schematic |
-| Rebuilt front end, caught to ring enables falling | 99 to 104 ps at ss_hot, 72 to 77 ps at tt, 48 to 51 ps at ff_cold; the freeze sweep stepped only by 0 or 1 in 108 freezes (first cut's rings) | benches/tdc_control.py by hand | schematic |
+| Rebuilt TDC trim | band 2, code 0 and band 2, code 66 at tt (89.85 and 82.35 ps, ratio 0.009 % over 12/11); band 1, code 38 and band 3, code 163 at ss_hot (89.99 and 82.47 ps, 0.020 %); full code 58.17 and 64.53 ps at tt, 73.97 and 76.15 ps at ss_hot | tdc bench, `signoff sim` at tt and ss_hot | schematic |
+| Rebuilt TDC phases under their loads | 10-90 % edges 55.8 and 60.2 ps at tt, 65.2 and 67.8 ps at ss_hot; slow phases high at least 248 ps (tt) and 300 ps (ss_hot), fast ones at most 151 and 192 ps | tdc bench, as above | schematic |
+| Rebuilt TDC comparator walk | thresholds -0.64 and -0.49 ps at tt, -1.34 and -0.25 ps at ss_hot (after a fast-first and a slow-first lap); clean held decision 645 ps at 0.1 ps and 741 to 750 ps at 0.01 ps at tt, 732 ps at 1 ps and none below at ss_hot; held output 78 to 80 ps a factor e and core 18.5 to 20.5 ps at tt | tdc bench, as above | schematic |
+| Rebuilt TDC plane step and DNL from its thresholds | 14.97 ps and 0.165 LSB at tt, 15.01 ps and 0.29 LSB at ss_hot | tdc bench, as above | schematic |
+| Rebuilt TDC freeze sweep, 28 freezes a ring | no misread at ss_hot; at tt none on the slow ring and 9 on the fast ring | tdc bench, as above | schematic |
+| Rebuilt TDC conversions | 2 of 15 decoded at tt (2 to 4 fast edges from catch to freeze, the catch latch 402 ps after its edge), none at ss_hot | tdc bench, as above | schematic |
+| Rebuilt front end, catch latch to frozen rings | 199 ps at ss_hot, 152 ps at tt, 112 ps at ff_cold; caught cleared 136, 116 and 98 ps before the slow ring's release | freeze-path deck of tdc_control and tdc_catch, by hand | schematic |
+| Rebuilt plane, right catch over one step | 29 of 30 intervals at tt, 15 of 15 at ff_cold and none of 15 at ss_hot (1 ps apart) | benches/plane.py, `signoff sim` at tt and by hand | schematic |
+| Rebuilt rings, trim and restart | trimmed within 0.02 % of the ratio at three corners; fast DAC's mean step 0.040 to 0.048 % of the ratio in every band (the tdc bench's last bracket read 0.025 % at tt and 0.069 % at ss_hot, within its 0.1 % repeatability); laps after an 8 ns freeze within 0.42 % at the trimmed codes at the bench's freeze point, up to 9.66 % at full code | benches/gro.py, `signoff sim` at three corners | schematic |
 The figures in this table come from the runs named beside them. The first whole sign-off run took 49
 minutes on 8 cores. `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
