@@ -255,8 +255,8 @@ Rebuilt TDC
 The rebuilt TDC has its own cells (tdc_arbiter, tdc_catch, gro_slow, gro_fast, tdc_control,
 phase_latch, lap_counter12, lap_counter5), the netlists spice/tdc_plane.sp and spice/vernier_tdc.sp,
 the decoder model/vernier_code.py with rtl/vernier_decode.sv, and the block benches run by
-``make tdc-blocks``. The loop and cycles benches run on it, and the tdc bench of the sign-off still
-uses the first cut's TDC. Figures below are schematic, from the benches named, run by hand at the
+``make tdc-blocks``. The sign-off's tdc bench (benches/vernier_tdc.py) runs it whole, and the loop
+and cycles benches still use the first cut's TDC. Figures below are schematic, from the benches named, run by hand at the
 corner named unless a ``signoff sim`` run is named.
 
 The arbiter's output latch is too slow
