@@ -643,13 +643,14 @@ The rebuilt TDC seldom catches in its own conversions
    ring's release, which stopped the ring for 143 ps and restarted it. Open.
 
 Whole-TDC bench cost
-   In ``signoff sim`` of the tdc bench the whole run took 1,894 CPU s at tt and 1,509 CPU s at ss_hot
-   (trim of 8 and 9 windows with their reruns, the comparator walk, 28 freezes and 16 conversions of
-   about 35 s each), against the plan's 600 s a corner. A mismatch sample took 1,122 CPU s against 300
-   (sample 3 at tt: seven windows, some run again while the hold settled, and one threshold). At
-   ff_cold a trim window took about three minutes, against about 40 s at tt, with fewer time points, so
-   the simulator rejects many steps there; the trim had run 10 windows in 30 minutes when it was stopped.
-   The bench is over its line in the plan at every corner.
+   In the sign-off run of ``.ci/run`` on a clean clone the tdc bench took 2,225 CPU s at tt and 1,834
+   at ss_hot (trim of 8 and 9 windows with their reruns, the comparator walk, 28 freezes and 16
+   conversions of about 35 s each), against the plan's 600 s a corner, and the mismatch samples took
+   1,242 to 2,059 CPU s where they finished, against 300. At ff_cold a trim window takes about three
+   minutes against about 40 s at tt, with fewer time points, so the simulator rejects many steps there,
+   and the bench timed out after 40 minutes in its trim. The whole CI run took 82 minutes on 8 cores,
+   its loop and cycles benches starting only once the tdc bench's runs had freed their cores. The bench
+   is over its line in the plan at every corner.
 
 Clock path
 ----------

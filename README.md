@@ -55,8 +55,8 @@ Every row of the specification that is not met, and every part not built, is lis
 | First cut's TDC, trim and conversion sweep at tt | slow code 48, fast code 237, step 15.20 ps, offset -3.4 steps, worst error 3.2 steps, range 0 ns and DNL 3.5 LSB by the bench's tolerance | benches/tdc.py, `signoff sim` at tt, before the tdc bench took the rebuilt TDC | schematic |
 | TDC check at 298 ps with fb_clk driven as by the behavioural divider | reads 4.2 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
-| Settling run, lock cycles at the end of 0.9 µs | 48 (32 needed): the TDC read 5.4 steps under the interval in the run and 4.2 in the bench's check; 3 of 89 conversions did not decode; phase 21.2 to 21.8 steps over the lock cycles; 2,181 CPU s | loop bench, `signoff sim` at tt | schematic TDC and reference buffer, behavioural DCO and divider |
-| Ten transistor cycles, right cycles | 10 of 10, each judged against the fine lines' rest level after one warm-up conversion; 1,895 CPU s | cycles bench, `signoff sim` at tt | schematic |
+| Settling run, lock cycles at the end of 0.9 µs | 48 (32 needed): the TDC read 5.4 steps under the interval in the run and 4.2 in the bench's check; 3 of 89 conversions did not decode; phase 21.2 to 21.8 steps over the lock cycles; 2,451 CPU s | loop bench in the sign-off run of `.ci/run` on a clean clone, tt | schematic TDC and reference buffer, behavioural DCO and divider |
+| Ten transistor cycles, right cycles | 10 of 10, each judged against the fine lines' rest level after one warm-up conversion; 2,227 CPU s | cycles bench in the sign-off run of `.ci/run` on a clean clone, tt | schematic |
 | Rebuilt TDC trim | band 2, code 0 and band 2, code 66 at tt (89.85 and 82.35 ps, ratio 0.009 % over 12/11); band 1, code 38 and band 3, code 163 at ss_hot (89.99 and 82.47 ps, 0.020 %); full code 58.17 and 64.53 ps at tt, 73.97 and 76.15 ps at ss_hot | tdc bench, `signoff sim` at tt and ss_hot | schematic |
 | Rebuilt TDC phases under their loads | 10-90 % edges 55.8 and 60.2 ps at tt, 65.2 and 67.8 ps at ss_hot; slow phases high at least 248 ps (tt) and 300 ps (ss_hot), fast ones at most 151 and 192 ps | tdc bench, as above | schematic |
 | Rebuilt TDC comparator walk | thresholds -0.64 and -0.49 ps at tt, -1.34 and -0.25 ps at ss_hot (after a fast-first and a slow-first lap); clean held decision 645 ps at 0.1 ps and 741 to 750 ps at 0.01 ps at tt, 732 ps at 1 ps and none below at ss_hot; held output 78 to 80 ps a factor e and core 18.5 to 20.5 ps at tt | tdc bench, as above | schematic |
@@ -66,8 +66,8 @@ Every row of the specification that is not met, and every part not built, is lis
 | Rebuilt front end, catch latch to frozen rings | 199 ps at ss_hot, 152 ps at tt, 112 ps at ff_cold; caught cleared 136, 116 and 98 ps before the slow ring's release | freeze-path deck of tdc_control and tdc_catch, by hand | schematic |
 | Rebuilt plane, right catch over one step | 29 of 30 intervals at tt, 15 of 15 at ff_cold and none of 15 at ss_hot (1 ps apart) | benches/plane.py, `signoff sim` at tt and by hand | schematic |
 | Rebuilt rings, trim and restart | trimmed within 0.02 % of the ratio at three corners; fast DAC's mean step 0.040 to 0.048 % of the ratio in every band (the tdc bench's last bracket read 0.025 % at tt and 0.069 % at ss_hot, within its 0.1 % repeatability); laps after an 8 ns freeze within 0.42 % at the trimmed codes at the bench's freeze point, up to 9.66 % at full code | benches/gro.py, `signoff sim` at three corners | schematic |
-The figures in this table come from the runs named beside them. The first whole sign-off run took 49
-minutes on 8 cores. `signoff run` writes the full table of rows and corners to
+The figures in this table come from the runs named beside them. The latest `.ci/run` on a clean clone
+took 82 minutes on 8 cores, the tdc bench over its budget. `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
 
 ## Tools
