@@ -134,9 +134,7 @@ def code_sources(codes, vdd):
 def deck(title, codes, ref_times, fb_times, trim, stop, vectors, data_file, high=2.5e-9, divider_edge=None,
          max_step=20e-12):
     vdd = ngspice.corner()["vdd"]
-    state = dict(zip(RING_NODES, (vdd, 0, vdd)))
-    rings = " ".join(f"v(xtdc.x{ring}.{node})={level}" for ring in ("slow", "fast") for node, level in state.items())
-    rings += "".join(f" v(xtdc.x{ring}.{node})={level:.4f}" for (ring, node), level in sorted(rails().items()))
+    rings = initial_state()
     return f"""* {title}
 {ngspice.includes('spice/tdc_plane.sp', 'spice/vernier_tdc.sp')}
 vdd vdd 0 {vdd}
