@@ -642,6 +642,13 @@ The rebuilt TDC seldom catches in its own conversions
    flag also came up set from the power-up solve and fell only 293 ps after the clear, after the slow
    ring's release, which stopped the ring for 143 ps and restarted it. Open.
 
+Faults of the whole-TDC bench itself
+   Each trim rerun first took its starting hold from the same dictionary that the window then
+   overwrote with the levels it ended at, so the secant saw no gap and fell back to the plain
+   iteration; the starting levels are now copied before the run. The comparator walk's threshold
+   line, printed with an equals sign, was read by the sign-off as a figure named threshold, so it is
+   now a comment line.
+
 Whole-TDC bench cost
    In the sign-off run of ``.ci/run`` on a clean clone the tdc bench took 2,225 CPU s at tt and 1,834
    at ss_hot (trim of 8 and 9 windows with their reruns, the comparator walk, 28 freezes and 16
