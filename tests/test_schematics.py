@@ -9,6 +9,9 @@ BLOCKS = {
     "dco.py": ["bias", "dco_core", "dco_bank_coarse", "dco_bank_medium", "dco_bank_fine"],
     "clocks.py": ["refbuf", "divider", "postdiv", "clkmux", "outbuf"],
     "tdc.py": ["tdc_frontend", "gro", "tspc_cmp", "lap_counter"],
+    "plane.py": ["tdc_catch"],
+    "gro.py": ["gro_slow", "gro_fast"],
+    "tdc_control.py": ["tdc_control", "phase_latch", "lap_counter12", "lap_counter5"],
 }
 FILES = [(generator, f"{block}.{suffix}") for generator, blocks in BLOCKS.items()
          for block in blocks for suffix in ("sch", "sym")]

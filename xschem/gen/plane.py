@@ -15,13 +15,13 @@ class CatchBlock(Block):
             self.nmos(chain[k], gate, chain[k + 1], n_width)
 
     # set-dominant hold, y_b = not (set or (y and keep))
-    def aoi21(self, y, keep, set_, y_b, note=None):
-        self.pmos(f"{y_b}_p", set_, "vdd", 1.68, note=note)
-        self.pmos(y_b, y, f"{y_b}_p", 1.68)
-        self.pmos(y_b, keep, f"{y_b}_p", 1.68)
-        self.nmos(y_b, set_, "vss", 0.84)
-        self.nmos(y_b, y, f"{y_b}_n", 0.84)
-        self.nmos(f"{y_b}_n", keep, "vss", 0.84)
+    def aoi21(self, y, keep, set_, y_b, p_width=1.68, n_width=0.84, note=None):
+        self.pmos(f"{y_b}_p", set_, "vdd", p_width, note=note)
+        self.pmos(y_b, y, f"{y_b}_p", p_width)
+        self.pmos(y_b, keep, f"{y_b}_p", p_width)
+        self.nmos(y_b, set_, "vss", n_width)
+        self.nmos(y_b, y, f"{y_b}_n", n_width)
+        self.nmos(f"{y_b}_n", keep, "vss", n_width)
 
 
 def catch():
@@ -55,18 +55,20 @@ def catch():
             node = f"fd{i}_{k}"
             block.inverter(previous, node, note="flag set delay, longer than the latch opening" if first and k == 0 else None)
             previous = node
-        block.aoi21(f"flag{i}", f"fq{(i - 1) % ROWS}_b", previous, f"flag{i}_b",
+        block.aoi21(f"flag{i}", f"fq{(i - 1) % ROWS}_b", previous, f"flag{i}_b", 3.36, 1.26,
                     note="set-dominant flag: set by the row's delayed edge" if first else None)
-        block.inverter(f"flag{i}_b", f"flag{i}", 1.68, 0.84)
+        block.inverter(f"flag{i}_b", f"flag{i}", 2.52, 2.52,
+                       note="sharp fall: the row before decides again soon after" if first else None)
 
     # catch (i, m) = slow first (i-1, m), fast first (i-1, m+1), fast first (i, m+1), row i fresh
     for i in range(ROWS):
         for m in range(3):
             k = 3 * i + m
             before = 3 * ((i - 1) % ROWS)
-            terms = [f"sf{before + m}", f"ff{before + (m + 1) % 3}", f"ff{3 * i + (m + 1) % 3}", f"flag{i}"]
+            terms = [f"ff{3 * i + (m + 1) % 3}", f"flag{i}", f"sf{before + m}", f"ff{before + (m + 1) % 3}"]
             first = k == 0
-            block.nand4(terms, f"set{k}_b", note="catch gate, 1.68 stack for a fast set" if first else None)
+            block.nand4(terms, f"set{k}_b", n_width=2.52,
+                        note="catch gate: the catching row's decision comes last, so it sits at the top of the stack" if first else None)
             block.pmos(f"h{k}", f"set{k}_b", "vdd", 2.52, note="catch latch, wider on the set side only" if first else None)
             block.pmos(f"h{k}", f"h{k}_b", "vdd", 0.84)
             block.nmos(f"h{k}", f"set{k}_b", f"h{k}_n", 0.84)
