@@ -86,11 +86,12 @@ N 2060 200 2060 310 {lab=p}
 C {devices/lab_pin.sym} 2060 370 0 1 {name=l51 lab=p_d}
 C {devices/lab_pin.sym} 2020 340 0 0 {name=l52 lab=f}
 C {devices/lab_pin.sym} 2060 340 0 1 {name=l53 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 510 0 0 {name=M16 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 510 0 0 {name=M16 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2060 370 2060 480 {lab=p_d}
 C {devices/lab_pin.sym} 2060 540 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 2020 510 0 0 {name=l55 lab=b}
 C {devices/lab_pin.sym} 2060 510 0 1 {name=l56 lab=vss}
+T {0.84u: p falling at the rise kicks b less, so the threshold hardly follows the last lap} 2085 450 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 0 0 0 {name=M17 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l58 lab=q_u}
@@ -107,7 +108,7 @@ N 2400 200 2400 310 {lab=q}
 C {devices/lab_pin.sym} 2400 370 0 1 {name=l64 lab=q_d}
 C {devices/lab_pin.sym} 2360 340 0 0 {name=l65 lab=f}
 C {devices/lab_pin.sym} 2400 340 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 510 0 0 {name=M20 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 510 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 370 2400 480 {lab=q_d}
 C {devices/lab_pin.sym} 2400 540 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 2360 510 0 0 {name=l68 lab=a}
