@@ -3,7 +3,7 @@ from sheet import write_all
 
 GENERATOR = "xschem/gen/plane.py"
 ROWS = 3
-FLAG_DELAY = 4
+FLAG_DELAY = 2
 
 
 class CatchBlock(Block):
