@@ -65,6 +65,9 @@ COMPARATOR_MARGINS = (1, 0.1, 0.01)
 COMPARATOR_RESOLUTION = 1e-14
 COMPARATOR_BRACKET = 5e-12
 
+# least time from a catching edge to its catch latch: about 270 ps at ff_cold, under 550 ps at ss_hot
+CATCH_LATENCY = 200e-12
+
 CATCH = [f"h{k}" for k in range(9)]
 PHASES = ["ps0", "ps1", "ps2", "pf0", "pf1", "pf2"]
 COUNTERS = {ring: ([f"l{ring}{i}" for i in range(12)], [f"m{ring}{i}" for i in range(5)],
@@ -547,8 +550,9 @@ def buffered_edges(wave, sources):
 def catch_to_freeze(wave, earlier, sample, catch_index):
     """Slow and fast rising edges from the catch to the frozen state, as the decoder's window counts them.
 
-    The catching edge is row i's last fast edge before its catch latch set, and the slow count runs
-    from column m's last edge before that.
+    The catching edge is row i's last fast edge at least CATCH_LATENCY before its catch latch set
+    (at ss_hot a catch takes about a row's lap, so the row's next edge can come before the latch), and
+    the slow count runs from column m's last edge before that.
     """
     vdd = ngspice.corner()["vdd"]
     time = wave["time"]
@@ -559,7 +563,7 @@ def catch_to_freeze(wave, earlier, sample, catch_index):
         raise BenchError(f"catch latch h{catch_index} never set in this conversion")
     rises = {name: edges(time, wave[name], 0.5 * vdd, "rise") for name in RING_PHASES}
     fast_row = rises[RING_PHASES[3 + row]]
-    catching = fast_row[(fast_row > earlier) & (fast_row < latch[0])]
+    catching = fast_row[(fast_row > earlier) & (fast_row < latch[0] - CATCH_LATENCY)]
     slow_column = rises[RING_PHASES[column]]
     opening = slow_column[(slow_column > earlier) & (slow_column < (catching[-1] if catching.size else 0))]
     if catching.size == 0 or opening.size == 0:

@@ -268,8 +268,60 @@ The arbiter's output latch is too slow
    phase with about 20 fF by gate area, four times the plan's 5 fF. A rerun at ss_hot gave
    thresholds of -1.34 and -0.25 ps after a fast-first and a slow-first lap, a clean held decision
    478 ps after the later edge at 10 ps of margin and 732 ps at 1 ps, and nine failures: nothing was
-   decided below 0.3 ps (below 1 ps on the slow side) nor in either slow-falls-first case. Open:
-   wider cross pull-ups in the core, buffers with a lower threshold and lighter clocked devices.
+   decided below 0.3 ps (below 1 ps on the slow side) nor in either slow-falls-first case.
+
+   The walking deck showed where the time went. The buffers on the core's nodes sat near their own
+   threshold while the core was near 0.8 V, the clocked stage behind them opened only once the fast
+   phase's complement had fallen, and the hold loop (0.84 µm pfets, 1 µm lvt nfets) also carried the
+   output filter, whose pfet drew from the other latch node. At 1 ps of margin at ss_hot the core
+   had decided 160 ps after the later edge while p had not moved, and the hold loop then resolved
+   from a state the clocked stage had barely set.
+
+   The held output now comes straight from the core's nodes. A clocked inverter on each node (p is
+   not b and q is not a while the fast phase is high, 3 µm pull-ups, input devices at the rails) sets
+   a small lvt hold loop, which the fast phase's fall closes and which goes on resolving whatever
+   the clocked stage left, and the outputs are NOR gates of one latch node and the other's inverse
+   (slow first is p low and q high), so that each falls-first node drives its output directly. The
+   clear forces both inverses high. The cross pull-ups of the core are 2 µm, so the losing node is
+   back up in time for the clocked stage. Walking deck, by hand from build/dev with this cell's
+   devices, clean held decision after the later edge at 3, 1, 0.1 and 0.01 ps of margin:
+
+   ========================= ======================== ============================ ===========
+   run                       thresholds (ps)          clean at 3, 1, 0.1 ps (ps)   held per e
+   ========================= ======================== ============================ ===========
+   1.5 µm rail devices, tt   +0.13 and -0.42          255, 270 and 315             22 ps
+   1.5 µm rail devices, ss   -0.07 and -0.59          321, 343 and 424             36 ps
+   0.84 µm rail devices, ss  -0.46 and -0.40          325, 354 and 465             38 ps
+   ========================= ======================== ============================ ===========
+
+   With 1.5 µm rail devices p's fall at the next rise kicked b through the device's overlap, so the
+   threshold moved by 0.5 ps with the last lap's decision, and a slow-falls-first case at 0.1 ps
+   from the slow-first threshold was decided the other way before the slow phase fell. With 0.84 µm
+   the two thresholds are 0.06 ps apart at ss_hot and both slow-falls-first cases hold, with no
+   failure in the walk. The 250 ps budget at 0.1 ps is still missed: at ss_hot the core's nodes are
+   half the supply apart only 186 ps after the later edge at that margin.
+
+Fast decisions raced the freshness flags
+   With the faster held output, a row whose slow phase had long been high showed its new decision
+   about 60 ps after its fast edge, while the next row's flag still took about 100 ps to fall, so
+   an idle catch gate was half pulled down (to 0.67 of vdd at tt in every interval of the plane
+   deck, runs = 30, failures = 30). The flag's inverter is now 2.52/2.52 µm behind an AOI with
+   3.36 µm pull-ups. That alone dropped the flag before the slowest catch at ss_hot (no catch in 10
+   of 10 intervals), so the catch gate now has its catching row's decision at the top of a 2.52 µm
+   stack, with the flag and the row before's decisions below it, already on. The plane deck
+   (benches/plane.py by hand, arbiter with 1.5 µm rail devices) then set the right catch with no runt in 15 of 15
+   intervals at tt, 382 to 386 ps after the catching edge, 10 of 10 at ss_hot (483 to 494 ps) and
+   10 of 10 at ff_cold (304 to 306 ps). At ss_hot within 0.6 ps of the threshold, 7 of 8 intervals
+   passed; at 45.6 ps h2 set 510 ps after its edge and its set input fell only to 0.11 of vdd.
+
+   In those runs the flag was the last input of the catch gate at ss_hot: it rose 75 ps after the
+   catching decision, four inverters, the AOI and its inverter after the row's edge, a delay sized for
+   the old held output, which let go of the last lap slowly. The new one lets go within two stages of
+   the edge, so the flag now rises two inverters after it. With the narrow rail devices of the
+   arbiter, the plane deck then set the right catch with no runt in 14 of 14 intervals at ss_hot,
+   426 to 458 ps after the catching edge (479 to 538 ps within 0.6 ps of the threshold, where the
+   neighbouring catch one edge earlier set), and 12 of 12 at ff_cold, 272 to 286 ps, with 83 to
+   158 ps from decision to catch latch (637 and 593 CPU s).
 
 Arbiter trials that failed
    Input pull-ups of 0.42 µm, meant to slow the grant's move at the fast fall, left the nodes

@@ -18,10 +18,11 @@ MAX_EDGES = 47
 
 # Window base, in fast edges from the catching edge to the freeze, by the number of slow-ring edges
 # in the short trim-mode window at full code: (least count, base), in rising order of count. A
-# faster chip counts more edges and freezes sooner. These entries are placeholders until the tdc
-# bench has measured the catch-to-freeze counts at each corner.
-PLACEHOLDER_WINDOW_TABLE = ((0, 4), (70, 3), (85, 2))
-WINDOW_TABLE = PLACEHOLDER_WINDOW_TABLE
+# faster chip counts more edges and freezes sooner. The tdc bench's conversions froze 4 or 5 fast
+# edges after the catching edge at tt (86 edges at full code) and 5 at ss_hot (67 edges); a catch
+# within a picosecond or two of a threshold comes one edge later. ff_cold is not measured yet and
+# takes the tt entry.
+WINDOW_TABLE = ((0, 4), (77, 3))
 MAX_BASE = 12
 
 FIELDS = {

@@ -2,11 +2,10 @@ module vernier_decode #(
   parameter int         K = 12,
   // window base in fast edges from the catching edge to the freeze; below zero, the table places it
   parameter int         WINDOW_BASE = -1,
-  // Window table by slow-ring edges in the trim-mode window at full code. The entries are
-  // placeholders until the tdc bench has measured the catch-to-freeze counts at each corner;
-  // model/tdc_code.py holds the same ones.
-  parameter int         WINDOW_ENTRIES = 3,
-  parameter logic [11:0] WINDOW_LEAST1 = 12'd70,
+  // Window table by slow-ring edges in the trim-mode window at full code, as in
+  // model/vernier_code.py; the third entry is unused while the table has two.
+  parameter int         WINDOW_ENTRIES = 2,
+  parameter logic [11:0] WINDOW_LEAST1 = 12'd77,
   parameter logic [11:0] WINDOW_LEAST2 = 12'd85,
   parameter int         WINDOW_BASE0 = 4,
   parameter int         WINDOW_BASE1 = 3,

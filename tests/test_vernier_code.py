@@ -3,7 +3,7 @@ import random
 import pytest
 
 from model import vernier_code as tdc_code
-from model.vernier_code import (FIELDS, PLACEHOLDER_WINDOW_TABLE, Decoder, GarbledReading, catch_position,
+from model.vernier_code import (FIELDS, WINDOW_TABLE, Decoder, GarbledReading, catch_position,
                             clear_phase, decode_sequence, last_phase, ring_edges, window_base)
 from model.vernier_events import FAST_SPACING, SLOW_SPACING, STEP, Plane, Ring, routed, true_catch
 
@@ -18,7 +18,7 @@ def ideal_readings(intervals, k=K, base=None, seed=1, events=None):
     clear with phase 2 of both rings risen last, frozen inside the window of the table's first entry
     (or of BASE)."""
     rng = random.Random(seed)
-    base = PLACEHOLDER_WINDOW_TABLE[0][1] if base is None else base
+    base = WINDOW_TABLE[0][1] if base is None else base
     plane = Plane((2, 37.0), (2, 91.0))
     plane.clear()
     readings = []
@@ -124,12 +124,12 @@ def test_counts_from_any_clear_state(cleared, two_high):
 # window table
 
 def test_window_table():
-    assert window_base(0) == PLACEHOLDER_WINDOW_TABLE[0][1]
-    for least, base in PLACEHOLDER_WINDOW_TABLE:
+    assert window_base(0) == WINDOW_TABLE[0][1]
+    for least, base in WINDOW_TABLE:
         assert window_base(least) == base
         if least:
             assert window_base(least - 1) != base
-    assert window_base(4095) == PLACEHOLDER_WINDOW_TABLE[-1][1]
+    assert window_base(4095) == WINDOW_TABLE[-1][1]
     assert window_base(30, ((0, 6), (31, 5))) == 6 and window_base(31, ((0, 6), (31, 5))) == 5
     for table in [((0, 4),), ((0, 4), (1, 3), (2, 2), (3, 1)), ((50, 3), (20, 4)), ((0, 13), (9, 2))]:
         with pytest.raises(ValueError):
@@ -151,7 +151,7 @@ def window_reading(row, column, slow_since, fast_since, lap, cleared=2):
 
 def table_cases():
     return [pytest.param(least + 3, base, id=f"entry{index}")
-            for index, (least, base) in enumerate(PLACEHOLDER_WINDOW_TABLE)]
+            for index, (least, base) in enumerate(WINDOW_TABLE)]
 
 
 
@@ -322,7 +322,7 @@ def test_ideal_vernier_both_signs():
     results = decode_sequence(ideal_readings(intervals, events=events))
     check_conversions(intervals, results)
     assert {x.catch for x in events} == {(r, m) for r in range(3) for m in range(3)}
-    base = PLACEHOLDER_WINDOW_TABLE[0][1]
+    base = WINDOW_TABLE[0][1]
     assert {x.since_catch[1] for x in events} == {base, base + 1, base + 2}
     assert {x.since_catch[0] - x.since_catch[1] for x in events} == {0, 1}
 

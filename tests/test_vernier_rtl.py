@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from model.vernier_code import FIELDS, PLACEHOLDER_WINDOW_TABLE, Decoder
+from model.vernier_code import FIELDS, WINDOW_TABLE, Decoder
 from model.vernier_events import FAST_SPACING, Plane
 from test_vernier_code import ideal_readings, sweep
 
@@ -58,7 +58,7 @@ def rtl_parameters(table, base):
     return "#(" + ", ".join(f".{name}({value})" for name, value in values.items()) + ")"
 
 
-def run_rtl(tmp_path, steps, table=PLACEHOLDER_WINDOW_TABLE, base=None):
+def run_rtl(tmp_path, steps, table=WINDOW_TABLE, base=None):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog is needed to check rtl/vernier_decode.sv")
     lines = [" ".join(str(int(step[name])) for name in ORDER) for step in steps]
@@ -73,7 +73,7 @@ def run_rtl(tmp_path, steps, table=PLACEHOLDER_WINDOW_TABLE, base=None):
     return [(int(e), v == "1") for e, v in values]
 
 
-def python_twin(steps, table=PLACEHOLDER_WINDOW_TABLE, base=None):
+def python_twin(steps, table=WINDOW_TABLE, base=None):
     decoder = Decoder(table=table, base=base)
     return [decoder.read({name: step[name] for name in FIELDS}, restart=bool(step["restart"]),
                          enable=bool(step["enable"]), trim_edges=step["trim_edges"]) for step in steps]
@@ -124,7 +124,7 @@ def event_steps(seed):
             steps.append(step(plane.reading(), restart=1, enable=0))
         interval = rng.uniform(-1200.0, 1200.0)
         trim_edges = rng.choice([10, 75, 90])
-        base = [entry for least, entry in PLACEHOLDER_WINDOW_TABLE if trim_edges >= least][-1]
+        base = [entry for least, entry in WINDOW_TABLE if trim_edges >= least][-1]
         steps.append(step(plane.convert(interval, (base + rng.uniform(0.02, 2.98)) * FAST_SPACING).reading,
                           trim_edges=trim_edges))
     return steps
@@ -168,7 +168,7 @@ def test_rtl_matches_python_on_any_reading(tmp_path, seed):
 
 @pytest.mark.parametrize("table, base", [
     (((0, 6), (40, 2)), None),
-    (PLACEHOLDER_WINDOW_TABLE, 5),
+    (WINDOW_TABLE, 5),
     (((0, 0), (1, 12), (2, 7)), None),
 ])
 def test_rtl_follows_its_window_parameters(tmp_path, table, base):
