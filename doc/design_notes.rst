@@ -320,8 +320,8 @@ Fast decisions raced the freshness flags
    the edge, so the flag now rises two inverters after it. With the narrow rail devices of the
    arbiter, the plane deck then set the right catch with no runt in 14 of 14 intervals at ss_hot,
    426 to 458 ps after the catching edge (479 to 538 ps within 0.6 ps of the threshold, where the
-   neighbouring catch one edge earlier set), and 12 of 12 at ff_cold, 272 to 286 ps, with 83 to
-   158 ps from decision to catch latch (637 and 593 CPU s).
+   neighbouring catch one edge earlier set), 12 of 12 at tt, 341 to 422 ps, and 12 of 12 at
+   ff_cold, 272 to 286 ps, with 83 to 158 ps from decision to catch latch (637, 470 and 593 CPU s).
 
 Arbiter trials that failed
    Input pull-ups of 0.42 µm, meant to slow the grant's move at the fast fall, left the nodes

@@ -275,9 +275,10 @@ so most rows below name a block bench and the pending row that stands for the re
      - The plane's static master-slave comparator does not regenerate (about 66 ps a factor e), so a
        catch at its threshold hung 400 ps and was missed.
      - serious
-     - tdc_arbiter: a symmetric NAND2 arbiter driven by the phases, with a dual-rail held output.
+     - tdc_arbiter: a symmetric NAND2 arbiter driven by the phases, with a dual-rail held output
+       taken from the core's nodes by clocked inverters into a small lvt hold loop.
      - benches/arbiter.py (walking edge at three corners, thresholds over ten mismatch samples at
-       tt). Its budget is missed (``tspc_comparator``, ``tdc_rebuild``).
+       tt). Its 250 ps at 0.1 ps of margin is missed (``tspc_comparator``, ``tdc_rebuild``).
    * - R28
      - Phase edges of 100 to 160 ps made a slow phase that rose 44 to 69 ps early read low.
      - serious
@@ -298,7 +299,7 @@ so most rows below name a block bench and the pending row that stands for the re
        from a catch latch to the frozen rings at tt, 199 ps at ss_hot), and a window placed from a
        table.
      - benches/tdc_control.py (freeze timing at three corners); the tdc bench's conversions print
-       the catch-to-freeze counts, but too few conversions catch to fill the table
+       the catch-to-freeze counts, which fill the table at tt and ss_hot; ff_cold is not measured
        (``tdc_rebuild``).
    * - R31
      - A lap count and frozen phases taken at different moments disagree by a lap.
@@ -325,8 +326,8 @@ so most rows below name a block bench and the pending row that stands for the re
      - A decision can change when a phase falls.
      - minor
      - A latch transparent while the fast phase is high, and slow phases high longer than fast ones.
-     - benches/arbiter.py (both phases falling in either order, fails at ss_hot); benches/gro.py
-       (slow high 93 to 106 ps longer).
+     - benches/arbiter.py (both phases falling in either order, both held at ss_hot by hand);
+       benches/gro.py (slow high 93 to 106 ps longer).
    * - R35
      - The positive range is shorter than planned.
      - minor
@@ -341,8 +342,9 @@ so most rows below name a block bench and the pending row that stands for the re
      - One fixed decode window cannot hold at every corner.
      - serious
      - A window base from a table indexed by the full-code slow edge count.
-     - tests/test_vernier_code.py (every count in each window and one outside). The table holds
-       placeholders until the catch-to-freeze counts are measured (``tdc_rebuild``).
+     - tests/test_vernier_code.py (every count in each window and one outside). The table's two
+       entries come from the tdc bench's counts at tt and ss_hot; ff_cold is not measured
+       (``tdc_rebuild``).
    * - R38
      - Rows read false leading ones after the release.
      - serious
@@ -377,4 +379,5 @@ so most rows below name a block bench and the pending row that stands for the re
      - A row still holding last lap's decision catches one row late.
      - serious
      - A freshness flag for each row qualifies its catches; catch latches set by full pulses.
-     - benches/plane.py (19 of 19 at ff_cold, 18 of 19 at tt, 0 of 8 at ss_hot; ``tdc_rebuild``).
+     - benches/plane.py by hand with the present cells: 14 of 14 intervals at ss_hot, 12 of 12 at
+       tt and 12 of 12 at ff_cold, the thresholds' neighbourhood included (``tdc_rebuild``).
