@@ -517,7 +517,14 @@ def decode(cleared, readings, base=None, trim_edges=0):
     """(e, valid) for each reading after CLEARED, the reading taken with the counters just cleared."""
     reader = decoder(base)
     reader.read(cleared, restart=True)
-    return [reader.read(reading, trim_edges=trim_edges) for reading in readings]
+    decoded = []
+    for reading in readings:
+        if reading is None:
+            reader.previous = None
+            decoded.append((0, False))
+        else:
+            decoded.append(reader.read(reading, trim_edges=trim_edges))
+    return decoded
 
 
 def conversion_deck(name, codes, starts, intervals, stop, vectors, divider_edge=None):
@@ -598,14 +605,20 @@ def conversions(wave, ref_times, fb_times, base=None, trim_edges=0):
     readings, results = [], []
     for (ref, fb) in buffered_edges(wave, list(zip(ref_times, fb_times))):
         earlier, sample = min(ref, fb), ref + SAMPLE_DELAY
-        reading = read_outputs(wave, sample)
         ended = done[(done > earlier) & (done < sample)]
-        counts = None
-        if reading["catch"] and reading["catch"] & (reading["catch"] - 1) == 0:
-            counts = catch_to_freeze(wave, earlier, sample, reading["catch"].bit_length() - 1)
+        result = {"interval": fb - ref, "counts": None, "garbled": None,
+                  "done_after": float(ended[0] - earlier) if ended.size else np.nan}
+        # an output between the rails at the sample is a reading the logic would take at random, so
+        # the conversion counts as failed and the next one, whose reading it would spoil, with it
+        try:
+            reading = read_outputs(wave, sample)
+        except BenchError as error:
+            result["garbled"] = str(error)
+            reading = None
+        if reading and reading["catch"] and reading["catch"] & (reading["catch"] - 1) == 0:
+            result["counts"] = catch_to_freeze(wave, earlier, sample, reading["catch"].bit_length() - 1)
         readings.append(reading)
-        results.append({"interval": fb - ref, "counts": counts,
-                        "done_after": float(ended[0] - earlier) if ended.size else np.nan})
+        results.append(result)
     for result, decoded in zip(results, decode(cleared, readings, base, trim_edges)):
         result["e"], result["valid"] = decoded
     return results
@@ -774,7 +787,11 @@ def main():
                 "conversions": len(results) - 1,
                 "valid_conversions": sum(1 for r in results[1:] if r["valid"]),
                 "unfinished_conversions": sum(1 for r in results if np.isnan(r["done_after"])),
+                "garbled_conversions": sum(1 for r in results if r["garbled"]),
             })
+            for n, r in enumerate(results):
+                if r["garbled"]:
+                    print(f"# conversion {n} at {r['interval'] * 1e12:.1f} ps: {r['garbled']}", file=log)
             if any(np.isfinite(r["done_after"]) for r in results):
                 figures["done_after_ns"] = float(np.nanmax([r["done_after"] for r in results])) * 1e9
             counts = [r["counts"] for r in results if r["counts"] is not None]

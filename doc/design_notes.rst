@@ -298,8 +298,48 @@ The arbiter's output latch is too slow
    threshold moved by 0.5 ps with the last lap's decision, and a slow-falls-first case at 0.1 ps
    from the slow-first threshold was decided the other way before the slow phase fell. With 0.84 µm
    the two thresholds are 0.06 ps apart at ss_hot and both slow-falls-first cases hold, with no
-   failure in the walk. The 250 ps budget at 0.1 ps is still missed: at ss_hot the core's nodes are
-   half the supply apart only 186 ps after the later edge at that margin.
+   failure in the walk. These trial decks left out the devices' junction areas. On the schematic
+   netlist the tdc bench's walk gives clean held decisions 349, 415 and 485 ps after the later edge
+   at 1, 0.1 and 0.01 ps of margin at tt (thresholds +0.24 and -0.73 ps, 1.5 µm rail devices) and
+   479, 550 and 632 ps at ss_hot (thresholds -0.62 and -0.53 ps, 0.84 µm), with one slow-falls-first
+   case at ss_hot decided the other way (signoff sim of the tdc bench). The 250 ps budget at 0.1 ps
+   is missed.
+
+The rebuilt TDC's conversions at tt and ss_hot
+   With the new held output the tdc bench's conversion sweep decoded 15 of 15 conversions at tt
+   (signoff sim at tt, arbiter with 1.5 µm rail devices and the flags of four inverters), for a step
+   of 14.93 ps, but one conversion read three steps high: its coincidence was 1.8 ps from a
+   threshold, its catch latched about 510 ps after its edge instead of 400, and the rings froze
+   five fast edges after the catching edge, outside the window that the placeholder table gave
+   (two to four). The bench also took the row's next edge for the catching one whenever a catch
+   took longer than a row's lap, and so printed counts three edges short. It now takes the row's
+   last edge at least 200 ps before the latch, and the window table holds the measured counts (four
+   or five at tt, with 86 slow edges at full code, and five at ss_hot, with 67). Decoded with it,
+   the same tt run reads within 1.62 steps of its fit out to 1.2 ns.
+
+   At ss_hot a catch takes about 500 ps, a row's lap, and from the catch to done takes about
+   0.87 ns (freeze, phase latches and the done delay), so 6 or 7 of 15 conversions decoded (two
+   signoff sim runs at ss_hot). Those within a picosecond or two of a threshold caught a slow window
+   late, and those with the reference leading by 0.35 ns or more ended after the logic's sample.
+   Each such conversion also voids the next, whose reading is a difference from it. In the second
+   run a counter bit sat at 0.69 of vdd at the sample of a conversion that had ended just before it,
+   which stopped the bench; such a conversion now counts as failed, with the next, and is named in
+   the bench's log.
+
+   The walking-deck figures of the entry on the arbiter's output latch and the plane-deck figures
+   of the entry on the freshness flags come from trial decks of the cell's devices without their
+   junction areas. The plane deck on the schematic netlists at ss_hot
+   set the right catch in 9 of 14 intervals (489 to 531 ps after the catching edge, none within
+   0.6 ps below the threshold at 45 ps, and a set input left at 0.16 and 0.23 of vdd within 0.6 ps
+   of the one at 60 ps), and in 12 of 12 at ff_cold, 307 to 466 ps (by hand, 546 and 523 CPU s).
+
+The loop's port to the rebuilt TDC overran its bench
+   The port of the loop's logic and benches to the rebuilt TDC was run again at tt (signoff sim of
+   the loop bench on a branch with the port and the present cells). Its trim took seven windows and
+   its check at 120 ps read 1.61 steps over the interval with four fast edges from every catch to
+   the freeze, but the settling run with the whole transistor TDC had not ended when the bench's 60
+   minutes ran out. With loop and cycles on the rebuilt TDC at three corners CI would not end within
+   its 120 minutes, so the loop stays on the first cut's TDC.
 
 Fast decisions raced the freshness flags
    With the faster held output, a row whose slow phase had long been high showed its new decision

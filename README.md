@@ -34,10 +34,12 @@ reference about 21 steps ahead (a target reading of 16 steps), where that TDC co
 The TDC is being rebuilt on regenerative arbiters, trimmed rings with tapered buffers and a read-out
 with a counter on every phase (spice/vernier_tdc.sp, model/vernier_code.py, rtl/vernier_decode.sv).
 The sign-off's tdc bench runs it: the trim of both rings, the comparator's walking-edge run, the DNL
-from the plane's thresholds, a freeze sweep and a conversion sweep. Its conversions seldom catch,
-because the arbiter's held decision (645 ps at 0.1 ps of margin at tt) is slower than the catch's
-timing allows, so the bench gives no step or range yet, and the loop stays on the first cut's TDC.
-A port of the loop's logic and benches to the rebuilt TDC was made and reverted until it converts.
+from the plane's thresholds, a freeze sweep and a conversion sweep. The arbiter's held output now
+comes from the core's nodes through a clocked stage into a small hold loop, and at tt every
+conversion of the sweep decodes, for a step of 14.9 ps. At ss_hot a catch takes about a row's lap,
+and conversions near a threshold or far out with the reference leading end after the logic's sample.
+The loop still runs on the first cut's TDC: a port of its logic and benches to the rebuilt TDC
+stands in the history, and its settling run at tt is recorded in doc/design_notes.rst.
 The corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built.
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
@@ -57,17 +59,17 @@ Every row of the specification that is not met, and every part not built, is lis
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
 | Settling run, lock cycles at the end of 0.9 µs | 48 (32 needed): the TDC read 5.4 steps under the interval in the run and 4.2 in the bench's check; 3 of 89 conversions did not decode; phase 21.2 to 21.8 steps over the lock cycles; 2,451 CPU s | loop bench in the sign-off run of `.ci/run` on a clean clone, tt | schematic TDC and reference buffer, behavioural DCO and divider |
 | Ten transistor cycles, right cycles | 10 of 10, each judged against the fine lines' rest level after one warm-up conversion; 2,227 CPU s | cycles bench in the sign-off run of `.ci/run` on a clean clone, tt | schematic |
-| Rebuilt TDC trim | band 2, code 0 and band 2, code 66 at tt (89.85 and 82.35 ps, ratio 0.009 % over 12/11); band 1, code 38 and band 3, code 163 at ss_hot (89.99 and 82.47 ps, 0.020 %); full code 58.17 and 64.53 ps at tt, 73.97 and 76.15 ps at ss_hot | tdc bench, `signoff sim` at tt and ss_hot | schematic |
-| Rebuilt TDC phases under their loads | 10-90 % edges 55.8 and 60.2 ps at tt, 65.2 and 67.8 ps at ss_hot; slow phases high at least 248 ps (tt) and 300 ps (ss_hot), fast ones at most 151 and 192 ps | tdc bench, as above | schematic |
-| Rebuilt TDC comparator walk | thresholds -0.64 and -0.49 ps at tt, -1.34 and -0.25 ps at ss_hot (after a fast-first and a slow-first lap); clean held decision 645 ps at 0.1 ps and 741 to 750 ps at 0.01 ps at tt, 732 ps at 1 ps and none below at ss_hot; held output 78 to 80 ps a factor e and core 18.5 to 20.5 ps at tt | tdc bench, as above | schematic |
-| Rebuilt TDC plane step and DNL from its thresholds | 14.97 ps and 0.165 LSB at tt, 15.01 ps and 0.29 LSB at ss_hot | tdc bench, as above | schematic |
-| Rebuilt TDC freeze sweep, 28 freezes a ring | no misread at ss_hot; at tt none on the slow ring and 9 on the fast ring | tdc bench, as above | schematic |
-| Rebuilt TDC conversions | 2 of 15 decoded at tt (2 to 4 fast edges from catch to freeze, the catch latch 402 ps after its edge), none at ss_hot | tdc bench, as above | schematic |
+| Rebuilt TDC trim | band 2, code 0 and band 2, code 66 at tt (89.86 and 82.36 ps, ratio 0.006 % over 12/11); band 1, code 39 and band 3, code 178 at ss_hot (89.43 and 81.98 ps, -0.004 %); full code 58.10 and 64.52 ps at tt, 73.99 and 76.11 ps at ss_hot | tdc bench, `signoff sim` at tt and ss_hot | schematic |
+| Rebuilt TDC phases under their loads | 10-90 % edges 53.0 and 57.5 ps at tt, 62.9 and 64.9 ps at ss_hot; slow phases high at least 248 ps (tt) and 299 ps (ss_hot), fast ones at most 152 and 193 ps | tdc bench, as above | schematic |
+| Rebuilt TDC comparator walk | thresholds +0.24 and -0.73 ps at tt, -0.62 and -0.53 ps at ss_hot (after a fast-first and a slow-first lap); clean held decision 349, 415 and 485 ps at 1, 0.1 and 0.01 ps of margin at tt, 479, 550 and 632 ps at ss_hot; held output 29 to 31 ps a factor e at tt, 33 to 37 at ss_hot; one slow-falls-first case wrong at each corner (the tt run had 1.5 µm rail devices) | tdc bench, as above | schematic |
+| Rebuilt TDC plane step and DNL from its thresholds | 14.97 ps and 0.150 LSB at tt, 14.93 ps and 0.279 LSB at ss_hot | tdc bench, as above | schematic |
+| Rebuilt TDC freeze sweep, 28 freezes a ring | no misread at ss_hot; at tt none on the slow ring and 2 on the fast ring | tdc bench, as above | schematic |
+| Rebuilt TDC conversions | 15 of 15 decoded at tt, step 14.93 ps, offset 0.32 steps, range 0.30 ns (one slow catch read three steps off with the old window table; decoded with the present one, 1.196 ns and worst error 1.62 steps); 6 of 15 at ss_hot, where a catch takes about 500 ps, conversions within a picosecond or two of a threshold catch a window late and those with the reference 0.35 ns or more ahead end after the sample | tdc bench, as above | schematic |
 | Rebuilt front end, catch latch to frozen rings | 199 ps at ss_hot, 152 ps at tt, 112 ps at ff_cold; caught cleared 136, 116 and 98 ps before the slow ring's release | freeze-path deck of tdc_control and tdc_catch, by hand | schematic |
-| Rebuilt plane, right catch over one step | 29 of 30 intervals at tt, 15 of 15 at ff_cold and none of 15 at ss_hot (1 ps apart) | benches/plane.py, `signoff sim` at tt and by hand | schematic |
+| Rebuilt plane, right catch over one step | 9 of 14 intervals at ss_hot (none within 0.6 ps below the threshold at 45 ps), 12 of 12 at ff_cold | benches/plane.py by hand | schematic |
 | Rebuilt rings, trim and restart | trimmed within 0.02 % of the ratio at three corners; fast DAC's mean step 0.040 to 0.048 % of the ratio in every band (the tdc bench's last bracket read 0.025 % at tt and 0.069 % at ss_hot, within its 0.1 % repeatability); laps after an 8 ns freeze within 0.42 % at the trimmed codes at the bench's freeze point, up to 9.66 % at full code | benches/gro.py, `signoff sim` at three corners | schematic |
-The figures in this table come from the runs named beside them. The latest `.ci/run` on a clean clone
-took 82 minutes on 8 cores, the tdc bench over its budget. `signoff run` writes the full table of rows and corners to
+The figures in this table come from the runs named beside them. The last `.ci/run` on a clean clone
+before the rebuilt arbiter took 82 minutes on 8 cores, the tdc bench over its budget. `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
 
 ## Tools
