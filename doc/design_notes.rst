@@ -751,6 +751,78 @@ Whole-TDC bench cost
    its loop and cycles benches starting only once the tdc bench's runs had freed their cores. The bench
    is over its line in the plan at every corner.
 
+The ff_cold trim window spent its time in the power-up solve and at the arbiters' decisions
+   A trim-mode window of the whole TDC at full code took 163 CPU s at ff_cold, against 35 s at tt and
+   27 s at ss_hot. About three fifths of it went to the power-up solve. Plain Newton fails at tt and
+   ff_cold, and at ff_cold ngspice's two gmin steppings then failed after some 3,300 iterations before
+   source stepping found the solution, 4,008 iterations in all against 353 at tt and 86 at ss_hot. The
+   failures come from the plane and tdc_control. The plane alone fails both steppings at ff_cold, and
+   without it the deck needs only true gmin stepping. The solution leaves bistable nodes at their
+   metastable levels: the sign latch at 0.85 V, the arbiters' output latches at 0.74 V, an arbiter core
+   with both phases high at 0.70 V and the phase latches at 0.70 V. With .ic values on these and on the
+   catch latches plain Newton converges at tt, but ff_cold still needs true gmin stepping and some
+   1,800 iterations. The rings add little. Alone, a ring needs dynamic gmin stepping at ff_cold, some
+   400 iterations, and converges under plain Newton without its phase buffers. The rest was the
+   transient, 4,778 Newton iterations for 470 time points with 72 rejected, against 1,628, 329 and 4
+   at tt. Every step cut at ff_cold fell on arbiters deciding, and at tt none falls between the
+   sources' breakpoints. Nine free-running arbiters without the catch give 5,390 iterations and 81
+   rejected points at ff_cold, and 1,628 and 1 at tt. The rings, the bias and tdc_control alone take
+   6.0 iterations a point at ff_cold and 4.0 at tt, against 10.2 and 4.9 for the whole TDC.
+
+   A trial of the trim windows with the spice3 gmin stepping (gminsteps=10), which gives up at ff_cold
+   after about 200 iterations and succeeds at tt, gave the figures below for one window by hand, the
+   two columns of a corner run side by side on a loaded machine. The bench does not take the option
+   yet:
+
+   ======== ========================= ============================ ============================
+   corner   codes (bands and codes)   power-up iterations          CPU s
+   ======== ========================= ============================ ============================
+   tt       3, 63, 3, 255             353, now 304                 34.9, now 36.9
+   tt       1, 32, 1, 128             361, now 304                 36.8, now 36.7
+   ss_hot   3, 63, 3, 255             86, unchanged                27.2, now 32.2
+   ss_hot   1, 32, 1, 128             86, unchanged                33.9, now 33.9
+   ff_cold  3, 63, 3, 255             4,008, now 929               163.0, now 102.9
+   ff_cold  1, 32, 1, 128             2,910, now 1,180             143.1, now 81.8
+   ======== ========================= ============================ ============================
+
+   The edges did not move at ss_hot or at ff_cold at full code, and moved by at most 0.003 ps at tt.
+   At codes (1, 32, 1, 128) at ff_cold the solve now ends in another state of the plane's latches and
+   the edges moved by up to 2.2 ps. With a 2 ps step the two states give edges within 0.02 ps on the
+   slow ring and 0.17 ps on the fast ring, so that move is the 20 ps step's own error (below). Open in
+   the plane and tdc_control: their latches have no defined power-up state, and at ff_cold the
+   arbiters' decisions still cost a window about three times the transient iterations of tt.
+
+The whole-TDC decks' 20 ps step is too coarse for the trim
+   The whole-TDC decks run with a 20 ps maximum step and ngspice's default charge tolerance of 10 fC,
+   about the whole charge swing of a TDC node, so the steps stay at 20 ps except where arbiters decide,
+   and a ring's edge spans two or three steps. Against a 1 ps step, which lies within 0.11 ps of a
+   0.5 ps step in a deck of the rings and tdc_control, a window at full code reads:
+
+   ====== ===================== ========================== ===========================
+   step   ratio error, tt       edge error at the window's  transient iterations,
+          and ff_cold           end, tt and ff_cold         tt and ff_cold
+   ====== ===================== ========================== ===========================
+   20 ps  +0.29 and +0.59 %     33 and 48 ps               1,628 and 4,778
+   10 ps  +0.049 and +0.10 %    8.4 and 13 ps              2,570 and 2,968
+   5 ps   +0.014 and +0.029 %   2.1 and 3.4 ps             4,382 and 4,571
+   2 ps   +0.0015 and +0.0014 % 0.26 and 0.51 ps           9,233 and 10,005
+   1 ps   reference             reference                  17,233 and 17,430
+   ====== ===================== ========================== ===========================
+
+   The stage delays come out 0.9 to 1.1 % long at 20 ps, the trim holds the ratio to 0.05 % and the
+   plane's DNL is taken from these edges. The error also depends on where steps are cut, so two
+   power-up states of the plane moved one ff_cold window's ratio by 0.06 %. In a ``signoff sim`` of
+   the tdc bench at ff_cold with the spice3 stepping, which ran 26 windows of 10 settings in its 40
+   minutes and timed out in the bracket, fast codes 22, 20, 19 and 18 of band 0 read ratios of
+   1.09848, 1.09846, 1.09903 and 1.09758, not in the order of the codes. Both the step's error and
+   the reruns' repeatability of 0.1 % exceed the fast DAC's step of about 0.045 %. At 2 ps, the ring bench's
+   own step, no time point is rejected at tt or ff_cold and Newton takes about three iterations a
+   point, but a window costs 222 CPU s at tt and 183 s at ff_cold. A charge tolerance of 0.1 to
+   0.001 fC, with trtol at 1 or 3, cost as much as uniform steps for the same error in the deck of the
+   rings and tdc_control, and device bypass moved the edges by up to 89 ps. Open: the trim windows need
+   a step of 2 ps or less, about six times the present window's cost at tt, so the bench's budget or
+   its number of windows must change with it.
+
 Clock path
 ----------
 
