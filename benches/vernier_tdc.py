@@ -65,7 +65,8 @@ COMPARATOR_MARGINS = (1, 0.1, 0.01)
 COMPARATOR_RESOLUTION = 1e-14
 COMPARATOR_BRACKET = 5e-12
 
-# least time from a catching edge to its catch latch: about 270 ps at ff_cold, under 550 ps at ss_hot
+# least time from a catching edge to its catch latch: about 270 ps at ff_cold, and up to about 570 ps at
+# ss_hot, still short of a row's lap plus this
 CATCH_LATENCY = 200e-12
 
 CATCH = [f"h{k}" for k in range(9)]

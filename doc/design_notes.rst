@@ -341,6 +341,19 @@ The loop's port to the rebuilt TDC overran its bench
    minutes ran out. With loop and cycles on the rebuilt TDC at three corners CI would not end within
    its 120 minutes, so the loop stays on the first cut's TDC.
 
+Held-output trials that failed
+   Trial decks of the cell's devices without junction areas, walked at ss_hot. A mutual-exclusion
+   filter on the core's nodes into a clocked latch was undecided from 1 ps of margin down, since
+   the filter draws its current from the losing node, which recovers through a 1 µm pull-up, and
+   the latch had an undecided state of its own to fall into at the fast phase's fall. Skewed
+   inverters on the core's nodes in its place were no better below 0.3 ps. A first form of the
+   present cell, with the clocked devices at the rails and the input devices next to p and q, moved
+   the threshold by 7 to 9 ps with the last lap's decision, because p's and q's swing at the rise
+   went straight into the core through the input devices' overlap; the order is now the other way.
+   With one output gate pair of NAND and NOR behind p and q the clean held decision came about
+   270 ps after the core had split at tt, so the outputs are now NOR gates of one latch node and the
+   other's inverse.
+
 Fast decisions raced the freshness flags
    With the faster held output, a row whose slow phase had long been high showed its new decision
    about 60 ps after its fast edge, while the next row's flag still took about 100 ps to fall, so
