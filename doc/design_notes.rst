@@ -350,9 +350,10 @@ Held-output trials that failed
    present cell, with the clocked devices at the rails and the input devices next to p and q, moved
    the threshold by 7 to 9 ps with the last lap's decision, because p's and q's swing at the rise
    went straight into the core through the input devices' overlap; the order is now the other way.
-   With one output gate pair of NAND and NOR behind p and q the clean held decision came about
-   270 ps after the core had split at tt, so the outputs are now NOR gates of one latch node and the
-   other's inverse.
+   With a NAND and a NOR behind p and q, a hold loop of 1.5 µm lvt nfets and 1.5 µm clocked
+   pull-ups, the clean held decision came about 230 ps after the core's nodes had split at tt; with
+   a lighter hold loop, 3 µm clocked pull-ups and NOR gates of one latch node and the other's inverse
+   it comes about 185 ps after.
 
 Fast decisions raced the freshness flags
    With the faster held output, a row whose slow phase had long been high showed its new decision
