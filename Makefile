@@ -8,6 +8,9 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(VERILOGA))
 
+# a netlist that xschem wrote before it failed is not kept
+.DELETE_ON_ERROR:
+
 .PHONY: all netlists schematics model logic test check lock-typical tdc-blocks clean
 
 all: netlists model logic
@@ -19,13 +22,18 @@ schematics:
 	python3 xschem/gen/clocks.py xschem
 	python3 xschem/gen/tdc.py xschem
 	python3 xschem/gen/plane.py xschem
-	python3 xschem/gen/gro.py xschem
 	python3 xschem/gen/tdc_control.py xschem
 
-# xschem exits 1 with no netlist when HOME has no .xschem folder
+# a sheet's netlist holds the cells placed in it, so it is made again when one of them changes
+placed = $(patsubst %,xschem/%.sch,$(shell sed -n 's/^C {\([a-z0-9_]*\)\.sym}.*/\1/p' $(1) | sort -u))
+$(foreach sheet,$(SCHEMATICS),$(eval $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(sheet)): $(call placed,$(sheet))))
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder. It looks for a placed cell's symbol
+# in its library path and the working folder, not beside the sheet, so the sheets' folder is added.
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(dir $@) $<
 	@test -s $@
 	@! grep -nE '\bnet[0-9]+\b' $@ || (echo "$@: unconnected pin (auto-named net)"; rm -f $@; false)
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import importlib.util
 import os
 import resource
 import sys
@@ -14,14 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import arbiter  # noqa: E402
 import ngspice  # noqa: E402
 from tdc import feedback_driver, pulse_train  # noqa: E402
-
-# the ring generator's sizes set the bands' weights; benches/gro.py takes the module name gro
-GENERATORS = Path(__file__).resolve().parent.parent / "xschem" / "gen"
-sys.path.append(str(GENERATORS))
-_spec = importlib.util.spec_from_file_location("ring_cells", GENERATORS / "gro.py")
-ring_cells = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(ring_cells)
-from model import tdc_linearity, vernier_code  # noqa: E402
+from model import ring_dac, tdc_linearity, vernier_code  # noqa: E402
 from model.measure import MeasureError, edges, rise_times  # noqa: E402
 from model.vernier_code import K, Decoder  # noqa: E402
 
@@ -298,7 +290,7 @@ def window_run(codes, name, window, settle=TRIM_SETTLE):
 def mirror_current(ring, band, code):
     """Starving current of a ring in DAC units: the band legs scale the base and the trim units alike, and
     each set band bit takes its cut off the base."""
-    spec = ring_cells.SLOW if ring == "slow" else ring_cells.FAST
+    spec = ring_dac.SLOW if ring == "slow" else ring_dac.FAST
     legs = spec["starve"] + sum(count for count, bits in spec["bands"] if all(band >> bit & 1 for bit in bits))
     base = spec["base"] - sum(cut for bit, cut in enumerate(spec["cuts"]) if band >> bit & 1)
     return legs / spec["starve"] * (base + spec["unit"] * code)

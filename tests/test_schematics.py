@@ -10,7 +10,6 @@ BLOCKS = {
     "clocks.py": ["refbuf", "divider", "postdiv", "clkmux", "outbuf"],
     "tdc.py": ["tdc_frontend", "gro", "tspc_cmp", "lap_counter"],
     "plane.py": ["tdc_catch"],
-    "gro.py": ["gro_slow", "gro_fast"],
     "tdc_control.py": ["tdc_control", "phase_latch", "lap_counter12", "lap_counter5"],
 }
 FILES = [(generator, f"{block}.{suffix}") for generator, blocks in BLOCKS.items()
