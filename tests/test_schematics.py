@@ -52,7 +52,8 @@ def test_committed_file_is_regenerated(generated, generator, name):
 
 
 # drawn cells, flattened and compared with their device lists
-DRAWN = {"gro_slow": ring_dac.SLOW, "gro_fast": ring_dac.FAST}
+DRAWN = ("tdc_arbiter", "gro_slow", "gro_fast")
+WEIGHTS = {"gro_slow": ring_dac.SLOW, "gro_fast": ring_dac.FAST}
 XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
 VALUES = ("W", "L", "nf", "mult", "m", "as", "ad", "ps", "pd", "nrd", "nrs", "sa", "sb", "sd")
 
@@ -229,9 +230,9 @@ def test_every_transistor_has_junction_areas(drawn, cell):
 
 
 # the bench's DAC weights, counted in the sheets' unit devices
-@pytest.mark.parametrize("cell", DRAWN)
+@pytest.mark.parametrize("cell", WEIGHTS)
 def test_dac_weights_match_the_sheet(drawn, cell):
-    weights = DRAWN[cell]
+    weights = WEIGHTS[cell]
     devices = [(model, dict(values), dict(terminals)) for model, values, terminals in flatten(drawn[cell], cell)]
     nfets = [(values, ends) for model, values, ends in devices if model == "sky130_fd_pr__nfet_01v8"]
     pfets = [(values, ends) for model, values, ends in devices if model == "sky130_fd_pr__pfet_01v8"]

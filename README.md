@@ -105,7 +105,7 @@ end) and the whole-TDC bench at one corner through `signoff sim` with benches/ve
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols, one block a file, with a repeated gate as a cell of its own. The ring cells (gro_slow, gro_fast and the cells placed in them) are drawn in xschem, and the others are written by the generators in xschem/gen/ (`make schematics`), which are edited in their place |
+| xschem/ | leaf schematics and symbols, one block a file, with a repeated gate as a cell of its own. The drawn TDC core's cells (tdc_arbiter, gro_slow, gro_fast and the cells placed in them) are edited in xschem, and the others are written by the generators in xschem/gen/ (`make schematics`), which are edited in their place |
 | spice/ | SPICE levels above the leaves (dco, tdc, top) and the coil's pi model |
 | rtl/ | loop logic, one module a file, and the d_cosim wrapper |
 | model/ | Verilog-A DCO, behavioural TDC, gain computation and measurement code |
