@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import arbiter  # noqa: E402
 import ngspice  # noqa: E402
+import plane_walk  # noqa: E402
 from tdc import feedback_driver, pulse_train  # noqa: E402
 
 # the ring generator's sizes set the bands' weights; benches/gro.py takes the module name gro
@@ -64,6 +65,8 @@ FREEZE_READ = 2.0e-9
 COMPARATOR_MARGINS = (1, 0.1, 0.01)
 COMPARATOR_RESOLUTION = 1e-14
 COMPARATOR_BRACKET = 5e-12
+# the rings' power-up state (initial_state()) makes phase 1 of each ring rise first in a trim-mode window
+FIRST_PHASES = {"slow": 1, "fast": 1}
 
 # least time from a catching edge to its catch latch: about 270 ps at ff_cold, and up to about 570 ps at
 # ss_hot, still short of a row's lap plus this
@@ -715,34 +718,36 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def plane_dnl(window, offsets, lock_steps=8):
-    """Mean step and DNL of the plane from the trim window's edge times and the comparators' offsets,
-    over three slow windows from the lock point."""
+def plane_dnl(window, thresholds, lock_steps=8):
+    """Mean step and DNL of the plane from the trim window's edge times and the nine comparators'
+    thresholds in plane order, over three slow windows from the lock point.
+
+    Each ring's edge list starts at the phase that the window gives, or else at FIRST_PHASES.
+    """
+    first = window.get("first_phases", FIRST_PHASES)
+    offsets = tdc_linearity.plane_offsets(thresholds, first["slow"], first["fast"])
     step = 2 * (window["slow"] - window["fast"])
     low = (lock_steps - 0.5) * step
     return tdc_linearity.linearity(window["slow_edges"], window["fast_edges"], low, low + 3 * K * step, offsets)
 
 
 def comparators(log):
-    """The plane comparator's walking-edge run with its loads, and the nine offsets for the DNL.
+    """The nine comparators of the plane walked in one deck, each with its own devices and inputs: their
+    thresholds in plane order (row fast phase, column slow phase) and the walk's figures.
 
-    At a corner the nine comparators are alike, so one is walked in full and its threshold after a
-    slow-first lap, the state in which a catch finds them, stands for all nine. A mismatch sample walks
-    the threshold of one comparator alone, so the sample's DNL holds the rings' mismatch and one drawn
-    comparator offset, not the spread between the nine.
+    Each threshold is the one after a slow-first lap, the state in which a catch finds the comparators.
+    At a corner one comparator is also walked in full with its loads.
     """
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = ngspice.workdir() / "comparator"
-    if is_sample():
-        runs = lambda skew, before: arbiter.walk(header, netlist, skew, folder, arbiter.SLOW_HIGH, before)  # noqa: E731
-        _, arrival = arbiter.threshold(runs, "sf", COMPARATOR_RESOLUTION, COMPARATOR_BRACKET)
-        figures = {"threshold_after_slow_ps": arrival * 1e12}
-    else:
-        figures, _ = arbiter.characterise(header, netlist, folder, COMPARATOR_MARGINS, COMPARATOR_RESOLUTION,
-                                          COMPARATOR_BRACKET, log)
-        arrival = figures["threshold_after_slow_ps"] * 1e-12
-    # a comparator sees the slow edge first when slow - fast < threshold, so its offset is -threshold
-    return np.full((3, 3), -arrival), figures
+    figures = {}
+    if not is_sample():
+        figures, _ = arbiter.characterise(header, netlist, ngspice.workdir() / "comparator", COMPARATOR_MARGINS,
+                                          COMPARATOR_RESOLUTION, COMPARATOR_BRACKET, log)
+    table, walk = plane_walk.walk(header, [netlist], ngspice.workdir() / "plane_walk", COMPARATOR_RESOLUTION, log=log)
+    figures.update(walk)
+    print("# thresholds after a slow-first lap, ps (rows fast phase, columns slow phase): "
+          + "; ".join(" ".join(f"{value * 1e12:.4f}" for value in row) for row in table), file=log)
+    return table, figures
 
 
 def print_figures(figures, file=sys.stdout, prefix=""):
@@ -771,9 +776,9 @@ def main():
             "slow_high_min_ps": window["slow_high"][0] * 1e12, "fast_high_max_ps": window["fast_high"][1] * 1e12,
             "trim_drift_pct": 100 * max(window["unsettled"].values()),
         })
-        offsets, walk = comparators(log)
+        thresholds, walk = comparators(log)
         figures.update(walk)
-        dnl = plane_dnl(window, offsets)
+        dnl = plane_dnl(window, thresholds)
         figures["plane_step_ps"] = dnl["step"] * 1e12
         figures["dnl_lsb"] = dnl["dnl"]
         if not is_sample():

@@ -28,6 +28,19 @@ def _offsets(offsets):
     return offsets
 
 
+def plane_offsets(thresholds, first_slow=0, first_fast=0):
+    """Offsets in edge order from the nine comparators' thresholds in plane order.
+
+    THRESHOLDS[i][m] is the slow-minus-fast arrival difference below which comparator (fast phase i,
+    slow phase m) sees the slow edge first, so its offset is minus that. Edge n of a ring's edge list
+    belongs to phase (n + first) % 3 of that ring. A missing or non-finite threshold fails.
+    """
+    table = np.asarray(thresholds, dtype=float)
+    if table.shape != (PHASES, PHASES) or not np.all(np.isfinite(table)):
+        raise MeasureError("the plane needs nine finite thresholds, one for each comparator")
+    return -np.roll(table, (-first_fast, -first_slow), axis=(0, 1))
+
+
 def first_catch(interval, slow, fast, offsets, blind=1):
     """(fast edge, slow edge) of the first catch with the fast ring started INTERVAL after the slow one.
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.measure import MeasureError
-from model.tdc_linearity import first_catch, linearity, reading, thresholds
+from model.tdc_linearity import first_catch, linearity, plane_offsets, reading, thresholds
 
 STEP = 15e-12
 K = 12
@@ -100,3 +100,67 @@ def test_garbled_inputs_fail():
         linearity(slow, fast, 100e-12, 640e-12, offsets=np.zeros((2, 3)))
     with pytest.raises(MeasureError):
         linearity(slow, fast, 640e-12, 100e-12)
+
+
+def code_density(slow, fast, low, high, offsets, spacing=0.01e-12):
+    """DNL from readings on a fine grid of intervals, the slow way the thresholds replace."""
+    grid = np.arange(low, high, spacing)
+    values = np.array([reading(t, slow, fast, offsets) for t in grid])
+    changes = np.nonzero(np.diff(values))[0]
+    levels = grid[changes + 1]
+    widths = []
+    for g in range(len(changes) - 1):
+        jump = values[changes[g + 1] + 1] - values[changes[g + 1]]
+        widths += [0.0] * int(jump - 1) + [levels[g + 1] - levels[g]]
+    widths = np.array(widths)
+    return np.abs(widths / widths.mean() - 1).max()
+
+
+# nine unequal thresholds in plane order (row fast phase, column slow phase), in steps
+UNEQUAL = np.array([[0.05, -0.12, 0.21], [-0.03, 0.17, -0.26], [0.09, -0.07, 0.14]])
+
+
+def test_nine_unequal_thresholds_give_the_code_density_dnl():
+    slow, fast = rings()
+    offsets = plane_offsets(UNEQUAL * STEP, first_slow=1, first_fast=1)
+    found = linearity(slow, fast, 200e-12, 470e-12, offsets)["dnl"]
+    assert found > 0.2
+    assert found == pytest.approx(code_density(slow, fast, 200e-12, 470e-12, offsets), abs=0.005)
+
+
+def test_worst_pair_counts_in_either_order():
+    # edge-order comparators (1, 1) and (2, 2) set neighbouring code transitions, so their
+    # difference is the widest or narrowest code; the seven others sit within 0.007 steps of zero
+    slow, fast = rings()
+    table = np.array([[0.001, 0.002, 0.003], [0.004, 0.0, 0.005], [0.006, 0.007, 0.0]])
+    for first, second in ((0.2, -0.15), (-0.15, 0.2)):
+        table[1, 1], table[2, 2] = first, second
+        result = linearity(slow, fast, 100e-12, 640e-12, plane_offsets(table * STEP))
+        assert result["dnl"] == pytest.approx(0.35, abs=0.02)
+
+
+def test_thresholds_follow_the_ring_phases():
+    # with each ring's edge list starting at phase 1, plane comparator (1, 1) acts on edge-order (0, 0)
+    table = np.zeros((3, 3))
+    table[1, 1] = 0.3 * STEP
+    offsets = plane_offsets(table, first_slow=1, first_fast=1)
+    assert offsets[0, 0] == pytest.approx(-0.3 * STEP)
+    assert np.count_nonzero(offsets) == 1
+    slow, fast = rings()
+    moved = linearity(slow, fast, 100e-12, 640e-12, offsets)
+    direct = np.zeros((3, 3))
+    direct[0, 0] = -0.3 * STEP
+    assert moved["dnl"] == pytest.approx(linearity(slow, fast, 100e-12, 640e-12, direct)["dnl"], abs=1e-9)
+    assert np.allclose(moved["levels"], linearity(slow, fast, 100e-12, 640e-12, direct)["levels"])
+
+
+def test_a_missing_threshold_fails():
+    table = UNEQUAL * STEP
+    with pytest.raises(MeasureError):
+        plane_offsets(table.ravel()[:8])
+    gap = table.copy()
+    gap[2, 1] = np.nan
+    with pytest.raises(MeasureError):
+        plane_offsets(gap)
+    with pytest.raises(MeasureError):
+        plane_offsets(table[:2])
