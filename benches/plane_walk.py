@@ -114,7 +114,7 @@ def deck(header, netlists, skews, shifts=None, max_step=MAX_STEP, stop=STOP):
     # the catch's own row phases, on the walked lap's nominal edges
     rows = [driver(f"fq{i}", (FIRST_LAP, LAP), FAST_HIGH) for i in range(3)]
     outputs = " ".join([f"sf{k}" for k in range(COMPARATORS)] + [f"ff{k}" for k in range(COMPARATORS)])
-    saved = " ".join(f"v(s{k}) v(f{k}) v(sf{k}) v(ff{k})" for k in range(COMPARATORS))
+    saved = " ".join(["v(vdd)"] + [f"v(s{k}) v(f{k}) v(sf{k}) v(ff{k})" for k in range(COMPARATORS)])
     return f"""walking edges of the nine comparators of the plane
 .include {header}
 {includes}
@@ -146,7 +146,7 @@ def judge(data, k):
     """Arrival difference at arbiter K's inputs, its held decision and the decision the first lap left."""
     time = data["time"]
     s, f, sf, ff = (data[f"{name}{k}"] for name in ("s", "f", "sf", "ff"))
-    vdd = float(np.median(f[(time > LAP + 0.1e-9) & (time < LAP + 0.2e-9)]))
+    vdd = float(np.median(data["vdd"]))
     t_f = crossing(time, f, vdd / 2, after=LAP - 0.2e-9)
     t_s = crossing(time, s, vdd / 2, after=LAP - 0.2e-9)
     if t_f is None or t_s is None:
@@ -173,7 +173,7 @@ def run(header, netlists, skews, folder, name, shifts=None, max_step=MAX_STEP, s
         if "Timestep too small" not in str(error):
             raise
         log = ngspice.run(deck(header, netlists, skews, shifts, 0.74 * max_step, stop), "walk", directory)
-    names = [f"{kind}{k}" for k in range(COMPARATORS) for kind in ("s", "f", "sf", "ff")]
+    names = ["vdd"] + [f"{kind}{k}" for k in range(COMPARATORS) for kind in ("s", "f", "sf", "ff")]
     data = ngspice.read_wrdata(directory / "walk.txt", names)
     results = [judge(data, k) for k in range(COMPARATORS)]
     for k, result in enumerate(results):
@@ -189,7 +189,7 @@ def thresholds(runs, resolution=RESOLUTION, bracket=BRACKET, wide=WIDE_BRACKET):
 
     RUNS takes nine source skews and returns each arbiter's result. The drivers' mismatch moves an
     arbiter's arrival difference a few ps from its source skew, so a first run at zero skew reads it,
-    and each bracket is then +-BRACKET of arrival difference. No run is spent on a bracket's ends: an
+    and each bracket is then about +-BRACKET of arrival difference. No run is spent on a bracket's ends: an
     end that the search closes on is run once, and one that does not hold its decision moves that
     arbiter's bracket on by BRACKET, out to WIDE. An undecided arbiter ends its search at that skew.
     Returns the thresholds and the search's record.
