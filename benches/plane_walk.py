@@ -24,12 +24,13 @@ CELLS = ("tdc_arbiter", "tdc_catch")
 CLEAR_END = 0.4e-9
 CATCH_CLEAR_END = 0.1e-9
 RELEASE = FIRST_LAP - 150e-12
-# the held decision is read this long after the walked lap's edges
-STOP = 1.6e-9
+# the held decisions are read 1 ns after the walked lap's source edges, as in the single walk
+STOP = 1.9e-9
 MAX_STEP = 10e-12
 BRACKET = 5e-12
 WIDE_BRACKET = 20e-12
 RESOLUTION = 1e-14
+MOST_RUNS = 40
 # the plane's other two arbiter inputs on every phase: this capacitance gives the present single walk's
 # edges (two idle arbiters on each input) within 0.3 ps at tt, at a tenth of their devices' cost
 OTHER_INPUTS = "30f"
@@ -191,8 +192,9 @@ def thresholds(runs, resolution=RESOLUTION, bracket=BRACKET, wide=WIDE_BRACKET):
     arbiter's arrival difference a few ps from its source skew, so a first run at zero skew reads it,
     and each bracket is then about +-BRACKET of arrival difference. No run is spent on a bracket's ends: an
     end that the search closes on is run once, and one that does not hold its decision moves that
-    arbiter's bracket on by BRACKET, out to WIDE. An undecided arbiter ends its search at that skew.
-    Returns the thresholds and the search's record.
+    arbiter's bracket on by BRACKET, out to WIDE. An arbiter still undecided at the stop has its
+    bracket narrowed to RESOLUTION about that skew, and its ends are run; one undecided as well closes
+    the search there. Returns the thresholds and the search's record.
     """
     low, high = [0.0] * COMPARATORS, [0.0] * COMPARATORS
     below, above = [None] * COMPARATORS, [None] * COMPARATORS
@@ -200,7 +202,7 @@ def thresholds(runs, resolution=RESOLUTION, bracket=BRACKET, wide=WIDE_BRACKET):
     widened = [0] * COMPARATORS
 
     def done(k):
-        return undecided[k] is not None or (below[k] and above[k] and high[k] - low[k] <= resolution)
+        return below[k] and above[k] and high[k] - low[k] <= resolution
 
     def take(k, skew, result):
         if result["decision"] == "sf":
@@ -209,6 +211,8 @@ def thresholds(runs, resolution=RESOLUTION, bracket=BRACKET, wide=WIDE_BRACKET):
             high[k], above[k] = skew, result
         else:
             undecided[k] = result
+            low[k], high[k] = skew - 0.4 * resolution, skew + 0.4 * resolution
+            below[k] = above[k] = None
 
     first = runs([0.0] * COMPARATORS)
     lead = [result["arrival"] for result in first]
@@ -219,6 +223,8 @@ def thresholds(runs, resolution=RESOLUTION, bracket=BRACKET, wide=WIDE_BRACKET):
     count = 1
 
     while not all(done(k) for k in range(COMPARATORS)):
+        if count >= MOST_RUNS:
+            raise WalkError(f"the search did not close within {MOST_RUNS} runs")
         skews = []
         for k in range(COMPARATORS):
             if done(k) or high[k] - low[k] > resolution:
@@ -231,21 +237,27 @@ def thresholds(runs, resolution=RESOLUTION, bracket=BRACKET, wide=WIDE_BRACKET):
         for k, (skew, result) in enumerate(zip(skews, results)):
             if done(k):
                 continue
-            closing = high[k] - low[k] <= resolution
-            take(k, skew, result)
-            if closing and undecided[k] is None and (below[k] is None or above[k] is None):
+            if high[k] - low[k] > resolution:
+                take(k, skew, result)
+                continue
+            lower = below[k] is None
+            if result["decision"] in ("none", "sf" if lower else "ff"):
+                # an end undecided as well leaves the threshold within the narrowed bracket
+                if result["decision"] == "none":
+                    undecided[k] = result
+                if lower:
+                    low[k], below[k] = skew, result
+                else:
+                    high[k], above[k] = skew, result
+            else:
                 # the end decided the other way, so the threshold lies beyond it
-                low[k], high[k] = (skew - bracket, skew) if below[k] is None else (skew, skew + bracket)
+                take(k, skew, result)
+                low[k], high[k] = (skew - bracket, skew) if lower else (skew, skew + bracket)
                 if max(abs(low[k] + lead[k]), abs(high[k] + lead[k])) > wide + resolution:
                     raise WalkError(f"comparator {k}: no threshold within {wide * 1e12:.0f} ps of arrival "
                                     f"difference")
                 widened[k] += 1
-    found = []
-    for k in range(COMPARATORS):
-        if undecided[k] is not None:
-            found.append(undecided[k]["arrival"])
-        else:
-            found.append(0.5 * (below[k]["arrival"] + above[k]["arrival"]))
+    found = [0.5 * (below[k]["arrival"] + above[k]["arrival"]) for k in range(COMPARATORS)]
     return found, {"below": below, "above": above, "undecided": undecided, "runs": count, "lead": lead,
                    "widened": widened}
 

@@ -14,7 +14,7 @@ THRESHOLDS = np.array([-0.86, -1.38, 6.20, 0.01, -0.52, -0.91, -1.12, -0.33, -2.
 LEADS = np.array([0.25, 1.35, -0.30, -3.49, 4.72, 1.23, -4.00, 0.28, 2.41])
 
 
-def model_plane(thresholds, leads, undecided=()):
+def model_plane(thresholds, leads, undecided=(), reach=0.02e-12):
     """Arbiters that see the slow edge first when their arrival difference is below the threshold."""
     calls = []
 
@@ -24,7 +24,7 @@ def model_plane(thresholds, leads, undecided=()):
         for k, skew in enumerate(skews):
             arrival = skew + leads[k] * 1e-12
             margin = arrival - thresholds[k] * 1e-12
-            decision = "none" if k in undecided and abs(margin) < 0.05e-12 else "sf" if margin < 0 else "ff"
+            decision = "none" if k in undecided and abs(margin) < reach else "sf" if margin < 0 else "ff"
             results.append({"arrival": arrival, "decision": decision, "first_lap": "sf"})
         return results
 
@@ -59,11 +59,19 @@ def test_each_bracket_end_is_proved_by_a_run():
         assert record["below"][k]["decision"] == "sf" and record["above"][k]["decision"] == "ff"
 
 
-def test_undecided_comparator_ends_at_its_skew():
-    runs, _ = model_plane(THRESHOLDS, LEADS, undecided=(3,))
+def test_undecided_comparator_is_closed_by_both_decisions():
+    runs, _ = model_plane(THRESHOLDS, LEADS, undecided=(3,), reach=0.002e-12)
     found, record = plane_walk.thresholds(runs)
     assert record["undecided"][3] is not None
-    assert found[3] * 1e12 == pytest.approx(THRESHOLDS[3], abs=0.05)
+    assert record["below"][3]["decision"] == "sf" and record["above"][3]["decision"] == "ff"
+    assert found[3] * 1e12 == pytest.approx(THRESHOLDS[3], abs=plane_walk.RESOLUTION * 1e12)
+
+
+def test_a_wide_undecided_band_ends_inside_it():
+    runs, _ = model_plane(THRESHOLDS, LEADS, undecided=(3,), reach=0.3e-12)
+    found, record = plane_walk.thresholds(runs)
+    assert found[3] * 1e12 == pytest.approx(THRESHOLDS[3], abs=0.3)
+    assert record["runs"] < plane_walk.MOST_RUNS
 
 
 def test_no_threshold_within_reach_fails():
