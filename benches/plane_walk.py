@@ -7,7 +7,9 @@ and the schematic netlists from build/xschem.
 
 import argparse
 import os
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +33,7 @@ BRACKET = 5e-12
 WIDE_BRACKET = 20e-12
 RESOLUTION = 1e-14
 MOST_RUNS = 40
+TIMEOUT = 1800
 # the plane's other two arbiter inputs on every phase: this capacitance gives the present single walk's
 # edges (two idle arbiters on each input) within 0.3 ps at tt, at a tenth of their devices' cost
 OTHER_INPUTS = "30f"
@@ -79,15 +82,19 @@ EDGE_TAU = 7.3e-12
 
 
 def driver(name, rises, high):
-    """A ring-like phase rising at RISES and HIGH long, through the single walk's taper.
+    """A ring-like phase through the single walk's taper, rising at each of RISES, given as a time and
+    the nodes whose voltages (1 V a ns) move it on, and high for HIGH.
 
     Its source is a smooth step, since every corner of a PWL source is a breakpoint that cuts the time
     step and restarts the integration, and eighteen sources at their own skews cost twice the points.
     """
-    terms = " + ".join(f"tanh((time - {rise:.6e}) / {EDGE_TAU:.3e}) - tanh((time - {rise + high:.6e}) / {EDGE_TAU:.3e})"
-                       for rise in rises)
+    terms = []
+    for rise, moves in rises:
+        offset = "".join(f" - v({node}) * 1e-9" for node in moves)
+        terms.append(f"tanh((time - {rise:.6e}{offset}) / {EDGE_TAU:.3e})"
+                     f" - tanh((time - {rise + high:.6e}{offset}) / {EDGE_TAU:.3e})")
     return "\n".join([
-        f"b{name}_src {name}_0 0 v = v(vdd) * (1 - 0.5 * ({terms}))",
+        f"b{name}_src {name}_0 0 v = v(vdd) * (1 - 0.5 * ({' + '.join(terms)}))",
         f"x{name}_1 {name}_0 {name}_1 vdd vss taper_first",
         f"x{name}_2 {name}_1 {name}_2 vdd vss taper_middle",
         f"x{name}_3 {name}_2 {name} vdd vss taper_last",
@@ -100,22 +107,22 @@ def comparator(index):
     return divmod(index, 3)
 
 
-def deck(header, netlists, skews, shifts=None, max_step=MAX_STEP, stop=STOP):
-    """Nine arbiters, arbiter k's slow edge SKEWS[k] after its fast edge at the sources and both moved by
-    SHIFTS[k], after a lap in which every slow edge came 100 ps first."""
+def deck(header, netlists):
+    """Nine arbiters after a lap in which every slow edge came 100 ps first. Arbiter k's walked slow
+    edge comes v(skew_k) ns after its fast edge at the sources, and v(shift_k) moves both laps."""
     includes = "\n".join(f".include {path}" for path in netlists)
-    shifts = [0.0] * COMPARATORS if shifts is None else shifts
     drivers, arbiters = [], []
-    for k, (skew, shift) in enumerate(zip(skews, shifts)):
-        drivers.append(driver(f"s{k}", (FIRST_LAP - 100e-12 + shift, LAP + shift + skew), SLOW_HIGH))
-        drivers.append(driver(f"f{k}", (FIRST_LAP + shift, LAP + shift), FAST_HIGH))
+    for k in range(COMPARATORS):
+        shift, skew = f"shift{k}", f"skew{k}"
+        drivers.append(f"v{shift} {shift} 0 0\nv{skew} {skew} 0 0")
+        drivers.append(driver(f"s{k}", [(FIRST_LAP - 100e-12, [shift]), (LAP, [shift, skew])], SLOW_HIGH))
+        drivers.append(driver(f"f{k}", [(FIRST_LAP, [shift]), (LAP, [shift])], FAST_HIGH))
         drivers.append(f"cs{k}_rows s{k} vss {OTHER_INPUTS}\ncf{k}_rows f{k} vss {OTHER_INPUTS}")
         i, m = comparator(k)
         arbiters.append(f"xa{i}{m} vdd vss s{k} f{k} clr sf{k} ff{k} tdc_arbiter")
     # the catch's own row phases, on the walked lap's nominal edges
-    rows = [driver(f"fq{i}", (FIRST_LAP, LAP), FAST_HIGH) for i in range(3)]
+    rows = [driver(f"fq{i}", [(FIRST_LAP, []), (LAP, [])], FAST_HIGH) for i in range(3)]
     outputs = " ".join([f"sf{k}" for k in range(COMPARATORS)] + [f"ff{k}" for k in range(COMPARATORS)])
-    saved = " ".join(["v(vdd)"] + [f"v(s{k}) v(f{k}) v(sf{k}) v(ff{k})" for k in range(COMPARATORS)])
     return f"""walking edges of the nine comparators of the plane
 .include {header}
 {includes}
@@ -132,13 +139,6 @@ xcatch vdd vss {outputs} fq0 fq1 fq2 en_f clr_catch h0 h1 h2 h3 h4 h5 h6 h7 h8 c
 + tdc_catch
 ccaught caught vss 5f
 .option method=trap klu reltol=1e-4 abstol=1e-13 vntol=1e-6
-.control
-set wr_singlescale
-tran 0.2p {stop:.4e} 0 {max_step:.3e}
-wrdata walk.txt {saved}
-rusage everything
-quit
-.endc
 .end
 """
 
@@ -165,23 +165,90 @@ def judge(data, k):
     return result
 
 
-def run(header, netlists, skews, folder, name, shifts=None, max_step=MAX_STEP, stop=STOP):
-    directory = Path(folder) / name
-    # a rare time-step failure goes away with another step limit
-    try:
-        log = ngspice.run(deck(header, netlists, skews, shifts, max_step, stop), "walk", directory)
-    except ngspice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        log = ngspice.run(deck(header, netlists, skews, shifts, 0.74 * max_step, stop), "walk", directory)
-    names = ["vdd"] + [f"{kind}{k}" for k in range(COMPARATORS) for kind in ("s", "f", "sf", "ff")]
-    data = ngspice.read_wrdata(directory / "walk.txt", names)
-    results = [judge(data, k) for k in range(COMPARATORS)]
-    for k, result in enumerate(results):
-        if result["first_lap"] != "sf":
-            raise WalkError(f"comparator {k} held {result['first_lap']} after the slow-first lap")
-    points = [line for line in log.splitlines() if "Transient timepoints" in line]
-    return results, points
+class Session:
+    """One ngspice process for every run of a walk, so that the deck is read and its devices' mismatch
+    drawn once. Each run sets the skews and shifts by alter and runs the transient again."""
+
+    NAMES = ["vdd"] + [f"{kind}{k}" for k in range(COMPARATORS) for kind in ("s", "f", "sf", "ff")]
+
+    def __init__(self, text, directory, max_step=MAX_STEP, stop=STOP, timeout=TIMEOUT):
+        self.directory = Path(directory)
+        self.directory.mkdir(parents=True, exist_ok=True)
+        (self.directory / ".spiceinit").write_text(ngspice.SPICEINIT)
+        (self.directory / "walk.sp").write_text(text)
+        self.max_step, self.stop, self.timeout = max_step, stop, timeout
+        self.log = []
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", "walk.sp"], cwd=self.directory, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set wr_singlescale")
+
+    def command(self, text):
+        """Send TEXT and return ngspice's answer; an error line, an exit or a time-out raises."""
+        marker = f"walk_marker_{len(self.log)}"
+        timer = threading.Timer(self.timeout, self.process.kill)
+        timer.start()
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+            answer = []
+            for line in self.process.stdout:
+                if line.strip() == marker:
+                    break
+                answer.append(line)
+            else:
+                raise ngspice.SimulationError(f"ngspice ended or timed out during: {text.splitlines()[0]}")
+        except BrokenPipeError as error:
+            raise ngspice.SimulationError("ngspice ended before the walk did") from error
+        finally:
+            timer.cancel()
+        answer = "".join(answer)
+        self.log.append(answer)
+        for line in answer.splitlines():
+            if any(pattern.search(line) for pattern in ngspice.ERROR_PATTERNS):
+                raise ngspice.SimulationError(f"walk: {line.strip()}")
+        return answer
+
+    def run(self, skews, shifts):
+        """Arbiter k's result with its slow edge SKEWS[k] after its fast one at the sources and both
+        moved by SHIFTS[k]; the number of time points."""
+        settings = [f"alter vskew{k} dc = {skew * 1e9:.9e}\nalter vshift{k} dc = {shift * 1e9:.9e}"
+                    for k, (skew, shift) in enumerate(zip(skews, shifts))]
+        self.command("\n".join(settings))
+        name = f"walk_{self.count:02d}.txt"
+        self.count += 1
+        saved = " ".join(f"v({node})" for node in self.NAMES)
+        # a rare time-step failure goes away with another step limit
+        try:
+            self.command(f"tran 0.2p {self.stop:.4e} 0 {self.max_step:.3e}")
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            self.command(f"destroy all\ntran 0.2p {self.stop:.4e} 0 {0.74 * self.max_step:.3e}")
+        self.command(f"wrdata {name} {saved}\ndestroy all")
+        data = ngspice.read_wrdata(self.directory / name, self.NAMES)
+        results = [judge(data, k) for k in range(COMPARATORS)]
+        for k, result in enumerate(results):
+            if result["first_lap"] != "sf":
+                raise WalkError(f"comparator {k} held {result['first_lap']} after the slow-first lap")
+        return results, data["time"].size
+
+    def close(self):
+        try:
+            if self.process.poll() is None:
+                self.command("rusage everything")
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+        except (ngspice.SimulationError, BrokenPipeError):
+            pass
+        finally:
+            if self.process.poll() is None:
+                try:
+                    self.process.wait(timeout=60)
+                except subprocess.TimeoutExpired:
+                    self.process.kill()
+                    self.process.wait()
+            (self.directory / "walk.log").write_text("".join(self.log))
 
 
 def thresholds(runs, resolution=RESOLUTION, bracket=BRACKET, wide=WIDE_BRACKET):
@@ -274,19 +341,22 @@ def walk(header, netlists, folder, resolution=RESOLUTION, bracket=BRACKET, max_s
     start = ngspice.cpu_seconds()
     shifts = [0.0] * COMPARATORS
     points = []
+    session = Session(deck(header, netlists), folder, max_step, stop)
 
     def runs(skews):
-        name = f"walk_{len(points):02d}"
-        results, found = run(header, netlists, skews, folder, name, shifts, max_step, stop)
-        points.append(int(found[0].split("=")[-1]) if found else 0)
-        print(f"# {name}: {' '.join(r['decision'] for r in results)}, {points[-1]} time points", file=log,
-              flush=True)
+        results, found = session.run(skews, shifts)
+        points.append(found)
+        print(f"# walk_{len(points) - 1:02d}: {' '.join(r['decision'] for r in results)}, {found} time points",
+              file=log, flush=True)
         if align and len(points) == 1:
             arrivals = [r["fast_at"] for r in results]
             shifts[:] = [float(np.mean(arrivals)) - t for t in arrivals]
         return results
 
-    found, record = thresholds(runs, resolution, bracket)
+    try:
+        found, record = thresholds(runs, resolution, bracket)
+    finally:
+        session.close()
     table = np.array(found).reshape(3, 3)
     figures = {f"threshold_{i}{m}_ps": table[i, m] * 1e12 for i in range(3) for m in range(3)}
     figures.update({
