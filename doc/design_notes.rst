@@ -837,6 +837,32 @@ The whole-TDC decks' 20 ps step is too coarse for the trim
    a step of 2 ps or less, about six times the present window's cost at tt, so the bench's budget or
    its number of windows must change with it.
 
+The plane's DNL under mismatch left out eight comparators
+   Each mismatch sample walked one comparator and gave its threshold to all nine. benches/plane_walk.py
+   now walks the nine arbiters of the plane in one deck, each with its own devices and drivers and its
+   outputs into the catch as in spice/tdc_plane.sp, and bisects every threshold after a slow-first lap
+   to 0.01 ps, one deck a step. The tdc bench takes the DNL from these nine at the corners and in the
+   samples. In the ten samples at tt the nine thresholds of a sample spread over 1.26 to 3.06 ps
+   (sigma 0.39 to 0.89 ps) against -0.357 ps for all nine at the corner. With the tt corner's trimmed
+   window (2, 0, 2, 66) they give 0.139 to 0.232 LSB against 0.148 LSB with nine equal thresholds.
+   The walk's threshold at tt is 0.22 ps above the single walk's (-0.574 ps), which loads each input
+   with two idle arbiters and each output with 4 fF; the cause is not found yet.
+
+   Several faults of the walk were met on the way. The tapers' small first stages put the arrival
+   difference at zero source skew anywhere from -3.5 to +6.4 ps in sample 1, so the bracket is now
+   taken about the arrival difference that a first run at zero skew reads. Every corner of a PWL
+   source is a breakpoint, and eighteen PWL sources at their own skews took 520 time points a deck
+   against 340 with the skews equal, so the sources are tanh steps of 16 ps (10 to 90 %). Reading and
+   expanding the deck took 2 to 4 s of each run, so one ngspice session now serves every run, the
+   sources' times being node voltages set by alter (104 to 126 CPU s for a sample's 11 runs, against
+   131 to 166 s with a deck a run). A first form read the supply over the fast phase's rising edge and
+   stopped 0.7 ns after the lap, which left all nine undecided at 0.3 ps of margin. With the nine
+   comparators' edges moved 0.7 ps apart at tt, alike arbiters read thresholds up to 0.15 ps apart at
+   the 10 ps step (0.04 ps at 1 ps), so a threshold holds to about 0.1 ps, not 0.01 ps.
+
+   The trim window's edge lists start at phase 1 of each ring (rings started from the decks' power-up
+   state, a hand run at tt), so the offsets are rotated by that phase before the DNL.
+
 Clock path
 ----------
 
