@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists schematics model logic test check lock-typical tdc-blocks clean
+.PHONY: all netlists schematics model logic test check lock-typical tdc-blocks ring-step clean
 
 all: netlists model logic
 
@@ -71,6 +71,15 @@ TDC_BENCHES ?= arbiter plane gro tdc_control vernier_tdc
 tdc-blocks: all
 	status=0; for bench in $(TDC_BENCHES); do \
 	  signoff sim benches/vernier.toml $$bench --corner $(TDC_CORNER) || status=1; done; exit $$status
+
+# the ring ratio at the trimmed codes with the trim's 10 ps step against a 1 ps step, at every corner,
+# recorded in doc/design_notes.rst
+RING_STEP_CORNERS ?= tt ss_hot ff_cold
+
+ring-step: all
+	status=0; for corner in $(RING_STEP_CORNERS); do \
+	  signoff sim benches/vernier.toml ring_step --corner $$corner -j 1 --out build/so_ring_step_$$corner \
+	  || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import importlib.util
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -12,15 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 
 import arbiter  # noqa: E402
+import ngshared  # noqa: E402
 import ngspice  # noqa: E402
+import ring_trim  # noqa: E402
+from ring_trim import mirror_current, predict, ring_delay, settings  # noqa: E402,F401
 from tdc import feedback_driver, pulse_train  # noqa: E402
-
-# the ring generator's sizes set the bands' weights; benches/gro.py takes the module name gro
-GENERATORS = Path(__file__).resolve().parent.parent / "xschem" / "gen"
-sys.path.append(str(GENERATORS))
-_spec = importlib.util.spec_from_file_location("ring_cells", GENERATORS / "gro.py")
-ring_cells = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(ring_cells)
 from model import tdc_linearity, vernier_code  # noqa: E402
 from model.measure import MeasureError, edges, rise_times  # noqa: E402
 from model.vernier_code import K, Decoder  # noqa: E402
@@ -37,20 +31,20 @@ SAMPLE_DELAY = 0.5 * REFERENCE_PERIOD
 # the loop's target reading, in steps
 LOCK_STEPS = 8
 
-# trim-mode window: opened by one ref_clk edge and closed by the next
+# trim-mode window of the whole TDC at the trimmed codes, opened by one ref_clk edge: the rings start
+# 0.55 ns (tt) to 1 ns (ss_hot) after it, and each is measured from 1.5 ns after its own first edge
 TRIM_OPEN = 1.0e-9
-# the rings start 0.55 ns (tt) to 1 ns (ss_hot) after the opening edge, and each ring's delay is
-# measured from 1.5 ns after its own first edge, once its rail has settled
-TRIM_WINDOW = 4.6e-9
+TRIM_WINDOW = 6.0e-9
 TRIM_SETTLE = 1.5e-9
 # counters are cleared while the rings are frozen at power-up
 CLEAR_UNTIL = 0.3e-9
 CLEAR_READ = 0.55e-9
-SLOW_TOLERANCE = 0.01
-RATIO_TOLERANCE = 0.0005
-TRIM_RUNS = 8
-# full-code edge count: slow edges in one reference period of the short trim-mode window
-FULL_CODE_WINDOW = REFERENCE_PERIOD
+SLOW_TOLERANCE = ring_trim.SLOW_TOLERANCE
+RATIO_TOLERANCE = ring_trim.RATIO_TOLERANCE
+# time step: 50 steps a slow lap while a ring runs or a clock moves, the step d_cosim tolerates while
+# both rings are frozen
+RUNNING_STEP = ring_trim.RUNNING_STEP
+FROZEN_STEP = ring_trim.FROZEN_STEP
 # freeze sweep: trim-mode windows 520 ps long move each freeze 20 ps back on the slow ring's 540 ps lap and
 # 25 ps on along the fast ring's 495 ps lap, so 28 of them leave no gap over 20 ps on either
 FREEZE_WINDOW = 520e-12
@@ -80,27 +74,14 @@ CONVERSION_VECTORS = OUTPUTS + ["ref_clk", "fb_clk"] + RING_PHASES
 # ring nodes of gro_slow and gro_fast, for the power-up state
 RING_NODES = ("a", "b", "c")
 # the starved rail, the freeze hold's capacitor and its replica's gate: the logic trims before it
-# converts, so every deck starts them where the latest trim window left them running
+# converts, so every deck starts them where the trim left them, frozen
 RAIL_NODES = ("vt", "h", "g")
 RAILS = {}
-# a window is settled when its delays over the first and last two thirds of the measurement agree within
-# this; the full-code window gives the speed floor alone
-SETTLED = 2e-3
-FLOOR_SETTLED = 5e-3
-RAIL_RUNS = 5
-BRACKET_STEPS = 4
-# a rerun window whose delays repeat the last run's within this has its hold settled, and what moves
-# within it is the restart's own tail; under mismatch a fast ring still moved 0.06 % between runs with
-# its hold 2 mV apart, so a trim holds the ratio only to about this
-REPEATED = 1e-3
-# the largest move of the hold's starting level from one run of a window to the next
-HOLD_STEP = 0.25
 # a slow lap, over which a running rail is averaged
 LAP_SPAN = 0.55e-9
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = ring_trim.BenchError
 
 
 def is_sample():
@@ -109,12 +90,17 @@ def is_sample():
 
 
 def rails():
-    """The rail and hold levels that decks start from. Before any trim window the hold starts at half the
-    supply, near the follower's gate for a mid-range rail at every corner, since the power-up solve
-    leaves the isolated hold wherever leakage puts it."""
+    """The rail and hold levels that decks start from: where the latest trim left them, or before any
+    trim the hold discharged, as a supply ramp leaves it."""
     if RAILS:
         return RAILS
-    return {(ring, node): 0.5 * ngspice.corner()["vdd"] for ring in ("slow", "fast") for node in ("h", "g")}
+    return {(ring, "h"): 0.0 for ring in ("slow", "fast")}
+
+
+def take_rails(levels):
+    """Keeps the trim's frozen rails and holds, {ring: {node: level}}, for every later deck."""
+    RAILS.clear()
+    RAILS.update({(ring, node): level for ring, nodes in levels.items() for node, level in nodes.items()})
 
 
 def ports():
@@ -136,10 +122,11 @@ def code_sources(codes, vdd):
 
 
 def deck(title, codes, ref_times, fb_times, trim, stop, vectors, data_file, high=2.5e-9, divider_edge=None,
-         max_step=20e-12):
+         max_step=None):
+    """The whole TDC's deck; simulate() runs it. STOP, VECTORS and DATA_FILE go with it to simulate();
+    MAX_STEP, where given, holds the step to it throughout."""
     vdd = ngspice.corner()["vdd"]
-    rings = initial_state()
-    return f"""* {title}
+    text = f"""* {title}
 {ngspice.includes('spice/tdc_plane.sp', 'spice/vernier_tdc.sp')}
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbn bias
@@ -153,27 +140,84 @@ cwire_fb fb_clk 0 20f
 vtdc_en tdc_en 0 {0 if trim else vdd}
 vtrim trim 0 {vdd if trim else 0}
 vcnt_clr cnt_clr 0 pwl(0 {vdd} {CLEAR_UNTIL:.4e} {vdd} {CLEAR_UNTIL + EDGE:.4e} 0)
+vfinish finish 0 dc 0 external
 {code_sources(codes, vdd)}
 xtdc {ports().replace('vss', '0')} vernier_tdc
-* power-up state of the rings
-.ic {rings}
+* power-up state, and the rails and holds where the trim left them
+.ic {initial_state()}
 .option method=trap klu
-.control
-set wr_singlescale
-tran {max_step:.3e} {stop:.6e}
-wrdata {data_file} {' '.join(f'v({v})' for v in vectors)}
-.endc
 .end
 """
+    return {"text": text, "stop": stop, "vectors": list(vectors), "data": data_file, "max_step": max_step,
+            "moves": sorted([*ref_times, *(t + high for t in ref_times), *fb_times, *(t + high for t in fb_times)])}
+
+
+def simulate(deck_, name, directory=None):
+    """Runs a deck() in the shared library and writes its vectors to its data file.
+
+    The step is RUNNING_STEP while either ring's enable is up, within 0.3 ns of a clock edge of the
+    sources or of a step of the enables, and FROZEN_STEP elsewhere.
+    """
+    directory = Path(directory or ngspice.workdir())
+    moves = np.array(deck_["moves"])
+    enables = ("xtdc.en_s", "xtdc.en_f")
+    vdd = ngspice.corner()["vdd"]
+    state = {"running": True, "changed": 0.0}
+    run = None
+
+    def point(time, values):
+        level = max(values.get(f"v({n})", values.get(n, 0.0)) for n in enables)
+        running = level > 0.05 * vdd
+        if running != state["running"]:
+            state["changed"] = time
+        state["running"] = running
+        if time >= deck_["stop"]:
+            run.finished = True
+
+    def max_step(time):
+        if deck_["max_step"] is not None:
+            return deck_["max_step"]
+        near = moves.size and np.min(np.abs(moves - time)) < 0.3e-9
+        if state["running"] or near or time - state["changed"] < 0.3e-9:
+            return RUNNING_STEP
+        return FROZEN_STEP
+
+    run = ngshared.Run(deck_["text"], name, {"vfinish": None}, point, max_step, directory)
+    saved = [f"v({v})" for v in deck_["vectors"]] + [f"v({n})" for n in enables] + ["v(finish)"]
+    run.run(f"tran {RUNNING_STEP:.3e} {deck_['stop'] + 1e-9:.6e} 0 {FROZEN_STEP:.3e}", saved,
+            after=[f"wrdata {directory / deck_['data']} {' '.join(f'v({v})' for v in deck_['vectors'])}"])
+    return run
 
 
 def initial_state(instance="xtdc"):
-    """The .ic terms of deck() for a TDC instantiated as INSTANCE: the rings' power-up state and the
-    rails and holds where the latest trim window left them."""
+    """The .ic terms of deck() for a TDC instantiated as INSTANCE: its power-up state and the rails and
+    holds where the latest trim left them (before any trim, the holds discharged).
+
+    At power-up both rings are frozen at (vdd, 0, vdd), so phase 0 of each ring is high and phases 1
+    and 2 are low. Every node that those levels leave bistable gets a level: the edge, sign and catch
+    latches cleared, the trim window closed, arbiter (0, 0), whose phases are both high, and the held
+    decisions of rows 1 and 2, whose fast phase is low, slow first, and the phase latches holding the
+    frozen phases. The counters are cleared by cnt_clr from the start.
+    """
     vdd = ngspice.corner()["vdd"]
+    top = "" if instance == "xtdc" else f"{instance}."
     state = dict(zip(RING_NODES, (vdd, 0, vdd)))
     terms = [f"v({instance}.x{ring}.{node})={level}" for ring in ("slow", "fast") for node, level in state.items()]
     terms += [f"v({instance}.x{ring}.{node})={level:.4f}" for (ring, node), level in sorted(rails().items())]
+    control = f"{instance}.xcontrol"
+    terms += [f"v({control}.{node})={level}" for node, level in
+              (("w_b", vdd), ("sign_b", vdd), ("a", 0), ("a_b", vdd), ("b", 0), ("b_b", vdd))]
+    terms.append(f"v({top}sign)=0")
+    plane = f"{instance}.xplane"
+    terms += [f"v({plane}.xa00.a)=0", f"v({plane}.xa00.b)={vdd}"]
+    terms += [f"v({plane}.xa{row}{column}.{node})={level}" for row in (1, 2) for column in range(3)
+              for node, level in (("p", 0), ("q", vdd))]
+    terms += [f"v({top}h{k})=0" for k in range(9)] + [f"v({plane}.xcatch.caught_b)={vdd}"]
+    frozen = (1, 0, 0, 1, 0, 0)
+    for k, (phase, level) in enumerate(zip(PHASES, frozen)):
+        latch = f"{instance}.xlatch.l{k}"
+        terms += [f"v({top}{phase})={vdd * level}", f"v({latch}_qb)={vdd * (1 - level)}",
+                  f"v({latch}_on)={vdd * (1 - level)}", f"v({latch}_op)={vdd * level}"]
     return " ".join(terms)
 
 
@@ -184,71 +228,23 @@ def rising_edges(time, phases, start, stop):
     return found[(found >= start) & (found <= stop)]
 
 
-def ring_delay(rising):
-    """Stage delay from a ring's merged rising edges over whole laps: two stage delays an edge."""
-    rising = rising[:rising.size - rising.size % 3]
-    if rising.size < 6:
-        raise BenchError(f"only {rising.size} ring edges in the window")
-    return np.polyfit(np.arange(rising.size), rising, 1)[0] / 2
+def window_run(codes, name="check_window", window=TRIM_WINDOW, settle=TRIM_SETTLE, max_step=None):
+    """Both rings of the whole TDC free-running in one trim-mode window at CODES, from the power-up state
+    and the trim's rails and holds.
 
-
-def trim_window(codes, name, window=TRIM_WINDOW, settle=TRIM_SETTLE, settled=SETTLED):
-    """Both rings free-running in one trim-mode window at CODES.
-
-    Returns the stage delays, each ring's rising edges from its start, the phases' 10-90 % edges
-    and their high times. While a ring runs, its hold and the replica's gate pull each other to a
-    common level over tens of nanoseconds, as in the logic's long trim, and the replica's current into
-    the rail moves the ring's delay with them. A window whose delays over the first and last two thirds
-    of its measurement differ by more than SETTLED is run again, its hold started where the secant
-    through the earlier runs puts the hold equal to the gate's running level, until two runs repeat
-    within REPEATED. The delays are fitted over the last two thirds of the measurement.
+    Returns each ring's stage delay over the last two thirds of its measurement and its change from
+    the first two thirds, its rising edges from its start, the phases' 10-90 % edges and high times,
+    and the rails running and frozen.
     """
-    tried = {"slow": [], "fast": []}
-    last = None
-    for attempt in range(RAIL_RUNS):
-        start = dict(rails())
-        result = window_run(codes, f"{name}_{attempt}", window, settle)
-        if max(result["unsettled"].values()) <= settled:
-            break
-        if last and all(abs(result[ring] / last[ring] - 1) <= REPEATED for ring in ("slow", "fast")):
-            break
-        last = result
-        for ring in ("slow", "fast"):
-            hold = start[(ring, "h")]
-            tried[ring].append((hold, result["gate_running"][ring] - hold))
-            RAILS[(ring, "h")] = RAILS[(ring, "g")] = next_hold(tried[ring])
-    else:
-        moved = max(result["unsettled"].values())
-        raise BenchError(f"the ring delays still moved {moved * 100:.3f} % within window {codes}")
-    return result
-
-
-def next_hold(tried):
-    """The hold level at which the gate's running level equals it, from (hold, gate - hold) pairs.
-
-    One pair gives the gate's level itself; more give the secant through the last two, limited to
-    HOLD_STEP from the last hold.
-    """
-    hold, gap = tried[-1]
-    if len(tried) < 2 or tried[-2][0] == hold or tried[-2][1] == gap:
-        return hold + gap
-    previous, previous_gap = tried[-2]
-    found = hold - gap * (hold - previous) / (gap - previous_gap)
-    return min(max(found, hold - HOLD_STEP), hold + HOLD_STEP)
-
-
-def window_run(codes, name, window, settle=TRIM_SETTLE):
     directory = ngspice.workdir()
-    data = directory / f"{name}.txt"
     stop = TRIM_OPEN + window + 0.3e-9
     rails = [f"xtdc.x{ring}.{node}" for ring in ("slow", "fast") for node in RAIL_NODES]
-    text = deck(f"tdc trim window {codes}", codes, [TRIM_OPEN], [], True, stop, RING_PHASES + rails, data.name,
-                high=window)
-    ngspice.run(text, name, directory)
-    wave = ngspice.read_wrdata(data, RING_PHASES + rails)
+    simulate(deck(f"tdc trim window {codes}", codes, [TRIM_OPEN], [], True, stop, RING_PHASES + rails,
+                  f"{name}.txt", high=window, max_step=max_step), name, directory)
+    wave = ngspice.read_wrdata(directory / f"{name}.txt", RING_PHASES + rails)
     time = wave["time"]
     vdd = ngspice.corner()["vdd"]
-    result = {"codes": codes}
+    result = {"codes": codes, "rails": {}}
     close = TRIM_OPEN + window
     starts = {ring: rising_edges(time, [wave[p] for p in phases], TRIM_OPEN, close)
               for ring, phases in (("slow", RING_PHASES[:3]), ("fast", RING_PHASES[3:]))}
@@ -256,24 +252,12 @@ def window_run(codes, name, window, settle=TRIM_SETTLE):
         raise BenchError(f"a ring never started in window {codes}")
     begin = {ring: float(found[0]) + settle for ring, found in starts.items()}
 
-    # rails as lap means at the measurement's start and end. The hold samples the replica's gate through
-    # a switch into 1.5 pF, and while the ring runs the two pull each other together, so they settle far
-    # slower than a window, as they do in the logic's long trim. The next deck starts the hold at the
-    # gate's running level, where a long trim leaves both
     last = (time >= close - LAP_SPAN) & (time < close)
     frozen = (time > TRIM_OPEN - 0.4e-9) & (time < TRIM_OPEN)
-    levels, drift = {}, {}
     for ring in ("slow", "fast"):
-        first = (time >= begin[ring]) & (time < begin[ring] + LAP_SPAN)
-        rail = wave[f"xtdc.x{ring}.vt"]
-        running = float(rail[last].mean())
-        hold = float(wave[f"xtdc.x{ring}.g"][last].mean())
-        levels.update({(ring, "vt"): running, (ring, "g"): hold, (ring, "h"): hold})
-        result.setdefault("gate_running", {})[ring] = hold
-        drift[ring] = abs(float(rail[last].mean() - rail[first].mean()))
-        result[f"{ring}_frozen_rail"] = float(rail[frozen].mean())
-    result["rails"], result["rail_drift"] = levels, drift
-    RAILS.update(levels)
+        result["rails"][ring] = {
+            "running": {node: float(wave[f"xtdc.x{ring}.{node}"][last].mean()) for node in RAIL_NODES},
+            "frozen": {node: float(wave[f"xtdc.x{ring}.{node}"][frozen].mean()) for node in RAIL_NODES}}
 
     for ring, phases in (("slow", RING_PHASES[:3]), ("fast", RING_PHASES[3:])):
         waves = [wave[p] for p in phases]
@@ -293,137 +277,6 @@ def window_run(codes, name, window, settle=TRIM_SETTLE):
             highs += [down[down > u][0] - u for u in up if u > begin[ring] and np.any((down > u) & (down < close))]
         result[f"{ring}_high"] = (min(highs), max(highs)) if highs else (np.nan, np.nan)
     return result
-
-
-def mirror_current(ring, band, code):
-    """Starving current of a ring in DAC units: the band legs scale the base and the trim units alike, and
-    each set band bit takes its cut off the base."""
-    spec = ring_cells.SLOW if ring == "slow" else ring_cells.FAST
-    legs = spec["starve"] + sum(count for count, bits in spec["bands"] if all(band >> bit & 1 for bit in bits))
-    base = spec["base"] - sum(cut for bit, cut in enumerate(spec["cuts"]) if band >> bit & 1)
-    return legs / spec["starve"] * (base + spec["unit"] * code)
-
-
-def settings(ring):
-    bits = SLOW_BITS if ring == "slow" else FAST_BITS
-    return [(band, code) for band in range(1 << BAND_BITS) for code in range(1 << bits)]
-
-
-def predict(ring, tried, target):
-    """The band and code whose current the two tries nearest TARGET put at TARGET, on tau = a / I + c.
-
-    Of the settings that give about that current, the one whose code is nearest its DAC's middle is
-    taken, so that the trim keeps room on both sides.
-    """
-    points = sorted({(mirror_current(ring, *s), tau) for s, tau in tried}, key=lambda p: abs(p[1] - target))
-    if len(points) < 2:
-        raise BenchError(f"{ring} ring: two tries are needed to predict its code")
-    # the nearest tries on either side of the target where there are such, since two close tries
-    # below it extrapolate the floor badly
-    below = [p for p in points if p[1] < target]
-    above = [p for p in points if p[1] > target]
-    (i0, t0), (i1, t1) = (below[0], above[0]) if below and above else points[:2]
-    if i0 == i1 or t0 == t1:
-        raise BenchError(f"{ring} ring: its delay does not move with its current")
-    a = (t0 - t1) / (1 / i0 - 1 / i1)
-    c = t0 - a / i0
-    if not target > c or a <= 0:
-        raise BenchError(f"{ring} ring cannot reach {target * 1e12:.2f} ps (floor {c * 1e12:.2f} ps)")
-    wanted = a / (target - c)
-    bits = SLOW_BITS if ring == "slow" else FAST_BITS
-    candidates = settings(ring)
-    best = min(abs(mirror_current(ring, *s) - wanted) for s in candidates)
-    close = [s for s in candidates if abs(mirror_current(ring, *s) - wanted) <= best + 1e-9 * wanted
-             or abs(mirror_current(ring, *s) / wanted - 1) < 0.5 * RATIO_TOLERANCE]
-    return min(close, key=lambda s: (abs(s[1] - (1 << bits - 1)), s))
-
-
-def trim(log=None):
-    """Bands and codes for tau_s within 1 % of 90 ps and tau_s / tau_f = k / (k - 1) within 0.05 %.
-
-    Every trim-mode window measures both rings. The first runs both at full code, which also gives
-    the rings' speed floor and the full-code edge count, and the second near the middle of band 1.
-    Later runs take each ring's band and code from its two tries nearest the target, and the fast
-    target follows the latest slow delay. The search ends with a bracket of the fast code and its
-    neighbour.
-    """
-    full = {"slow": (3, (1 << SLOW_BITS) - 1), "fast": (3, (1 << FAST_BITS) - 1)}
-    start = {"slow": (1, 1 << SLOW_BITS - 1), "fast": (1, 1 << FAST_BITS - 1)}
-    tried = {"slow": [], "fast": []}
-    windows = {}
-
-    def run(setting, settled=SETTLED):
-        codes = (*setting["slow"], *setting["fast"])
-        if codes not in windows:
-            windows[codes] = trim_window(codes, "trim_" + "_".join(map(str, codes)), settled=settled)
-            found = windows[codes]
-            tried["slow"].append((setting["slow"], found["slow"]))
-            tried["fast"].append((setting["fast"], found["fast"]))
-            if log:
-                print(f"# trim {codes}: tau_s {found['slow'] * 1e12:.3f} ps, tau_f {found['fast'] * 1e12:.3f} ps, "
-                      f"ratio {found['slow'] / found['fast']:.5f}, halves apart "
-                      f"{max(found['unsettled'].values()) * 100:.3f} %, rails "
-                      f"{found['rails'][('slow', 'vt')] * 1e3:.1f} and {found['rails'][('fast', 'vt')] * 1e3:.1f} mV "
-                      f"running, {found['slow_frozen_rail'] * 1e3:.1f} and {found['fast_frozen_rail'] * 1e3:.1f} mV "
-                      f"frozen",
-                      file=log, flush=True)
-        return windows[codes]
-
-    floor = run(full, FLOOR_SETTLED)
-    run(start)
-    setting = dict(start)
-    for _ in range(TRIM_RUNS - 2):
-        slow_now = min(tried["slow"], key=lambda x: abs(x[1] - TAU_SLOW))
-        slow_done = abs(slow_now[1] / TAU_SLOW - 1) <= 0.5 * SLOW_TOLERANCE
-        setting["slow"] = slow_now[0] if slow_done else predict("slow", tried["slow"], TAU_SLOW)
-        # a prediction already tried, where the DAC's step there is not what the model takes, moves
-        # one code towards the target
-        again = [tau for s, tau in tried["slow"] if s == setting["slow"]]
-        if not slow_done and again:
-            band, code = setting["slow"]
-            code += 1 if again[0] > TAU_SLOW else -1
-            setting["slow"] = (band, min(max(code, 0), (1 << SLOW_BITS) - 1))
-        slow_tau = slow_now[1] if slow_done else TAU_SLOW
-        setting["fast"] = predict("fast", tried["fast"], slow_tau / RATIO)
-        found = run(setting)
-        if slow_done and abs(found["slow"] / found["fast"] / RATIO - 1) <= RATIO_TOLERANCE:
-            break
-
-    # the slow setting nearest its target, should the search end before one within half the tolerance,
-    # and the fast setting predicted for it
-    slow_best = min(tried["slow"], key=lambda x: abs(x[1] - TAU_SLOW))
-    if setting["slow"] != slow_best[0]:
-        setting["slow"] = slow_best[0]
-        setting["fast"] = predict("fast", tried["fast"], slow_best[1] / RATIO)
-
-    # bracket: the code and the next one up, moved a code at a time while both lie on one side, the
-    # nearer kept
-    band, code = setting["fast"]
-    top = (1 << FAST_BITS) - 1
-
-    def error(fast_code):
-        found = run({"slow": setting["slow"], "fast": (band, fast_code)})
-        return found["slow"] / found["fast"] / RATIO - 1
-
-    low = min(code, top - 1)
-    for _ in range(BRACKET_STEPS):
-        if error(low) > 0 and error(low + 1) > 0 and low > 0:
-            low -= 1
-        elif error(low) < 0 and error(low + 1) < 0 and low + 1 < top:
-            low += 1
-        else:
-            break
-    fast = min((low, low + 1), key=lambda c: abs(error(c)))
-    best = run({"slow": setting["slow"], "fast": (band, fast)})
-    RAILS.update(best["rails"])
-    if abs(best["slow"] / TAU_SLOW - 1) > SLOW_TOLERANCE:
-        raise BenchError(f"slow ring trims only to {best['slow'] * 1e12:.2f} ps")
-    if abs(error(fast)) > RATIO_TOLERANCE:
-        raise BenchError(f"ring ratio trims only to {best['slow'] / best['fast']:.5f} against {RATIO:.5f}")
-    return {"codes": best["codes"], "tau_slow": best["slow"], "tau_fast": best["fast"],
-            "step": 2 * (best["slow"] - best["fast"]), "window": best, "floor": floor,
-            "dac_step": abs(error(low + 1) - error(low)), "runs": len(windows),
-            "full_code_edges": int(FULL_CODE_WINDOW // (2 * floor["slow"]))}
 
 
 def freeze_sweep(codes, count=FREEZE_COUNT, length=FREEZE_WINDOW, name="freeze_sweep"):
@@ -447,8 +300,8 @@ def freeze_sweep(codes, count=FREEZE_COUNT, length=FREEZE_WINDOW, name="freeze_s
     for t in opens:
         points += [f"{t - 0.3e-9:.6e} 0", f"{t - 0.3e-9 + EDGE:.6e} {vdd}", f"{t + 0.2e-9:.6e} {vdd}",
                    f"{t + 0.2e-9 + EDGE:.6e} 0"]
-    text = text.replace(f"vtrim trim 0 {vdd}", f"vtrim trim 0 pwl({' '.join(points)})")
-    ngspice.run(text, name, directory)
+    text["text"] = text["text"].replace(f"vtrim trim 0 {vdd}", f"vtrim trim 0 pwl({' '.join(points)})")
+    simulate(text, name, directory)
     wave = ngspice.read_wrdata(data, vectors)
     rises = {n: edges(wave["time"], wave[n], 0.5 * vdd, "rise") for n in RING_PHASES}
     cleared = cleared_reading(wave)
@@ -535,9 +388,8 @@ def conversion_deck(name, codes, starts, intervals, stop, vectors, divider_edge=
     data = directory / f"{name}.txt"
     ref_times = [t + max(0.0, -dt) for t, dt in zip(starts, intervals)]
     fb_times = [t + max(0.0, dt) for t, dt in zip(starts, intervals)]
-    text = deck(f"tdc conversions, codes {codes}", codes, ref_times, fb_times, False, stop, vectors, data.name,
-                high=0.5 * REFERENCE_PERIOD, divider_edge=divider_edge)
-    ngspice.run(text, name, directory)
+    simulate(deck(f"tdc conversions, codes {codes}", codes, ref_times, fb_times, False, stop, vectors, data.name,
+                  high=0.5 * REFERENCE_PERIOD, divider_edge=divider_edge), name, directory)
     return ngspice.read_wrdata(data, vectors), ref_times, fb_times
 
 
@@ -711,8 +563,8 @@ def transfer(results):
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU seconds of this bench, the shared library's runs in it and its ngspice processes."""
+    return ngspice.cpu_seconds()
 
 
 def plane_dnl(window, offsets, lock_steps=8):
@@ -750,79 +602,144 @@ def print_figures(figures, file=sys.stdout, prefix=""):
         print(f"{prefix}{name} = {value:.4g}" if isinstance(value, float) else f"{prefix}{name} = {value}", file=file)
 
 
+STAGE_ERRORS = (ngspice.SimulationError, BenchError, MeasureError)
+
+
+def trim_figures(result):
+    codes, window = result["codes"], result["window"]
+    return {
+        "trim_slow_band": codes[0], "trim_slow": codes[1], "trim_fast_band": codes[2], "trim_fast": codes[3],
+        "tau_slow_ps": window["slow"] * 1e12, "tau_fast_ps": window["fast"] * 1e12,
+        "ratio_error_pct": 100 * (window["slow"] / window["fast"] / RATIO - 1),
+        "fast_dac_step_pct": 100 * result["dac_step"],
+        "full_code_slow_ps": result["floor"]["slow"] * 1e12, "full_code_fast_ps": result["floor"]["fast"] * 1e12,
+        "full_code_edges": result["full_code_edges"],
+        "slow_edge_ps": window["slow_edge_time"] * 1e12, "fast_edge_ps": window["fast_edge_time"] * 1e12,
+        "slow_high_min_ps": window["slow_high"][0] * 1e12, "fast_high_max_ps": window["fast_high"][1] * 1e12,
+        "trim_drift_pct": 100 * max(window["moved"].values()), "trim_windows": result["windows"],
+        "trim_simulated_ns": result["simulated_s"] * 1e9,
+    }
+
+
+def check_figures(result, check):
+    """The whole TDC's window at the trimmed codes against the small deck's last window."""
+    ratio = check["slow"] / check["fast"] / RATIO - 1
+    return {
+        "check_tau_slow_ps": check["slow"] * 1e12, "check_tau_fast_ps": check["fast"] * 1e12,
+        "check_ratio_error_pct": 100 * ratio,
+        "check_slow_apart_pct": 100 * (check["slow"] / result["tau_slow"] - 1),
+        "check_fast_apart_pct": 100 * (check["fast"] / result["tau_fast"] - 1),
+        "check_ratio_apart_pct": 100 * (ratio - result["ratio_error"]),
+        "check_drift_pct": 100 * max(check["unsettled"].values()),
+    }
+
+
+def conversion_figures(results):
+    figures = {
+        "conversions": len(results) - 1,
+        "valid_conversions": sum(1 for r in results[1:] if r["valid"]),
+        "unfinished_conversions": sum(1 for r in results if np.isnan(r["done_after"])),
+        "garbled_conversions": sum(1 for r in results if r["garbled"]),
+    }
+    if any(np.isfinite(r["done_after"]) for r in results):
+        figures["done_after_ns"] = float(np.nanmax([r["done_after"] for r in results])) * 1e9
+    counts = [r["counts"] for r in results if r["counts"] is not None]
+    if counts:
+        fast_counts = [c[1] for c in counts]
+        figures.update({
+            "catch_to_freeze_least": min(fast_counts), "catch_to_freeze_greatest": max(fast_counts),
+            "catch_to_latch_ps": max(c[2] for c in counts) * 1e12,
+        })
+    return figures
+
+
 def main():
+    """Every stage runs that can: a stage that fails is named in the log and the bench fails, and every
+    figure measured is printed, misses included."""
     figures = {}
     log = sys.stderr
+    failed = []
+    started = cpu_seconds()
     try:
-        result = trim(log=log)
+        result = ring_trim.trim(log=log)
+    except STAGE_ERRORS as error:
+        failed.append(f"trim: {error}")
+        result = getattr(error, "result", None)
+        figures["trim_cpu_s"] = getattr(error, "cpu_s", cpu_seconds() - started)
+    else:
+        figures["trim_cpu_s"] = result["cpu_s"]
+    if result is not None:
         codes = result["codes"]
-        window = result["window"]
-        print(f"# trim codes (slow band, slow, fast band, fast) {codes} after {result['runs']} windows; "
-              f"full code {result['floor']['slow'] * 1e12:.2f} and {result['floor']['fast'] * 1e12:.2f} ps a stage",
-              file=log)
-        figures.update({
-            "trim_slow_band": codes[0], "trim_slow": codes[1], "trim_fast_band": codes[2], "trim_fast": codes[3],
-            "tau_slow_ps": window["slow"] * 1e12, "tau_fast_ps": window["fast"] * 1e12,
-            "ratio_error_pct": 100 * (window["slow"] / window["fast"] / RATIO - 1),
-            "fast_dac_step_pct": 100 * result["dac_step"],
-            "full_code_slow_ps": result["floor"]["slow"] * 1e12, "full_code_fast_ps": result["floor"]["fast"] * 1e12,
-            "full_code_edges": result["full_code_edges"],
-            "slow_edge_ps": window["slow_edge_time"] * 1e12, "fast_edge_ps": window["fast_edge_time"] * 1e12,
-            "slow_high_min_ps": window["slow_high"][0] * 1e12, "fast_high_max_ps": window["fast_high"][1] * 1e12,
-            "trim_drift_pct": 100 * max(window["unsettled"].values()),
-        })
-        offsets, walk = comparators(log)
-        figures.update(walk)
-        dnl = plane_dnl(window, offsets)
-        figures["plane_step_ps"] = dnl["step"] * 1e12
-        figures["dnl_lsb"] = dnl["dnl"]
+        print(f"# trim codes (slow band, slow, fast band, fast) {codes} after {result['windows']} windows of "
+              f"{result['settings']} settings; full code {result['floor']['slow'] * 1e12:.2f} and "
+              f"{result['floor']['fast'] * 1e12:.2f} ps a stage", file=log)
+        figures.update(trim_figures(result))
+        take_rails(result["rails"])
+
         if not is_sample():
-            failures, freezes = freeze_sweep(codes)
-            figures.update({"freeze_failures_slow": failures["slow"], "freeze_failures_fast": failures["fast"],
-                            "freezes": freezes})
-            step = result["step"]
-            trim_edges = result["full_code_edges"]
-            results = convert(sweep_intervals(step), codes, trim_edges=trim_edges)
-            figures.update({
-                "window_base": vernier_code.window_base(trim_edges),
-                "conversions": len(results) - 1,
-                "valid_conversions": sum(1 for r in results[1:] if r["valid"]),
-                "unfinished_conversions": sum(1 for r in results if np.isnan(r["done_after"])),
-                "garbled_conversions": sum(1 for r in results if r["garbled"]),
-            })
-            for n, r in enumerate(results):
-                if r["garbled"]:
-                    print(f"# conversion {n} at {r['interval'] * 1e12:.1f} ps: {r['garbled']}", file=log)
-            if any(np.isfinite(r["done_after"]) for r in results):
-                figures["done_after_ns"] = float(np.nanmax([r["done_after"] for r in results])) * 1e9
-            counts = [r["counts"] for r in results if r["counts"] is not None]
-            if counts:
-                fast_counts = [c[1] for c in counts]
-                figures.update({
-                    "catch_to_freeze_least": min(fast_counts), "catch_to_freeze_greatest": max(fast_counts),
-                    "catch_to_latch_ps": max(c[2] for c in counts) * 1e12,
-                })
-            # too few decoded conversions leave step, offset and range unmeasured, and their rows fail
-            # for want of a figure
+            mark = cpu_seconds()
             try:
-                sweep = transfer(results)
-            except BenchError as error:
-                print(f"# no transfer: {error}", file=log)
+                check = window_run(codes)
+            except STAGE_ERRORS as error:
+                failed.append(f"whole-TDC window: {error}")
             else:
-                figures.update({
-                    "step_ps": sweep["step"] * 1e12, "offset_steps": sweep["offset"],
-                    "worst_error_steps": sweep["worst_error"], "range_ns": sweep["range"] * 1e9,
-                    "wrong_sign": sweep["wrong_sign"],
-                })
-    except (ngspice.SimulationError, BenchError, MeasureError) as error:
-        print(f"tdc bench failed: {error}", file=log)
-        # what was measured before the failure, as comments, so that no row is judged on it
-        print_figures(figures, log, "# ")
-        print(f"# {cpu_seconds():.1f} s cpu", file=log)
-        return 1
+                figures.update(check_figures(result, check))
+                apart = max(abs(figures["check_slow_apart_pct"]), abs(figures["check_fast_apart_pct"]))
+                if abs(figures["check_ratio_apart_pct"]) > 100 * RATIO_TOLERANCE or apart > 100 * SLOW_TOLERANCE:
+                    failed.append("the whole TDC's window at the trimmed codes disagrees with the trim's")
+            figures["check_cpu_s"] = cpu_seconds() - mark
+
+        window = result["window"]
+        try:
+            offsets, walk = comparators(log)
+            figures.update(walk)
+            dnl = plane_dnl(window, offsets)
+            figures["plane_step_ps"] = dnl["step"] * 1e12
+            figures["dnl_lsb"] = dnl["dnl"]
+        except STAGE_ERRORS as error:
+            failed.append(f"comparators: {error}")
+
+        if not is_sample():
+            mark = cpu_seconds()
+            try:
+                failures, freezes = freeze_sweep(codes)
+            except STAGE_ERRORS as error:
+                failed.append(f"freeze sweep: {error}")
+            else:
+                figures.update({"freeze_failures_slow": failures["slow"], "freeze_failures_fast": failures["fast"],
+                                "freezes": freezes})
+            figures["freeze_cpu_s"] = cpu_seconds() - mark
+
+            mark = cpu_seconds()
+            trim_edges = result["full_code_edges"]
+            figures["window_base"] = vernier_code.window_base(trim_edges)
+            try:
+                results = convert(sweep_intervals(result["step"]), codes, trim_edges=trim_edges)
+            except STAGE_ERRORS as error:
+                failed.append(f"conversions: {error}")
+            else:
+                figures.update(conversion_figures(results))
+                for n, r in enumerate(results):
+                    if r["garbled"]:
+                        print(f"# conversion {n} at {r['interval'] * 1e12:.1f} ps: {r['garbled']}", file=log)
+                # too few decoded conversions leave step, offset and range unmeasured, and their rows fail
+                # for want of a figure
+                try:
+                    sweep = transfer(results)
+                except BenchError as error:
+                    print(f"# no transfer: {error}", file=log)
+                else:
+                    figures.update({
+                        "step_ps": sweep["step"] * 1e12, "offset_steps": sweep["offset"],
+                        "worst_error_steps": sweep["worst_error"], "range_ns": sweep["range"] * 1e9,
+                        "wrong_sign": sweep["wrong_sign"],
+                    })
+            figures["conversions_cpu_s"] = cpu_seconds() - mark
     print_figures(figures)
     print(f"cpu_s = {cpu_seconds():.1f}")
-    return 0
+    for failure in failed:
+        print(f"tdc bench failed in its {failure}", file=log)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -76,20 +76,3 @@ def test_ring_delay_from_merged_edges():
     assert vernier_tdc.ring_delay(edges) == pytest.approx(90e-12, rel=1e-9)
     with pytest.raises(vernier_tdc.BenchError):
         vernier_tdc.ring_delay(edges[:4])
-
-
-def test_next_hold_finds_the_level_where_the_gate_meets_the_hold():
-    # the gate's running level moves 0.3 of the way with the hold, so the fixed point is 1.1 V
-    def gap(hold):
-        return 0.77 + 0.3 * hold - hold
-
-    tried = [(0.87, gap(0.87))]
-    first = vernier_tdc.next_hold(tried)
-    assert first == pytest.approx(0.87 + gap(0.87))
-    tried.append((first, gap(first)))
-    assert vernier_tdc.next_hold(tried) == pytest.approx(1.1)
-
-
-def test_next_hold_limits_its_step():
-    tried = [(0.5, 0.01), (0.6, 0.0099)]
-    assert vernier_tdc.next_hold(tried) == pytest.approx(0.6 + vernier_tdc.HOLD_STEP)
