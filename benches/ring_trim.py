@@ -94,6 +94,8 @@ LOADS = {
 RINGS = ("slow", "fast")
 PHASES = {"slow": ("sq0", "sq1", "sq2"), "fast": ("fq0", "fq1", "fq2")}
 RAIL_NODES = ("vt", "h", "g")
+# the DAC's local diode and the starving mirror's gate, logged with the rails
+MIRROR_NODES = ("pd", "ng")
 
 
 class BenchError(RuntimeError):
@@ -324,7 +326,7 @@ class Session:
     @staticmethod
     def vectors():
         names = [phase for ring in RINGS for phase in PHASES[ring]] + ["en_s", "en_f"]
-        return names + [f"x{ring}.{node}" for ring in RINGS for node in RAIL_NODES]
+        return names + [f"x{ring}.{node}" for ring in RINGS for node in RAIL_NODES + MIRROR_NODES]
 
     def request(self, setting, tolerance, at):
         """Set SETTING's codes from AT and open a window after them."""
@@ -475,6 +477,9 @@ class Session:
             result[f"{ring}_high"] = (min(highs), max(highs)) if highs else (np.nan, np.nan)
         result["length"] = close - window["open"]
         result["points"] = len(self.time)
+        last = time >= close - 0.5e-9
+        mirrors = {ring: {node: float(waves[f"x{ring}.{node}"][last].mean()) for node in MIRROR_NODES} for ring in RINGS}
+        result["mirrors"] = mirrors
         if self.log:
             rails = result["rails"]
             print(f"# window {window['index']} {describe(window['setting'])}: tau_s {result['slow'] * 1e12:.3f} ps, "
@@ -482,7 +487,8 @@ class Session:
                   f"{result['length'] * 1e9:.1f} ns, {result['points']} points, cpu {ngspice.cpu_seconds():.0f} s, spans apart {max(window['moved'].values()) * 100:.4f} %, "
                   f"rails {rails['slow']['running']['vt'] * 1e3:.1f} and {rails['fast']['running']['vt'] * 1e3:.1f} mV "
                   f"running, {rails['slow']['frozen']['vt'] * 1e3:.1f} and {rails['fast']['frozen']['vt'] * 1e3:.1f} mV "
-                  f"frozen, holds {rails['slow']['frozen']['h'] * 1e3:.1f} and {rails['fast']['frozen']['h'] * 1e3:.1f} mV",
+                  f"frozen, holds {rails['slow']['frozen']['h'] * 1e3:.1f} and {rails['fast']['frozen']['h'] * 1e3:.1f} mV, "
+                  f"mirror diodes {mirrors['slow']['pd'] * 1e3:.1f} and {mirrors['fast']['pd'] * 1e3:.1f} mV",
                   file=self.log, flush=True)
         return result
 

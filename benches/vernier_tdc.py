@@ -660,6 +660,12 @@ def main():
     log = sys.stderr
     failed = []
     started = cpu_seconds()
+    shown = set()
+
+    def show():
+        print_figures({name: value for name, value in figures.items() if name not in shown})
+        shown.update(figures)
+        sys.stdout.flush()
     try:
         result = ring_trim.trim(log=log)
     except STAGE_ERRORS as error:
@@ -675,6 +681,7 @@ def main():
               f"{result['floor']['fast'] * 1e12:.2f} ps a stage", file=log)
         figures.update(trim_figures(result))
         take_rails(result["rails"])
+        show()
 
         if not is_sample():
             mark = cpu_seconds()
@@ -688,6 +695,7 @@ def main():
                 if abs(figures["check_ratio_apart_pct"]) > 100 * RATIO_TOLERANCE or apart > 100 * SLOW_TOLERANCE:
                     failed.append("the whole TDC's window at the trimmed codes disagrees with the trim's")
             figures["check_cpu_s"] = cpu_seconds() - mark
+            show()
 
         window = result["window"]
         try:
@@ -698,6 +706,7 @@ def main():
             figures["dnl_lsb"] = dnl["dnl"]
         except STAGE_ERRORS as error:
             failed.append(f"comparators: {error}")
+        show()
 
         if not is_sample():
             mark = cpu_seconds()
@@ -709,6 +718,7 @@ def main():
                 figures.update({"freeze_failures_slow": failures["slow"], "freeze_failures_fast": failures["fast"],
                                 "freezes": freezes})
             figures["freeze_cpu_s"] = cpu_seconds() - mark
+            show()
 
             mark = cpu_seconds()
             trim_edges = result["full_code_edges"]
@@ -735,7 +745,7 @@ def main():
                         "wrong_sign": sweep["wrong_sign"],
                     })
             figures["conversions_cpu_s"] = cpu_seconds() - mark
-    print_figures(figures)
+    show()
     print(f"cpu_s = {cpu_seconds():.1f}")
     for failure in failed:
         print(f"tdc bench failed in its {failure}", file=log)
