@@ -592,8 +592,14 @@ def search(log=None):
             errors[fast_code] = yield from error(fast_code)
         if (errors[low] > 0) != (errors[low + 1] > 0) or low in (0, top - 1):
             break
-        setting["fast"] = predict("fast", [(s, tau) for s, tau in tries("fast", FINE) if s[0] == band],
-                                  found["slow"] / RATIO, band)
+        slope = errors[low + 1] - errors[low]
+        if slope > 0.1 * RATIO_TOLERANCE:
+            # the bracket's own step, since the band's settled delays are the ones to trust
+            code = low - round(errors[low] / slope)
+            setting["fast"] = (band, min(max(code, 2), top - 2))
+        else:
+            # a code step that barely moves the settled delay: predict again over every band
+            setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO)
     fast = min(errors, key=lambda c: abs(errors[c]))
     chosen = {"slow": setting["slow"], "fast": (band, fast)}
     key = (*chosen["slow"], *chosen["fast"])

@@ -837,6 +837,30 @@ The whole-TDC decks' 20 ps step is too coarse for the trim
    a step of 2 ps or less, about six times the present window's cost at tt, so the bench's budget or
    its number of windows must change with it.
 
+The trim runs on a deck of the rings
+   benches/ring_trim.py trims on gro_slow and gro_fast with their phase buffers, tdc_control, the bias
+   and the reference buffer, each phase loaded by the input devices of three arbiters, the catch, a
+   phase latch and a counter (the cells' own devices gated by that port, drain and source on their
+   rail), so the load follows the corner as the plane's does. The windows run one after another in one
+   transient from one power-up solve, through ngspice's shared library: the codes change while both
+   rings are frozen, the search picks the next setting while the run goes on, and the step is held to
+   10 ps while a ring runs and 50 ps while both are frozen. At tt (by hand, schematic, commit dd94b95)
+   it trimmed to band 1, code 13 and band 2, code 57, 89.83 and 82.32 ps, ratio +0.024 %, in 11
+   windows and 1,111 CPU s. A whole-TDC window at those codes from the trim's end state read 89.72 and
+   82.16 ps, ratio +0.104 %, against the trim's +0.024 %, so the two decks disagree by 0.08 % in the
+   ratio, more than the trim's 0.05 %. With the trim's end state, an 8 ns window of the small deck read
+   +0.086 % at a 10 ps step and +0.099 % at 1 ps (14.6 and 105 CPU s).
+
+The freeze hold takes hundreds of nanoseconds to settle
+   From power-up with the hold discharged, the hold and the replica's gate rise together while a ring
+   runs, at 2 to 5 mV/ns at mid codes (the replica's current into 1.5 pF), to about 1.14 to 1.26 V at tt
+   after some 150 to 400 ns, and the delays rise with them by about 6 %. Every band change moves them
+   again for 100 to 200 ns. The trim's windows therefore close only once both holds move less than
+   0.1 mV/ns and two six-lap spans agree within 0.003 %, and the trim costs 1,111 CPU s at tt against
+   about 120. At ss_hot the trim stopped after 12 windows and 1,096 CPU s: at band 3 the fast ring's
+   settled delay moved only 0.06 % over fast codes 83 to 94, and the search found no code for 82.57 ps.
+   Open, in the ring cells.
+
 Clock path
 ----------
 
