@@ -30,8 +30,18 @@ COLD_RAIL = 0.3
 WINDOW = 2.5e-9
 BRACKET_WINDOW = 8e-9
 FREEZE = 8e-9
-RESTART_LAPS = 5
 MAX_STEP = "2p"
+# the hold deck: trim-like windows from the power-up state, then a freeze at every SWEEP_POINTS-th of a
+# lap, each after SWEEP_LAPS laps and that fraction, so that the freeze points walk once round the lap
+HOLD_WINDOWS = 3
+HOLD_RUN = SETTLE + WINDOW
+SWEEP_POINTS = 27
+SWEEP_LAPS = 3
+# the laps after a restart are judged against 0.5 %, and the freeze points must leave no gap over 20 ps
+RESTART_TOLERANCE = 0.005
+SWEEP_GAP = 20e-12
+# a rail frozen within this of its running level holds its operating point
+RAIL_TOLERANCE = 0.01
 
 
 class BenchError(RuntimeError):
@@ -199,27 +209,194 @@ def window(setting, length=WINDOW, rails=None, settle=SETTLE, holds=None):
     return measure(simulate(setting, stop, rails=rails, holds=holds), settle, stop)
 
 
-def restart(setting, rails=None, holds=None, name="gro_restart"):
-    """Laps after an 8 ns freeze against the steady laps before it, for both rings.
+def run_wave(runs, vdd, inverted):
+    """An enable that is high over each (start, stop) of RUNS and low between them, or its complement."""
+    low, high = (vdd, 0) if inverted else (0, vdd)
+    points = [(0, low)]
+    for start, stop in runs:
+        points += [(start, low), (start + ENABLE_EDGE, high), (stop, high), (stop + ENABLE_EDGE, low)]
+    return " ".join(f"{t:.6e} {v}" for t, v in points)
 
-    Returns the steady measurement and the relative error of each of the first laps of each ring.
-    """
-    frozen = SETTLE + WINDOW
-    resumed = frozen + FREEZE + ENABLE_EDGE
-    stop = resumed + 0.8e-9 * (RESTART_LAPS + 1)
-    wave = simulate(setting, stop, freeze=(frozen, frozen + FREEZE), name=name, rails=rails, holds=holds)
-    steady = measure(wave, SETTLE, frozen)
+
+def hold_vectors():
+    return [f"x{ring}.{node}" for ring in RINGS for node in ("a", "b", "c", "vt", "h", "g")] + [
+        f"{ring}_q{k}" for ring in RINGS for k in range(3)]
+
+
+def schedule(laps):
+    """Each ring's runs: HOLD_WINDOWS windows as the trim's, then the sweep's runs of SWEEP_LAPS laps and a
+    further SWEEP_POINTS-th of a lap, each followed by a freeze."""
+    windows = [(START + n * (HOLD_RUN + FREEZE), START + n * (HOLD_RUN + FREEZE) + HOLD_RUN)
+               for n in range(HOLD_WINDOWS)]
+    sweep_start = windows[-1][1] + FREEZE
+    runs = {}
+    for ring, lap in laps.items():
+        length = (SWEEP_LAPS + 1 / SWEEP_POINTS) * lap
+        runs[ring] = windows + [(sweep_start + n * (length + FREEZE), sweep_start + n * (length + FREEZE) + length)
+                                for n in range(SWEEP_POINTS)]
+    return runs
+
+
+def hold_deck(setting, runs, directory, data):
+    """Both rings from the power-up solve with their own enables; only the ring nodes are given a start,
+    so the rail, the hold and the replica start where the frozen circuit's operating point puts them."""
     vdd = ngspice.corner()["vdd"]
-    errors = {}
+    lines = []
+    for ring, bits in RINGS.items():
+        band, code = setting[ring]
+        ports = " ".join([f"{ring}_b0 {ring}_b1", *(f"{ring}_t{i}" for i in range(bits))])
+        lines.append(f"x{ring} vdd 0 vbn en_{ring} en_{ring}_b {ports} {ring}_q0 {ring}_q1 {ring}_q2 gro_{ring}")
+        lines.append(code_lines(ring, band, code, vdd))
+        lines += [f"c{ring}_q{k} {ring}_q{k} 0 {PHASE_LOAD}" for k in range(3)]
+        lines.append(f"ven_{ring} en_{ring}_source 0 pwl({run_wave(runs[ring], vdd, False)})")
+        lines.append(f"ren_{ring} en_{ring}_source en_{ring} 100")
+        lines.append(f"venb_{ring} en_{ring}_b_source 0 pwl({run_wave(runs[ring], vdd, True)})")
+        lines.append(f"renb_{ring} en_{ring}_b_source en_{ring}_b 100")
+    start = " ".join(f"v(x{ring}.a)={vdd} v(x{ring}.b)=0 v(x{ring}.c)={vdd}" for ring in RINGS)
+    stop = max(r[-1][1] for r in runs.values()) + FREEZE
+    title = ", ".join(f"{ring} band {band} code {code}" for ring, (band, code) in setting.items())
+    body = "\n".join(lines)
+    return f"""* gated rings from power-up, freeze sweep, {title}
+{netlist_includes(directory)}
+vdd vdd 0 {vdd}
+xbias vdd 0 vbp vbn bias
+* each phase loaded by the estimate of the plane, counter, latch and wire
+{body}
+.ic {start}
+.option method=trap klu
+.control
+set wr_singlescale
+tran 1p {stop:.6e} 0 {MAX_STEP}
+wrdata {data} {' '.join(f'v({v})' for v in hold_vectors())}
+.endc
+.end
+"""
+
+
+def mean_over(wave, name, start, stop):
+    time = wave["time"]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"no samples of {name} between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(np.trapezoid(wave[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def rising(wave, name):
+    return edges(wave["time"], wave[name], 0.5 * ngspice.corner()["vdd"], "rise")
+
+
+def hold_and_restart(setting, laps, name):
+    """The power-up level of each hold, each ring's rail running and frozen in every window, and the first
+    lap after a restart from each freeze point of the sweep, on the ring nodes and on the phases."""
+    directory = ngspice.workdir()
+    runs = schedule(laps)
+    data = f"{name}.txt"
+    ngspice.run(hold_deck(setting, runs, directory, data), name, directory)
+    wave = ngspice.read_wrdata(directory / data, hold_vectors())
+    time = wave["time"]
+    found = {}
     for ring in RINGS:
-        lap = 6 * steady[ring]["tau"]
-        rising = edges(wave["time"], wave[f"{ring}_q0"], 0.5 * vdd, "rise")
-        after = rising[rising > resumed]
-        if after.size < RESTART_LAPS + 1:
-            raise BenchError(f"{ring} ring: only {after.size} phase edges after the restart")
-        laps = np.diff(after[:RESTART_LAPS + 1])
-        errors[ring] = [float(x / lap - 1) for x in laps]
-    return steady, errors
+        prefix = f"x{ring}"
+        ring_runs = runs[ring]
+        windows = []
+        for start, stop in ring_runs[:HOLD_WINDOWS]:
+            frozen_end = stop + FREEZE
+            windows.append({
+                "vt_running": mean_over(wave, f"{prefix}.vt", stop - 2 * laps[ring], stop),
+                "vt_frozen": mean_over(wave, f"{prefix}.vt", frozen_end - 1e-9, frozen_end),
+                "h_running": mean_over(wave, f"{prefix}.h", stop - 0.5e-9, stop),
+                "g_running": mean_over(wave, f"{prefix}.g", stop - 2 * laps[ring], stop),
+                "h_frozen": mean_over(wave, f"{prefix}.h", frozen_end - 1e-9, frozen_end),
+            })
+
+        # the running lap from the last window, on the first phase
+        start, stop = ring_runs[HOLD_WINDOWS - 1]
+        lap_edges = rising(wave, f"{ring}_q0")
+        lap_edges = lap_edges[(lap_edges > stop - WINDOW) & (lap_edges < stop)]
+        if lap_edges.size < 3:
+            raise BenchError(f"{ring} ring: only {lap_edges.size} phase edges in the last window")
+        lap = float(np.polyfit(np.arange(lap_edges.size), lap_edges, 1)[0])
+
+        signals = ["a", "b", "c"], [f"{ring}_q{k}" for k in range(3)]
+        crossings = {name: rising(wave, name) for name in [f"{prefix}.{n}" for n in signals[0]] + signals[1]}
+        points = []
+        sweep = ring_runs[HOLD_WINDOWS - 1:]
+        for (_, stop), (resume, next_stop) in zip(sweep[:-1], sweep[1:]):
+            freeze = stop + 0.5 * ENABLE_EDGE
+            restart_at = resume + 0.5 * ENABLE_EDGE
+            before = crossings[f"{prefix}.a"]
+            before = before[before < freeze]
+            if before.size == 0:
+                raise BenchError(f"{ring} ring: node a never rose before the freeze at {freeze * 1e9:.3f} ns")
+            errors = {}
+            for label, group in (("node", [f"{prefix}.{n}" for n in signals[0]]), ("phase", signals[1])):
+                worst = []
+                for signal in group:
+                    after = crossings[signal]
+                    after = after[(after > restart_at) & (after < next_stop)]
+                    if after.size < 2:
+                        raise BenchError(f"{ring} ring: {signal} rose {after.size} times after the restart at "
+                                         f"{restart_at * 1e9:.3f} ns")
+                    worst.append(float((after[1] - after[0]) / lap - 1))
+                errors[label] = max(worst, key=abs)
+
+            # the nodes' drift over the freeze, from its settling to the restart
+            settled = (time >= freeze + 0.2e-9) & (time <= freeze + 0.3e-9)
+            ending = (time >= restart_at - 0.1e-9) & (time <= restart_at)
+            drift = max(abs(float(wave[f"{prefix}.{n}"][ending].mean() - wave[f"{prefix}.{n}"][settled].mean()))
+                        for n in signals[0])
+
+            # the phases' rising edges from the last one before the freeze must go on in ring order
+            labelled = sorted((t, k) for k in range(3) for t in crossings[signals[1][k]]
+                              if freeze - lap < t < next_stop)
+            order = all((b - a) % 3 == 1 for (_, a), (_, b) in zip(labelled, labelled[1:]))
+            rail = mean_over(wave, f"{prefix}.vt", restart_at - 0.5e-9, restart_at) - windows[-1]["vt_running"]
+            points.append({"point": float(freeze - before[-1]), "node": errors["node"], "phase": errors["phase"],
+                           "drift": drift, "order": order, "rail": rail})
+        offsets = np.sort([p["point"] % lap for p in points])
+        gaps = np.diff(np.concatenate([offsets, [offsets[0] + lap]]))
+        found[ring] = {"powerup_h": float(wave[f"{prefix}.h"][0]), "powerup_g": float(wave[f"{prefix}.g"][0]),
+                       "powerup_vt": float(wave[f"{prefix}.vt"][0]), "windows": windows, "lap": lap,
+                       "points": points, "gap": float(gaps.max())}
+    return found
+
+
+def report_hold(label, found):
+    """Print the rails, the holds' settling and the sweep's first laps of one setting."""
+    ok = True
+    for ring, result in found.items():
+        key = f"{label}_{ring}"
+        print(f"# {key}: power-up hold {result['powerup_h']:.3f} V, replica gate {result['powerup_g']:.3f} V, "
+              f"rail {result['powerup_vt'] * 1e3:.1f} mV")
+        for n, w in enumerate(result["windows"]):
+            print(f"# {key} window {n + 1}: vt running {w['vt_running'] * 1e3:.1f} mV, frozen "
+                  f"{w['vt_frozen'] * 1e3:.1f} mV; hold {w['h_running']:.3f} V against gate {w['g_running']:.3f} V "
+                  f"running, {w['h_frozen']:.3f} V frozen")
+        last = result["windows"][-1]
+        shift = last["vt_frozen"] - last["vt_running"]
+        print(f"{key}_vt_running_mv = {last['vt_running'] * 1e3:.1f}")
+        print(f"{key}_vt_frozen_mv = {last['vt_frozen'] * 1e3:.1f}")
+        print(f"{key}_hold_gap_mv = {(last['h_running'] - last['g_running']) * 1e3:.1f}")
+        ok &= abs(shift) <= RAIL_TOLERANCE
+        if result["points"]:
+            for p in sorted(result["points"], key=lambda p: p["point"] % result["lap"]):
+                print(f"# {key} freeze {p['point'] % result['lap'] * 1e12:6.1f} ps into the lap: first lap "
+                      f"{100 * p['node']:+.3f} % on the nodes, {100 * p['phase']:+.3f} % on the phases, node drift "
+                      f"{p['drift'] * 1e3:.1f} mV, frozen rail {p['rail'] * 1e3:+.1f} mV from running"
+                      + ("" if p["order"] else ", phases out of order"))
+            node = max((p["node"] for p in result["points"]), key=abs)
+            phase = max((p["phase"] for p in result["points"]), key=abs)
+            misses = sum(1 for p in result["points"] if abs(p["phase"]) > RESTART_TOLERANCE
+                         or abs(p["node"]) > RESTART_TOLERANCE or not p["order"])
+            print(f"{key}_lap_ps = {result['lap'] * 1e12:.2f}")
+            print(f"{key}_sweep_gap_ps = {result['gap'] * 1e12:.1f}")
+            print(f"{key}_restart_node_pct = {100 * node:.3f}")
+            print(f"{key}_restart_phase_pct = {100 * phase:.3f}")
+            print(f"{key}_restart_drift_mv = {max(p['drift'] for p in result['points']) * 1e3:.1f}")
+            print(f"{key}_restart_rail_mv = {max((p['rail'] for p in result['points']), key=abs) * 1e3:+.1f}")
+            print(f"{key}_restart_misses = {misses}")
+            ok &= misses == 0 and result["gap"] <= SWEEP_GAP
+    return ok
 
 
 class Search:
@@ -364,7 +541,7 @@ def band_steps(spans, bits):
     return [100 * (np.log(slow / fast) / ((1 << bits) - 1)) for slow, fast in spans]
 
 
-def report(result, steady, errors, full):
+def report(result, full):
     print(f"# slow spans (code 0 to full) by band: " + ", ".join(
         f"{a * 1e12:.2f}-{b * 1e12:.2f}" for a, b in result["spans"]["slow"]))
     print(f"# fast spans (code 0 to full) by band: " + ", ".join(
@@ -391,22 +568,36 @@ def report(result, steady, errors, full):
     print(f"bracket_step_pct = {100 * result['bracket_step']:.4f}")
     print(f"carry_step_pct = {100 * result['carry_step']:.4f}")
     print(f"slow_spread_pct = {100 * result['slow_spread']:.4f}")
+    margin = full["slow"]["high_min"] - full["fast"]["high_max"]
+    print(f"full_high_margin_ps = {margin * 1e12:.1f}")
     for ring in RINGS:
-        s = steady[ring]
-        print(f"trimmed_{ring}_vt_mv = {s['vt'] * 1e3:.1f}")
+        s = result["found"][ring]
         print(f"trimmed_{ring}_rise_ps = {s['rise'] * 1e12:.1f}")
         print(f"trimmed_{ring}_fall_ps = {s['fall'] * 1e12:.1f}")
         print(f"trimmed_{ring}_high_min_ps = {s['high_min'] * 1e12:.1f}")
         print(f"trimmed_{ring}_high_max_ps = {s['high_max'] * 1e12:.1f}")
-        print(f"# {ring} laps after the freeze, %: " + " ".join(f"{100 * e:+.2f}" for e in errors[ring]))
-        print(f"restart_{ring}_pct = {100 * max(errors[ring], key=abs):.2f}")
-    margin = steady["slow"]["high_min"] - steady["fast"]["high_max"]
+    margin = result["found"]["slow"]["high_min"] - result["found"]["fast"]["high_max"]
     print(f"high_margin_ps = {margin * 1e12:.1f}")
+
+
+def hand_run(codes):
+    """The hold decks at given codes, with the laps from one window at each setting."""
+    trimmed = {"slow": tuple(codes[:2]), "fast": tuple(codes[2:])}
+    top = {ring: (3, (1 << bits) - 1) for ring, bits in RINGS.items()}
+    ok = True
+    for label, setting in (("trimmed", trimmed), ("full", top)):
+        found = window(setting, rails={ring: COLD_RAIL for ring in RINGS})
+        laps = {ring: 6 * found[ring]["tau"] for ring in RINGS}
+        ok &= report_hold(label, hold_and_restart(setting, laps, f"gro_hold_{label}"))
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+    return 0 if ok else 1
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="corner for a run by hand (tt, ss_hot, ff_cold)")
+    parser.add_argument("--codes", type=int, nargs=4, metavar=("SLOW_BAND", "SLOW", "FAST_BAND", "FAST"),
+                        help="run the hold decks alone at these codes, for a run by hand")
     args = parser.parse_args()
     if args.corner:
         settings = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.71, 125), "ff_cold": ("ff", 1.89, -40)}
@@ -414,32 +605,26 @@ def main():
         os.environ.update(SIGNOFF_CORNER=args.corner, SIGNOFF_PROCESS=process, SIGNOFF_VDD=str(vdd),
                           SIGNOFF_TEMP=str(temp))
         os.environ.setdefault("SIGNOFF_DIR", str(ngspice.ROOT / "build" / "work" / f"gro_{args.corner}"))
+    if args.codes:
+        return hand_run(args.codes)
     try:
         result = trim()
-        setting = {"slow": (result["slow_band"], result["slow"]), "fast": (result["fast_band"], result["fast"])}
-        # the freeze hold starts at its replica gate's running level, as after the trim's windows
-        found = result["found"]
-        steady, errors = restart(setting, {ring: found[ring]["vt_end"] for ring in RINGS},
-                                 {ring: found[ring]["g_end"] for ring in RINGS})
-        # the full-code window started from a guessed rail, so one more window settles rail and hold
-        full = result["full"]
-        top = {"slow": (3, (1 << RINGS["slow"]) - 1), "fast": (3, (1 << RINGS["fast"]) - 1)}
-        settled = window(top, WINDOW, {ring: full[ring]["vt_end"] for ring in RINGS},
-                         holds={ring: full[ring]["g_end"] for ring in RINGS})
-        _, full_errors = restart(top, {ring: settled[ring]["vt_end"] for ring in RINGS},
-                                 {ring: settled[ring]["g_end"] for ring in RINGS}, name="gro_restart_full")
+        trimmed = {"slow": (result["slow_band"], result["slow"]), "fast": (result["fast_band"], result["fast"])}
+        top = {ring: (3, (1 << bits) - 1) for ring, bits in RINGS.items()}
+        laps = {"trimmed": {ring: 6 * result[f"tau_{ring}"] for ring in RINGS},
+                "full": {ring: 6 * result["full"][ring]["tau"] for ring in RINGS}}
+        held = {label: hold_and_restart(setting, laps[label], f"gro_hold_{label}")
+                for label, setting in (("trimmed", trimmed), ("full", top))}
     except (ngspice.SimulationError, BenchError) as error:
         print(f"gro bench failed: {error}")
         print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
         return 1
-    report(result, steady, errors, result["full"])
-    for ring in RINGS:
-        print(f"# {ring} laps after the freeze at full code, %: " + " ".join(f"{100 * e:+.2f}" for e in full_errors[ring]))
-        print(f"restart_full_{ring}_pct = {100 * max(full_errors[ring], key=abs):.2f}")
-    print(f"runs = {result['runs'] + 3}")
+    report(result, result["full"])
+    held_ok = all([report_hold(label, found) for label, found in held.items()])
+    print(f"runs = {result['runs'] + len(held)}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     ok = (abs(result["tau_slow"] / TAU_SLOW - 1) <= SLOW_TOLERANCE and abs(result["ratio_error"]) <= RATIO_TOLERANCE)
-    return 0 if ok else 1
+    return 0 if ok and held_ok else 1
 
 
 if __name__ == "__main__":
