@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(VERILOGA))
 
-.PHONY: all netlists schematics model logic test check lock-typical tdc-blocks clean
+.PHONY: all netlists schematics model logic test check lock-typical tdc-blocks tdc-shaping clean
 
 all: netlists model logic
 
@@ -71,6 +71,12 @@ TDC_BENCHES ?= arbiter plane gro tdc_control vernier_tdc
 tdc-blocks: all
 	status=0; for bench in $(TDC_BENCHES); do \
 	  signoff sim benches/vernier.toml $$bench --corner $(TDC_CORNER) || status=1; done; exit $$status
+
+# thirty-one conversions of one interval, each from where the last froze, at tt and ss_hot
+tdc-shaping: all
+	status=0; for corner in tt ss_hot; do \
+	  signoff sim benches/vernier.toml tdc_shaping --corner $$corner --out build/so_shaping_$$corner -j 1 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
