@@ -328,17 +328,23 @@ def hold_and_restart(setting, laps, name):
             before = before[before < freeze]
             if before.size == 0:
                 raise BenchError(f"{ring} ring: node a never rose before the freeze at {freeze * 1e9:.3f} ns")
-            errors = {}
+            # the first lap after the restart, and the first edge's shift from where the ring's own time,
+            # the freeze taken out, puts it; an edge let out during the freeze drops out modulo the lap
+            errors, shifts = {}, {}
             for label, group in (("node", [f"{prefix}.{n}" for n in signals[0]]), ("phase", signals[1])):
-                worst = []
+                laps_found, shifts_found = [], []
                 for signal in group:
-                    after = crossings[signal]
-                    after = after[(after > restart_at) & (after < next_stop)]
-                    if after.size < 2:
+                    every = crossings[signal]
+                    after = every[(every > restart_at) & (every < next_stop)]
+                    last = every[every < freeze]
+                    if after.size < 2 or last.size == 0:
                         raise BenchError(f"{ring} ring: {signal} rose {after.size} times after the restart at "
                                          f"{restart_at * 1e9:.3f} ns")
-                    worst.append(float((after[1] - after[0]) / lap - 1))
-                errors[label] = max(worst, key=abs)
+                    laps_found.append(float((after[1] - after[0]) / lap - 1))
+                    shift = (after[0] - (restart_at - freeze) - last[-1]) / lap
+                    shifts_found.append(float(shift - np.round(shift)))
+                errors[label] = max(laps_found, key=abs)
+                shifts[label] = max(shifts_found, key=abs)
 
             # the nodes' drift over the freeze, from its settling to the restart
             settled = (time >= freeze + 0.2e-9) & (time <= freeze + 0.3e-9)
@@ -352,7 +358,8 @@ def hold_and_restart(setting, laps, name):
             order = all((b - a) % 3 == 1 for (_, a), (_, b) in zip(labelled, labelled[1:]))
             rail = mean_over(wave, f"{prefix}.vt", restart_at - 0.5e-9, restart_at) - windows[-1]["vt_running"]
             points.append({"point": float(freeze - before[-1]), "node": errors["node"], "phase": errors["phase"],
-                           "drift": drift, "order": order, "rail": rail})
+                           "node_shift": shifts["node"], "phase_shift": shifts["phase"], "drift": drift,
+                           "order": order, "rail": rail})
         offsets = np.sort([p["point"] % lap for p in points])
         gaps = np.diff(np.concatenate([offsets, [offsets[0] + lap]]))
         found[ring] = {"powerup_h": float(wave[f"{prefix}.h"][0]), "powerup_g": float(wave[f"{prefix}.g"][0]),
@@ -381,7 +388,8 @@ def report_hold(label, found):
         if result["points"]:
             for p in sorted(result["points"], key=lambda p: p["point"] % result["lap"]):
                 print(f"# {key} freeze {p['point'] % result['lap'] * 1e12:6.1f} ps into the lap: first lap "
-                      f"{100 * p['node']:+.3f} % on the nodes, {100 * p['phase']:+.3f} % on the phases, node drift "
+                      f"{100 * p['node']:+.3f} % on the nodes, {100 * p['phase']:+.3f} % on the phases, shift "
+                      f"{100 * p['node_shift']:+.3f} and {100 * p['phase_shift']:+.3f} % of a lap, node drift "
                       f"{p['drift'] * 1e3:.1f} mV, frozen rail {p['rail'] * 1e3:+.1f} mV from running"
                       + ("" if p["order"] else ", phases out of order"))
             node = max((p["node"] for p in result["points"]), key=abs)
@@ -392,6 +400,9 @@ def report_hold(label, found):
             print(f"{key}_sweep_gap_ps = {result['gap'] * 1e12:.1f}")
             print(f"{key}_restart_node_pct = {100 * node:.3f}")
             print(f"{key}_restart_phase_pct = {100 * phase:.3f}")
+            for label in ("node", "phase"):
+                shift = max((p[f"{label}_shift"] for p in result["points"]), key=abs)
+                print(f"{key}_restart_{label}_shift_pct = {100 * shift:.3f}")
             print(f"{key}_restart_drift_mv = {max(p['drift'] for p in result['points']) * 1e3:.1f}")
             print(f"{key}_restart_rail_mv = {max((p['rail'] for p in result['points']), key=abs) * 1e3:+.1f}")
             print(f"{key}_restart_misses = {misses}")

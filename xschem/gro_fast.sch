@@ -394,12 +394,18 @@ C {devices/lab_pin.sym} 1980 1600 0 1 {name=l199 lab=h}
 N 1980 1760 1980 1800 {lab=g}
 C {devices/lab_pin.sym} 1980 1800 0 1 {name=l200 lab=g}
 T {sample while running, wide to track within a few ns} 1820 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 1700 0 0 {name=M49 W=24 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 1700 0 0 {name=M49 W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 1700 0 0 {name=l201 lab=h}
 C {devices/lab_pin.sym} 2380 1670 0 1 {name=l202 lab=vss}
 C {devices/lab_pin.sym} 2380 1730 0 1 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 2380 1700 0 1 {name=l204 lab=vss}
-T {hold capacitor, about 1.5 pF against the follower's source step} 2470 1688 0 0 0.2 0.2 {}
+T {hold capacitor, about 0.25 pF, so that it settles within the trim's first windows} 2470 1688 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 1850 0 0 {name=M55 W=1.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 1850 0 0 {name=l232 lab=h}
+C {devices/lab_pin.sym} 2380 1820 0 1 {name=l233 lab=en_b}
+C {devices/lab_pin.sym} 2380 1880 0 1 {name=l234 lab=en_b}
+C {devices/lab_pin.sym} 2380 1850 0 1 {name=l235 lab=vss}
+T {charge dummy: a freeze turns its channel off as the follower's forms, so the small hold keeps its level} 2470 1838 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3040 1700 0 0 {name=M50 W=2 L=0.5 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3060 1700 0 1 {name=l205 lab=vss}
 T {freeze follower, nine units} 3150 1688 0 0 0.2 0.2 {}

@@ -301,12 +301,18 @@ C {devices/lab_pin.sym} 1780 1600 0 1 {name=l143 lab=h}
 N 1780 1760 1780 1800 {lab=g}
 C {devices/lab_pin.sym} 1780 1800 0 1 {name=l144 lab=g}
 T {sample while running, wide to track within a few ns} 1620 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1700 0 0 {name=M35 W=24 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1700 0 0 {name=M35 W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 1700 0 0 {name=l145 lab=h}
 C {devices/lab_pin.sym} 2180 1670 0 1 {name=l146 lab=vss}
 C {devices/lab_pin.sym} 2180 1730 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 2180 1700 0 1 {name=l148 lab=vss}
-T {hold capacitor, about 1.5 pF against the follower's source step} 2270 1688 0 0 0.2 0.2 {}
+T {hold capacitor, about 0.25 pF, so that it settles within the trim's first windows} 2270 1688 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1850 0 0 {name=M41 W=1.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 1850 0 0 {name=l176 lab=h}
+C {devices/lab_pin.sym} 2180 1820 0 1 {name=l177 lab=en_b}
+C {devices/lab_pin.sym} 2180 1880 0 1 {name=l178 lab=en_b}
+C {devices/lab_pin.sym} 2180 1850 0 1 {name=l179 lab=vss}
+T {charge dummy: a freeze turns its channel off as the follower's forms, so the small hold keeps its level} 2270 1838 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2840 1700 0 0 {name=M36 W=2 L=0.5 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2860 1700 0 1 {name=l149 lab=vss}
 T {freeze follower, nine units} 2950 1688 0 0 0.2 0.2 {}
