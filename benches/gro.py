@@ -400,9 +400,9 @@ def report_hold(label, found):
             print(f"{key}_sweep_gap_ps = {result['gap'] * 1e12:.1f}")
             print(f"{key}_restart_node_pct = {100 * node:.3f}")
             print(f"{key}_restart_phase_pct = {100 * phase:.3f}")
-            for label in ("node", "phase"):
-                shift = max((p[f"{label}_shift"] for p in result["points"]), key=abs)
-                print(f"{key}_restart_{label}_shift_pct = {100 * shift:.3f}")
+            for signal in ("node", "phase"):
+                shift = max((p[f"{signal}_shift"] for p in result["points"]), key=abs)
+                print(f"{key}_restart_{signal}_shift_pct = {100 * shift:.3f}")
             print(f"{key}_restart_drift_mv = {max(p['drift'] for p in result['points']) * 1e3:.1f}")
             print(f"{key}_restart_rail_mv = {max((p['rail'] for p in result['points']), key=abs) * 1e3:+.1f}")
             print(f"{key}_restart_misses = {misses}")
