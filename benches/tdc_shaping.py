@@ -16,8 +16,9 @@ from model.measure import MeasureError  # noqa: E402
 CONVERSIONS = 31
 # one interval off a step's grid, so that the residue walks through the step
 INTERVAL_STEPS = vernier_tdc.LOCK_STEPS + 0.37
-# first-order shaping keeps the running sum of the reading errors within one step
-SUM_LIMIT = 1.0
+# first-order shaping keeps the running sum of the reading errors within one step of the interval; taken
+# against the readings' own mean, which holds the unknown offset, the sum is a bridge and may span two
+SUM_LIMIT = 2.0
 
 
 def cpu_seconds():

@@ -70,3 +70,29 @@ def test_phase_order():
     gro.check_order(time, phases, 0.5e-9, 3e-9)
     with pytest.raises(gro.BenchError):
         gro.check_order(time, [phases[0], phases[2], phases[1]], 0.5e-9, 3e-9)
+
+
+def test_sweep_walks_the_freeze_once_round_the_lap():
+    laps = {"slow": 540e-12, "fast": 495e-12}
+    runs = gro.schedule(laps)
+    for ring, lap in laps.items():
+        sweep = runs[ring][gro.HOLD_WINDOWS:]
+        assert len(sweep) == gro.SWEEP_POINTS
+        assert all(b > a for a, b in sweep)
+        ends = np.array([stop for _, stop in sweep])
+        ring_time = np.cumsum([stop - start for start, stop in sweep])
+        steps = np.diff(np.mod(ring_time, lap))
+        assert np.allclose(steps, lap / gro.SWEEP_POINTS, rtol=1e-6)
+        assert np.all(np.diff(ends) > gro.FREEZE)
+
+
+def test_run_wave_is_high_over_each_run():
+    wave = gro.run_wave([(1e-9, 2e-9), (3e-9, 4e-9)], VDD, False).split()
+    points = [(float(t), float(v)) for t, v in zip(wave[::2], wave[1::2])]
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    high = [v for t, v in points if 1e-9 + gro.ENABLE_EDGE - 1e-15 < t < 2e-9 + 1e-15]
+    assert high and all(v == VDD for v in high)
+    assert points[-1][1] == 0
+    inverted = gro.run_wave([(1e-9, 2e-9)], VDD, True).split()
+    assert float(inverted[1]) == VDD
