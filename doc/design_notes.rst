@@ -672,6 +672,77 @@ The bench froze the rings before the hold had settled
    The bench now starts the hold and the gate at the gate's level from the trim window, as
    vernier_tdc.py does, and measures the restart at full code as well as at the trimmed codes.
 
+The hold decks start from power-up
+   benches/gro.py now gives the rings' rails and holds from the power-up solve, with only the ring
+   nodes set, so the hold starts wherever the frozen circuit's operating point leaves it (0.90 V at
+   tt, 0.11 V at ss_hot). Each setting (the trimmed codes and full code) runs three trim-like windows
+   of 7.5 ns, each followed by an 8 ns freeze, and then 27 freezes walked round the lap, each after
+   three laps and a 27th of a lap, with the rings on their own enables. For every freeze point it
+   prints the first lap after the restart against the running lap, and the first edge's shift from
+   where the ring's own time puts it, on the ring nodes and on the buffered phases, with the nodes'
+   drift during the freeze and the rail at the restart. Both rings miss at every freeze point, so the
+   bench exits 1; the freeze points do not cover the lap evenly either, because a restart moves the
+   ring's phase.
+
+The freeze hold did not settle within the trim's windows
+   The 1.5 pF hold is charged through the sample switch by the replica's own current, about 8 µA, so
+   from the power-up level it moved about 40 mV a window. After three windows at the trimmed codes at
+   tt the hold was still 60 mV below the gate, and the frozen rails read 207 and 190 mV against 339
+   and 301 mV running; the first laps after a restart ran 0.5 to 7.8 % short on the nodes. After
+   twelve windows the hold was 6 mV from the gate and the frozen rails 17 and 16 mV low. The hold
+   capacitor is now 0.25 pF, and a 1.8/1 µm nfet with its gate on the hold and its source and drain
+   on en_b turns its channel off at a freeze as the follower's channel forms, which takes back the
+   37 mV by which the follower's charge pulled the small hold down. At tt (signoff sim, commit
+   50833c4) the hold is within 2 mV of the gate after three windows and the frozen rails are 361.1
+   and 319.2 mV against 364.2 and 324.1 mV running at the trimmed codes, and 46.2 and 177.4 mV
+   against 50.7 and 186.3 mV at full code. At ss_hot it does not settle: the power-up solve leaves
+   the hold at 0.11 V, the replica's gate itself climbs from 0.42 to 0.82 V over the three windows,
+   and the frozen rails are 44 and 36 mV against 171 and 125 mV running at the trimmed codes, and
+   21 and 32 mV against 49 and 101 mV at full code. The rail still collapses at ss_hot, from the
+   replica loop's slow start rather than the hold. Open.
+
+The hold follows the conversions' duty cycle
+   In the freeze sweep each run is 1.6 ns long, shorter than the rail takes to settle, and the hold
+   samples the gate at the end of each run, so a small lift of the rail at every restart is carried
+   into the next freeze. At tt the rail before a restart sat 22 and 29 mV above its running level
+   after the sweep's first freezes (commit 50833c4), and the rings' first laps ran up to 3.2 and 6.0 %
+   long on the nodes. The fixed point of this loop does not depend on the hold capacitor, so the
+   1.5 pF hold reaches it too, only later. Two trials failed. A follower switched at its drain, or
+   split between drain and source switching so that the charges cancel, dumped its drain's charge
+   into the rail at every restart and made the first laps 10 to 46 % long. A switch between the rail
+   and the mirror, with a 0.3 pF rail capacitor and the follower on the mirror's side, froze the rail
+   but its own charge left the rail 60 to 80 mV low while frozen and the first laps 3 to 7 % long.
+
+A freeze moves the ring's nodes
+   The ring stages switch at the rails (header and foot), so a node caught inside an edge goes on
+   moving after the freeze as it shares charge with its stage's isolated header or foot node. At tt
+   a rising node went from 0.65 to 1.24 V and the falling one from 1.8 to 1.2 V within 200 ps of the
+   freeze, and the nodes drift 70 to 160 mV in the rest of the freeze. The first lap after a restart
+   does not show it when the edge crosses mid-rail during the freeze, so the bench also prints the
+   first edge's shift: with the 1.5 pF hold settled over twelve windows at tt the nodes' first edges
+   came up to 2.2 % of a lap (12 ps) from the ring's own time, and the phases' up to 2.5 %,
+   depending on the freeze point. Stages with the enable devices beside the node froze the node
+   where it stood but ran at 164 ps against 88 ps at the same code, because each edge then also
+   charges the stage's inner node. Open: this error is residue-dependent and is not shaped.
+
+Gated phase buffers were too slow
+   A phase buffer whose every stage has its enable devices beside the output keeps its edge in
+   flight through a freeze, but the stack halves each stage's drive. A three-stage taper (first
+   stage 2.4/0.84 µm with 3.6/1.26 µm enables, then 10.5/4 and 50/15 µm) and a four-stage one did not
+   swing full rail at full code at tt, and the enables of the last stage (75/22.5 µm a phase) are ten
+   times the load that tdc_control's enable drivers carry now. A local enable driver in the ring cell
+   helps only if the ring's own stages switch on it too, since a buffer that freezes later than its
+   node loses its state in the gap, and that moves the catch-to-freeze counts of the window table.
+   Open, so the phases still lose an edge in flight at a freeze (up to 8 to 10 % of a lap on the
+   fast ring's first phase edge at tt).
+
+Thirty conversions of one interval
+   ``make tdc-shaping`` runs benches/tdc_shaping.py at tt and ss_hot: the whole-TDC trim of
+   benches/vernier_tdc.py, then 31 conversions of 8.37 steps in one deck, each starting where the
+   last froze, and the running sum of the readings' errors against their mean. First-order shaping
+   keeps the sum within a step of the interval, so within two steps of the readings' mean. It was
+   not run for lack of time (about 40 CPU minutes a corner).
+
 Front-end trials
    The first freeze path took 142 ps from caught at tt through a 10 µm en_b inverter on the go node;
    a one-stage run gate with a pass gate to en and an inverter to en_b takes 72 to 77 ps. Chains of
