@@ -11,7 +11,7 @@ OSDI := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(VERILOGA))
 # a netlist that xschem wrote before it failed is not kept
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists schematics model logic test check lock-typical tdc-blocks ring-step clean
+.PHONY: all netlists schematics model logic test check lock-typical tdc-blocks ring-step tdc-shaping clean
 
 all: netlists model logic
 
@@ -88,6 +88,12 @@ ring-step: all
 	status=0; for corner in $(RING_STEP_CORNERS); do \
 	  signoff sim benches/vernier.toml ring_step --corner $$corner -j 1 --out build/so_ring_step_$$corner \
 	  || status=1; done; exit $$status
+
+# thirty-one conversions of one interval, each from where the last froze, at tt and ss_hot
+tdc-shaping: all
+	status=0; for corner in tt ss_hot; do \
+	  signoff sim benches/vernier.toml tdc_shaping --corner $$corner --out build/so_shaping_$$corner -j 1 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
