@@ -381,3 +381,100 @@ so most rows below name a block bench and the pending row that stands for the re
      - A freshness flag for each row qualifies its catches; catch latches set by full pulses.
      - benches/plane.py by hand with the present cells: 14 of 14 intervals at ss_hot, 12 of 12 at
        tt and 12 of 12 at ff_cold, the thresholds' neighbourhood included (``tdc_rebuild``).
+
+Review of the rebuilt TDC and the room left in CI
+-------------------------------------------------
+
+A repeat of the whole sign-off on a clean clone, with the rebuilt TDC in the tdc bench and the first
+cut's TDC still in the loop, found the benches too slow for CI and the rebuilt TDC short of its
+restart and mismatch figures. The rows name the bench or make target that now covers each fix and the
+pending row that stands while it misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R44
+     - CI took 70.5 minutes and about 405 CPU minutes with loop and cycles at tt alone and no model,
+       power, logic or flow bench; the tdc bench took 33 to 35 CPU minutes a corner.
+     - serious
+     - The trim runs on the rings' own deck (benches/ring_trim.py), loaded by the input devices of
+       the plane, the catch, the phase latches and the counters, in one transient from one power-up
+       solve with the codes stepped inside it; the whole TDC checks the trimmed codes once a corner;
+       every bench prints cpu_s, the tdc bench its trim's and its stages' apart.
+     - Every bench's cpu_s in the sign-off run against the CI table of the plan. The tdc bench is
+       still over its 20 minutes at tt (``tdc_rebuild``).
+   * - R45
+     - The whole-TDC decks' 20 ps step left the ring ratio 0.29 to 0.59 % off.
+     - serious
+     - Every ring deck holds its step to 10 ps while a ring runs or a source moves and 50 ps while
+       both rings are frozen.
+     - ``make ring-step``: the ratio at the trimmed codes at 10 ps against 1 ps. Run at tt only
+       (+0.086 against +0.099 %); ss_hot and ff_cold are not run (``tdc_rebuild``).
+   * - R46
+     - A mismatch sample gave its one walked threshold to all nine comparators.
+     - serious
+     - benches/plane_walk.py walks the nine arbiters of the plane in one deck, each with its own
+       devices and inputs.
+     - tests/test_plane_walk.py (nine thresholds of known DNL, and one missing, which fails); the
+       tdc bench in the ten samples (``thoroughlock:spec:tdc_dnl``).
+   * - R47
+     - The loop locks on the first cut's TDC, which the product will not have.
+     - serious
+     - The loop and cycles benches move to the rebuilt TDC once both lock at tt within their CPU
+       lines, and the first cut then leaves the project.
+     - lock_typical and lock_cycles_typical with the rebuilt TDC's cells in the loop and cycles
+       benches. Not met yet (``tdc_rebuild``).
+   * - R48
+     - The held output at ss_hot is clean only 479 to 649 ps after the later edge, so 6 of 15
+       conversions decode there.
+     - serious
+     - A fourth attempt at the comparator's output stage, after the rest of the specification.
+     - The comparator's walking-edge run in the tdc bench; ``thoroughlock:spec:tdc_step``,
+       ``tdc_range`` and ``tspc_comparator``.
+   * - R49
+     - A ring's first lap after a freeze depends on where it froze, up to 7.8 % at tt.
+     - serious
+     - The gro bench restarts each ring from freeze points every 20 ps or less across a lap and
+       prints the first lap's error on the ring nodes and on the buffered phases; the freeze hold
+       is 0.25 pF with a dummy branch.
+     - benches/gro.py at three corners; ``make tdc-shaping`` (31 conversions of one interval, each
+       from where the last froze, at tt and ss_hot), not run yet (``gro_restart``).
+   * - R50
+     - A model TDC fitted from the thresholds alone would convert at corners where the transistor
+       TDC does not.
+     - serious
+     - The model's TDC takes its readings, end times and validity from the transistor TDC's
+       conversions at the corner.
+     - The model bench, not built yet (``model``).
+   * - R51
+     - The plan's first revision moved the model out of ngspice and the leaf cells into
+       hand-written SPICE.
+     - serious
+     - The model stays in ngspice; tdc_arbiter, gro_slow and gro_fast are xschem schematics with
+       their repeated gates as cells, and their generator left the project.
+     - tests/test_schematics.py (device-for-device lists of the redrawn sheets); the model bench is
+       not built yet (``model``).
+   * - R52
+     - loop and cycles, the longest benches, were listed last and started 38 minutes into CI.
+     - minor
+     - The configuration lists the longest benches first.
+     - CI's wall time against the plan's table.
+   * - R53
+     - A falling slow phase moved a held decision at 0.1 ps at ss_hot.
+     - minor
+     - The fourth attempt's output stage holds the decision from the fast phase's fall.
+     - The comparator's walking-edge run (``tspc_comparator``).
+   * - R54
+     - At ff_cold the starved rails read 2 to 10 mV frozen against 261 and 362 mV running in the
+       trim's first windows.
+     - serious
+     - A dummy branch takes the starving current while a ring is frozen, and its 0.25 pF hold
+       settles within the trim's first windows from its power-up level.
+     - benches/gro.py prints each ring's rail running and frozen at three corners, at full code and
+       at the trimmed codes (``gro_restart``).
