@@ -164,7 +164,7 @@ def netlist_text():
 
 
 def subcircuit(text, cell):
-    """The device cards of CELL's subcircuit, continuation lines joined."""
+    """CELL's ports and its cards, continuation lines joined."""
     match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise BenchError(f"no subcircuit {cell} in the netlist")
@@ -174,24 +174,63 @@ def subcircuit(text, cell):
             cards[-1] += " " + line[1:].strip()
         elif line.strip() and not line.startswith("*"):
             cards.append(line.strip())
-    return cards[1:] if cards and not cards[0].upper().startswith("X") else cards
+    return cards[0].split(), cards[1:]
+
+
+def flat_devices(text, cell, nets=None, path=""):
+    """CELL's transistors with every subcircuit instance expanded, as (name, drain, gate, source, body,
+    model and parameters) on the nets of the cell's own ports, an inner net named by its instance path."""
+    ports, cards = subcircuit(text, cell)
+    nets = dict(zip(ports, ports)) if nets is None else nets
+    name = lambda net: nets.get(net, f"{path}{net}")  # noqa: E731
+    devices = []
+    for card in cards:
+        fields = card.split()
+        if not fields[0].upper().startswith("X"):
+            continue
+        if len(fields) >= 6 and "fet" in fields[5]:
+            devices.append((f"{path}{fields[0]}", *map(name, fields[1:5]), " ".join(fields[5:])))
+            continue
+        connections = [field for field in fields[1:] if "=" not in field]
+        inner_ports, _ = subcircuit(text, connections[-1])
+        if len(inner_ports) != len(connections) - 1:
+            raise BenchError(f"{cell}: {fields[0]} has {len(connections) - 1} nets for {connections[-1]}'s "
+                             f"{len(inner_ports)} ports")
+        inner = dict(zip(inner_ports, map(name, connections[:-1])))
+        devices += flat_devices(text, connections[-1], inner, f"{path}{fields[0]}.")
+    return devices
 
 
 def port_loads(text, cell, port):
-    """A subcircuit of CELL's devices gated by PORT, with drain, source and body on the device's own rail,
-    so that the net it loads sees their gate charge and nothing else."""
-    devices = []
-    for card in subcircuit(text, cell):
-        fields = card.split()
-        if len(fields) < 6 or not fields[0].upper().startswith("X") or "fet" not in fields[5]:
+    """A subcircuit of CELL's devices gated by PORT, however deep, so that the net it loads sees their gate
+    charge and nothing else.
+
+    A terminal on a rail or on the port stays there. A terminal on a net that reaches a gate or leaves
+    the cell is a logic node, which swings against the port when the port switches it: it goes to an
+    ideal inverted copy of the port, so that the gate-drain charge counts twice, as the Miller effect
+    has it. A terminal on a node inside a stack goes to the device's own rail.
+    """
+    ports, _ = subcircuit(text, cell)
+    devices = flat_devices(text, cell)
+    rails = {"vdd", "vss"}
+    logic = {gate for _, _, gate, _, _, _ in devices} | set(ports)
+    loads = []
+    for name, drain, gate, source, body, model in devices:
+        if gate != port:
             continue
-        if fields[2] != port:
-            continue
-        rail = "vss" if "nfet" in fields[5] else "vdd"
-        devices.append(f"{fields[0]} {rail} in {rail} {rail} {' '.join(fields[5:])}")
-    if not devices:
+        rail = "vss" if "nfet" in model else "vdd"
+
+        def node(net):
+            if net in rails:
+                return net
+            if net == port:
+                return "in"
+            return "in_b" if net in logic else rail
+        loads.append(f"{name.replace('.', '_')} {node(drain)} in {node(source)} {node(body)} {model}")
+    if not loads:
         raise BenchError(f"{cell} has no device gated by {port}")
-    return "\n".join([f".subckt ring_load_{cell}_{port} vdd vss in", *devices, ".ends"])
+    inverse = ["ein_b in_b vss vdd in 1"] if any(" in_b " in load for load in loads) else []
+    return "\n".join([f".subckt ring_load_{cell}_{port} vdd vss in", *inverse, *loads, ".ends"])
 
 
 def load_cells(text=None):

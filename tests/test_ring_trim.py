@@ -85,6 +85,38 @@ def test_load_cells_refuse_a_port_that_gates_nothing():
         ring_trim.port_loads(NETLIST, "tdc_arbiter", "clr")
 
 
+NESTED = """* cells
+.subckt nand2 a b y vdd vss
+XM1 y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XM2 y a mid vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
+XM3 mid b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
+.ends
+.subckt tdc_arbiter vdd vss s f clr sf ff
+xa s f a vdd vss nand2
+XM1 vdd s vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.3 nf=1
+XM2 sf a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+.ends
+"""
+
+
+def test_load_cells_reach_the_gates_inside_instances():
+    lines = ring_trim.port_loads(NESTED, "tdc_arbiter", "s").splitlines()
+    assert lines[0] == ".subckt ring_load_tdc_arbiter_s vdd vss in"
+    assert "ein_b in_b vss vdd in 1" in lines
+    devices = {line.split()[0]: line.split()[1:5] for line in lines if line.upper().startswith("X")}
+    # the nand's output reaches a gate, so it swings against s; its stack node stays on the rail
+    assert devices["xa_XM1"] == ["in_b", "in", "vdd", "vdd"]
+    assert devices["xa_XM2"] == ["in_b", "in", "vss", "vss"]
+    assert devices["XM1"] == ["vdd", "in", "vdd", "vdd"]
+    assert set(devices) == {"xa_XM1", "xa_XM2", "XM1"}
+
+
+def test_load_cells_refuse_an_instance_with_the_wrong_net_count():
+    broken = NESTED.replace("xa s f a vdd vss nand2", "xa s f a vdd nand2")
+    with pytest.raises(ring_trim.BenchError):
+        ring_trim.port_loads(broken, "tdc_arbiter", "s")
+
+
 def test_ring_delay_needs_two_laps():
     edges = 1e-9 + 2 * 82.5e-12 * np.arange(12)
     assert ring_trim.ring_delay(edges) == pytest.approx(82.5e-12, rel=1e-9)
