@@ -33,10 +33,14 @@ SAMPLE_DELAY = 0.5 * REFERENCE_PERIOD
 LOCK_STEPS = 8
 
 # trim-mode window of the whole TDC at the trimmed codes, opened by one ref_clk edge: the rings start
-# 0.55 ns (tt) to 1 ns (ss_hot) after it, and each is measured from 1.5 ns after its own first edge
+# 0.55 ns (tt) to 1 ns (ss_hot) after it, and each is measured from 1.5 ns after its own first edge.
+# After a freeze the rings restart with their ratio some 0.3 % high, and the holds take 15 to 20 ns at
+# tt to return to their running levels, so the window runs 30 ns and its last span is compared with the
+# trim's settled one; its first span is kept as the ratio that a restart gives
 TRIM_OPEN = 1.0e-9
-TRIM_WINDOW = 6.0e-9
+TRIM_WINDOW = 30e-9
 TRIM_SETTLE = 1.5e-9
+SPAN_EDGES = 3 * ring_trim.SPAN_LAPS
 # counters are cleared while the rings are frozen at power-up
 CLEAR_UNTIL = 0.3e-9
 CLEAR_READ = 0.55e-9
@@ -235,9 +239,9 @@ def window_run(codes, name="check_window", window=TRIM_WINDOW, settle=TRIM_SETTL
     """Both rings of the whole TDC free-running in one trim-mode window at CODES, from the power-up state
     and the trim's rails and holds.
 
-    Returns each ring's stage delay over the last two thirds of its measurement and its change from
-    the first two thirds, its rising edges from its start, the phases' 10-90 % edges and high times,
-    and the rails running and frozen.
+    Returns each ring's stage delay over its last span of six laps and its change from the span before,
+    its delay over its first span, its rising edges from its start, the phases' 10-90 % edges and high
+    times, and the rails running and frozen.
     """
     directory = ngspice.workdir()
     stop = TRIM_OPEN + window + 0.3e-9
@@ -266,10 +270,12 @@ def window_run(codes, name="check_window", window=TRIM_WINDOW, settle=TRIM_SETTL
         waves = [wave[p] for p in phases]
         every = starts[ring]
         measured = every[(every >= begin[ring])]
-        part = max(6, 2 * measured.size // 3)
-        # the last two thirds, farthest from the restart
-        result[ring] = ring_delay(measured[measured.size - part:])
-        result.setdefault("unsettled", {})[ring] = abs(result[ring] / ring_delay(measured[:part]) - 1)
+        if measured.size < 2 * SPAN_EDGES:
+            raise BenchError(f"{ring} ring: only {measured.size} edges measured in window {codes}")
+        result[ring] = ring_delay(measured[-SPAN_EDGES:])
+        before = ring_delay(measured[-2 * SPAN_EDGES:-SPAN_EDGES])
+        result.setdefault("unsettled", {})[ring] = abs(result[ring] / before - 1)
+        result[f"{ring}_first"] = ring_delay(measured[:SPAN_EDGES])
         result[f"{ring}_edges"] = every - every[0]
         rises = np.concatenate([rise_times(time, w, 0.1 * vdd, 0.9 * vdd) for w in waves])
         result[f"{ring}_edge_time"] = float(rises.max()) if rises.size else np.nan
@@ -636,6 +642,7 @@ def check_figures(result, check):
         "check_fast_apart_pct": 100 * (check["fast"] / result["tau_fast"] - 1),
         "check_ratio_apart_pct": 100 * (ratio - result["ratio_error"]),
         "check_drift_pct": 100 * max(check["unsettled"].values()),
+        "check_restart_ratio_error_pct": 100 * (check["slow_first"] / check["fast_first"] / RATIO - 1),
     }
 
 
