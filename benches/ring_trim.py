@@ -34,6 +34,12 @@ RATIO_TOLERANCE = 0.0005
 REFERENCE_PERIOD = 10e-9
 FULL = {"slow": (3, (1 << SLOW_BITS) - 1), "fast": (3, (1 << FAST_BITS) - 1)}
 START = {"slow": (1, 1 << SLOW_BITS - 1), "fast": (1, 1 << FAST_BITS - 1)}
+# the codes that the trim reached at each corner: the second window runs there to settled tolerance, so
+# that a corner or sample near them needs no second band change and no second travel of the holds
+CORNER_START = {
+    "tt": {"slow": (1, 13), "fast": (2, 57)},
+    "ff_cold": {"slow": (0, 10), "fast": (0, 76)},
+}
 TRIM_RUNS = 10
 BRACKET_STEPS = 4
 SETTLED_ROUNDS = 3
@@ -571,9 +577,12 @@ def search(log=None):
         return list(found.items())
 
     floor = yield from run(FULL, FLOOR)
-    yield from run(START, COARSE)
-    setting = dict(START)
-    for _ in range(TRIM_RUNS - 2):
+    start = CORNER_START.get(ngspice.corner()["name"])
+    first = yield from run(start or START, FINE if start else COARSE)
+    setting = dict(start or START)
+    near = (abs(first["slow"] / TAU_SLOW - 1) <= 0.5 * SLOW_TOLERANCE
+            and abs(first["slow"] / first["fast"] / RATIO - 1) <= 4 * RATIO_TOLERANCE)
+    for _ in range(0 if near else TRIM_RUNS - 2):
         slow_now = min(tries("slow"), key=lambda x: abs(x[1] - TAU_SLOW))
         slow_done = abs(slow_now[1] / TAU_SLOW - 1) <= 0.5 * SLOW_TOLERANCE
         setting["slow"] = slow_now[0] if slow_done else predict("slow", tries("slow"), TAU_SLOW,
