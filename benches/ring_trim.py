@@ -6,6 +6,7 @@ runs them: each window is opened and closed on ref_clk, and the codes change whi
 frozen. The search picks each next setting from the windows before it while the run goes on.
 """
 
+import math
 import os
 import re
 import sys
@@ -34,15 +35,20 @@ RATIO_TOLERANCE = 0.0005
 REFERENCE_PERIOD = 10e-9
 FULL = {"slow": (3, (1 << SLOW_BITS) - 1), "fast": (3, (1 << FAST_BITS) - 1)}
 START = {"slow": (1, 1 << SLOW_BITS - 1), "fast": (1, 1 << FAST_BITS - 1)}
-# the codes that the trim reached at each corner: the second window runs there to settled tolerance, so
-# that a corner or sample near them needs no second band change and no second travel of the holds
+# the second window's codes at each corner: where the trim ended at tt and ff_cold, and at ss_hot where
+# its settled windows put the targets, so that a corner or sample near them needs no second band change
+# and no second travel of the holds
 CORNER_START = {
     "tt": {"slow": (1, 13), "fast": (2, 57)},
     "ff_cold": {"slow": (0, 10), "fast": (0, 76)},
+    "ss_hot": {"slow": (1, 37), "fast": (3, 154)},
 }
 TRIM_RUNS = 10
 BRACKET_STEPS = 4
+# the most codes that one bracket step moves on the pair's own slope
+BRACKET_JUMP = 12
 SETTLED_ROUNDS = 3
+SLOW_MOVES = 2
 
 # time step: 50 steps a slow lap while a ring runs or a source moves, the step d_cosim tolerates while
 # both rings are frozen
@@ -540,12 +546,14 @@ def search(log=None):
     """Bands and codes for tau_s within 1 % of 90 ps and tau_s / tau_f = k / (k - 1) within 0.05 %.
 
     The first window runs both rings at full code, which gives the speed floor and the full-code edge
-    count and charges the holds from power-up at full code's current, and the second near the middle
-    of band 1. Later windows take each ring's band and code from its two tries nearest the target, and
+    count and charges the holds from power-up at full code's current, and the second at the codes that
+    CORNER_START gives for the corner (elsewhere near the middle of band 1). Later windows take each ring's band and code from its two tries nearest the target, and
     the fast target follows the latest slow delay. These windows close once their delays hold to
-    COARSE, while the holds still move. The search ends with settled windows: the codes found, the
-    slow code again if it has moved off its target, and a bracket of the fast code and the next one
-    up, and the last window runs at the chosen codes, whose state the whole TDC's decks start from.
+    COARSE, while the holds still move, and none run when the second window lies near both targets.
+    The search ends with settled windows: the codes found, the slow code again (twice at most) if it
+    has moved off its target, and a bracket of the fast code and the next one up, moved on the pair's
+    own slope while both lie on one side, and the last window runs at the chosen codes, whose state
+    the whole TDC's decks start from.
     """
     tried = {"slow": [], "fast": []}
     windows = {}
@@ -578,7 +586,7 @@ def search(log=None):
 
     floor = yield from run(FULL, FLOOR)
     start = CORNER_START.get(ngspice.corner()["name"])
-    first = yield from run(start or START, FINE if start else COARSE)
+    first = yield from run(start or START, COARSE)
     setting = dict(start or START)
     near = (abs(first["slow"] / TAU_SLOW - 1) <= 0.5 * SLOW_TOLERANCE
             and abs(first["slow"] / first["fast"] / RATIO - 1) <= 4 * RATIO_TOLERANCE)
@@ -608,12 +616,21 @@ def search(log=None):
     # settled windows: the slow code moved while its delay is off by more than half its tolerance,
     # then the bracket, the code and the next one up, moved a code at a time while both lie on one side
     top = (1 << FAST_BITS) - 1
-    for _ in range(SETTLED_ROUNDS):
+    rounds = slow_moves = 0
+    while rounds < SETTLED_ROUNDS:
         found = yield from run(setting, FINE)
-        if abs(found["slow"] / TAU_SLOW - 1) > 0.5 * SLOW_TOLERANCE:
-            setting["slow"] = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0])
+        if abs(found["slow"] / TAU_SLOW - 1) > 0.5 * SLOW_TOLERANCE and slow_moves < SLOW_MOVES:
+            # a move of the slow code takes no bracket round, so that the last round's bracket is the
+            # one that the chosen slow code ran with
+            slow_moves += 1
+            slow = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0])
+            if slow == setting["slow"]:
+                band, code = slow
+                slow = (band, min(max(code + (1 if found["slow"] > TAU_SLOW else -1), 0), (1 << SLOW_BITS) - 1))
+            setting["slow"] = slow
             setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, setting["fast"][0])
             continue
+        rounds += 1
         band, code = setting["fast"]
 
         def error(fast_code):
@@ -623,12 +640,13 @@ def search(log=None):
         low = min(code, top - 1)
         for _ in range(BRACKET_STEPS):
             below, above = (yield from error(low)), (yield from error(low + 1))
-            if below > 0 and above > 0 and low > 0:
-                low -= 1
-            elif below < 0 and above < 0 and low + 1 < top:
-                low += 1
-            else:
+            if (below > 0) != (above > 0) or (below > 0 and low == 0) or (below < 0 and low + 1 == top):
                 break
+            # where the pair's slope puts the zero, at least a code on and at most BRACKET_JUMP
+            slope = above - below
+            move = math.floor(-below / slope) if slope > 0.1 * RATIO_TOLERANCE else (-1 if below > 0 else 1)
+            move = max(-BRACKET_JUMP, min(move, -1)) if below > 0 else max(1, min(move, BRACKET_JUMP))
+            low = min(max(low + move, 0), top - 1)
         errors = {}
         for fast_code in (low, low + 1):
             errors[fast_code] = yield from error(fast_code)

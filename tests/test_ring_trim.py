@@ -148,3 +148,32 @@ def test_search_ends_on_settled_windows_when_the_early_ones_read_short():
     assert abs(best["slow"] / ring_trim.TAU_SLOW - 1) <= ring_trim.SLOW_TOLERANCE
     assert abs(best["slow"] / best["fast"] / ring_trim.RATIO - 1) <= ring_trim.RATIO_TOLERANCE
     assert asked[-1] == (best["setting"], ring_trim.FINE)
+
+
+def test_search_ends_at_a_window_of_its_chosen_slow_code_when_the_slow_ring_drifts():
+    # each of the first three settled windows reads the slow ring 0.7 % shorter than the one before, so
+    # the slow code moves in every settled round that the search allows it
+    fine = [0]
+
+    def window(request):
+        setting, tolerance = request
+        found = model_window(setting)
+        if tolerance <= ring_trim.FINE:
+            fine[0] += 1
+            found["slow"] *= 1 - 0.007 * min(fine[0], 3)
+        return found
+
+    search = ring_trim.search()
+    request = next(search)
+    asked = [request]
+    try:
+        while True:
+            request = search.send(window(request))
+            asked.append(request)
+    except StopIteration as stop:
+        outcome = stop.value
+    best = outcome["best"]
+    assert asked[-1] == (best["setting"], ring_trim.FINE)
+    bracket = [setting for setting, tolerance in asked if setting["slow"] == best["setting"]["slow"]
+               and tolerance == ring_trim.FINE]
+    assert len(bracket) >= 2
