@@ -48,6 +48,8 @@ BRACKET_STEPS = 4
 # the most codes that one bracket step moves on the pair's own slope
 BRACKET_JUMP = 12
 SETTLED_ROUNDS = 3
+# a coarse window reads the rings up to 1.5 % slow while the holds travel after a band change
+NEAR = 0.03
 SLOW_MOVES = 2
 
 # time step: 50 steps a slow lap while a ring runs or a source moves, the step d_cosim tolerates while
@@ -547,9 +549,10 @@ def search(log=None):
 
     The first window runs both rings at full code, which gives the speed floor and the full-code edge
     count and charges the holds from power-up at full code's current, and the second at the codes that
-    CORNER_START gives for the corner (elsewhere near the middle of band 1). Later windows take each ring's band and code from its two tries nearest the target, and
-    the fast target follows the latest slow delay. These windows close once their delays hold to
-    COARSE, while the holds still move, and none run when the second window lies near both targets.
+    CORNER_START gives for the corner (elsewhere near the middle of band 1). Later windows take each
+    ring's band and code from its two tries nearest the target, and the fast target follows the latest
+    slow delay. These windows close once their delays hold to COARSE, while the holds still move, and
+    none run where the corner's start reads within NEAR of both targets.
     The search ends with settled windows: the codes found, the slow code again (twice at most) if it
     has moved off its target, and a bracket of the fast code and the next one up, moved on the pair's
     own slope while both lie on one side, and the last window runs at the chosen codes, whose state
@@ -588,8 +591,10 @@ def search(log=None):
     start = CORNER_START.get(ngspice.corner()["name"])
     first = yield from run(start or START, COARSE)
     setting = dict(start or START)
-    near = (abs(first["slow"] / TAU_SLOW - 1) <= 0.5 * SLOW_TOLERANCE
-            and abs(first["slow"] / first["fast"] / RATIO - 1) <= 4 * RATIO_TOLERANCE)
+    # a corner's start that reads near both targets goes on to the settled windows, since two coarse
+    # tries close to the target extrapolate the DAC badly
+    near = start is not None and abs(first["slow"] / TAU_SLOW - 1) <= NEAR and abs(
+        first["slow"] / first["fast"] / RATIO - 1) <= NEAR
     for _ in range(0 if near else TRIM_RUNS - 2):
         slow_now = min(tries("slow"), key=lambda x: abs(x[1] - TAU_SLOW))
         slow_done = abs(slow_now[1] / TAU_SLOW - 1) <= 0.5 * SLOW_TOLERANCE

@@ -177,3 +177,33 @@ def test_search_ends_at_a_window_of_its_chosen_slow_code_when_the_slow_ring_drif
     bracket = [setting for setting, tolerance in asked if setting["slow"] == best["setting"]["slow"]
                and tolerance == ring_trim.FINE]
     assert len(bracket) >= 2
+
+
+def test_search_from_the_corner_start_goes_straight_to_settled_windows():
+    # rings whose targets lie a code or two from the typical corner's start
+    start = ring_trim.CORNER_START["tt"]
+    floors = {"slow": 30e-12, "fast": 30e-12}
+    targets = {"slow": ring_trim.TAU_SLOW * 1.004, "fast": ring_trim.TAU_SLOW / ring_trim.RATIO * 0.999}
+    scale = {ring: (targets[ring] - floors[ring]) * ring_trim.mirror_current(ring, *start[ring]) for ring in start}
+
+    def window(request):
+        setting, tolerance = request
+        found = {ring: scale[ring] / ring_trim.mirror_current(ring, *setting[ring]) + floors[ring] for ring in start}
+        found["setting"] = setting
+        return found
+
+    search = ring_trim.search()
+    request = next(search)
+    asked = [request]
+    try:
+        while True:
+            request = search.send(window(request))
+            asked.append(request)
+    except StopIteration as stop:
+        outcome = stop.value
+    best = outcome["best"]
+    assert asked[1] == (start, ring_trim.COARSE)
+    assert all(tolerance == ring_trim.FINE for _, tolerance in asked[2:])
+    assert abs(best["slow"] / ring_trim.TAU_SLOW - 1) <= ring_trim.SLOW_TOLERANCE
+    assert abs(best["slow"] / best["fast"] / ring_trim.RATIO - 1) <= ring_trim.RATIO_TOLERANCE
+    assert len(asked) <= 8
