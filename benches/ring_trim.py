@@ -43,6 +43,13 @@ CORNER_START = {
     "ff_cold": {"slow": (0, 10), "fast": (0, 76)},
     "ss_hot": {"slow": (1, 37), "fast": (3, 154)},
 }
+# the rails and holds, frozen, where the trim at each corner left them: the search from CORNER_START
+# starts its deck there, and the full-code window runs in a deck of its own from power-up, so that the
+# holds need not travel from full code's levels, which takes 250 ns or more to settle
+CORNER_RAILS = {
+    "tt": {"slow": {"g": 1.2278, "h": 1.2455, "vt": 0.3650}, "fast": {"g": 1.1986, "h": 1.2018, "vt": 0.3338}},
+    "ss_hot": {"slow": {"g": 1.0570, "h": 1.0548, "vt": 0.2186}, "fast": {"g": 1.0245, "h": 1.0102, "vt": 0.1730}},
+}
 TRIM_RUNS = 10
 BRACKET_STEPS = 4
 # the most codes that one bracket step moves on the pair's own slope
@@ -544,7 +551,7 @@ def describe(setting):
     return "({}, {}, {}, {})".format(*setting["slow"], *setting["fast"])
 
 
-def search(log=None):
+def search(log=None, floor=None):
     """Bands and codes for tau_s within 1 % of 90 ps and tau_s / tau_f = k / (k - 1) within 0.05 %.
 
     The first window runs both rings at full code, which gives the speed floor and the full-code edge
@@ -587,7 +594,13 @@ def search(log=None):
         found.update(settled)
         return list(found.items())
 
-    floor = yield from run(FULL, FLOOR)
+    if floor is None:
+        floor = yield from run(FULL, FLOOR)
+    else:
+        key = (*FULL["slow"], *FULL["fast"])
+        windows[key] = dict(floor, tolerance=FLOOR)
+        for ring in RINGS:
+            tried[ring].append((FULL[ring], floor[ring], FLOOR))
     start = CORNER_START.get(ngspice.corner()["name"])
     first = yield from run(start or START, COARSE)
     setting = dict(start or START)
@@ -709,6 +722,17 @@ def window_at(setting, rails, running_step, length, name, log=None):
     return session.windows[0]
 
 
+def floor_window(log=None):
+    """The full-code window alone, from power-up: the speed floor and the full-code edge count."""
+    def full():
+        found = yield (dict(FULL), FLOOR)
+        return {"best": found}
+
+    session = Session(full(), log)
+    simulate(session, "ring floor at full code", "ring_floor", ngspice.cpu_seconds())
+    return session.windows[0]
+
+
 def step_check(log=None):
     """The ring ratio at the trimmed codes with the trim's step against a 1 ps step, both windows started
     from the trim's end state."""
@@ -734,8 +758,12 @@ def trim(log=None):
     the exception's RESULT attribute.
     """
     started = ngspice.cpu_seconds()
-    session = Session(search(log), log)
-    run = simulate(session, "ring trim: rings, phase buffers, tdc_control and bias", "ring_trim", started)
+    corner = ngspice.corner()["name"]
+    floor, rails = None, CORNER_RAILS.get(corner) if corner in CORNER_START else None
+    if rails:
+        floor = floor_window(log)
+    session = Session(search(log, floor), log)
+    run = simulate(session, "ring trim: rings, phase buffers, tdc_control and bias", "ring_trim", started, rails)
     outcome = session.outcome
     best, floor = outcome["best"], outcome["floor"]
     result = {
@@ -745,9 +773,9 @@ def trim(log=None):
         "full_code_edges": int(REFERENCE_PERIOD // (2 * floor["slow"])),
         "floor": {ring: floor[ring] for ring in RINGS},
         "rails": {ring: dict(best["rails"][ring]["frozen"]) for ring in RINGS},
-        "window": best, "windows": len(session.windows), "settings": outcome["tried"],
+        "window": best, "windows": len(session.windows) + (floor is not None), "settings": outcome["tried"],
         "dac_step": outcome["dac_step"], "points": run.points,
-        "simulated_s": session.time[-1] if session.time else 0.0,
+        "simulated_s": (session.time[-1] if session.time else 0.0) + (floor["close"] if floor else 0.0),
         "cpu_s": ngspice.cpu_seconds() - started,
     }
     if abs(result["tau_slow"] / TAU_SLOW - 1) > SLOW_TOLERANCE:
