@@ -35,13 +35,12 @@ RATIO_TOLERANCE = 0.0005
 REFERENCE_PERIOD = 10e-9
 FULL = {"slow": (3, (1 << SLOW_BITS) - 1), "fast": (3, (1 << FAST_BITS) - 1)}
 START = {"slow": (1, 1 << SLOW_BITS - 1), "fast": (1, 1 << FAST_BITS - 1)}
-# the second window's codes at each corner: where the trim ended at tt and ff_cold, and at ss_hot where
-# its settled windows put the targets, so that a corner or sample near them needs no second band change
-# and no second travel of the holds
+# the second window's codes at each corner, where the trim ended there, so that a corner or sample near
+# them needs no second band change and no second travel of the holds
 CORNER_START = {
-    "tt": {"slow": (1, 13), "fast": (2, 57)},
-    "ff_cold": {"slow": (0, 10), "fast": (0, 76)},
-    "ss_hot": {"slow": (1, 37), "fast": (3, 154)},
+    "tt": {"slow": (1, 13), "fast": (2, 56)},
+    "ff_cold": {"slow": (0, 10), "fast": (0, 75)},
+    "ss_hot": {"slow": (1, 37), "fast": (3, 146)},
 }
 # the rails and holds, frozen, where the trim at each corner left them: the search from CORNER_START
 # starts its deck there, and the full-code window runs in a deck of its own from power-up, so that the
@@ -49,6 +48,7 @@ CORNER_START = {
 CORNER_RAILS = {
     "tt": {"slow": {"g": 1.2278, "h": 1.2455, "vt": 0.3650}, "fast": {"g": 1.1986, "h": 1.2018, "vt": 0.3338}},
     "ss_hot": {"slow": {"g": 1.0570, "h": 1.0548, "vt": 0.2186}, "fast": {"g": 1.0245, "h": 1.0102, "vt": 0.1730}},
+    "ff_cold": {"slow": {"g": 1.4087, "h": 1.4275, "vt": 0.5308}, "fast": {"g": 1.3800, "h": 1.3900, "vt": 0.5007}},
 }
 TRIM_RUNS = 10
 BRACKET_STEPS = 4
