@@ -1123,3 +1123,82 @@ The divider restart lags more than planned
    The divider bench gives 1.43 to 1.66 ns from the release on a reference edge to the first divided
    edge, above the plan's 0.7 to 1.35 ns. The loop-close walk absorbs it, but the relock budget must
    be recomputed with it.
+
+The whole-TDC check read the rings' restart, not the load
+   At tt (commit 2b1577b) the whole-TDC check read the ratio 0.21 % above the trim's at the trimmed
+   codes, and the tdc bench failed at its check. The small deck's load cells held only the devices
+   whose gate is the port at the cell's top level. The arbiter reaches s and f through instances (its
+   nand latch, clocked stages and keeper head), so every phase lacked the nand inputs of its three
+   arbiters, and every fast phase also their six clocked nfets. The load cells now descend into instances, and a
+   terminal on a logic node goes to an ideal inverted copy of the port, so that the gate-drain charge
+   counts twice. This moved the ratio by less than 0.01 %, because the loads sit on the phase buffers'
+   outputs and not on the ring nodes. The disagreement came from the check's window instead. From one
+   start state (the trim's end state at codes 1, 13, 2, 57, by hand under signoff's tt environment,
+   schematic) both decks give the same restart transient. The ratio reads 0.25 to 0.35 % high over the
+   first six laps, falls below 0.05 % after about 20 ns and settles near 0.025 %, while the fast ring's
+   hold dips 7 mV at the restart and then settles 5 mV above its frozen level over some 15 ns. The 6 ns check window saw only the start of
+   it, and the trim's own figure is a settled one.
+
+   ==================  ===========================  ======  ======  ==========
+   Window              Deck                         Slow    Fast    Ratio
+                                                    (ps)    (ps)    error (%)
+   ==================  ===========================  ======  ======  ==========
+   6 ns, last 2/3      whole TDC                    89.757  82.101  +0.214
+   6 ns, last 2/3      rings, top-level loads       89.822  82.197  +0.170
+   6 ns, last 2/3      rings, loads in instances    89.822  82.192  +0.176
+   30 ns, last span    whole TDC                    89.847  82.337  +0.028
+   30 ns, last span    rings, top-level loads       89.842  82.336  +0.023
+   30 ns, last span    rings, loads in instances    89.839  82.332  +0.025
+   ==================  ===========================  ======  ======  ==========
+
+   The check now runs a 30 ns window and compares its last six-lap span with the trim's settled
+   window, within the trim's 0.05 % in the ratio and 1 % in each delay. It prints the first span's
+   ratio error apart (check_restart_ratio_error_pct). In the tdc bench at tt (``signoff sim``, commit
+   deb9148, schematic) the trim read -0.014 % at codes 1, 13, 2, 56 and the whole TDC -0.019 %, so
+   they are 0.005 % apart (slow -0.001 %, fast +0.004 %), in 101 CPU s. The first span read +0.185 %.
+   A conversion runs the rings for a few laps after a freeze, so it sees the restart ratio and not the
+   trimmed one. Open, in the freeze hold.
+
+Settled windows at one code do not repeat
+   A trim window closes once two six-lap spans agree within 0.003 % and both holds move less than
+   0.1 mV/ns, but the delays still depend on the code before. At tt, fast code 56 (band 2) read the
+   ratio -0.099 % after code 55 and -0.023 % after code 59, and code 57 read +0.097 % in the first
+   settled window after the full-code window, and +0.036 % and +0.006 % after its neighbours. One fast code moves the ratio about 0.07 %, so
+   the bracket can land on either side by history. The trim keeps its tolerance and ends with a window
+   at the chosen codes, and the whole TDC starts from that window's state.
+
+The search lost its bracket at ss_hot
+   At ss_hot (``signoff sim``, commit 991e8f5) the slow ring moves about 0.6 % a code, and its settled delay at code 38 read
+   0.6 % short, so the settled rounds moved the slow code to 37 in their last round. The round ended
+   with a bracket measured at code 38, the chosen codes (1, 37, 3, 173) had never run, and the search
+   stopped with a KeyError after 13 windows and 337 CPU s. Before that the bracket walked the fast
+   code one step a window, 178 down to 173, each window 23 to 66 ns long. Fixes: a move of the slow
+   code (two at most) takes no bracket round, a prediction that repeats the code moves it one code
+   towards the target, and a bracket whose two codes lie on one side moves on the pair's own slope, up
+   to 12 codes. By hand under signoff's ss_hot environment (commit 2a11051) the trim then ended at
+   1, 37, 3, 146 with -0.022 % in 20 windows and 477 CPU s. The fast ring's delay followed its code
+   there (about 0.06 % a code), so the earlier stop at codes 83 to 94 was not met again.
+
+The trim's cost
+   Most of the trim's time went into the travel of the holds. At tt the full-code window leaves them
+   330 and 150 mV below their levels at the trimmed codes, and the windows after it need 120 to 220 ns
+   each to settle again. The full-code window now runs in a deck of its own from power-up, and the search's
+   deck starts at the codes and frozen holds where the last trim at the corner ended (CORNER_START and
+   CORNER_RAILS in benches/ring_trim.py). A coarse window there is followed directly by the settled
+   windows when it reads within 3 % of both targets, and otherwise the search runs as before. A start
+   that begins far from a corner's codes, as in a mismatch sample that needs another band, costs one
+   travel of the holds, as before.
+
+   ========  ==========================  =======  ===============  ========
+   Corner    Run                         Windows  Codes            CPU s
+   ========  ==========================  =======  ===============  ========
+   tt        signoff sim, 2b1577b        11       1, 13, 2, 57     266
+   tt        tdc bench, deb9148          5        1, 13, 2, 56     59
+   ss_hot    by hand, 2a11051            20       1, 37, 3, 146    477
+   ss_hot    by hand, deb9148            5        1, 37, 3, 145    68
+   ff_cold   by hand, a90dbfd            7        0, 10, 0, 75     159
+   ff_cold   signoff sim, deb9148        6        0, 10, 0, 76     75
+   ========  ==========================  =======  ===============  ========
+
+   All runs are of the schematic. The last three trims read the ratio -0.014 % (tt), -0.009 % (ss_hot)
+   and +0.029 % (ff_cold).
