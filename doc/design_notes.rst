@@ -1134,7 +1134,8 @@ The whole-TDC check read the rings' restart, not the load
    counts twice. This moved the ratio by less than 0.01 %, because the loads sit on the phase buffers'
    outputs and not on the ring nodes. The disagreement came from the check's window instead. From one
    start state (the trim's end state at codes 1, 13, 2, 57, by hand under signoff's tt environment,
-   schematic) both decks give the same restart transient. The ratio reads 0.25 to 0.35 % high over the
+   schematic, commit 991e8f5, the top-level loads being those of 2b1577b) both decks give the same
+   restart transient. The ratio reads 0.25 to 0.35 % high over the
    first six laps, falls below 0.05 % after about 20 ns and settles near 0.025 %, while the fast ring's
    hold dips 7 mV at the restart and then settles 5 mV above its frozen level over some 15 ns. The 6 ns check window saw only the start of
    it, and the trim's own figure is a settled one.
