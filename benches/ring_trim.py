@@ -632,7 +632,7 @@ def search(log=None, floor=None):
         setting["fast"] = predict("fast", tries("fast"), slow_best[1] / RATIO, setting["fast"][0])
 
     # settled windows: the slow code moved while its delay is off by more than half its tolerance,
-    # then the bracket, the code and the next one up, moved a code at a time while both lie on one side
+    # then the bracket, the code and the next one up, moved on the pair's slope while both lie on one side
     top = (1 << FAST_BITS) - 1
     rounds = slow_moves = 0
     while rounds < SETTLED_ROUNDS:
@@ -758,10 +758,8 @@ def trim(log=None):
     the exception's RESULT attribute.
     """
     started = ngspice.cpu_seconds()
-    corner = ngspice.corner()["name"]
-    floor, rails = None, CORNER_RAILS.get(corner) if corner in CORNER_START else None
-    if rails:
-        floor = floor_window(log)
+    rails = CORNER_RAILS.get(ngspice.corner()["name"])
+    floor = floor_window(log) if rails else None
     session = Session(search(log, floor), log)
     run = simulate(session, "ring trim: rings, phase buffers, tdc_control and bias", "ring_trim", started, rails)
     outcome = session.outcome
