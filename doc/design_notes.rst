@@ -1154,9 +1154,19 @@ The whole-TDC check read the rings' restart, not the load
 
    The check now runs a 30 ns window and compares its last six-lap span with the trim's settled
    window, within the trim's 0.05 % in the ratio and 1 % in each delay. It prints the first span's
-   ratio error apart (check_restart_ratio_error_pct). In the tdc bench at tt (``signoff sim``, commit
-   deb9148, schematic) the trim read -0.014 % at codes 1, 13, 2, 56 and the whole TDC -0.019 %, so
-   they are 0.005 % apart (slow -0.001 %, fast +0.004 %), in 101 CPU s. The first span read +0.185 %.
+   ratio error apart (check_restart_ratio_error_pct). The tdc bench's check, on the schematic, gave
+   the figures below (ratio errors and differences in %, the last column in CPU s). The ss_hot run was
+   made by hand under signoff's ss_hot environment.
+
+   =======  =================  =============  ======  ======  ======  ======  ======  =======  =====
+   Corner   Run                Codes          Trim    Whole   Ratio   Slow    Fast    Restart  Check
+                                                      TDC     apart   apart   apart
+   =======  =================  =============  ======  ======  ======  ======  ======  =======  =====
+   tt       deb9148, signoff   1, 13, 2, 56   -0.014  -0.019  -0.005  -0.001  +0.004  +0.185   101
+   ss_hot   deb9148, by hand   1, 37, 3, 145  -0.009  -0.018  -0.009  +0.002  +0.011  +0.090   96
+   ff_cold  8184ded, signoff   0, 10, 0, 76   +0.029  +0.021  -0.007  -0.019  -0.011  +0.154   162
+   =======  =================  =============  ======  ======  ======  ======  ======  =======  =====
+
    A conversion runs the rings for a few laps after a freeze, so it sees the restart ratio and not the
    trimmed one. Open, in the freeze hold.
 
