@@ -1155,15 +1155,14 @@ The whole-TDC check read the rings' restart, not the load
    The check now runs a 30 ns window and compares its last six-lap span with the trim's settled
    window, within the trim's 0.05 % in the ratio and 1 % in each delay. It prints the first span's
    ratio error apart (check_restart_ratio_error_pct). The tdc bench's check, on the schematic, gave
-   the figures below (ratio errors and differences in %, the last column in CPU s). The ss_hot run was
-   made by hand under signoff's ss_hot environment.
+   the figures below (ratio errors and differences in %, the last column in CPU s).
 
    =======  =================  =============  ======  ======  ======  ======  ======  =======  =====
    Corner   Run                Codes          Trim    Whole   Ratio   Slow    Fast    Restart  Check
                                                       TDC     apart   apart   apart
    =======  =================  =============  ======  ======  ======  ======  ======  =======  =====
    tt       deb9148, signoff   1, 13, 2, 56   -0.014  -0.019  -0.005  -0.001  +0.004  +0.185   101
-   ss_hot   deb9148, by hand   1, 37, 3, 145  -0.009  -0.018  -0.009  +0.002  +0.011  +0.090   96
+   ss_hot   8184ded, signoff   1, 37, 3, 145  -0.009  -0.018  -0.009  +0.002  +0.011  +0.090   86
    ff_cold  8184ded, signoff   0, 10, 0, 76   +0.029  +0.021  -0.007  -0.019  -0.011  +0.154   162
    =======  =================  =============  ======  ======  ======  ======  ======  =======  =====
 
@@ -1193,9 +1192,9 @@ The search lost its bracket at ss_hot
 The trim's cost
    Most of the trim's time went into the travel of the holds. At tt the full-code window leaves them
    330 and 150 mV below their levels at the trimmed codes, and the windows after it need 120 to 220 ns
-   each to settle again. The full-code window now runs in a deck of its own from power-up, and the search's
-   deck starts at the codes and frozen holds where the last trim at the corner ended (CORNER_START and
-   CORNER_RAILS in benches/ring_trim.py). A coarse window there is followed directly by the settled
+   each to settle again. The full-code window now runs in a deck of its own from power-up, and the
+   search's deck starts at the codes and frozen holds where the last trim at the corner ended
+   (CORNER_START and CORNER_RAILS in benches/ring_trim.py). A coarse window there is followed directly by the settled
    windows when it reads within 3 % of both targets, and otherwise the search runs as before. A start
    that begins far from a corner's codes, as in a mismatch sample that needs another band, costs one
    travel of the holds, as before.
@@ -1206,10 +1205,12 @@ The trim's cost
    tt        signoff sim, 2b1577b        11       1, 13, 2, 57     266
    tt        tdc bench, deb9148          5        1, 13, 2, 56     59
    ss_hot    by hand, 2a11051            20       1, 37, 3, 146    477
-   ss_hot    by hand, deb9148            5        1, 37, 3, 145    68
+   ss_hot    tdc bench, 8184ded          5        1, 37, 3, 145    62
    ff_cold   by hand, a90dbfd            7        0, 10, 0, 75     159
    ff_cold   signoff sim, deb9148        6        0, 10, 0, 76     75
+   ff_cold   tdc bench, 8184ded          6        0, 10, 0, 76     103
    ========  ==========================  =======  ===============  ========
 
-   All runs are of the schematic. The last three trims read the ratio -0.014 % (tt), -0.009 % (ss_hot)
-   and +0.029 % (ff_cold).
+   All runs are of the schematic. The trims in the tdc bench read the ratio -0.014 % (tt), -0.009 %
+   (ss_hot) and +0.029 % (ff_cold). The same six windows at ff_cold took 75 and 103 CPU s in two runs,
+   so the machine's load moves these figures by a third.
