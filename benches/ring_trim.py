@@ -759,8 +759,8 @@ def trim(log=None):
     """
     started = ngspice.cpu_seconds()
     rails = CORNER_RAILS.get(ngspice.corner()["name"])
-    floor = floor_window(log) if rails else None
-    session = Session(search(log, floor), log)
+    alone = floor_window(log) if rails else None
+    session = Session(search(log, alone), log)
     run = simulate(session, "ring trim: rings, phase buffers, tdc_control and bias", "ring_trim", started, rails)
     outcome = session.outcome
     best, floor = outcome["best"], outcome["floor"]
@@ -771,9 +771,9 @@ def trim(log=None):
         "full_code_edges": int(REFERENCE_PERIOD // (2 * floor["slow"])),
         "floor": {ring: floor[ring] for ring in RINGS},
         "rails": {ring: dict(best["rails"][ring]["frozen"]) for ring in RINGS},
-        "window": best, "windows": len(session.windows) + (floor is not None), "settings": outcome["tried"],
+        "window": best, "windows": len(session.windows) + (alone is not None), "settings": outcome["tried"],
         "dac_step": outcome["dac_step"], "points": run.points,
-        "simulated_s": (session.time[-1] if session.time else 0.0) + (floor["close"] if floor else 0.0),
+        "simulated_s": (session.time[-1] if session.time else 0.0) + (alone["close"] if alone else 0.0),
         "cpu_s": ngspice.cpu_seconds() - started,
     }
     if abs(result["tau_slow"] / TAU_SLOW - 1) > SLOW_TOLERANCE:
