@@ -6,6 +6,7 @@ runs them: each window is opened and closed on ref_clk, and the codes change whi
 frozen. The search picks each next setting from the windows before it while the run goes on.
 """
 
+import math
 import os
 import re
 import sys
@@ -34,9 +35,29 @@ RATIO_TOLERANCE = 0.0005
 REFERENCE_PERIOD = 10e-9
 FULL = {"slow": (3, (1 << SLOW_BITS) - 1), "fast": (3, (1 << FAST_BITS) - 1)}
 START = {"slow": (1, 1 << SLOW_BITS - 1), "fast": (1, 1 << FAST_BITS - 1)}
+# the second window's codes at each corner, where the trim ended there, so that a corner or sample near
+# them needs no second band change and no second travel of the holds
+CORNER_START = {
+    "tt": {"slow": (1, 13), "fast": (2, 56)},
+    "ff_cold": {"slow": (0, 10), "fast": (0, 75)},
+    "ss_hot": {"slow": (1, 37), "fast": (3, 146)},
+}
+# the rails and holds, frozen, where the trim at each corner left them: the search from CORNER_START
+# starts its deck there, and the full-code window runs in a deck of its own from power-up, so that the
+# holds need not travel from full code's levels, which takes 250 ns or more to settle
+CORNER_RAILS = {
+    "tt": {"slow": {"g": 1.2278, "h": 1.2455, "vt": 0.3650}, "fast": {"g": 1.1986, "h": 1.2018, "vt": 0.3338}},
+    "ss_hot": {"slow": {"g": 1.0570, "h": 1.0548, "vt": 0.2186}, "fast": {"g": 1.0245, "h": 1.0102, "vt": 0.1730}},
+    "ff_cold": {"slow": {"g": 1.4087, "h": 1.4275, "vt": 0.5308}, "fast": {"g": 1.3800, "h": 1.3900, "vt": 0.5007}},
+}
 TRIM_RUNS = 10
 BRACKET_STEPS = 4
+# the most codes that one bracket step moves on the pair's own slope
+BRACKET_JUMP = 12
 SETTLED_ROUNDS = 3
+# a coarse window reads the rings up to 1.5 % slow while the holds travel after a band change
+NEAR = 0.03
+SLOW_MOVES = 2
 
 # time step: 50 steps a slow lap while a ring runs or a source moves, the step d_cosim tolerates while
 # both rings are frozen
@@ -164,7 +185,7 @@ def netlist_text():
 
 
 def subcircuit(text, cell):
-    """The device cards of CELL's subcircuit, continuation lines joined."""
+    """CELL's ports and its cards, continuation lines joined."""
     match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise BenchError(f"no subcircuit {cell} in the netlist")
@@ -174,24 +195,63 @@ def subcircuit(text, cell):
             cards[-1] += " " + line[1:].strip()
         elif line.strip() and not line.startswith("*"):
             cards.append(line.strip())
-    return cards[1:] if cards and not cards[0].upper().startswith("X") else cards
+    return cards[0].split(), cards[1:]
+
+
+def flat_devices(text, cell, nets=None, path=""):
+    """CELL's transistors with every subcircuit instance expanded, as (name, drain, gate, source, body,
+    model and parameters) on the nets of the cell's own ports, an inner net named by its instance path."""
+    ports, cards = subcircuit(text, cell)
+    nets = dict(zip(ports, ports)) if nets is None else nets
+    name = lambda net: nets.get(net, f"{path}{net}")  # noqa: E731
+    devices = []
+    for card in cards:
+        fields = card.split()
+        if not fields[0].upper().startswith("X"):
+            continue
+        if len(fields) >= 6 and "fet" in fields[5]:
+            devices.append((f"{path}{fields[0]}", *map(name, fields[1:5]), " ".join(fields[5:])))
+            continue
+        connections = [field for field in fields[1:] if "=" not in field]
+        inner_ports, _ = subcircuit(text, connections[-1])
+        if len(inner_ports) != len(connections) - 1:
+            raise BenchError(f"{cell}: {fields[0]} has {len(connections) - 1} nets for {connections[-1]}'s "
+                             f"{len(inner_ports)} ports")
+        inner = dict(zip(inner_ports, map(name, connections[:-1])))
+        devices += flat_devices(text, connections[-1], inner, f"{path}{fields[0]}.")
+    return devices
 
 
 def port_loads(text, cell, port):
-    """A subcircuit of CELL's devices gated by PORT, with drain, source and body on the device's own rail,
-    so that the net it loads sees their gate charge and nothing else."""
-    devices = []
-    for card in subcircuit(text, cell):
-        fields = card.split()
-        if len(fields) < 6 or not fields[0].upper().startswith("X") or "fet" not in fields[5]:
+    """A subcircuit of CELL's devices gated by PORT, however deep, so that the net it loads sees their gate
+    charge and nothing else.
+
+    A terminal on a rail or on the port stays there. A terminal on a net that reaches a gate or leaves
+    the cell is a logic node, which swings against the port when the port switches it: it goes to an
+    ideal inverted copy of the port, so that the gate-drain charge counts twice, as the Miller effect
+    has it. A terminal on a node inside a stack goes to the device's own rail.
+    """
+    ports, _ = subcircuit(text, cell)
+    devices = flat_devices(text, cell)
+    rails = {"vdd", "vss"}
+    logic = {gate for _, _, gate, _, _, _ in devices} | set(ports)
+    loads = []
+    for name, drain, gate, source, body, model in devices:
+        if gate != port:
             continue
-        if fields[2] != port:
-            continue
-        rail = "vss" if "nfet" in fields[5] else "vdd"
-        devices.append(f"{fields[0]} {rail} in {rail} {rail} {' '.join(fields[5:])}")
-    if not devices:
+        rail = "vss" if "nfet" in model else "vdd"
+
+        def node(net):
+            if net in rails:
+                return net
+            if net == port:
+                return "in"
+            return "in_b" if net in logic else rail
+        loads.append(f"{name.replace('.', '_')} {node(drain)} in {node(source)} {node(body)} {model}")
+    if not loads:
         raise BenchError(f"{cell} has no device gated by {port}")
-    return "\n".join([f".subckt ring_load_{cell}_{port} vdd vss in", *devices, ".ends"])
+    inverse = ["ein_b in_b vss vdd in 1"] if any(" in_b " in load for load in loads) else []
+    return "\n".join([f".subckt ring_load_{cell}_{port} vdd vss in", *inverse, *loads, ".ends"])
 
 
 def load_cells(text=None):
@@ -491,16 +551,19 @@ def describe(setting):
     return "({}, {}, {}, {})".format(*setting["slow"], *setting["fast"])
 
 
-def search(log=None):
+def search(log=None, floor=None):
     """Bands and codes for tau_s within 1 % of 90 ps and tau_s / tau_f = k / (k - 1) within 0.05 %.
 
     The first window runs both rings at full code, which gives the speed floor and the full-code edge
-    count and charges the holds from power-up at full code's current, and the second near the middle
-    of band 1. Later windows take each ring's band and code from its two tries nearest the target, and
-    the fast target follows the latest slow delay. These windows close once their delays hold to
-    COARSE, while the holds still move. The search ends with settled windows: the codes found, the
-    slow code again if it has moved off its target, and a bracket of the fast code and the next one
-    up, and the last window runs at the chosen codes, whose state the whole TDC's decks start from.
+    count and charges the holds from power-up at full code's current, and the second at the codes that
+    CORNER_START gives for the corner (elsewhere near the middle of band 1). Later windows take each
+    ring's band and code from its two tries nearest the target, and the fast target follows the latest
+    slow delay. These windows close once their delays hold to COARSE, while the holds still move, and
+    none run where the corner's start reads within NEAR of both targets.
+    The search ends with settled windows: the codes found, the slow code again (twice at most) if it
+    has moved off its target, and a bracket of the fast code and the next one up, moved on the pair's
+    own slope while both lie on one side, and the last window runs at the chosen codes, whose state
+    the whole TDC's decks start from.
     """
     tried = {"slow": [], "fast": []}
     windows = {}
@@ -531,10 +594,21 @@ def search(log=None):
         found.update(settled)
         return list(found.items())
 
-    floor = yield from run(FULL, FLOOR)
-    yield from run(START, COARSE)
-    setting = dict(START)
-    for _ in range(TRIM_RUNS - 2):
+    if floor is None:
+        floor = yield from run(FULL, FLOOR)
+    else:
+        key = (*FULL["slow"], *FULL["fast"])
+        windows[key] = dict(floor, tolerance=FLOOR)
+        for ring in RINGS:
+            tried[ring].append((FULL[ring], floor[ring], FLOOR))
+    start = CORNER_START.get(ngspice.corner()["name"])
+    first = yield from run(start or START, COARSE)
+    setting = dict(start or START)
+    # a corner's start that reads near both targets goes on to the settled windows, since two coarse
+    # tries close to the target extrapolate the DAC badly
+    near = start is not None and abs(first["slow"] / TAU_SLOW - 1) <= NEAR and abs(
+        first["slow"] / first["fast"] / RATIO - 1) <= NEAR
+    for _ in range(0 if near else TRIM_RUNS - 2):
         slow_now = min(tries("slow"), key=lambda x: abs(x[1] - TAU_SLOW))
         slow_done = abs(slow_now[1] / TAU_SLOW - 1) <= 0.5 * SLOW_TOLERANCE
         setting["slow"] = slow_now[0] if slow_done else predict("slow", tries("slow"), TAU_SLOW,
@@ -558,14 +632,23 @@ def search(log=None):
         setting["fast"] = predict("fast", tries("fast"), slow_best[1] / RATIO, setting["fast"][0])
 
     # settled windows: the slow code moved while its delay is off by more than half its tolerance,
-    # then the bracket, the code and the next one up, moved a code at a time while both lie on one side
+    # then the bracket, the code and the next one up, moved on the pair's slope while both lie on one side
     top = (1 << FAST_BITS) - 1
-    for _ in range(SETTLED_ROUNDS):
+    rounds = slow_moves = 0
+    while rounds < SETTLED_ROUNDS:
         found = yield from run(setting, FINE)
-        if abs(found["slow"] / TAU_SLOW - 1) > 0.5 * SLOW_TOLERANCE:
-            setting["slow"] = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0])
+        if abs(found["slow"] / TAU_SLOW - 1) > 0.5 * SLOW_TOLERANCE and slow_moves < SLOW_MOVES:
+            # a move of the slow code takes no bracket round, so that the last round's bracket is the
+            # one that the chosen slow code ran with
+            slow_moves += 1
+            slow = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0])
+            if slow == setting["slow"]:
+                band, code = slow
+                slow = (band, min(max(code + (1 if found["slow"] > TAU_SLOW else -1), 0), (1 << SLOW_BITS) - 1))
+            setting["slow"] = slow
             setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, setting["fast"][0])
             continue
+        rounds += 1
         band, code = setting["fast"]
 
         def error(fast_code):
@@ -575,12 +658,13 @@ def search(log=None):
         low = min(code, top - 1)
         for _ in range(BRACKET_STEPS):
             below, above = (yield from error(low)), (yield from error(low + 1))
-            if below > 0 and above > 0 and low > 0:
-                low -= 1
-            elif below < 0 and above < 0 and low + 1 < top:
-                low += 1
-            else:
+            if (below > 0) != (above > 0) or (below > 0 and low == 0) or (below < 0 and low + 1 == top):
                 break
+            # where the pair's slope puts the zero, at least a code on and at most BRACKET_JUMP
+            slope = above - below
+            move = math.floor(-below / slope) if slope > 0.1 * RATIO_TOLERANCE else (-1 if below > 0 else 1)
+            move = max(-BRACKET_JUMP, min(move, -1)) if below > 0 else max(1, min(move, BRACKET_JUMP))
+            low = min(max(low + move, 0), top - 1)
         errors = {}
         for fast_code in (low, low + 1):
             errors[fast_code] = yield from error(fast_code)
@@ -638,6 +722,17 @@ def window_at(setting, rails, running_step, length, name, log=None):
     return session.windows[0]
 
 
+def floor_window(log=None):
+    """The full-code window alone, from power-up: the speed floor and the full-code edge count."""
+    def full():
+        found = yield (dict(FULL), FLOOR)
+        return {"best": found}
+
+    session = Session(full(), log)
+    simulate(session, "ring floor at full code", "ring_floor", ngspice.cpu_seconds())
+    return session.windows[0]
+
+
 def step_check(log=None):
     """The ring ratio at the trimmed codes with the trim's step against a 1 ps step, both windows started
     from the trim's end state."""
@@ -663,8 +758,10 @@ def trim(log=None):
     the exception's RESULT attribute.
     """
     started = ngspice.cpu_seconds()
-    session = Session(search(log), log)
-    run = simulate(session, "ring trim: rings, phase buffers, tdc_control and bias", "ring_trim", started)
+    rails = CORNER_RAILS.get(ngspice.corner()["name"])
+    alone = floor_window(log) if rails else None
+    session = Session(search(log, alone), log)
+    run = simulate(session, "ring trim: rings, phase buffers, tdc_control and bias", "ring_trim", started, rails)
     outcome = session.outcome
     best, floor = outcome["best"], outcome["floor"]
     result = {
@@ -674,9 +771,9 @@ def trim(log=None):
         "full_code_edges": int(REFERENCE_PERIOD // (2 * floor["slow"])),
         "floor": {ring: floor[ring] for ring in RINGS},
         "rails": {ring: dict(best["rails"][ring]["frozen"]) for ring in RINGS},
-        "window": best, "windows": len(session.windows), "settings": outcome["tried"],
+        "window": best, "windows": len(session.windows) + (alone is not None), "settings": outcome["tried"],
         "dac_step": outcome["dac_step"], "points": run.points,
-        "simulated_s": session.time[-1] if session.time else 0.0,
+        "simulated_s": (session.time[-1] if session.time else 0.0) + (alone["close"] if alone else 0.0),
         "cpu_s": ngspice.cpu_seconds() - started,
     }
     if abs(result["tau_slow"] / TAU_SLOW - 1) > SLOW_TOLERANCE:
