@@ -610,13 +610,41 @@ def print_figures(figures, file=sys.stdout, prefix=""):
 STAGE_ERRORS = (ngspice.SimulationError, BenchError, MeasureError)
 
 
+def best_window(error):
+    """The trim's figures at its best window, for a trim that stopped before choosing codes, or None
+    where it measured no window at full code.
+
+    Settled windows come first, then those with the slow ring within its tolerance, then the least
+    ratio error. The rails and holds are that window's own frozen levels.
+    """
+    windows = getattr(error, "windows", None) or []
+    if not windows or windows[0]["setting"] != ring_trim.FULL:
+        return None
+
+    def rank(window):
+        settled = window.get("tolerance", np.inf) <= ring_trim.FINE
+        slow_ok = abs(window["slow"] / TAU_SLOW - 1) <= SLOW_TOLERANCE
+        return (not settled, not slow_ok, abs(window["slow"] / window["fast"] / RATIO - 1))
+
+    best = min(windows, key=rank)
+    floor = windows[0]
+    return {
+        "codes": best["codes"], "tau_slow": best["slow"], "tau_fast": best["fast"],
+        "ratio_error": best["slow"] / best["fast"] / RATIO - 1, "step": 2 * (best["slow"] - best["fast"]),
+        "full_code_edges": int(REFERENCE_PERIOD // (2 * floor["slow"])),
+        "floor": {ring: floor[ring] for ring in ("slow", "fast")},
+        "rails": {ring: dict(best["rails"][ring]["frozen"]) for ring in ("slow", "fast")},
+        "window": best, "windows": len(windows), "settings": len({w["codes"] for w in windows}),
+        "dac_step": np.nan, "simulated_s": windows[-1]["close"], "best_window": windows.index(best),
+    }
+
+
 def trim_figures(result):
     codes, window = result["codes"], result["window"]
-    return {
+    figures = {
         "trim_slow_band": codes[0], "trim_slow": codes[1], "trim_fast_band": codes[2], "trim_fast": codes[3],
         "tau_slow_ps": window["slow"] * 1e12, "tau_fast_ps": window["fast"] * 1e12,
         "ratio_error_pct": 100 * (window["slow"] / window["fast"] / RATIO - 1),
-        "fast_dac_step_pct": 100 * result["dac_step"],
         "full_code_slow_ps": result["floor"]["slow"] * 1e12, "full_code_fast_ps": result["floor"]["fast"] * 1e12,
         "full_code_edges": result["full_code_edges"],
         "slow_edge_ps": window["slow_edge_time"] * 1e12, "fast_edge_ps": window["fast_edge_time"] * 1e12,
@@ -624,6 +652,10 @@ def trim_figures(result):
         "trim_drift_pct": 100 * max(window["moved"].values()), "trim_windows": result["windows"],
         "trim_simulated_ns": result["simulated_s"] * 1e9,
     }
+    # a trim that stopped before its bracket has no DAC step
+    if np.isfinite(result["dac_step"]):
+        figures["fast_dac_step_pct"] = 100 * result["dac_step"]
+    return figures
 
 
 def check_figures(result, check):
@@ -677,6 +709,13 @@ def main():
         failed.append(f"trim: {error}")
         result = getattr(error, "result", None)
         figures["trim_cpu_s"] = getattr(error, "cpu_s", cpu_seconds() - started)
+        if result is None:
+            result = best_window(error)
+            if result is not None:
+                # the later stages still measure the TDC at the best codes found, and the bench fails
+                figures["trim_best_window"] = result["best_window"]
+                print(f"# trim stopped without codes; the later stages run at window {result['best_window']}'s "
+                      f"codes {result['codes']}, the best of {result['windows']}", file=log)
     else:
         figures["trim_cpu_s"] = result["cpu_s"]
     if result is not None:
@@ -737,12 +776,11 @@ def main():
                 for n, r in enumerate(results):
                     if r["garbled"]:
                         print(f"# conversion {n} at {r['interval'] * 1e12:.1f} ps: {r['garbled']}", file=log)
-                # too few decoded conversions leave step, offset and range unmeasured, and their rows fail
-                # for want of a figure
+                # too few decoded conversions leave step, offset and range unmeasured, so the fit fails
                 try:
                     sweep = transfer(results)
                 except BenchError as error:
-                    print(f"# no transfer: {error}", file=log)
+                    failed.append(f"transfer fit: {error}")
                 else:
                     figures.update({
                         "step_ps": sweep["step"] * 1e12, "offset_steps": sweep["offset"],

@@ -76,3 +76,40 @@ def test_ring_delay_from_merged_edges():
     assert vernier_tdc.ring_delay(edges) == pytest.approx(90e-12, rel=1e-9)
     with pytest.raises(vernier_tdc.BenchError):
         vernier_tdc.ring_delay(edges[:4])
+
+
+def trim_window(setting, slow, fast, tolerance):
+    rails = {ring: {"frozen": {"vt": 0.2, "h": 1.0, "g": 0.9}} for ring in ("slow", "fast")}
+    return {"setting": setting, "codes": (*setting["slow"], *setting["fast"]), "slow": slow, "fast": fast,
+            "tolerance": tolerance, "rails": rails, "close": 1e-7}
+
+
+def test_best_window_of_a_stopped_trim_prefers_settled_windows_on_the_slow_target():
+    ratio, fine = vernier_tdc.RATIO, vernier_tdc.ring_trim.FINE
+    windows = [
+        trim_window(vernier_tdc.ring_trim.FULL, 74e-12, 76e-12, vernier_tdc.ring_trim.FLOOR),
+        # exact ratio but not settled
+        trim_window({"slow": (1, 39), "fast": (3, 176)}, 90e-12, 90e-12 / ratio, vernier_tdc.ring_trim.COARSE),
+        # settled, slow ring 3 % off
+        trim_window({"slow": (1, 30), "fast": (3, 170)}, 93e-12, 93e-12 / ratio, fine),
+        trim_window({"slow": (1, 38), "fast": (3, 177)}, 89.6e-12, 89.6e-12 / ratio / 1.004, fine),
+        trim_window({"slow": (1, 38), "fast": (3, 178)}, 89.5e-12, 89.5e-12 / ratio / 1.002, fine),
+    ]
+    error = vernier_tdc.BenchError("fast ring cannot reach 82.57 ps")
+    error.windows = windows
+    found = vernier_tdc.best_window(error)
+    assert found["best_window"] == 4
+    assert found["codes"] == (1, 38, 3, 178)
+    assert found["ratio_error"] == pytest.approx(0.002, rel=1e-6)
+    assert found["full_code_edges"] == int(10e-9 // (2 * 74e-12))
+    assert found["rails"]["fast"]["h"] == 1.0
+    assert "fast_dac_step_pct" not in vernier_tdc.trim_figures({**found, "window": {
+        **found["window"], "slow_edge_time": 1e-11, "fast_edge_time": 1e-11, "slow_high": (1e-10, 1e-10),
+        "fast_high": (1e-10, 1e-10), "moved": {"slow": 0.0, "fast": 0.0}}})
+
+
+def test_best_window_needs_the_full_code_window():
+    error = vernier_tdc.BenchError("simulation stopped")
+    assert vernier_tdc.best_window(error) is None
+    error.windows = [trim_window({"slow": (1, 32), "fast": (1, 128)}, 95e-12, 99e-12, vernier_tdc.ring_trim.COARSE)]
+    assert vernier_tdc.best_window(error) is None
