@@ -598,8 +598,9 @@ def search(log=None):
     chosen = {"slow": setting["slow"], "fast": (band, fast)}
     key = (*chosen["slow"], *chosen["fast"])
     if last[0] != key:
-        # the whole TDC starts from the holds that these codes leave
-        del windows[key]
+        # the whole TDC starts from the holds that these codes leave; a slow code moved in the last
+        # round has not been run with this fast code yet
+        windows.pop(key, None)
         yield from run(chosen, FINE)
     best = windows[key]
     return {"best": best, "floor": floor, "dac_step": abs(errors[low + 1] - errors[low]), "tried": len(windows)}
