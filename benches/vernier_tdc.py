@@ -742,6 +742,7 @@ def main():
             show()
 
         window = result["window"]
+        mark = cpu_seconds()
         try:
             thresholds, walk = comparators(log)
             figures.update(walk)
@@ -750,6 +751,7 @@ def main():
             figures["dnl_lsb"] = dnl["dnl"]
         except STAGE_ERRORS as error:
             failed.append(f"comparators: {error}")
+        figures["comparators_cpu_s"] = cpu_seconds() - mark
         show()
 
         if not is_sample():
