@@ -583,23 +583,25 @@ def plane_dnl(window, thresholds, lock_steps=8):
     return tdc_linearity.linearity(window["slow_edges"], window["fast_edges"], low, low + 3 * K * step, offsets)
 
 
+def comparator_walk(log):
+    """One comparator walked in full with its loads: its thresholds, held-decision delays and aperture."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    figures, _ = arbiter.characterise(header, netlist, ngspice.workdir() / "comparator", COMPARATOR_MARGINS,
+                                      COMPARATOR_RESOLUTION, COMPARATOR_BRACKET, log)
+    return figures
+
+
 def comparators(log):
     """The nine comparators of the plane walked in one deck, each with its own devices and inputs: their
     thresholds in plane order (row fast phase, column slow phase) and the walk's figures.
 
     Each threshold is the one after a slow-first lap, the state in which a catch finds the comparators.
-    At a corner one comparator is also walked in full with its loads.
     """
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    figures = {}
-    if not is_sample():
-        figures, _ = arbiter.characterise(header, netlist, ngspice.workdir() / "comparator", COMPARATOR_MARGINS,
-                                          COMPARATOR_RESOLUTION, COMPARATOR_BRACKET, log)
     table, walk = plane_walk.walk(header, [netlist], ngspice.workdir() / "plane_walk", COMPARATOR_RESOLUTION, log=log)
-    figures.update(walk)
     print("# thresholds after a slow-first lap, ps (rows fast phase, columns slow phase): "
           + "; ".join(" ".join(f"{value * 1e12:.4f}" for value in row) for row in table), file=log)
-    return table, figures
+    return table, walk
 
 
 def print_figures(figures, file=sys.stdout, prefix=""):
@@ -743,6 +745,11 @@ def main():
 
         window = result["window"]
         mark = cpu_seconds()
+        if not is_sample():
+            try:
+                figures.update(comparator_walk(log))
+            except STAGE_ERRORS as error:
+                failed.append(f"comparator walk: {error}")
         try:
             thresholds, walk = comparators(log)
             figures.update(walk)
@@ -750,7 +757,7 @@ def main():
             figures["plane_step_ps"] = dnl["step"] * 1e12
             figures["dnl_lsb"] = dnl["dnl"]
         except STAGE_ERRORS as error:
-            failed.append(f"comparators: {error}")
+            failed.append(f"nine-comparator walk: {error}")
         figures["comparators_cpu_s"] = cpu_seconds() - mark
         show()
 
