@@ -152,15 +152,16 @@ xtdc {ports().replace('vss', '0')} vernier_tdc
 .option method=trap klu
 .end
 """
+    # a falling clock edge starts no ring, and one that comes while a ring runs gets the running step anyway
     return {"text": text, "stop": stop, "vectors": list(vectors), "data": data_file, "max_step": max_step,
-            "moves": sorted([*ref_times, *(t + high for t in ref_times), *fb_times, *(t + high for t in fb_times)])}
+            "moves": sorted([*ref_times, *fb_times])}
 
 
 def simulate(deck_, name, directory=None):
     """Runs a deck() in the shared library and writes its vectors to its data file.
 
-    The step is RUNNING_STEP while either ring's enable is up, within 0.3 ns of a clock edge of the
-    sources or of a step of the enables, and FROZEN_STEP elsewhere.
+    The step is RUNNING_STEP while either ring's enable is up, within 0.3 ns of a rising clock edge of
+    the sources or of a step of the enables, and FROZEN_STEP elsewhere.
     """
     directory = Path(directory or ngspice.workdir())
     moves = np.array(deck_["moves"])
