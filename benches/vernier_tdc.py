@@ -55,11 +55,10 @@ FREEZE_COUNT = 28
 FREEZE_GAP = 2.4e-9
 FREEZE_READ = 2.0e-9
 
-# comparator walk: margins in ps, and the threshold's bisection from +-1.25 ps to 0.01 ps; the corners'
-# thresholds lie within 0.7 ps of zero, and a bracket that holds one decision alone is widened to 20 ps
+# comparator walk: margins in ps, and the threshold's bisection from +-5 ps to 0.01 ps
 COMPARATOR_MARGINS = (1, 0.1, 0.01)
 COMPARATOR_RESOLUTION = 1e-14
-COMPARATOR_BRACKET = 1.25e-12
+COMPARATOR_BRACKET = 5e-12
 # the rings' power-up state (initial_state()) makes phase 1 of each ring rise first in a trim-mode window
 FIRST_PHASES = {"slow": 1, "fast": 1}
 
