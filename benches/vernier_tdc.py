@@ -82,6 +82,7 @@ RAIL_NODES = ("vt", "h", "g")
 RAILS = {}
 # a slow lap, over which a running rail is averaged
 LAP_SPAN = 0.55e-9
+RAIL_VECTORS = [f"xtdc.x{ring}.{node}" for ring in ("slow", "fast") for node in RAIL_NODES]
 
 
 BenchError = ring_trim.BenchError
@@ -160,13 +161,16 @@ def simulate(deck_, name, directory=None):
     """Runs a deck() in the shared library and writes its vectors to its data file.
 
     The step is RUNNING_STEP while either ring's enable is up, within 0.3 ns of a rising clock edge of
-    the sources or of a step of the enables, and FROZEN_STEP elsewhere.
+    the sources or of a step of the enables, and FROZEN_STEP elsewhere. The run's CPU_AT gives the
+    bench's CPU seconds as the run passed each of the deck's MARKS.
     """
     directory = Path(directory or ngspice.workdir())
     moves = np.array(deck_["moves"])
+    marks = sorted(deck_.get("marks", ()))
     enables = ("xtdc.en_s", "xtdc.en_f")
     vdd = ngspice.corner()["vdd"]
     state = {"running": True, "changed": 0.0}
+    cpu_at = {}
     run = None
 
     def point(time, values):
@@ -175,6 +179,8 @@ def simulate(deck_, name, directory=None):
         if running != state["running"]:
             state["changed"] = time
         state["running"] = running
+        while marks and time >= marks[0]:
+            cpu_at[marks.pop(0)] = cpu_seconds()
         if time >= deck_["stop"]:
             run.finished = True
 
@@ -190,6 +196,7 @@ def simulate(deck_, name, directory=None):
     saved = [f"v({v})" for v in deck_["vectors"]] + [f"v({n})" for n in enables] + ["v(finish)"]
     run.run(f"tran {RUNNING_STEP:.3e} {deck_['stop'] + 1e-9:.6e} 0 {FROZEN_STEP:.3e}", saved,
             after=[f"wrdata {directory / deck_['data']} {' '.join(f'v({v})' for v in deck_['vectors'])}"])
+    run.cpu_at = cpu_at
     return run
 
 
@@ -242,14 +249,18 @@ def window_run(codes, name="check_window", window=TRIM_WINDOW, settle=TRIM_SETTL
     """
     directory = ngspice.workdir()
     stop = TRIM_OPEN + window + 0.3e-9
-    rails = [f"xtdc.x{ring}.{node}" for ring in ("slow", "fast") for node in RAIL_NODES]
-    simulate(deck(f"tdc trim window {codes}", codes, [TRIM_OPEN], [], True, stop, RING_PHASES + rails,
+    simulate(deck(f"tdc trim window {codes}", codes, [TRIM_OPEN], [], True, stop, RING_PHASES + RAIL_VECTORS,
                   f"{name}.txt", high=window, max_step=max_step), name, directory)
-    wave = ngspice.read_wrdata(directory / f"{name}.txt", RING_PHASES + rails)
+    wave = ngspice.read_wrdata(directory / f"{name}.txt", RING_PHASES + RAIL_VECTORS)
+    return window_result(wave, codes, TRIM_OPEN + window, settle)
+
+
+def window_result(wave, codes, close, settle=TRIM_SETTLE):
+    """window_run()'s figures from a waveform WAVE whose trim-mode window opens at TRIM_OPEN and closes at
+    CLOSE."""
     time = wave["time"]
     vdd = ngspice.corner()["vdd"]
     result = {"codes": codes, "rails": {}}
-    close = TRIM_OPEN + window
     starts = {ring: rising_edges(time, [wave[p] for p in phases], TRIM_OPEN, close)
               for ring, phases in (("slow", RING_PHASES[:3]), ("fast", RING_PHASES[3:]))}
     if any(found.size == 0 for found in starts.values()):
@@ -283,30 +294,10 @@ def window_run(codes, name="check_window", window=TRIM_WINDOW, settle=TRIM_SETTL
     return result
 
 
-def freeze_sweep(codes, count=FREEZE_COUNT, length=FREEZE_WINDOW, name="freeze_sweep"):
-    """Trim-mode windows of LENGTH, each frozen at a new point of both rings' laps, read as the logic reads.
-
-    For each window, each ring's edge count is decoded from its latched levels and three counters and
-    compared with the rising edges of its buffered phases since the clear. Returns the failures of
-    each ring and the number of freezes.
-    """
+def freeze_failures(wave, closes):
+    """Each ring's failed readings in a waveform WAVE of trim-mode windows closed at CLOSES, with the
+    counters cleared at power-up."""
     vdd = ngspice.corner()["vdd"]
-    directory = ngspice.workdir()
-    data = directory / f"{name}.txt"
-    opens = [1e-9 + n * (length + FREEZE_GAP) for n in range(count)]
-    closes = [t + length for t in opens]
-    stop = closes[-1] + FREEZE_READ + 0.1e-9
-    vectors = OUTPUTS + RING_PHASES
-    text = deck(f"tdc freeze sweep, codes {codes}", codes, sorted(opens + closes), [], True, stop, vectors,
-                data.name, high=0.2e-9)
-    # trim is taken on each ref_clk edge: high at an opening edge, low at a closing one
-    points = ["0 0"]
-    for t in opens:
-        points += [f"{t - 0.3e-9:.6e} 0", f"{t - 0.3e-9 + EDGE:.6e} {vdd}", f"{t + 0.2e-9:.6e} {vdd}",
-                   f"{t + 0.2e-9 + EDGE:.6e} 0"]
-    text["text"] = text["text"].replace(f"vtrim trim 0 {vdd}", f"vtrim trim 0 pwl({' '.join(points)})")
-    simulate(text, name, directory)
-    wave = ngspice.read_wrdata(data, vectors)
     rises = {n: edges(wave["time"], wave[n], 0.5 * vdd, "rise") for n in RING_PHASES}
     cleared = cleared_reading(wave)
     failures = {"slow": 0, "fast": 0}
@@ -320,7 +311,7 @@ def freeze_sweep(codes, count=FREEZE_COUNT, length=FREEZE_WINDOW, name="freeze_s
             true = sum(int(np.count_nonzero(rises[n] < close + FREEZE_READ)) for n in phases)
             if decoded is None or (decoded - 2 - true) % vernier_code.EDGE_MODULUS:
                 failures[ring] += 1
-    return failures, count
+    return failures
 
 
 def read_outputs(wave, at, checked=None):
@@ -360,10 +351,10 @@ def read_outputs(wave, at, checked=None):
     return reading
 
 
-def cleared_reading(wave):
-    """The reading after the power-up clear. The decoder's restart takes the frozen levels alone, and the
-    sign and catch latches may still sit where power-up left them."""
-    return read_outputs(wave, CLEAR_UNTIL + CLEAR_READ, PHASES + COUNTER_NETS)
+def cleared_reading(wave, at=CLEAR_UNTIL + CLEAR_READ):
+    """The reading after a clear, by default the power-up one. The decoder's restart takes the frozen
+    levels alone, and the sign and catch latches may still sit where power-up left them."""
+    return read_outputs(wave, at, PHASES + COUNTER_NETS)
 
 
 def decoder(base=None):
@@ -452,13 +443,63 @@ def convert(intervals, codes, name="conversions", divider_edge=None, base=None, 
     return conversions(wave, ref_times, fb_times, base, trim_edges)
 
 
-def conversions(wave, ref_times, fb_times, base=None, trim_edges=0):
+def corner_run(codes, intervals, name="corner_run"):
+    """The whole-TDC window at CODES, the freeze sweep and conversions at INTERVALS in one transient from
+    one power-up solve, as the logic runs them: trim-mode windows, then a counter clear and conversion
+    mode.
+
+    Returns the waveform, the window's close, the freezes' closes, the conversions' source edges and
+    the clear's reading time, and the bench's CPU seconds at the end of the window and of the sweep.
+    """
+    vdd = ngspice.corner()["vdd"]
+    directory = ngspice.workdir()
+    check_close = TRIM_OPEN + TRIM_WINDOW
+    opens = [check_close + FREEZE_GAP + n * (FREEZE_WINDOW + FREEZE_GAP) for n in range(FREEZE_COUNT)]
+    closes = [t + FREEZE_WINDOW for t in opens]
+    switch = closes[-1] + FREEZE_READ + 0.1e-9
+    starts = [switch + 1e-9 + n * REFERENCE_PERIOD for n in range(len(intervals))]
+    ref_times = [t + max(0.0, -dt) for t, dt in zip(starts, intervals)]
+    fb_times = [t + max(0.0, dt) for t, dt in zip(starts, intervals)]
+    stop = starts[-1] + REFERENCE_PERIOD
+    vectors = CONVERSION_VECTORS + RAIL_VECTORS
+    text = deck(f"tdc window, freeze sweep and conversions, codes {codes}", codes, ref_times, fb_times, False, stop,
+                vectors, f"{name}.txt", high=0.5 * REFERENCE_PERIOD)
+
+    # trim-mode windows on ref_clk's edges, trim high at each opening edge and low at each closing one
+    windows = [TRIM_OPEN, check_close, *sorted(opens + closes)]
+    ramp = lambda t, low, high: [f"{t:.6e} {low}", f"{t + EDGE:.6e} {high}"]  # noqa: E731
+    reference = ["0 0"]
+    for t in windows:
+        reference += ramp(t, 0, vdd) + ramp(t + 0.2e-9, vdd, 0)
+    for t in ref_times:
+        reference += ramp(t, 0, vdd) + ramp(t + 0.5 * REFERENCE_PERIOD, vdd, 0)
+    trim = ["0 0"]
+    for t in [TRIM_OPEN, *opens]:
+        trim += ramp(t - 0.3e-9, 0, vdd) + ramp(t + 0.2e-9, vdd, 0)
+    enable = ["0 0", *ramp(switch, 0, vdd)]
+    clear = [f"0 {vdd}", *ramp(CLEAR_UNTIL, vdd, 0), *ramp(switch, 0, vdd), *ramp(switch + CLEAR_UNTIL, vdd, 0)]
+    lines = text["text"].splitlines()
+    for prefix, points in (("vref ", reference), ("vtrim ", trim), ("vtdc_en ", enable), ("vcnt_clr ", clear)):
+        index = next(k for k, line in enumerate(lines) if line.startswith(prefix))
+        lines[index] = " ".join(lines[index].split()[:3] + [f"pwl({' '.join(points)})"])
+    text["text"] = "\n".join(lines) + "\n"
+    text["moves"] = sorted([*windows, *ref_times, *fb_times])
+    text["marks"] = [check_close + FREEZE_GAP, switch]
+    run = simulate(text, name, directory)
+    wave = ngspice.read_wrdata(directory / f"{name}.txt", vectors)
+    return {"wave": wave, "check_close": check_close, "closes": closes, "ref_times": ref_times,
+            "fb_times": fb_times, "cleared_at": switch + CLEAR_UNTIL + CLEAR_READ,
+            "cpu_at": [run.cpu_at.get(t, np.nan) for t in text["marks"]]}
+
+
+def conversions(wave, ref_times, fb_times, base=None, trim_edges=0, cleared_at=CLEAR_UNTIL + CLEAR_READ):
     """The readings of a conversion deck's waveform WAVE, whose sources gave the edges at REF_TIMES and
-    FB_TIMES, decoded with the window BASE or the one that TRIM_EDGES places."""
+    FB_TIMES, decoded with the window BASE or the one that TRIM_EDGES places, from the clear read at
+    CLEARED_AT."""
     vdd = ngspice.corner()["vdd"]
     done = edges(wave["time"], wave["done"], 0.5 * vdd, "rise")
-    # the phase latches hold the power-up state once the clear is over
-    cleared = cleared_reading(wave)
+    # the phase latches hold the frozen state once the clear is over
+    cleared = cleared_reading(wave, cleared_at)
     readings, results = [], []
     for (ref, fb) in buffered_edges(wave, list(zip(ref_times, fb_times))):
         earlier, sample = min(ref, fb), ref + SAMPLE_DELAY
@@ -693,6 +734,69 @@ def conversion_figures(results):
     return figures
 
 
+def corner_stages(result, figures, failed, log):
+    """The whole-TDC window at the trimmed codes, the freeze sweep and the conversions, from one run; each
+    stage that fails is added to FAILED, and its figures to FIGURES.
+
+    The window's CPU seconds hold the deck's reading and power-up solve, and the conversions' hold the
+    three stages' reading of the waveform.
+    """
+    codes, trim_edges = result["codes"], result["full_code_edges"]
+    figures["window_base"] = vernier_code.window_base(trim_edges)
+    mark = cpu_seconds()
+    try:
+        run = corner_run(codes, sweep_intervals(result["step"]))
+    except STAGE_ERRORS as error:
+        failed.append(f"whole-TDC run of the window, freeze sweep and conversions: {error}")
+        figures["corner_run_cpu_s"] = cpu_seconds() - mark
+        return
+    wave = run["wave"]
+    window_end, sweep_end = run["cpu_at"]
+    figures["check_cpu_s"] = window_end - mark
+    figures["freeze_cpu_s"] = sweep_end - window_end
+
+    try:
+        check = window_result(wave, codes, run["check_close"])
+    except STAGE_ERRORS as error:
+        failed.append(f"whole-TDC window: {error}")
+    else:
+        figures.update(check_figures(result, check))
+        apart = max(abs(figures["check_slow_apart_pct"]), abs(figures["check_fast_apart_pct"]))
+        if abs(figures["check_ratio_apart_pct"]) > 100 * RATIO_TOLERANCE or apart > 100 * SLOW_TOLERANCE:
+            failed.append("the whole TDC's window at the trimmed codes disagrees with the trim's")
+
+    try:
+        failures = freeze_failures(wave, run["closes"])
+    except STAGE_ERRORS as error:
+        failed.append(f"freeze sweep: {error}")
+    else:
+        figures.update({"freeze_failures_slow": failures["slow"], "freeze_failures_fast": failures["fast"],
+                        "freezes": len(run["closes"])})
+
+    try:
+        results = conversions(wave, run["ref_times"], run["fb_times"], trim_edges=trim_edges,
+                              cleared_at=run["cleared_at"])
+    except STAGE_ERRORS as error:
+        failed.append(f"conversions: {error}")
+    else:
+        figures.update(conversion_figures(results))
+        for n, r in enumerate(results):
+            if r["garbled"]:
+                print(f"# conversion {n} at {r['interval'] * 1e12:.1f} ps: {r['garbled']}", file=log)
+        # too few decoded conversions leave step, offset and range unmeasured, so the fit fails
+        try:
+            sweep = transfer(results)
+        except BenchError as error:
+            failed.append(f"transfer fit: {error}")
+        else:
+            figures.update({
+                "step_ps": sweep["step"] * 1e12, "offset_steps": sweep["offset"],
+                "worst_error_steps": sweep["worst_error"], "range_ns": sweep["range"] * 1e9,
+                "wrong_sign": sweep["wrong_sign"],
+            })
+    figures["conversions_cpu_s"] = cpu_seconds() - sweep_end
+
+
 def main():
     """Every stage runs that can: a stage that fails is named in the log and the bench fails, and every
     figure measured is printed, misses included."""
@@ -731,17 +835,7 @@ def main():
         show()
 
         if not is_sample():
-            mark = cpu_seconds()
-            try:
-                check = window_run(codes)
-            except STAGE_ERRORS as error:
-                failed.append(f"whole-TDC window: {error}")
-            else:
-                figures.update(check_figures(result, check))
-                apart = max(abs(figures["check_slow_apart_pct"]), abs(figures["check_fast_apart_pct"]))
-                if abs(figures["check_ratio_apart_pct"]) > 100 * RATIO_TOLERANCE or apart > 100 * SLOW_TOLERANCE:
-                    failed.append("the whole TDC's window at the trimmed codes disagrees with the trim's")
-            figures["check_cpu_s"] = cpu_seconds() - mark
+            corner_stages(result, figures, failed, log)
             show()
 
         window = result["window"]
@@ -760,44 +854,6 @@ def main():
         except STAGE_ERRORS as error:
             failed.append(f"nine-comparator walk: {error}")
         figures["comparators_cpu_s"] = cpu_seconds() - mark
-        show()
-
-        if not is_sample():
-            mark = cpu_seconds()
-            try:
-                failures, freezes = freeze_sweep(codes)
-            except STAGE_ERRORS as error:
-                failed.append(f"freeze sweep: {error}")
-            else:
-                figures.update({"freeze_failures_slow": failures["slow"], "freeze_failures_fast": failures["fast"],
-                                "freezes": freezes})
-            figures["freeze_cpu_s"] = cpu_seconds() - mark
-            show()
-
-            mark = cpu_seconds()
-            trim_edges = result["full_code_edges"]
-            figures["window_base"] = vernier_code.window_base(trim_edges)
-            try:
-                results = convert(sweep_intervals(result["step"]), codes, trim_edges=trim_edges)
-            except STAGE_ERRORS as error:
-                failed.append(f"conversions: {error}")
-            else:
-                figures.update(conversion_figures(results))
-                for n, r in enumerate(results):
-                    if r["garbled"]:
-                        print(f"# conversion {n} at {r['interval'] * 1e12:.1f} ps: {r['garbled']}", file=log)
-                # too few decoded conversions leave step, offset and range unmeasured, so the fit fails
-                try:
-                    sweep = transfer(results)
-                except BenchError as error:
-                    failed.append(f"transfer fit: {error}")
-                else:
-                    figures.update({
-                        "step_ps": sweep["step"] * 1e12, "offset_steps": sweep["offset"],
-                        "worst_error_steps": sweep["worst_error"], "range_ns": sweep["range"] * 1e9,
-                        "wrong_sign": sweep["wrong_sign"],
-                    })
-            figures["conversions_cpu_s"] = cpu_seconds() - mark
     show()
     print(f"cpu_s = {cpu_seconds():.1f}")
     for failure in failed:
