@@ -113,3 +113,45 @@ def test_best_window_needs_the_full_code_window():
     assert vernier_tdc.best_window(error) is None
     error.windows = [trim_window({"slow": (1, 32), "fast": (1, 128)}, 95e-12, 99e-12, vernier_tdc.ring_trim.COARSE)]
     assert vernier_tdc.best_window(error) is None
+
+
+def pwl_points(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(f"{source} "))
+    values = np.array(line[line.index("pwl(") + 4:line.rindex(")")].split(), dtype=float)
+    return values.reshape(-1, 2)
+
+
+def test_one_run_holds_the_window_the_freezes_and_the_conversions(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    taken = {}
+
+    def simulate(deck, name, directory=None):
+        taken.update(deck)
+        raise vernier_tdc.BenchError("not simulated here")
+
+    monkeypatch.setattr(vernier_tdc, "simulate", simulate)
+    intervals = vernier_tdc.sweep_intervals(STEP)
+    with pytest.raises(vernier_tdc.BenchError):
+        vernier_tdc.corner_run((1, 13, 2, 57), intervals)
+    text, (window_end, switch) = taken["text"], taken["marks"]
+    sources = {name: pwl_points(text, name) for name in ("vref", "vtrim", "vtdc_en", "vcnt_clr")}
+    for points in sources.values():
+        assert np.all(np.diff(points[:, 0]) >= 0)
+
+    # every trim-mode window opens with trim high and closes with it low, all before conversion mode
+    reference, trim = sources["vref"], sources["vtrim"]
+    rises = [reference[k, 0] for k in range(len(reference) - 1) if reference[k, 1] == 0 < reference[k + 1, 1]]
+    windows = [t for t in rises if t < switch]
+    assert len(windows) == 2 + 2 * vernier_tdc.FREEZE_COUNT
+    trim_at = lambda t: np.interp(t, trim[:, 0], trim[:, 1])  # noqa: E731
+    assert [trim_at(t) > 0 for t in windows] == [True, False] * (1 + vernier_tdc.FREEZE_COUNT)
+    assert windows[1] < window_end <= windows[2]
+    assert len(rises) - len(windows) == len(intervals)
+
+    # conversion mode and the counter clear come while the rings are frozen, 1 ns before the first conversion
+    enable, clear = sources["vtdc_en"], sources["vcnt_clr"]
+    assert np.interp(windows[-1] + 1e-9, enable[:, 0], enable[:, 1]) == 0
+    assert np.interp(switch + 0.1e-9, clear[:, 0], clear[:, 1]) > 0
+    assert rises[len(windows)] == pytest.approx(switch + 1e-9 + max(0.0, -intervals[0]))
+    assert trim_at(rises[len(windows)]) == 0
