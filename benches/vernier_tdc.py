@@ -54,6 +54,11 @@ FREEZE_COUNT = 28
 # their last edge at ss_hot, so each freeze is read 2 ns after its close and the next window opens after it
 FREEZE_GAP = 2.4e-9
 FREEZE_READ = 2.0e-9
+# trim rises 0.3 ns ahead of an opening source edge and falls midway to the closing one; the reference
+# buffer delays ref_clk by 170 (ff_cold) to 237 ps (ss_hot), so a fall 0.2 ns after the source edge left
+# trim low at the buffered edge at ss_hot and no window opened
+TRIM_RISE = 0.3e-9
+TRIM_FALL = 0.46e-9
 
 # comparator walk: margins in ps, and the threshold's bisection from +-5 ps to 0.01 ps
 COMPARATOR_MARGINS = (1, 0.1, 0.01)
@@ -296,12 +301,17 @@ def window_result(wave, codes, close, settle=TRIM_SETTLE):
 
 def freeze_failures(wave, closes):
     """Each ring's failed readings in a waveform WAVE of trim-mode windows closed at CLOSES, with the
-    counters cleared at power-up."""
+    counters cleared at power-up. A window in which a ring gave no edge counts as idle, not as read."""
     vdd = ngspice.corner()["vdd"]
     rises = {n: edges(wave["time"], wave[n], 0.5 * vdd, "rise") for n in RING_PHASES}
     cleared = cleared_reading(wave)
-    failures = {"slow": 0, "fast": 0}
+    failures = {"slow": 0, "fast": 0, "idle": 0}
     for close in closes:
+        ran = [sum(int(np.count_nonzero((rises[n] > close - FREEZE_WINDOW) & (rises[n] < close + FREEZE_READ)))
+                   for n in phases) for phases in (RING_PHASES[:3], RING_PHASES[3:])]
+        if min(ran) == 0:
+            failures["idle"] += 1
+            continue
         reading = read_outputs(wave, close + FREEZE_READ)
         for ring, phases in (("slow", RING_PHASES[:3]), ("fast", RING_PHASES[3:])):
             levels = reading[f"levels_{ring}"]
@@ -475,7 +485,7 @@ def corner_run(codes, intervals, name="corner_run"):
         reference += ramp(t, 0, vdd) + ramp(t + 0.5 * REFERENCE_PERIOD, vdd, 0)
     trim = ["0 0"]
     for t in [TRIM_OPEN, *opens]:
-        trim += ramp(t - 0.3e-9, 0, vdd) + ramp(t + 0.2e-9, vdd, 0)
+        trim += ramp(t - TRIM_RISE, 0, vdd) + ramp(t + TRIM_FALL, vdd, 0)
     enable = ["0 0", *ramp(switch, 0, vdd)]
     clear = [f"0 {vdd}", *ramp(CLEAR_UNTIL, vdd, 0), *ramp(switch, 0, vdd), *ramp(switch + CLEAR_UNTIL, vdd, 0)]
     lines = text["text"].splitlines()
@@ -771,7 +781,9 @@ def corner_stages(result, figures, failed, log):
         failed.append(f"freeze sweep: {error}")
     else:
         figures.update({"freeze_failures_slow": failures["slow"], "freeze_failures_fast": failures["fast"],
-                        "freezes": len(run["closes"])})
+                        "freezes": len(run["closes"]), "freeze_windows_idle": failures["idle"]})
+        if failures["idle"]:
+            failed.append(f"freeze sweep: the rings did not run in {failures['idle']} of its windows")
 
     try:
         results = conversions(wave, run["ref_times"], run["fb_times"], trim_edges=trim_edges,

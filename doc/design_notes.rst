@@ -1123,3 +1123,80 @@ The divider restart lags more than planned
    The divider bench gives 1.43 to 1.66 ns from the release on a reference edge to the first divided
    edge, above the plan's 0.7 to 1.35 ns. The loop-close walk absorbs it, but the relock budget must
    be recomputed with it.
+
+TDC bench at the corners
+------------------------
+
+The bench printed no figure at ss_hot
+   At 2b1577b the trim's search at ss_hot moved the slow code from 38 to 37 in its last settled round,
+   after the fast ring at band 3 had read ratios of 1.0967 to 1.1010 over fast codes 173 to 178. The
+   codes it then chose, (1, 37, 3, 173), had never been run, so the search stopped on a missing window.
+   The bench did not catch that error, and no stage after the trim ran. The search now runs the chosen
+   codes in that case. At ss_hot they read the ratio 1.318 % off, so the trim fails there but hands its
+   codes on. A trim that stops with no codes at all hands on the codes of its best window (settled
+   first, then the slow ring within its 1 %, then the least ratio error) with that window's rails and
+   holds, the bench prints trim_best_window, and it fails.
+
+A failed nine-comparator walk took the single comparator's figures with it
+   At ss_hot the nine-comparator walk stops after its first run, because the held decision of the
+   slow-first lap reaches 0.9 of vdd only 0.89 ns into the deck, after the walk reads it at 0.85 ns,
+   which is the slow held output at ss_hot that the design review records. The two walks were one
+   stage, so the single comparator's thresholds, held-output times and aperture were lost as well.
+   Each walk is now a stage of its own and is named when it fails. The nine-comparator walk at ss_hot
+   is open, so the plane's DNL has no figure there.
+
+Too few decoded conversions passed the bench
+   With fewer than eight decoded conversions the transfer fit printed nothing and the bench still
+   passed, so tdc_step and tdc_range failed only for want of a figure. The fit now fails the bench.
+
+A narrower bracket for the comparator's thresholds cost more runs
+   A bracket of ±1.25 ps was tried in place of ±5 ps to save two runs a threshold. The bracket is in
+   source skew, and at tt the skew at the threshold lies 2.3 to 2.8 ps from zero, so both bisections
+   widened to ±20 ps and took 39 runs instead of 32. The bracket is ±5 ps again.
+
+Where the tdc bench's time goes
+   Runs of ``signoff sim`` of the tdc bench (schematic, CPU s). The comparator column holds the single
+   walk and the nine-comparator walk, whose own part is in parentheses.
+
+   ======= ======= ====== ====== ============= ====== =========== =====
+   corner  commit  trim   window comparators   freeze conversions total
+   ======= ======= ====== ====== ============= ====== =========== =====
+   tt      2b1577b 247.3  25.3   240.9 (26.7)  159.7  239.7       912.9
+   tt      958437e 276.9  29.6   237.9 (32.7)  211.7  251.6       1,008.0
+   ss_hot  7430d0d 308.9  27.3   216.3         99.7   252.9       905.1
+   ss_hot  bd182d6 SSH_ROW
+   ff_cold 8d6ab82 357.6  51.9   205.1 (31.7)  195.9  317.9       1,128.7
+   ff_cold 958437e 393.0  67.3   238.5 (42.5)  182.8  282.5       1,164.5
+   ======= ======= ====== ====== ============= ====== =========== =====
+
+   The comparator figure of the first ss_hot run is the total less the printed stages, since that
+   commit did not print it yet. Other benches shared the machine (a load of about 7.5 on 8 threads),
+   and identical work moved by 10 to 30 % between runs: the trim at tt, the same eleven windows both
+   times, took 247 and 277 s. Time points and solves are the steadier measure. Each whole-TDC deck
+   paid for its own reading and power-up solve. The window's deck alone, to its operating point, took
+   844 Newton iterations and 28 s of analysis at ff_cold, with about 5 s of reading, against 81
+   iterations and 1.9 s at tt.
+
+   The window, the freeze sweep and the conversions now run in one transient from one power-up solve,
+   as the logic runs them: the trim-mode windows first, then conversion mode, with the counters cleared
+   while the rings are frozen 1 ns before the first conversion. A falling clock edge starts no ring,
+   so it now takes the frozen step. At tt the conversions went from 9,733 time points to 8,754 with the
+   falling edges alone, and the three stages from 17,051 points in three decks to 15,961 in one. The
+   window, the freeze sweep and the conversions at ff_cold took 532.6 s against 565.7 s in three decks,
+   while the trim in the same run took 10 % longer than before.
+
+   Both changes move the conversions far from the lock point. With the falling edges at the frozen
+   step, the readings of the lock window at tt did not change, but those at 0.7 to 1.2 ns moved by one
+   to three steps and the fitted step from 15.41 to 15.20 ps, so a reading far out carries that much of
+   how the frozen intervals are integrated. Following the freeze sweep instead of a power-up, the
+   conversion at +1.2 ns at tt ended after the logic's sample (4.79 ns after its earlier edge in the
+   separate deck, against a 5 ns sample), so 13 of 15 decoded. The step read 15.11 ps and the range
+   1.046 ns, against 0.271 ns when a reading at 0.35 ns lay 3.26 steps from the fit.
+
+The tdc bench's misses at the corners
+   The whole TDC's window reads the ring ratio 0.20 % above the trim deck's at tt and 0.13 % above it
+   at ff_cold, against 0.05 %, so the bench fails there in its check. At ss_hot the two agree within
+   0.011 %, but the fast ring at band 3 moves by only 0.018 % of the ratio a code over its bracket,
+   and the trim ends 1.318 % off. The plane's DNL from the trim's window and the nine thresholds is
+   0.584 LSB at tt and 0.801 LSB at ff_cold, against 0.5. At ff_cold the conversions read up to 37
+   steps from the fit, with one wrong sign, so no range is met there. These are open.

@@ -145,7 +145,10 @@ def test_one_run_holds_the_window_the_freezes_and_the_conversions(monkeypatch):
     windows = [t for t in rises if t < switch]
     assert len(windows) == 2 + 2 * vernier_tdc.FREEZE_COUNT
     trim_at = lambda t: np.interp(t, trim[:, 0], trim[:, 1])  # noqa: E731
-    assert [trim_at(t) > 0 for t in windows] == [True, False] * (1 + vernier_tdc.FREEZE_COUNT)
+    # ref_clk follows its source by 170 to 237 ps across the corners
+    for delay in (0.17e-9, 0.237e-9):
+        assert [trim_at(t + delay) > 0 for t in windows] == [True, False] * (1 + vernier_tdc.FREEZE_COUNT)
+        assert [trim_at(t + delay) < 1.8 for t in windows] == [False, True] * (1 + vernier_tdc.FREEZE_COUNT)
     assert windows[1] < window_end <= windows[2]
     assert len(rises) - len(windows) == len(intervals)
 
