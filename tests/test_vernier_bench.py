@@ -76,3 +76,85 @@ def test_ring_delay_from_merged_edges():
     assert vernier_tdc.ring_delay(edges) == pytest.approx(90e-12, rel=1e-9)
     with pytest.raises(vernier_tdc.BenchError):
         vernier_tdc.ring_delay(edges[:4])
+
+
+def trim_window(setting, slow, fast, tolerance):
+    rails = {ring: {"frozen": {"vt": 0.2, "h": 1.0, "g": 0.9}} for ring in ("slow", "fast")}
+    return {"setting": setting, "codes": (*setting["slow"], *setting["fast"]), "slow": slow, "fast": fast,
+            "tolerance": tolerance, "rails": rails, "close": 1e-7}
+
+
+def test_best_window_of_a_stopped_trim_prefers_settled_windows_on_the_slow_target():
+    ratio, fine = vernier_tdc.RATIO, vernier_tdc.ring_trim.FINE
+    windows = [
+        trim_window(vernier_tdc.ring_trim.FULL, 74e-12, 76e-12, vernier_tdc.ring_trim.FLOOR),
+        # exact ratio but not settled
+        trim_window({"slow": (1, 39), "fast": (3, 176)}, 90e-12, 90e-12 / ratio, vernier_tdc.ring_trim.COARSE),
+        # settled, slow ring 3 % off
+        trim_window({"slow": (1, 30), "fast": (3, 170)}, 93e-12, 93e-12 / ratio, fine),
+        trim_window({"slow": (1, 38), "fast": (3, 177)}, 89.6e-12, 89.6e-12 / ratio / 1.004, fine),
+        trim_window({"slow": (1, 38), "fast": (3, 178)}, 89.5e-12, 89.5e-12 / ratio / 1.002, fine),
+    ]
+    error = vernier_tdc.BenchError("fast ring cannot reach 82.57 ps")
+    error.windows = windows
+    found = vernier_tdc.best_window(error)
+    assert found["best_window"] == 4
+    assert found["codes"] == (1, 38, 3, 178)
+    assert found["ratio_error"] == pytest.approx(0.002, rel=1e-6)
+    assert found["full_code_edges"] == int(10e-9 // (2 * 74e-12))
+    assert found["rails"]["fast"]["h"] == 1.0
+    assert "fast_dac_step_pct" not in vernier_tdc.trim_figures({**found, "window": {
+        **found["window"], "slow_edge_time": 1e-11, "fast_edge_time": 1e-11, "slow_high": (1e-10, 1e-10),
+        "fast_high": (1e-10, 1e-10), "moved": {"slow": 0.0, "fast": 0.0}}})
+
+
+def test_best_window_needs_the_full_code_window():
+    error = vernier_tdc.BenchError("simulation stopped")
+    assert vernier_tdc.best_window(error) is None
+    error.windows = [trim_window({"slow": (1, 32), "fast": (1, 128)}, 95e-12, 99e-12, vernier_tdc.ring_trim.COARSE)]
+    assert vernier_tdc.best_window(error) is None
+
+
+def pwl_points(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(f"{source} "))
+    values = np.array(line[line.index("pwl(") + 4:line.rindex(")")].split(), dtype=float)
+    return values.reshape(-1, 2)
+
+
+def test_one_run_holds_the_window_the_freezes_and_the_conversions(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    taken = {}
+
+    def simulate(deck, name, directory=None):
+        taken.update(deck)
+        raise vernier_tdc.BenchError("not simulated here")
+
+    monkeypatch.setattr(vernier_tdc, "simulate", simulate)
+    intervals = vernier_tdc.sweep_intervals(STEP)
+    with pytest.raises(vernier_tdc.BenchError):
+        vernier_tdc.corner_run((1, 13, 2, 57), intervals)
+    text, (window_end, switch) = taken["text"], taken["marks"]
+    sources = {name: pwl_points(text, name) for name in ("vref", "vtrim", "vtdc_en", "vcnt_clr")}
+    for points in sources.values():
+        assert np.all(np.diff(points[:, 0]) >= 0)
+
+    # every trim-mode window opens with trim high and closes with it low, all before conversion mode
+    reference, trim = sources["vref"], sources["vtrim"]
+    rises = [reference[k, 0] for k in range(len(reference) - 1) if reference[k, 1] == 0 < reference[k + 1, 1]]
+    windows = [t for t in rises if t < switch]
+    assert len(windows) == 2 + 2 * vernier_tdc.FREEZE_COUNT
+    trim_at = lambda t: np.interp(t, trim[:, 0], trim[:, 1])  # noqa: E731
+    # ref_clk follows its source by 170 to 237 ps across the corners
+    for delay in (0.17e-9, 0.237e-9):
+        assert [trim_at(t + delay) > 0 for t in windows] == [True, False] * (1 + vernier_tdc.FREEZE_COUNT)
+        assert [trim_at(t + delay) < 1.8 for t in windows] == [False, True] * (1 + vernier_tdc.FREEZE_COUNT)
+    assert windows[1] < window_end <= windows[2]
+    assert len(rises) - len(windows) == len(intervals)
+
+    # conversion mode and the counter clear come while the rings are frozen, 1 ns before the first conversion
+    enable, clear = sources["vtdc_en"], sources["vcnt_clr"]
+    assert np.interp(windows[-1] + 1e-9, enable[:, 0], enable[:, 1]) == 0
+    assert np.interp(switch + 0.1e-9, clear[:, 0], clear[:, 1]) > 0
+    assert rises[len(windows)] == pytest.approx(switch + 1e-9 + max(0.0, -intervals[0]))
+    assert trim_at(rises[len(windows)]) == 0
