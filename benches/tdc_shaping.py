@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import resource
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ngspice  # noqa: E402
+import ring_trim  # noqa: E402
 import vernier_tdc  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -22,8 +22,7 @@ SUM_LIMIT = 2.0
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    return ngspice.cpu_seconds()
 
 
 def running_sums(readings):
@@ -36,8 +35,9 @@ def running_sums(readings):
 def main():
     log = sys.stderr
     try:
-        result = vernier_tdc.trim(log=log)
+        result = ring_trim.trim(log=log)
         trim_cpu = cpu_seconds()
+        vernier_tdc.take_rails(result["rails"])
         codes, step = result["codes"], result["step"]
         interval = INTERVAL_STEPS * step
         print(f"# trim codes {codes}, step {step * 1e12:.3f} ps, interval {interval * 1e12:.2f} ps", file=log)
