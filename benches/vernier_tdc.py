@@ -54,11 +54,12 @@ FREEZE_COUNT = 28
 # their last edge at ss_hot, so each freeze is read 2 ns after its close and the next window opens after it
 FREEZE_GAP = 2.4e-9
 FREEZE_READ = 2.0e-9
-# trim rises 0.3 ns ahead of an opening source edge and falls midway to the closing one; the reference
-# buffer delays ref_clk by 170 (ff_cold) to 237 ps (ss_hot), so a fall 0.2 ns after the source edge left
-# trim low at the buffered edge at ss_hot and no window opened
+# trim-mode windows: trim rises 0.3 ns ahead of an opening source edge and falls midway to the closing
+# one, since the reference buffer delays ref_clk by 170 (ff_cold) to 237 ps (ss_hot); each window edge
+# is a 0.3 ns pulse, because the trim latch at ss_hot did not take a 0.2 ns one
 TRIM_RISE = 0.3e-9
 TRIM_FALL = 0.46e-9
+WINDOW_EDGE_HIGH = 0.3e-9
 
 # comparator walk: margins in ps, and the threshold's bisection from +-5 ps to 0.01 ps
 COMPARATOR_MARGINS = (1, 0.1, 0.01)
@@ -480,7 +481,7 @@ def corner_run(codes, intervals, name="corner_run"):
     ramp = lambda t, low, high: [f"{t:.6e} {low}", f"{t + EDGE:.6e} {high}"]  # noqa: E731
     reference = ["0 0"]
     for t in windows:
-        reference += ramp(t, 0, vdd) + ramp(t + 0.2e-9, vdd, 0)
+        reference += ramp(t, 0, vdd) + ramp(t + WINDOW_EDGE_HIGH, vdd, 0)
     for t in ref_times:
         reference += ramp(t, 0, vdd) + ramp(t + 0.5 * REFERENCE_PERIOD, vdd, 0)
     trim = ["0 0"]

@@ -1145,6 +1145,16 @@ A failed nine-comparator walk took the single comparator's figures with it
    Each walk is now a stage of its own and is named when it fails. The nine-comparator walk at ss_hot
    is open, so the plane's DNL has no figure there.
 
+The freeze sweep at ss_hot never ran the rings
+   The sweep's trim fell 0.2 ns after each opening source edge, but the reference buffer delays
+   ref_clk by 170 ps at ff_cold, 199 ps at tt and 237 ps at ss_hot, so at ss_hot trim was already low
+   at the buffered edge, no window opened, and the sweep read 0 misreads of 56 from rings that gave no
+   edge at all. The same timing left the one-run deck's window at ss_hot with no ring edge. Trim now
+   falls 0.46 ns after the opening source edge, midway to the buffered closing edge, and a window in
+   which either ring gives no edge is counted apart (freeze_windows_idle) and fails the sweep. Read
+   again this way, the sweeps of the separate decks give 28 idle windows at ss_hot and none at tt and
+   ff_cold, whose misreads stay as they were.
+
 Too few decoded conversions passed the bench
    With fewer than eight decoded conversions the transfer fit printed nothing and the bench still
    passed, so tdc_step and tdc_range failed only for want of a figure. The fit now fails the bench.
