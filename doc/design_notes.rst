@@ -1146,14 +1146,17 @@ A failed nine-comparator walk took the single comparator's figures with it
    is open, so the plane's DNL has no figure there.
 
 The freeze sweep at ss_hot never ran the rings
-   The sweep's trim fell 0.2 ns after each opening source edge, but the reference buffer delays
-   ref_clk by 170 ps at ff_cold, 199 ps at tt and 237 ps at ss_hot, so at ss_hot trim was already low
-   at the buffered edge, no window opened, and the sweep read 0 misreads of 56 from rings that gave no
-   edge at all. The same timing left the one-run deck's window at ss_hot with no ring edge. Trim now
-   falls 0.46 ns after the opening source edge, midway to the buffered closing edge, and a window in
-   which either ring gives no edge is counted apart (freeze_windows_idle) and fails the sweep. Read
-   again this way, the sweeps of the separate decks give 28 idle windows at ss_hot and none at tt and
-   ff_cold, whose misreads stay as they were.
+   Each edge of a freeze window was a 0.2 ns reference pulse, which reaches ref_clk about 150 ps
+   wide at ss_hot, and trim fell 0.2 ns after the opening source edge, while the reference buffer
+   delays ref_clk by 170 ps at ff_cold, 199 ps at tt and 237 ps at ss_hot. At ss_hot the trim latch
+   never set, no window opened, and the sweep read no misread of 56 from rings that gave no edge at
+   all. The one-run deck's window at ss_hot, opened the same way, gave no edge either, while the
+   separate window deck with trim held high and a 6 ns pulse had run. A trial at ss_hot showed the
+   latch still not set with trim falling at 0.46 ns, and set with 0.3 ns pulses. Each window edge is
+   now a 0.3 ns pulse, trim falls 0.46 ns after the opening source edge, midway to the buffered
+   closing edge, and a window in which either ring gives no edge is counted apart
+   (freeze_windows_idle) and fails the sweep. Read again that way, the sweeps of the separate decks
+   give 28 idle windows at ss_hot and none at tt and ff_cold, whose misreads stay as they were.
 
 Too few decoded conversions passed the bench
    With fewer than eight decoded conversions the transfer fit printed nothing and the bench still
@@ -1173,19 +1176,21 @@ Where the tdc bench's time goes
    ======= ======= ====== ====== ============= ====== =========== =====
    tt      2b1577b 247.3  25.3   240.9 (26.7)  159.7  239.7       912.9
    tt      958437e 276.9  29.6   237.9 (32.7)  211.7  251.6       1,008.0
+   tt      483c76e 258.9  37.4   257.1 (32.0)  190.1  266.9       1,010.6
    ss_hot  7430d0d 308.9  27.3   216.3         99.7   252.9       905.1
-   ss_hot  bd182d6 SSH_ROW
+   ss_hot  483c76e 323.7  33.1   209.2         166.8  281.5       1,014.5
    ff_cold 8d6ab82 357.6  51.9   205.1 (31.7)  195.9  317.9       1,128.7
    ff_cold 958437e 393.0  67.3   238.5 (42.5)  182.8  282.5       1,164.5
    ======= ======= ====== ====== ============= ====== =========== =====
 
-   The comparator figure of the first ss_hot run is the total less the printed stages, since that
-   commit did not print it yet. Other benches shared the machine (a load of about 7.5 on 8 threads),
-   and identical work moved by 10 to 30 % between runs: the trim at tt, the same eleven windows both
-   times, took 247 and 277 s. Time points and solves are the steadier measure. Each whole-TDC deck
-   paid for its own reading and power-up solve. The window's deck alone, to its operating point, took
-   844 Newton iterations and 28 s of analysis at ff_cold, with about 5 s of reading, against 81
-   iterations and 1.9 s at tt.
+   The comparator figures at 2b1577b and 7430d0d are the totals less the printed stages, since those
+   commits did not print them yet. The rings ran in no freeze window at ss_hot before 483c76e (the entry
+   above), so only the last ss_hot row holds the freeze sweep's real cost there. Other benches shared
+   the machine (a load of about 7.5 on 8 threads), and identical work moved by 10 to 16 % between
+   runs: the trim at tt, the same eleven windows both times, took 247 and 277 s. Time points and
+   solves are the steadier measure. Each whole-TDC deck paid for its own reading and power-up solve.
+   The window's deck alone, to its operating point, took 844 Newton iterations and 28 s of analysis
+   at ff_cold, with about 5 s of reading, against 81 iterations and 1.9 s at tt.
 
    The window, the freeze sweep and the conversions now run in one transient from one power-up solve,
    as the logic runs them: the trim-mode windows first, then conversion mode, with the counters cleared
@@ -1196,17 +1201,20 @@ Where the tdc bench's time goes
    while the trim in the same run took 10 % longer than before.
 
    Both changes move the conversions far from the lock point. With the falling edges at the frozen
-   step, the readings of the lock window at tt did not change, but those at 0.7 to 1.2 ns moved by one
-   to three steps and the fitted step from 15.41 to 15.20 ps, so a reading far out carries that much of
-   how the frozen intervals are integrated. Following the freeze sweep instead of a power-up, the
-   conversion at +1.2 ns at tt ended after the logic's sample (4.79 ns after its earlier edge in the
-   separate deck, against a 5 ns sample), so 13 of 15 decoded. The step read 15.11 ps and the range
-   1.046 ns, against 0.271 ns when a reading at 0.35 ns lay 3.26 steps from the fit.
+   step (1883cf1), the readings of the lock window at tt did not change, but those at 0.7 to 1.2 ns
+   moved by one to three steps and the fitted step from 15.41 to 15.20 ps, so a reading far out
+   carries that much of how the frozen intervals are integrated. Following the freeze sweep instead
+   of a power-up (958437e), the conversion at +1.2 ns at tt ended after the logic's sample (4.79 ns
+   after its earlier edge in the separate deck, against a 5 ns sample), so 13 of 15 decoded. The step
+   read 15.11 ps and the range 1.046 ns, against 0.271 ns when a reading at 0.35 ns lay 3.26 steps
+   from the fit.
 
 The tdc bench's misses at the corners
    The whole TDC's window reads the ring ratio 0.20 % above the trim deck's at tt and 0.13 % above it
    at ff_cold, against 0.05 %, so the bench fails there in its check. At ss_hot the two agree within
-   0.011 %, but the fast ring at band 3 moves by only 0.018 % of the ratio a code over its bracket,
+   0.005 %, but the fast ring at band 3 moves by only 0.018 % of the ratio a code over its bracket,
    and the trim ends 1.318 % off. The plane's DNL from the trim's window and the nine thresholds is
-   0.584 LSB at tt and 0.801 LSB at ff_cold, against 0.5. At ff_cold the conversions read up to 37
-   steps from the fit, with one wrong sign, so no range is met there. These are open.
+   0.584 LSB at tt and 0.801 LSB at ff_cold, against 0.5. With its windows running, the freeze sweep
+   at ss_hot misreads 3 of 28 freezes on the slow ring and 4 on the fast one. At ss_hot 9 of 15
+   conversions decode and the range is 0.242 ns, and at ff_cold the conversions read up to 37 steps
+   from the fit with one wrong sign, so no range is met there. These are open.
