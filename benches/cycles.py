@@ -215,13 +215,14 @@ def main():
         fit = dco.fit()
         delay = loop.reference_delay(directory / "reference")
         cpu["fits_cpu_s"] = ngspice.cpu_seconds() - mark
-        step, trim, base, cpu["trim_cpu_s"] = loop.tdc_fit()
+        step, trim, base, cpu["trim_cpu_s"], missed = loop.tdc_fit()
         # the check converts where the run does, above the lock point
         mark = ngspice.cpu_seconds()
         try:
             offset, base = loop.check_tdc(step, trim, base, steps=loop.CHECK_STEPS + INITIAL_STEPS)
         finally:
             cpu["check_cpu_s"] = ngspice.cpu_seconds() - mark
+        loop.trim_stop(missed)
         # the transistor divider runs here, so its fitted delay, edge and lag are not used
         fits = loop.Fits(fit, 0.0, 0.0, 0.0, delay, step, trim, base, tdc_offset=offset)
         fits.logic = loop.logic_parameters(fit, step, trim, base)

@@ -186,21 +186,39 @@ def reference_delay(directory):
 
 
 def tdc_fit(log=sys.stderr):
-    """Trimmed step, trim codes (slow band, slow, fast band, fast), window base and the trim's CPU
-    seconds from the ring trim on the small deck.
+    """Trimmed step, trim codes (slow band, slow, fast band, fast), window base, the trim's CPU seconds
+    and, where the rings missed the trim's targets, why.
 
     The whole-TDC decks that follow start from the rails and holds where the trim left them. The
     window base comes from the trim's full-code edge count through the decoder's table, as the
-    logic's own trim would place it.
+    logic's own trim would place it. A trim that ends off its targets still gives its last codes, so
+    that the conversion check can show what the TDC does there before the bench stops.
     """
     tdc = tdc_module()
-    result = ring_trim.trim(log=log)
+    started = ngspice.cpu_seconds()
+    missed = None
+    try:
+        result = ring_trim.trim(log=log)
+    except ring_trim.BenchError as error:
+        result = getattr(error, "result", None)
+        if result is None:
+            error.cpu_s = ngspice.cpu_seconds() - started
+            raise
+        missed = str(error)
+        print(f"# tdc trim missed its targets: {missed}", file=log)
     tdc.take_rails(result["rails"])
     codes = tuple(int(code) for code in result["codes"])
     base = vernier_code.window_base(result["full_code_edges"])
     print(f"# tdc trim {codes}: step {result['step'] * 1e12:.2f} ps, {result['full_code_edges']} edges "
           f"at full code, window base {base}, {result['windows']} windows", file=log)
-    return float(result["step"]), codes, base, float(result["cpu_s"])
+    return float(result["step"]), codes, base, float(result["cpu_s"]), missed
+
+
+def trim_stop(missed):
+    """Stops the bench after its conversion check where the trim missed its targets."""
+    if missed:
+        raise measure.MeasureError(f"the ring trim missed its targets ({missed}), so the bench stops after "
+                                   "its conversion check")
 
 
 def fitting_base(counts, base):
@@ -271,10 +289,10 @@ def fit_blocks(directory, cpu):
     dco_fit = dco.fit()
     delay = reference_delay(directory / "reference")
     cpu["fits_cpu_s"] = ngspice.cpu_seconds() - mark
-    step, trim, base, cpu["trim_cpu_s"] = tdc_fit()
+    step, trim, base, cpu["trim_cpu_s"], missed = tdc_fit()
     fits = Fits(dco_fit, divider_delay, divider_edge, float(np.mean(lags)), delay, step, trim, base)
     fits.logic = logic_parameters(dco_fit, step, trim, base)
-    return fits
+    return fits, missed
 
 
 # behavioural DCO
@@ -577,13 +595,14 @@ def main():
     directory = ngspice.workdir() / "loop"
     cpu = {}
     try:
-        fits = fit_blocks(directory, cpu)
+        fits, missed = fit_blocks(directory, cpu)
         mark = ngspice.cpu_seconds()
         try:
             fits.tdc_offset, fits.window_base = check_tdc(fits.tdc_step, fits.tdc_trim, fits.window_base,
                                                           (fits.divider_edge, fits.reference_delay))
         finally:
             cpu["check_cpu_s"] = ngspice.cpu_seconds() - mark
+        trim_stop(missed)
         fits.logic["WINDOW_BASE"] = fits.window_base
         print_cpu(cpu)
         cpu.clear()

@@ -184,3 +184,44 @@ def test_check_stops_on_counts_outside_every_window(counts, monkeypatch):
     with pytest.raises(loop.measure.MeasureError):
         loop.check_tdc(15e-12, (0, 27, 2, 40), 3)
     assert len(calls) == len(counts)
+
+
+def test_run_statistics_reads_rusage():
+    log = "\n".join(["Total iterations = 10131", "Transient iterations = 10128", "Transient timepoints = 5065",
+                     "Accepted timepoints = 5060", "Rejected timepoints = 5", "Transient analysis time = 25.5"])
+    found = loop.run_statistics(log)
+    assert found == {"points": 5060, "iterations": 10128, "seconds": 25.5}
+
+
+def test_run_statistics_without_rusage_is_nan():
+    assert all(np.isnan(value) for value in loop.run_statistics("no statistics here").values())
+
+
+def test_missed_trim_stops_after_the_check():
+    loop.trim_stop(None)
+    with pytest.raises(loop.measure.MeasureError, match="missed its targets"):
+        loop.trim_stop("slow ring trims only to 95.00 ps")
+
+
+def test_missed_trim_keeps_its_codes_for_the_check(monkeypatch):
+    result = {"rails": {"slow": {"h": 1.1}, "fast": {"h": 1.2}}, "codes": (3, 63, 3, 255), "step": 16e-12,
+              "full_code_edges": 80, "windows": 12, "cpu_s": 900.0}
+    error = loop.ring_trim.BenchError("slow ring trims only to 95.00 ps")
+    error.result = result
+
+    def trim(log=None):
+        raise error
+    monkeypatch.setattr(loop.ring_trim, "trim", trim)
+    monkeypatch.setattr(vernier_tdc, "RAILS", {})
+    step, codes, _, cpu, missed = loop.tdc_fit(log=open("/dev/null", "w"))
+    assert (step, codes, cpu) == (16e-12, (3, 63, 3, 255), 900.0)
+    assert "95.00 ps" in missed
+    assert vernier_tdc.rails()[("fast", "h")] == 1.2
+
+
+def test_trim_without_a_result_stops_the_bench(monkeypatch):
+    def trim(log=None):
+        raise loop.ring_trim.BenchError("no window closed")
+    monkeypatch.setattr(loop.ring_trim, "trim", trim)
+    with pytest.raises(loop.ring_trim.BenchError, match="no window closed"):
+        loop.tdc_fit(log=open("/dev/null", "w"))
