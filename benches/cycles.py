@@ -14,15 +14,17 @@ from divider import kit_cell  # noqa: E402
 from model import measure  # noqa: E402
 
 CYCLES = 10
-# conversion 0 closes the start-up period and conversion 1 is the warm-up, whose correction the
-# logic takes from the preset start rather than from a settled reading
-WARM_UP = 1
+# conversion 0 closes the start-up period. The counter clear holds the TDC frozen for two more
+# reference cycles, and the decoder's first reading after the clear only becomes its previous one, so
+# conversions 1 to 3 give the logic no decoded reading and are the warm-up
+WARM_UP = 3
 # the thermometer keeps line 0 on at code 0, and the dither's mean is the word's fraction, so the
 # fine lines of an uncorrected word average the word plus one unit
 ALWAYS_ON_UNITS = 1
-# above the lock point; on the first cut's TDC, two steps left the error near one step, and the
-# corrections' sign was not clear in 7 of 10 cycles
-INITIAL_STEPS = 4
+# above the lock point. On the first cut's TDC two steps left the error near one step, and the
+# corrections' sign was not clear in 7 of 10 cycles. On the rebuilt TDC a start 4 steps above read
+# 2.7 steps above and decayed to 0.8 steps by cycle 11, so the start is 6 steps above
+INITIAL_STEPS = 6
 STEPS_PER_CYCLE = 50
 STEP = 1 / (STEPS_PER_CYCLE * 3.2e9)
 PROBE_STOP = 45e-9
