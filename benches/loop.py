@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import dco  # noqa: E402
 import divider  # noqa: E402
+import ngshared  # noqa: E402
 import ngspice  # noqa: E402
 import ring_trim  # noqa: E402
 from model import gains as loop_gains  # noqa: E402
@@ -47,6 +48,12 @@ PRESET_TIME = REFERENCE_START + 1.5e-9
 # bridges; the transistor TDC sets its own shorter steps while its rings run
 TRANSISTOR_STEP = 50e-12
 MODEL_STEP = 2e-12
+# the transistor TDC's step while a ring runs or a clock moves, as in the trim's windows: at the 50 ps
+# step alone a ring's edges fall where the steps are cut, and the ratio error that this gives is
+# many times the trim's tolerance
+RUNNING_STEP = ring_trim.RUNNING_STEP
+CLOCK_LEAD = 0.5e-9
+CLOCK_TAIL = 0.7e-9
 
 # logic names that differ from the deck's nets
 NET_OF_LOGIC = {
@@ -508,6 +515,63 @@ def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
     return "\n".join(lines) + "\n"
 
 
+def shared_settling_deck(fits, library, stop=SETTLING_STOP):
+    """The transistor settling deck for ngspice's shared library, which sets its step as it runs."""
+    text = settling_deck(fits, library, True, stop)
+    body = text[:text.index(".tran")]
+    return body + "\n".join([
+        "vfinish finish 0 dc 0 external",
+        ".control",
+        f"pre_osdi {ROOT / 'build' / 'model' / 'dco.osdi'}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def clock_moves(fits, stop):
+    """Times of the reference buffer's rising and falling edges up to STOP."""
+    period = 1 / REFERENCE_HZ
+    first = REFERENCE_START + REFERENCE_EDGE / 2 + fits.reference_delay
+    rises = first + period * np.arange(int((stop - first) / period) + 1)
+    return rises, rises + period / 2
+
+
+def shared_settling_run(fits, library, directory, stop=SETTLING_STOP):
+    """The transistor settling run in the shared library: the step is RUNNING_STEP while either ring's
+    enable is up, from CLOCK_LEAD before to CLOCK_TAIL after a reference edge (fb_clk's edges and
+    the logic's outputs fall there) and for 0.3 ns after the rings stop, and TRANSISTOR_STEP elsewhere.
+    Returns the run's log."""
+    vdd = ngspice.corner()["vdd"]
+    rises, falls = clock_moves(fits, stop)
+    moves = np.sort(np.concatenate([rises, falls]))
+    enables = ("xtdc.en_s", "xtdc.en_f")
+    state = {"running": False, "changed": 0.0}
+    run = None
+
+    def point(time, values):
+        level = max(values.get(f"v({n})", values.get(n, 0.0)) for n in enables)
+        running = level > 0.05 * vdd
+        if running != state["running"]:
+            state["changed"] = time
+        state["running"] = running
+        if time >= stop:
+            run.finished = True
+
+    def max_step(time):
+        index = np.searchsorted(moves, time - CLOCK_TAIL)
+        near = index < moves.size and moves[index] - CLOCK_LEAD <= time
+        if state["running"] or near or time - state["changed"] < 0.3e-9:
+            return RUNNING_STEP
+        return TRANSISTOR_STEP
+
+    vectors = ["ref_clk", "fb_clk", "lock", *transistor_vectors()]
+    run = ngshared.Run(shared_settling_deck(fits, library, stop), "settling", {"vfinish": None}, point, max_step,
+                       directory)
+    saved = [f"v({v})" for v in vectors] + [f"v({n})" for n in enables] + ["v(finish)"]
+    return run.run(f"tran 1p {stop + 1e-9:.6e} 0 {TRANSISTOR_STEP:.3e}", saved,
+                   after=["rusage all", f"wrdata {directory / 'settling.txt'} {' '.join(f'v({v})' for v in vectors)}"])
+
+
 def transistor_vectors():
     return [*tdc_outputs(), "tdc_en", "cnt_clr"]
 
@@ -575,8 +639,10 @@ def settle(fits, directory, cpu):
     logs = {}
     for name, library in libraries.items():
         mark = ngspice.cpu_seconds()
-        logs[name] = ngspice.run(settling_deck(fits, library, name == "transistor"), "settling", directory / name,
-                                 7200)
+        if name == "transistor":
+            logs[name] = shared_settling_run(fits, library, directory / name)
+        else:
+            logs[name] = ngspice.run(settling_deck(fits, library, False), "settling", directory / name, 7200)
         cpu["model_cpu_s" if name == "model" else "conversions_cpu_s"] = ngspice.cpu_seconds() - mark
         print(f"# {name} settling run: {cpu['model_cpu_s' if name == 'model' else 'conversions_cpu_s']:.1f} CPU s",
               file=sys.stderr, flush=True)
