@@ -225,3 +225,20 @@ def test_trim_without_a_result_stops_the_bench(monkeypatch):
     monkeypatch.setattr(loop.ring_trim, "trim", trim)
     with pytest.raises(loop.ring_trim.BenchError, match="no window closed"):
         loop.tdc_fit(log=open("/dev/null", "w"))
+
+
+def test_clock_moves_follow_the_buffered_reference():
+    fits = loop.Fits(None, 0.0, 0.0, 0.0, 150e-12, 15e-12, (1, 13, 2, 57), 3)
+    rises, falls = loop.clock_moves(fits, 100e-9)
+    first = loop.REFERENCE_START + loop.REFERENCE_EDGE / 2 + 150e-12
+    assert rises[0] == pytest.approx(first)
+    assert np.allclose(np.diff(rises), 1 / loop.REFERENCE_HZ)
+    assert np.allclose(falls - rises, 0.5 / loop.REFERENCE_HZ)
+    assert rises[-1] <= 100e-9 < rises[-1] + 1 / loop.REFERENCE_HZ
+
+
+def test_shared_deck_has_no_run_of_its_own(monkeypatch):
+    monkeypatch.setattr(loop, "settling_deck", lambda *args: "* run\nxa a b c\n.tran 1p 1u 0 50p\n.control\nrun\n.endc\n.end\n")
+    text = loop.shared_settling_deck(None, None)
+    assert ".tran" not in text and "\nrun\n" not in text
+    assert "vfinish finish 0 dc 0 external" in text and "pre_osdi" in text
