@@ -217,7 +217,7 @@ def main():
         fit = dco.fit()
         delay = loop.reference_delay(directory / "reference")
         cpu["fits_cpu_s"] = ngspice.cpu_seconds() - mark
-        step, trim, base, cpu["trim_cpu_s"], missed = loop.tdc_fit()
+        step, trim, base, missed = loop.tdc_fit(cpu)
         # the check converts where the run does, above the lock point
         mark = ngspice.cpu_seconds()
         try:

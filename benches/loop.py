@@ -192,14 +192,15 @@ def reference_delay(directory):
     return float(buffered[0] - source[0])
 
 
-def tdc_fit(log=sys.stderr):
+def tdc_fit(cpu, log=sys.stderr):
     """Trimmed step, trim codes (slow band, slow, fast band, fast), window base, the trim's CPU seconds
     and, where the rings missed the trim's targets, why.
 
     The whole-TDC decks that follow start from the rails and holds where the trim left them. The
     window base comes from the trim's full-code edge count through the decoder's table, as the
     logic's own trim would place it. A trim that ends off its targets still gives its last codes, so
-    that the conversion check can show what the TDC does there before the bench stops.
+    that the conversion check can show what the TDC does there before the bench stops. CPU takes the
+    trim's CPU seconds, also where the trim stops.
     """
     tdc = tdc_module()
     started = ngspice.cpu_seconds()
@@ -209,16 +210,20 @@ def tdc_fit(log=sys.stderr):
     except ring_trim.BenchError as error:
         result = getattr(error, "result", None)
         if result is None:
-            error.cpu_s = ngspice.cpu_seconds() - started
+            cpu["trim_cpu_s"] = ngspice.cpu_seconds() - started
             raise
         missed = str(error)
         print(f"# tdc trim missed its targets: {missed}", file=log)
+    except Exception as error:
+        cpu["trim_cpu_s"] = ngspice.cpu_seconds() - started
+        raise ring_trim.BenchError(f"the ring trim stopped on {type(error).__name__} {error}") from error
+    cpu["trim_cpu_s"] = float(result["cpu_s"])
     tdc.take_rails(result["rails"])
     codes = tuple(int(code) for code in result["codes"])
     base = vernier_code.window_base(result["full_code_edges"])
     print(f"# tdc trim {codes}: step {result['step'] * 1e12:.2f} ps, {result['full_code_edges']} edges "
           f"at full code, window base {base}, {result['windows']} windows", file=log)
-    return float(result["step"]), codes, base, float(result["cpu_s"]), missed
+    return float(result["step"]), codes, base, missed
 
 
 def trim_stop(missed):
@@ -296,7 +301,7 @@ def fit_blocks(directory, cpu):
     dco_fit = dco.fit()
     delay = reference_delay(directory / "reference")
     cpu["fits_cpu_s"] = ngspice.cpu_seconds() - mark
-    step, trim, base, cpu["trim_cpu_s"], missed = tdc_fit()
+    step, trim, base, missed = tdc_fit(cpu)
     fits = Fits(dco_fit, divider_delay, divider_edge, float(np.mean(lags)), delay, step, trim, base)
     fits.logic = logic_parameters(dco_fit, step, trim, base)
     return fits, missed

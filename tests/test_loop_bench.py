@@ -213,8 +213,9 @@ def test_missed_trim_keeps_its_codes_for_the_check(monkeypatch):
         raise error
     monkeypatch.setattr(loop.ring_trim, "trim", trim)
     monkeypatch.setattr(vernier_tdc, "RAILS", {})
-    step, codes, _, cpu, missed = loop.tdc_fit(log=open("/dev/null", "w"))
-    assert (step, codes, cpu) == (16e-12, (3, 63, 3, 255), 900.0)
+    cpu = {}
+    step, codes, _, missed = loop.tdc_fit(cpu, log=open("/dev/null", "w"))
+    assert (step, codes, cpu["trim_cpu_s"]) == (16e-12, (3, 63, 3, 255), 900.0)
     assert "95.00 ps" in missed
     assert vernier_tdc.rails()[("fast", "h")] == 1.2
 
@@ -223,8 +224,20 @@ def test_trim_without_a_result_stops_the_bench(monkeypatch):
     def trim(log=None):
         raise loop.ring_trim.BenchError("no window closed")
     monkeypatch.setattr(loop.ring_trim, "trim", trim)
+    cpu = {}
     with pytest.raises(loop.ring_trim.BenchError, match="no window closed"):
-        loop.tdc_fit(log=open("/dev/null", "w"))
+        loop.tdc_fit(cpu, log=open("/dev/null", "w"))
+    assert cpu["trim_cpu_s"] >= 0
+
+
+def test_a_trim_that_crashes_stops_the_bench_with_its_name(monkeypatch):
+    def trim(log=None):
+        raise KeyError((1, 37, 3, 173))
+    monkeypatch.setattr(loop.ring_trim, "trim", trim)
+    cpu = {}
+    with pytest.raises(loop.ring_trim.BenchError, match=r"KeyError \(1, 37, 3, 173\)"):
+        loop.tdc_fit(cpu, log=open("/dev/null", "w"))
+    assert "trim_cpu_s" in cpu
 
 
 def test_clock_moves_follow_the_buffered_reference():
