@@ -33,7 +33,7 @@ CHECK_STEPS = TARGET_STEPS
 # the run starts above its lock point
 INITIAL_STEPS = 4
 LOCK_TOLERANCE = 2
-SETTLING_STOP = 0.75e-6
+SETTLING_STOP = 0.8e-6
 REFERENCE_START = 2e-9
 REFERENCE_EDGE = 50e-12
 INDUCTANCE = 1.1e-9
@@ -402,10 +402,30 @@ def driven_outputs():
             if not name.startswith(SPARE)]
 
 
-def settling_drives():
-    drives = {name: name for name in driven_outputs()}
+def trim_levels(trim):
+    """Levels of the TDC's band and code pins, by net, for TRIM as (slow band, slow, fast band, fast)."""
+    vdd = ngspice.corner()["vdd"]
+    widths = {"bs": 2, "ts": 6, "bf": 2, "tf": 8}
+    return {f"{net}{i}": vdd * (value >> i & 1) for (net, width), value in zip(widths.items(), trim)
+            for i in range(width)}
+
+
+def settling_drives(transistor_tdc=False):
+    """Logic outputs and the nets that they drive; in the transistor deck, held_trim() drives the trim
+    pins instead."""
+    drives = {name: name for name in driven_outputs() if not (transistor_tdc and name in trim_levels((0, 0, 0, 0)))}
     drives["lock"] = "lock"
     return drives
+
+
+def held_trim(trim):
+    """Sources that hold the TDC's band and code pins at the trimmed codes from time zero.
+
+    The logic drives these pins with its constant TRIM parameters, but d_cosim's outputs stay low until
+    the first reference edge, and 2.5 ns at band 0, code 0 moved the freeze holds so far that the first
+    decoded readings came out 8 to 10 steps high.
+    """
+    return [f"vtrim_{net} {net} 0 {level}" for net, level in trim_levels(trim).items()]
 
 
 def logic_instance(library, sampled, drives):
@@ -480,6 +500,8 @@ def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
             "xbias vdd vss vbp vbn bias",
             f"xtdc {tdc_module().ports()} vernier_tdc",
             f".ic {tdc_module().initial_state('xtdc')}",
+            "* trim codes held from time zero",
+            *held_trim(fits.tdc_trim),
         ]
     # the transistor run also keeps the TDC's outputs and the logic's enable and clear, which the
     # bench decodes at the logic's sample
@@ -503,7 +525,7 @@ def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
         "",
         "* logic",
         logic_instance(library, ["ref_clk", "fb_clk", *(tdc_outputs() if transistor_tdc else [])],
-                       settling_drives()),
+                       settling_drives(transistor_tdc)),
         "",
         ".option method=trap klu",
         f".tran 1p {stop} 0 {TRANSISTOR_STEP if transistor_tdc else MODEL_STEP}",
