@@ -1123,3 +1123,42 @@ The divider restart lags more than planned
    The divider bench gives 1.43 to 1.66 ns from the release on a reference edge to the first divided
    edge, above the plan's 0.7 to 1.35 ns. The loop-close walk absorbs it, but the relock budget must
    be recomputed with it.
+
+The cycles bench judged two cycles before the logic had a reading
+   On the rebuilt TDC the cycles bench at tt (``signoff sim``, schematic) gave 8 right cycles of 10.
+   The fine lines stayed at their preset level through cycle 3 and first moved after conversion 4,
+   because the counter clear holds the rings frozen for two reference cycles after reset and the
+   decoder's first reading after the clear only becomes its previous one. Cycles 2 and 3 therefore
+   had no correction to judge. Conversions 1 to 3 are now the warm-up, printed apart. A start 4 steps
+   above the lock point read 2.7 steps above it and decayed to 0.8 steps by cycle 11, which would leave
+   the last judged cycles without a clear error, so the run starts 6 steps above. Ten right cycles of
+   ten at tt, 1,675 CPU s (trim 248, check 75, run 1,270 for 28,613 points at 43.9 ms a point).
+
+The settling run's 50 ps step scattered the rebuilt TDC's readings
+   The settling run ran in batch ngspice with its step held to 50 ps, where the rings' edges fall
+   wherever the steps are cut. At tt its 74 conversions read -2.3 to +2.8 steps off the interval from
+   cycle 20 on (1.4 steps rms), their running sum wandered over 11 steps, which no first-order shaping
+   allows, and the lock flag never rose (1,709 CPU s, 39,293 points at 31.3 ms a point). The
+   transistor settling run now goes through ngspice's shared library with the trim's step, 10 ps
+   while a ring's enable is up, from 0.5 ns before to 0.7 ns after every reference edge and for
+   0.3 ns after the rings stop, and 50 ps elsewhere. At the same length it took 1,566 CPU s for
+   47,900 points (32.4 ms a point). Readings from cycle 20 on then lay within 1.1 steps rms, and from
+   cycle 51 to the end the loop read 8 or 9 steps every time, but the flag still never rose, since
+   readings 3 or 4 steps low at cycles 25, 28, 36, 48 and 50 restarted the count of 32.
+
+The trim pins sat at code 0 until the first reference edge
+   The logic drives the TDC's bands and codes with its constant trim parameters, but d_cosim's
+   outputs stay low until the first reference edge, so the rings' DACs sat at band 0, code 0 for the
+   first 2.5 ns of the settling run. The first decoded readings then came out 8 to 10 steps above the
+   interval (20, 18 and 19 steps at 10.2 steps) and took some 15 cycles, about the freeze holds'
+   recovery after a band change, to come within 3 steps. With the pins held at the trimmed codes by
+   sources from time zero, a hand run of the first 92 ns read 7 to 10 steps at 10.2 to 10.4 steps.
+   The settling deck now holds them so. The cycles bench needs no such hold, because its reference
+   is high from time zero and the logic takes its reset values at once.
+
+The ring trim stops on a missing window at ss_hot
+   At ss_hot both lock benches stop in ring_trim.trim() with a KeyError on settings (1, 37, 3, 173)
+   after 12 windows, so they never reach their conversion check. The settled rounds moved the slow
+   code to 37 on their last round and then chose that code with the previous round's fast bracket, a
+   setting that no window ran. Open, in the trim's search. The lock benches now name such a stop and
+   print the trim's CPU seconds.

@@ -255,3 +255,21 @@ def test_shared_deck_has_no_run_of_its_own(monkeypatch):
     text = loop.shared_settling_deck(None, None)
     assert ".tran" not in text and "\nrun\n" not in text
     assert "vfinish finish 0 dc 0 external" in text and "pre_osdi" in text
+
+
+def test_trim_levels_follow_the_codes():
+    levels = loop.trim_levels((1, 13, 2, 57))
+    vdd = loop.ngspice.corner()["vdd"]
+    assert len(levels) == 18
+    assert [levels[f"bs{i}"] for i in range(2)] == [vdd, 0]
+    assert [levels[f"ts{i}"] for i in range(6)] == [vdd, 0, vdd, vdd, 0, 0]
+    assert [levels[f"bf{i}"] for i in range(2)] == [0, vdd]
+    assert sum(levels[f"tf{i}"] / vdd * 2 ** i for i in range(8)) == 57
+
+
+def test_transistor_deck_holds_the_trim_pins_instead_of_the_logic():
+    pins = set(loop.trim_levels((0, 0, 0, 0)))
+    assert pins <= set(loop.settling_drives().values())
+    assert not pins & set(loop.settling_drives(transistor_tdc=True).values())
+    held = loop.held_trim((1, 13, 2, 57))
+    assert {line.split()[1] for line in held} == pins
