@@ -1153,8 +1153,21 @@ The trim pins sat at code 0 until the first reference edge
    interval (20, 18 and 19 steps at 10.2 steps) and took some 15 cycles, about the freeze holds'
    recovery after a band change, to come within 3 steps. With the pins held at the trimmed codes by
    sources from time zero, a hand run of the first 92 ns read 7 to 10 steps at 10.2 to 10.4 steps.
-   The settling deck now holds them so. The cycles bench needs no such hold, because its reference
-   is high from time zero and the logic takes its reset values at once.
+   The settling deck now holds them so, and in its full run the first decoded readings were 8, 7 and
+   8 steps at 10.2 steps. The cycles bench needs no such hold, because its reference is high from
+   time zero and the logic takes its reset values at once.
+
+The settling run does not lock on the rebuilt TDC
+   With the 10 ps step and the held trim pins, the settling run at tt (``signoff sim``, 0.8 µs, 79
+   conversions, 3 of them before the first decoded reading) kept its lock flag down throughout. From
+   cycle 20 on the readings lay -2.6 to +2.3 steps off the interval, 1.1 steps rms, where first-order
+   shaping of the quantisation alone gives 0.4 steps. Readings of 11 steps at cycles 16 and 20 and of
+   5 steps at cycles 49, 52, 60 and 62 fell outside the lock detector's 2 steps about the target, so
+   the longest run inside it was 28 conversions against the 32 that raise the flag. The scatter is
+   the residue-dependent error of the design review's entry on a ring's first lap after a freeze,
+   which the loop cannot shape. Open, in the rings. The bench took 2,147 CPU s (fits 72, trim 274,
+   check 75, logic 19, model 64, conversions 1,643 for 50,598 points at 32.2 ms and 4.2 Newton
+   iterations a point), inside the plan's 2,700.
 
 The ring trim stops on a missing window at ss_hot
    At ss_hot both lock benches stop in ring_trim.trim() with a KeyError on settings (1, 37, 3, 173)
@@ -1162,3 +1175,10 @@ The ring trim stops on a missing window at ss_hot
    code to 37 on their last round and then chose that code with the previous round's fast bracket, a
    setting that no window ran. Open, in the trim's search. The lock benches now name such a stop and
    print the trim's CPU seconds.
+
+The lock benches stop at their conversion checks at ff_cold
+   At ff_cold the ring trim ends in 19 windows at band 0, code 10 and band 0, code 76 (110 slow edges
+   at full code, window base 3). The loop bench's check at 120 ps then read 8, 9 and 41 steps against
+   7.8 steps, and the cycles bench's check at 210 ps read -19 steps against 13.7 in its third
+   conversion, so both stop before their long runs (560 and 599 CPU s). The misreads are not traced
+   yet.
