@@ -29,7 +29,7 @@ The analog blocks exist as first-cut transistor schematics and the loop logic as
 cycles benches run on the rebuilt TDC (below), trimmed once on the rings' deck, with the logic's
 decoder for it and a target reading of 8 steps. At tt all ten transistor cycles correct in the right
 sense, but the settling run's lock flag never rises: the TDC's readings scatter by about 1.2 steps rms
-about the interval, and one every 15 to 30 conversions falls outside the lock window of 2 steps.
+about the interval, and 6 of its 76 decoded readings fall outside the lock window of 2 steps.
 
 The TDC is being rebuilt on regenerative arbiters, trimmed rings with tapered buffers and a read-out
 with a counter on every phase (spice/vernier_tdc.sp, model/vernier_code.py, rtl/vernier_decode.sv).
