@@ -1143,7 +1143,7 @@ The whole-TDC check read the rings' restart, not the load
    ==================  ===========================  ======  ======  ===
    Window              Deck                         Slow    Fast    Ratio
                                                     (ps)    (ps)    error (%)
-   ==================  ===========================  ======  ======  ==========
+   ==================  ===========================  ======  ======  ===
    6 ns, last 2/3      whole TDC                    89.757  82.101  +0.214
    6 ns, last 2/3      rings, top-level loads       89.822  82.197  +0.170
    6 ns, last 2/3      rings, loads in instances    89.822  82.192  +0.176
@@ -1309,3 +1309,62 @@ The tdc bench's misses at the corners
    at ss_hot misreads 3 of 28 freezes on the slow ring and 4 on the fast one. At ss_hot 9 of 15
    conversions decode and the range is 0.242 ns, and at ff_cold the conversions read up to 37 steps
    from the fit with one wrong sign, so no range is met there. These are open.
+=======
+The cycles bench judged two cycles before the logic had a reading
+   On the rebuilt TDC the cycles bench at tt (``signoff sim``, schematic) gave 8 right cycles of 10.
+   The fine lines stayed at their preset level through cycle 3 and first moved after conversion 4,
+   because the counter clear holds the rings frozen for two reference cycles after reset and the
+   decoder's first reading after the clear only becomes its previous one. Cycles 2 and 3 therefore
+   had no correction to judge. Conversions 1 to 3 are now the warm-up, printed apart. A start 4 steps
+   above the lock point read 2.7 steps above it and decayed to 0.8 steps by cycle 11, which would leave
+   the last judged cycles without a clear error, so the run starts 6 steps above. Ten right cycles of
+   ten at tt, 1,675 CPU s (trim 248, check 75, run 1,270 for 28,613 points at 43.9 ms a point).
+
+The settling run's 50 ps step scattered the rebuilt TDC's readings
+   The settling run ran in batch ngspice with its step held to 50 ps, where the rings' edges fall
+   wherever the steps are cut. At tt its 74 conversions read -2.3 to +2.8 steps off the interval from
+   cycle 20 on (1.4 steps rms), their running sum wandered over 11 steps, which no first-order shaping
+   allows, and the lock flag never rose (1,709 CPU s, 39,293 points at 31.3 ms a point). The
+   transistor settling run now goes through ngspice's shared library with the trim's step, 10 ps
+   while a ring's enable is up, from 0.5 ns before to 0.7 ns after every reference edge and for
+   0.3 ns after the rings stop, and 50 ps elsewhere. At the same length it took 1,566 CPU s for
+   47,900 points (32.4 ms a point). Readings from cycle 20 on then lay within 1.1 steps rms, and from
+   cycle 51 to the end the loop read 8 or 9 steps every time, but the flag still never rose, since
+   readings 3 or 4 steps low at cycles 25, 28, 36, 48 and 50 restarted the count of 32.
+
+The trim pins sat at code 0 until the first reference edge
+   The logic drives the TDC's bands and codes with its constant trim parameters, but d_cosim's
+   outputs stay low until the first reference edge, so the rings' DACs sat at band 0, code 0 for the
+   first 2.5 ns of the settling run. The first decoded readings then came out 8 to 10 steps above the
+   interval (20, 18 and 19 steps at 10.2 steps) and took some 15 cycles, about the freeze holds'
+   recovery after a band change, to come within 3 steps. With the pins held at the trimmed codes by
+   sources from time zero, a hand run of the first 92 ns read 7 to 10 steps at 10.2 to 10.4 steps.
+   The settling deck now holds them so, and in its full run the first decoded readings were 8, 7 and
+   8 steps at 10.2 steps. The cycles bench needs no such hold, because its reference is high from
+   time zero and the logic takes its reset values at once.
+
+The settling run does not lock on the rebuilt TDC
+   With the 10 ps step and the held trim pins, the settling run at tt (``signoff sim``, 0.8 µs, 79
+   conversions, 3 of them before the first decoded reading) kept its lock flag down throughout. From
+   cycle 20 on the readings lay -2.6 to +2.3 steps off the interval, 1.1 steps rms, where first-order
+   shaping of the quantisation alone gives 0.4 steps. Readings of 11 steps at cycles 16 and 20 and of
+   5 steps at cycles 49, 52, 60 and 62 fell outside the lock detector's 2 steps about the target, so
+   the longest run inside it was 28 conversions against the 32 that raise the flag. The scatter is
+   the residue-dependent error of the design review's entry on a ring's first lap after a freeze,
+   which the loop cannot shape. Open, in the rings. The bench took 2,147 CPU s (fits 72, trim 274,
+   check 75, logic 19, model 64, conversions 1,643 for 50,598 points at 32.2 ms and 4.2 Newton
+   iterations a point), inside the plan's 2,700.
+
+The ring trim stops on a missing window at ss_hot
+   At ss_hot both lock benches stop in ring_trim.trim() with a KeyError on settings (1, 37, 3, 173)
+   after 12 windows, so they never reach their conversion check. The settled rounds moved the slow
+   code to 37 on their last round and then chose that code with the previous round's fast bracket, a
+   setting that no window ran. Open, in the trim's search. The lock benches now name such a stop and
+   print the trim's CPU seconds.
+
+The lock benches stop at their conversion checks at ff_cold
+   At ff_cold the ring trim ends in 19 windows at band 0, code 10 and band 0, code 76 (110 slow edges
+   at full code, window base 3). The loop bench's check at 120 ps then read 8, 9 and 41 steps against
+   7.8 steps, and the cycles bench's check at 210 ps read -19 steps against 13.7 in its third
+   conversion, so both stop before their long runs (560 and 599 CPU s). The misreads are not traced
+   yet.
