@@ -1124,6 +1124,9 @@ The divider restart lags more than planned
    edge, above the plan's 0.7 to 1.35 ns. The loop-close walk absorbs it, but the relock budget must
    be recomputed with it.
 
+Ring trim on the rings' deck
+----------------------------
+
 The whole-TDC check read the rings' restart, not the load
    At tt (commit 2b1577b) the whole-TDC check read the ratio 0.21 % above the trim's at the trimmed
    codes, and the tdc bench failed at its check. The small deck's load cells held only the devices
@@ -1140,10 +1143,10 @@ The whole-TDC check read the rings' restart, not the load
    hold dips 7 mV at the restart and then settles 5 mV above its frozen level over some 15 ns. The 6 ns check window saw only the start of
    it, and the trim's own figure is a settled one.
 
-   ==================  ===========================  ======  ======  ===
+   ==================  ===========================  ======  ======  ==========
    Window              Deck                         Slow    Fast    Ratio
                                                     (ps)    (ps)    error (%)
-   ==================  ===========================  ======  ======  ===
+   ==================  ===========================  ======  ======  ==========
    6 ns, last 2/3      whole TDC                    89.757  82.101  +0.214
    6 ns, last 2/3      rings, top-level loads       89.822  82.197  +0.170
    6 ns, last 2/3      rings, loads in instances    89.822  82.192  +0.176
@@ -1214,7 +1217,7 @@ The trim's cost
    All runs are of the schematic. The trims in the tdc bench read the ratio -0.014 % (tt), -0.009 %
    (ss_hot) and +0.029 % (ff_cold). The same six windows at ff_cold took 75 and 103 CPU s in two runs,
    so the machine's load moves these figures by a third.
-=======
+
 TDC bench at the corners
 ------------------------
 
@@ -1309,7 +1312,17 @@ The tdc bench's misses at the corners
    at ss_hot misreads 3 of 28 freezes on the slow ring and 4 on the fast one. At ss_hot 9 of 15
    conversions decode and the range is 0.242 ns, and at ff_cold the conversions read up to 37 steps
    from the fit with one wrong sign, so no range is met there. These are open.
-=======
+
+Loop on the rebuilt TDC
+-----------------------
+
+The loop and cycles benches were ported to the rebuilt TDC (its trim on the rings' deck, the whole-TDC
+deck in the settling run and the ten cycles, vernier_decode in the logic, the target at 8 steps) and
+run at three corners. The cycles bench gave 10 right cycles of 10 at tt inside its CPU line, but the
+settling run did not lock, so the port was reverted to keep lock_typical and lock_cycles_typical on
+the first cut's TDC. It stands in the history of main as the merge commit 6b360d7, reverted by the
+commit after it. The entries below are the port's runs, all ``signoff sim`` of the schematic.
+
 The cycles bench judged two cycles before the logic had a reading
    On the rebuilt TDC the cycles bench at tt (``signoff sim``, schematic) gave 8 right cycles of 10.
    The fine lines stayed at their preset level through cycle 3 and first moved after conversion 4,
@@ -1359,8 +1372,9 @@ The ring trim stops on a missing window at ss_hot
    At ss_hot both lock benches stop in ring_trim.trim() with a KeyError on settings (1, 37, 3, 173)
    after 12 windows, so they never reach their conversion check. The settled rounds moved the slow
    code to 37 on their last round and then chose that code with the previous round's fast bracket, a
-   setting that no window ran. Open, in the trim's search. The lock benches now name such a stop and
-   print the trim's CPU seconds.
+   setting that no window ran. The lock benches now name such a stop and print the trim's CPU
+   seconds. The trim's search now runs the codes it chooses (Ring trim on the rings' deck, above),
+   but the lock benches were not run at ss_hot again.
 
 The lock benches stop at their conversion checks at ff_cold
    At ff_cold the ring trim ends in 19 windows at band 0, code 10 and band 0, code 76 (110 slow edges
