@@ -31,15 +31,17 @@ logic the latched catch, both lap counts and the frozen ring phases. At tt the s
 for 48 cycles, and all ten transistor cycles correct in the right sense. The loop locks with the
 reference about 21 steps ahead (a target reading of 16 steps), where that TDC converts soonest.
 
-The TDC is being rebuilt on regenerative arbiters, trimmed rings with tapered buffers and a read-out
-with a counter on every phase (spice/vernier_tdc.sp, model/vernier_code.py, rtl/vernier_decode.sv).
-The sign-off's tdc bench runs it: the trim of both rings, the comparator's walking-edge run, the DNL
-from the plane's thresholds, a freeze sweep and a conversion sweep. The arbiter's held output now
-comes from the core's nodes through a clocked stage into a small hold loop, and at tt every
-conversion of the sweep decodes, for a step of 15.0 ps and a range of 1.2 ns. At ss_hot a catch takes about a row's lap,
-and conversions near a threshold or far out with the reference leading end after the logic's sample.
-The loop still runs on the first cut's TDC: a port of its logic and benches to the rebuilt TDC
-stands in the history, and its settling run at tt is recorded in doc/design_notes.rst.
+The TDC is rebuilt on regenerative arbiters, trimmed rings with tapered buffers and a read-out with
+a counter on every phase (spice/vernier_tdc.sp, model/vernier_code.py, rtl/vernier_decode.sv). The
+sign-off's tdc bench runs it at every corner: the trim on a deck of the rings, their buffers and
+tdc_control (benches/ring_trim.py), one whole-TDC transient of a check window, a freeze sweep and a
+conversion sweep, and the comparators' walks. At tt every conversion of the sweep decodes, for a step of
+15.0 ps, and the bench takes about 15 CPU minutes. At ss_hot a catch takes about a row's lap, and
+conversions near a threshold or far out with the reference leading end after the logic's sample.
+The rings' first laps after a freeze still depend on where they froze, so the readings carry an
+unshaped error of a step or more. For that reason the loop does not lock on the rebuilt TDC yet, and it
+still runs on the first cut's TDC. A port of the loop and cycles benches to the rebuilt TDC stands in
+the history of main, with its runs in doc/design_notes.rst.
 The corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built.
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
@@ -59,18 +61,18 @@ Every row of the specification that is not met, and every part not built, is lis
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
 | Settling run, lock cycles at the end of 0.9 µs | 48 (32 needed): the TDC read 5.4 steps under the interval in the run and 4.2 in the bench's check; 3 of 89 conversions did not decode; phase 21.2 to 21.8 steps over the lock cycles; 2,451 CPU s | loop bench in the sign-off run of `.ci/run` on a clean clone, tt | schematic TDC and reference buffer, behavioural DCO and divider |
 | Ten transistor cycles, right cycles | 10 of 10, each judged against the fine lines' rest level after one warm-up conversion; 2,227 CPU s | cycles bench in the sign-off run of `.ci/run` on a clean clone, tt | schematic |
-| Rebuilt TDC trim | band 2, code 0 and band 2, code 66 at tt (89.85 and 82.37 ps, ratio 0.002 % over 12/11); band 1, code 39 and band 3, code 178 at ss_hot (89.43 and 81.98 ps, -0.004 %); full code 58.13 and 64.53 ps at tt, 73.99 and 76.11 ps at ss_hot; the decks' 20 ps step leaves the ratio about 0.3 % off against a 1 ps step (doc/design_notes.rst) | tdc bench in the sign-off run of `.ci/run` on a clean clone at 5030699 (tt, ss_hot) | schematic |
-| Rebuilt TDC phases under their loads | 10-90 % edges 53.1 and 57.3 ps at tt, 62.9 and 64.9 ps at ss_hot; slow phases high at least 248 ps (tt) and 299 ps (ss_hot), fast ones at most 152 and 193 ps | as above | schematic |
-| Rebuilt TDC comparator walk | thresholds -0.05 and -0.57 ps at tt, -0.62 and -0.53 ps at ss_hot (after a fast-first and a slow-first lap); clean held decision 355, 453 and 510 ps at 1, 0.1 and 0.01 ps of margin at tt, 479, 550 and 632 ps at ss_hot; held output 34 ps a factor e at tt, 33 to 37 ps at ss_hot; one slow-falls-first case wrong at each corner | as above | schematic |
-| Rebuilt TDC plane step and DNL from its thresholds | 14.97 ps and 0.148 LSB at tt, 14.93 ps and 0.279 LSB at ss_hot; 0.552 to 0.689 LSB in the four mismatch samples at tt that trimmed | as above | schematic |
-| Rebuilt TDC freeze sweep, 28 freezes a ring | no misread at ss_hot; at tt none on the slow ring and 2 on the fast ring | tdc bench, as above | schematic |
-| Rebuilt TDC conversions | 15 of 15 decoded at tt: step 15.01 ps, offset 0.02 steps, worst error 2.13 steps, range 1.196 ns, 4 or 5 fast edges from catch to freeze, catch latch up to 509 ps after its edge; 6 of 15 at ss_hot, where a catch takes about 500 ps, conversions within a picosecond or two of a threshold catch a window late and those with the reference 0.35 ns or more ahead end after the sample | as above | schematic |
+| Rebuilt TDC trim on the rings' deck | band 1, code 13 and band 2, code 56 at tt (89.85 and 82.37 ps, ratio -0.014 % from 12/11) in 5 windows and 69 CPU s; the whole TDC at those codes agrees within 0.004 % | tdc bench, `signoff sim` at tt, commit 9ffd3f6 | schematic |
+| Ring ratio at the trimmed codes, 10 ps step against 1 ps | -0.014 % at tt, -0.019 % at ss_hot, -0.005 % at ff_cold | `make ring-step` at commit 8ca8188 | schematic |
+| Rebuilt TDC comparator walk | threshold -0.356 ps for all nine at tt; held output clean 355, 453 and 510 ps at 1, 0.1 and 0.01 ps of margin at tt (550 ps at 0.1 ps at ss_hot); 34 ps a factor e; one slow-falls-first case wrong | tdc bench, `signoff sim` at tt, commit 9ffd3f6 (ss_hot at 483c76e) | schematic |
+| Rebuilt TDC plane step and DNL from its nine thresholds | 14.93 ps and 0.128 LSB at tt | as above | schematic |
+| Rebuilt TDC conversions | 15 of 15 decoded at tt: step 15.00 ps, offset -0.97 steps, worst error 3.07 steps, range 0.30 ns, 4 or 5 fast edges from catch to freeze; 9 of 15 at ss_hot (step 15.38 ps) | tdc bench, `signoff sim` at tt, commit 9ffd3f6 (ss_hot at 483c76e) | schematic |
+| Rebuilt TDC, 31 conversions of one interval | at 8.37 steps, 30 of 30 valid at tt, readings 6 to 10, running sum of their errors spanning 4.9 steps against 2; 10 of 30 valid at ss_hot | `make tdc-shaping` at commit 8ca8188 | schematic |
 | Rebuilt front end, catch latch to frozen rings | 199 ps at ss_hot, 152 ps at tt, 112 ps at ff_cold; caught cleared 136, 116 and 98 ps before the slow ring's release | freeze-path deck of tdc_control and tdc_catch, by hand | schematic |
-| Rebuilt plane, right catch over one step | 9 of 14 intervals at ss_hot (none within 0.6 ps below the threshold at 45 ps), 12 of 12 at ff_cold | benches/plane.py by hand | schematic |
-| Rebuilt rings, trim and restart | trimmed within 0.02 % of the ratio at three corners; fast DAC's mean step 0.040 to 0.048 % of the ratio in every band (the tdc bench's last bracket read 0.025 % at tt and 0.069 % at ss_hot, within its 0.1 % repeatability); laps after an 8 ns freeze within 0.42 % at the trimmed codes at the bench's freeze point, up to 9.66 % at full code | benches/gro.py, `signoff sim` at three corners | schematic |
+| Rebuilt rings, trim and restart | fast DAC's mean step 0.040 to 0.048 % of the ratio in every band; laps after an 8 ns freeze within 0.42 % at the trimmed codes at the bench's freeze point, up to 9.66 % at full code | benches/gro.py, `signoff sim` at three corners | schematic |
+| Loop and cycles on the rebuilt TDC | cycles 10 of 10 at tt in 1,675 CPU s; settling run 0 lock cycles at tt (readings 1.1 steps rms about the interval), 2,147 CPU s | loop and cycles benches of the reverted port, `signoff sim` at tt, commits 659b6dc and c111850 | schematic TDC, behavioural DCO and divider in the settling run |
 The figures in this table come from the runs named beside them. The latest `.ci/run` on a clean clone
-(at 5030699) took 62 minutes on 8 cores, the tdc bench over its budget, and its settling run and ten
-transistor cycles again gave 48 lock cycles and 10 of 10 at tt (1,621 and 1,619 CPU s). `signoff run` writes the full table of rows and corners to
+before these figures (at 2b1577b) took 75 minutes on 8 cores and ended SIGNOFF OPEN with 10 of 29 items
+met, the settling run and the ten transistor cycles on the first cut's TDC among them. `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
 
 ## Tools
