@@ -407,15 +407,16 @@ pending row that stands while it misses.
        the plane, the catch, the phase latches and the counters, in one transient from one power-up
        solve with the codes stepped inside it; the whole TDC checks the trimmed codes once a corner;
        every bench prints cpu_s, the tdc bench its trim's and its stages' apart.
-     - Every bench's cpu_s in the sign-off run against the CI table of the plan. The tdc bench is
-       still over its 20 minutes at tt (``tdc_rebuild``).
+     - Every bench's cpu_s in the sign-off run against the CI table of the plan (the tdc bench took
+       904 CPU s at tt in ``signoff sim``, against 1,200). A mismatch sample still takes up to 12
+       CPU minutes where its trim waits on the DACs' diode node (``trim_dac``).
    * - R45
      - The whole-TDC decks' 20 ps step left the ring ratio 0.29 to 0.59 % off.
      - serious
      - Every ring deck holds its step to 10 ps while a ring runs or a source moves and 50 ps while
        both rings are frozen.
-     - ``make ring-step``: the ratio at the trimmed codes at 10 ps against 1 ps. Run at tt only
-       (+0.086 against +0.099 %); ss_hot and ff_cold are not run (``tdc_rebuild``).
+     - ``make ring-step``: the ratio at the trimmed codes at 10 ps against 1 ps, -0.014 % at tt,
+       -0.019 % at ss_hot and -0.005 % at ff_cold.
    * - R46
      - A mismatch sample gave its one walked threshold to all nine comparators.
      - serious
@@ -444,7 +445,8 @@ pending row that stands while it misses.
        prints the first lap's error on the ring nodes and on the buffered phases; the freeze hold
        is 0.25 pF with a dummy branch.
      - benches/gro.py at three corners; ``make tdc-shaping`` (31 conversions of one interval, each
-       from where the last froze, at tt and ss_hot), not run yet (``gro_restart``).
+       from where the last froze), whose running sum spans 4.9 steps at tt against 2, and the whole
+       TDC's check, whose first laps read the ratio 0.09 to 0.18 % off (``gro_restart``).
    * - R50
      - A model TDC fitted from the thresholds alone would convert at corners where the transistor
        TDC does not.
