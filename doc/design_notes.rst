@@ -740,8 +740,22 @@ Thirty conversions of one interval
    ``make tdc-shaping`` runs benches/tdc_shaping.py at tt and ss_hot: the whole-TDC trim of
    benches/vernier_tdc.py, then 31 conversions of 8.37 steps in one deck, each starting where the
    last froze, and the running sum of the readings' errors against their mean. First-order shaping
-   keeps the sum within a step of the interval, so within two steps of the readings' mean. It was
-   not run for lack of time (about 40 CPU minutes a corner).
+   keeps the sum within a step of the interval, so within two steps of the readings' mean. Its first
+   form started the conversions' deck from the bench's guessed holds, not from the trim's, and read 3
+   to 12 steps as the holds travelled. From the trim's rails and holds (commit 8ca8188, ring trim on
+   the rings' deck) it gave:
+
+   ======= ============ ================ ============= ==========
+   corner  valid of 30  readings (steps) running sum   CPU s
+                                         span (steps)
+   ======= ============ ================ ============= ==========
+   tt      30           6 to 10          4.90          504
+   ss_hot  10           8 and 9          1.60          617
+   ======= ============ ================ ============= ==========
+
+   At tt one reading of 6 steps among readings of 8 to 10 moves the sum by three steps, so an error
+   that first-order shaping does not remove is left in the readings. At ss_hot 20 conversions ended
+   after the logic's sample. Open, with the rings' restart.
 
 Front-end trials
    The first freeze path took 142 ps from caught at tt through a 10 µm en_b inverter on the go node;
@@ -1171,6 +1185,14 @@ The whole-TDC check read the rings' restart, not the load
 
    A conversion runs the rings for a few laps after a freeze, so it sees the restart ratio and not the
    trimmed one. Open, in the freeze hold.
+
+The trim's step against a 1 ps step
+   ``make ring-step`` (commit 8ca8188) trims on the rings' deck and then runs 8 ns windows at the
+   trimmed codes from the trim's end state with the 10 ps step and with a 1 ps step. The ratio at
+   10 ps lay -0.014 % (tt), -0.019 % (ss_hot) and -0.005 % (ff_cold) from the one at 1 ps, and each
+   ring's delay 0.05 to 0.10 % long, so the 10 ps step holds the ratio within the trim's 0.05 %. Both
+   windows read the ratio 0.09 to 0.12 % above the trim's settled figure, the restart of the entry
+   above.
 
 Settled windows at one code do not repeat
    A trim window closes once two six-lap spans agree within 0.003 % and both holds move less than
