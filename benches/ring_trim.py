@@ -110,27 +110,45 @@ def settings(ring):
     return [(band, code) for band in range(1 << BAND_BITS) for code in range(1 << bits)]
 
 
-def predict(ring, tried, target, prefer=None):
-    """The band and code whose current the two tries nearest TARGET put at TARGET, on tau = a / I + c.
+def predict(ring, tried, target, prefer=None, trusted=()):
+    """The band and code whose current two tries near TARGET put at TARGET, on tau = a / I + c.
+
+    A setting tried more than once counts with its latest delay. The pair is the one nearest the target
+    that brackets it, or else the two nearest, among the pairs that fit a delay falling with current
+    towards a floor below the target; pairs of TRUSTED settings come first.
 
     Of the settings that give about that current, one in band PREFER is taken where it keeps two codes
     of room on both sides, since a change of band moves the freeze hold far and it takes some 100 ns to
     follow, and otherwise the one whose code is nearest its DAC's middle, so that the trim keeps room
     on both sides.
     """
-    points = sorted({(mirror_current(ring, *s), tau) for s, tau in tried}, key=lambda p: abs(p[1] - target))
+    # a coarse window's delay moves with the hold it starts from, so two windows at one setting can lie
+    # either side of the target, and a settled window and a scaled early one can disagree in order
+    latest = {}
+    for setting, tau in tried:
+        current = mirror_current(ring, *setting)
+        latest.pop(round(current, 9), None)
+        latest[round(current, 9)] = (setting, current, tau)
+    points = list(latest.values())
     if len(points) < 2:
         raise BenchError(f"{ring} ring: two tries are needed to predict its code")
-    # the nearest tries on either side of the target where there are such, since two close tries
-    # below it extrapolate the floor badly
-    below = [p for p in points if p[1] < target]
-    above = [p for p in points if p[1] > target]
-    (i0, t0), (i1, t1) = (below[0], above[0]) if below and above else points[:2]
-    if i0 == i1 or t0 == t1:
+
+    def rank(pair):
+        (s0, _, t0), (s1, _, t1) = pair
+        both_trusted = s0 in trusted and s1 in trusted
+        brackets = (t0 - target) * (t1 - target) < 0
+        return (not both_trusted, not brackets, abs(t0 - target) + abs(t1 - target))
+
+    pairs = sorted(((p, q) for n, p in enumerate(points) for q in points[n + 1:]), key=rank)
+    fits = []
+    for (_, i0, t0), (_, i1, t1) in pairs:
+        a = (t0 - t1) / (1 / i0 - 1 / i1)
+        fits.append((a, t0 - a / i0))
+    usable = [(a, c) for a, c in fits if a > 0 and target > c]
+    a, c = usable[0] if usable else fits[0]
+    if a <= 0:
         raise BenchError(f"{ring} ring: its delay does not move with its current")
-    a = (t0 - t1) / (1 / i0 - 1 / i1)
-    c = t0 - a / i0
-    if not target > c or a <= 0:
+    if not target > c:
         raise BenchError(f"{ring} ring cannot reach {target * 1e12:.2f} ps (floor {c * 1e12:.2f} ps)")
     wanted = a / (target - c)
     bits = SLOW_BITS if ring == "slow" else FAST_BITS
@@ -520,6 +538,9 @@ def search(log=None):
     def tries(ring, tolerance=FLOOR):
         return [(s, tau) for s, tau, t in tried[ring] if t <= tolerance]
 
+    def settled(ring):
+        return {s for s, _, t in tried[ring] if t <= FINE}
+
     def settled_first(ring):
         """Every setting tried, each with its settled delay where it has one and otherwise its early delay
         scaled by settled over early at the latest setting that has both."""
@@ -544,7 +565,7 @@ def search(log=None):
         again = [tau for s, tau in tries("slow") if s == setting["slow"]]
         if not slow_done and again:
             band, code = setting["slow"]
-            code += 1 if again[0] > TAU_SLOW else -1
+            code += 1 if again[-1] > TAU_SLOW else -1
             setting["slow"] = (band, min(max(code, 0), (1 << SLOW_BITS) - 1))
         slow_tau = slow_now[1] if slow_done else TAU_SLOW
         fast_now = min(tries("fast"), key=lambda x: abs(x[1] - slow_tau / RATIO))
@@ -563,8 +584,9 @@ def search(log=None):
     for _ in range(SETTLED_ROUNDS):
         found = yield from run(setting, FINE)
         if abs(found["slow"] / TAU_SLOW - 1) > 0.5 * SLOW_TOLERANCE:
-            setting["slow"] = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0])
-            setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, setting["fast"][0])
+            setting["slow"] = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0], settled("slow"))
+            setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, setting["fast"][0],
+                                      settled("fast"))
             continue
         band, code = setting["fast"]
 
@@ -593,7 +615,7 @@ def search(log=None):
             setting["fast"] = (band, min(max(code, 2), top - 2))
         else:
             # a code step that barely moves the settled delay: predict again over every band
-            setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO)
+            setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, trusted=settled("fast"))
     fast = min(errors, key=lambda c: abs(errors[c]))
     chosen = {"slow": setting["slow"], "fast": (band, fast)}
     key = (*chosen["slow"], *chosen["fast"])

@@ -71,6 +71,31 @@ def test_predict_refuses_an_unreachable_delay():
         vernier_tdc.predict("fast", tried, 90e-12)
 
 
+def test_predict_takes_the_latest_delay_of_a_setting_tried_twice():
+    def tau(setting):
+        return 6e-8 / vernier_tdc.mirror_current("fast", *setting) + 30e-12
+
+    target = tau((1, 150))
+    tried = [((3, 255), tau((3, 255))), ((1, 128), tau((1, 128))),
+             ((1, 144), target - 0.02e-12), ((1, 144), tau((1, 144)))]
+    band, code = vernier_tdc.predict("fast", tried, target)
+    assert band == 1 and abs(code - 150) <= 1
+
+
+def test_predict_passes_over_a_pair_whose_delay_rises_with_current():
+    def tau(setting):
+        return 6e-8 / vernier_tdc.mirror_current("fast", *setting) + 30e-12
+
+    target = tau((1, 208))
+    # an early window read below the target at a code under it, against two settled windows above it
+    tried = [((3, 255), tau((3, 255))), ((1, 195), target - 0.7e-12),
+             ((1, 192), tau((1, 192))), ((1, 203), tau((1, 203)))]
+    with pytest.raises(vernier_tdc.BenchError):
+        vernier_tdc.predict("fast", [tried[1], tried[3]], target)
+    band, code = vernier_tdc.predict("fast", tried, target, trusted={(1, 192), (1, 203)})
+    assert band == 1 and abs(code - 208) <= 1
+
+
 def test_ring_delay_from_merged_edges():
     edges = 1e-9 + 2 * 90e-12 * np.arange(30)
     assert vernier_tdc.ring_delay(edges) == pytest.approx(90e-12, rel=1e-9)
