@@ -36,7 +36,7 @@ FULL = {"slow": (3, (1 << SLOW_BITS) - 1), "fast": (3, (1 << FAST_BITS) - 1)}
 START = {"slow": (1, 1 << SLOW_BITS - 1), "fast": (1, 1 << FAST_BITS - 1)}
 TRIM_RUNS = 10
 BRACKET_STEPS = 4
-SETTLED_ROUNDS = 3
+SETTLED_ROUNDS = 4
 
 # time step: 50 steps a slow lap while a ring runs or a source moves, the step d_cosim tolerates while
 # both rings are frozen
@@ -473,6 +473,10 @@ class Session:
             result[ring] = ring_delay(settled[-span:])
             result[f"{ring}_edges"] = found - found[0]
             result[f"{ring}_start"] = float(found[0])
+            # the phase that rises first, since a window starts wherever the last one froze the ring
+            firsts = [np.concatenate([rises[rises >= window["open"]], [np.inf]])[0] for rises in
+                      (edges(time, waves[phase], 0.5 * self.vdd, "rise") for phase in PHASES[ring])]
+            result.setdefault("first_phases", {})[ring] = int(np.argmin(firsts))
             lap = (time >= close - 6 * result[ring]) & (time < close)
             rail = {node: float(waves[f"x{ring}.{node}"][lap].mean()) for node in RAIL_NODES}
             result["rails"][ring] = {"running": rail, "frozen": {node: float(waves[f"x{ring}.{node}"][frozen].mean())
@@ -522,6 +526,7 @@ def search(log=None):
     """
     tried = {"slow": [], "fast": []}
     windows = {}
+    settings_run = set()
     last = [None]
 
     def run(setting, tolerance=FINE):
@@ -530,6 +535,7 @@ def search(log=None):
             found = yield (dict(setting), tolerance)
             found["tolerance"] = tolerance
             windows[key] = found
+            settings_run.add(key)
             last[0] = key
             tried["slow"].append((setting["slow"], found["slow"], tolerance))
             tried["fast"].append((setting["fast"], found["fast"], tolerance))
@@ -581,11 +587,19 @@ def search(log=None):
     # settled windows: the slow code moved while its delay is off by more than half its tolerance,
     # then the bracket, the code and the next one up, moved a code at a time while both lie on one side
     top = (1 << FAST_BITS) - 1
+    chosen = None
     for _ in range(SETTLED_ROUNDS):
         found = yield from run(setting, FINE)
         if abs(found["slow"] / TAU_SLOW - 1) > 0.5 * SLOW_TOLERANCE:
-            setting["slow"] = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0], settled("slow"))
-            setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, setting["fast"][0],
+            slow = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0], settled("slow"))
+            if slow == setting["slow"]:
+                # the early windows' curve puts the target at the code just settled off it
+                band, code = slow
+                code += 1 if found["slow"] > TAU_SLOW else -1
+                slow = (band, min(max(code, 0), (1 << SLOW_BITS) - 1))
+            setting["slow"] = slow
+            # the slow code moves towards its target, so the fast one aims at that target's ratio
+            setting["fast"] = predict("fast", settled_first("fast"), TAU_SLOW / RATIO, setting["fast"][0],
                                       settled("fast"))
             continue
         band, code = setting["fast"]
@@ -597,17 +611,39 @@ def search(log=None):
         low = min(code, top - 1)
         for _ in range(BRACKET_STEPS):
             below, above = (yield from error(low)), (yield from error(low + 1))
-            if below > 0 and above > 0 and low > 0:
-                low -= 1
-            elif below < 0 and above < 0 and low + 1 < top:
-                low += 1
-            else:
-                break
+            if (below > 0) == (above > 0):
+                # towards the crossing by the pair's own step, at least a code and at most a band's
+                # sixteenth, since one step's slope carries the windows' noise
+                slope = above - below
+                move = -below / slope if slope > 0.1 * RATIO_TOLERANCE else 0.0
+                limit = (top + 1) // 16
+                move = int(np.clip(round(move), 1, limit)) if below < 0 else int(np.clip(round(move), -limit, -1))
+                moved = min(max(low + move, 0), top - 1)
+                if moved != low:
+                    low = moved
+                    continue
+            break
         errors = {}
         for fast_code in (low, low + 1):
             errors[fast_code] = yield from error(fast_code)
         if (errors[low] > 0) != (errors[low + 1] > 0) or low in (0, top - 1):
-            break
+            fast = min(errors, key=lambda c: abs(errors[c]))
+            chosen = {"slow": setting["slow"], "fast": (band, fast)}
+            key = (*chosen["slow"], *chosen["fast"])
+            if last[0] != key:
+                # the whole TDC starts from the holds that these codes leave
+                del windows[key]
+                yield from run(chosen, FINE)
+            final = windows[key]
+            ratio_error = final["slow"] / final["fast"] / RATIO - 1
+            if abs(ratio_error) <= RATIO_TOLERANCE and abs(final["slow"] / TAU_SLOW - 1) <= SLOW_TOLERANCE:
+                break
+            # the delays drift for some 100 ns after a code change while the DACs' diodes settle, so a
+            # chosen code that misses again is bracketed afresh from new windows
+            for other in [k for k in windows if k != key]:
+                del windows[other]
+            setting["fast"] = chosen["fast"]
+            continue
         slope = errors[low + 1] - errors[low]
         if slope > 0.1 * RATIO_TOLERANCE:
             # the bracket's own step, since the band's settled delays are the ones to trust
@@ -616,15 +652,10 @@ def search(log=None):
         else:
             # a code step that barely moves the settled delay: predict again over every band
             setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, trusted=settled("fast"))
-    fast = min(errors, key=lambda c: abs(errors[c]))
-    chosen = {"slow": setting["slow"], "fast": (band, fast)}
-    key = (*chosen["slow"], *chosen["fast"])
-    if last[0] != key:
-        # the whole TDC starts from the holds that these codes leave
-        del windows[key]
-        yield from run(chosen, FINE)
-    best = windows[key]
-    return {"best": best, "floor": floor, "dac_step": abs(errors[low + 1] - errors[low]), "tried": len(windows)}
+    if chosen is None:
+        raise BenchError(f"no settled bracket of the fast code in {SETTLED_ROUNDS} rounds")
+    best = windows[(*chosen["slow"], *chosen["fast"])]
+    return {"best": best, "floor": floor, "dac_step": abs(errors[low + 1] - errors[low]), "tried": len(settings_run)}
 
 
 def simulate(session, title, name, started, rails=None):
