@@ -623,7 +623,18 @@ def trim_figures(result):
         "slow_high_min_ps": window["slow_high"][0] * 1e12, "fast_high_max_ps": window["fast_high"][1] * 1e12,
         "trim_drift_pct": 100 * max(window["moved"].values()), "trim_windows": result["windows"],
         "trim_simulated_ns": result["simulated_s"] * 1e9,
+        "slow_gap_spread_ps": gap_spread(window["slow_edges"]) * 1e12,
+        "fast_gap_spread_ps": gap_spread(window["fast_edges"]) * 1e12,
     }
+
+
+def gap_spread(rising, skip=9):
+    """Spread of the three gaps between a ring's rising phase edges, each averaged over the window's
+    laps after the first SKIP edges: the phase spacing error that the plane's thresholds inherit."""
+    rising = np.asarray(rising)[skip:]
+    gaps = np.diff(rising)
+    gaps = gaps[:gaps.size - gaps.size % 3].reshape(-1, 3).mean(axis=0)
+    return float(gaps.max() - gaps.min())
 
 
 def check_figures(result, check):

@@ -101,3 +101,10 @@ def test_ring_delay_from_merged_edges():
     assert vernier_tdc.ring_delay(edges) == pytest.approx(90e-12, rel=1e-9)
     with pytest.raises(vernier_tdc.BenchError):
         vernier_tdc.ring_delay(edges[:4])
+
+
+def test_gap_spread_of_evenly_and_unevenly_spaced_phases():
+    even = 180e-12 * np.arange(40)
+    assert vernier_tdc.gap_spread(even) == pytest.approx(0.0, abs=1e-18)
+    uneven = np.concatenate([[0.0], np.cumsum(np.tile([187e-12, 177e-12, 179e-12], 13))])
+    assert vernier_tdc.gap_spread(uneven) == pytest.approx(10e-12, rel=1e-6)
