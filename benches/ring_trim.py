@@ -547,6 +547,17 @@ def search(log=None):
     def settled(ring):
         return {s for s, _, t in tried[ring] if t <= FINE}
 
+    def slow_off(tau, setting):
+        """The slow ring lies over half its tolerance off, and the next code towards the target has not
+        already settled farther off, since a slow code step is about 1.2 % at tt."""
+        error = tau / TAU_SLOW - 1
+        if abs(error) <= 0.5 * SLOW_TOLERANCE:
+            return False
+        band, code = setting
+        toward = (band, code + (1 if error > 0 else -1))
+        other = [found for s, found, t in tried["slow"] if s == toward and t <= FINE]
+        return not (abs(error) <= SLOW_TOLERANCE and other and abs(other[-1] / TAU_SLOW - 1) >= abs(error))
+
     def settled_first(ring):
         """Every setting tried, each with its settled delay where it has one and otherwise its early delay
         scaled by settled over early at the latest setting that has both."""
@@ -590,7 +601,7 @@ def search(log=None):
     chosen = None
     for _ in range(SETTLED_ROUNDS):
         found = yield from run(setting, FINE)
-        if abs(found["slow"] / TAU_SLOW - 1) > 0.5 * SLOW_TOLERANCE:
+        if slow_off(found["slow"], setting["slow"]):
             slow = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0], settled("slow"))
             if slow == setting["slow"]:
                 # the early windows' curve puts the target at the code just settled off it
