@@ -61,6 +61,10 @@ COMPARATOR_RESOLUTION = 1e-14
 COMPARATOR_BRACKET = 5e-12
 # the rings' power-up state (initial_state()) makes phase 1 of each ring rise first in a trim-mode window
 FIRST_PHASES = {"slow": 1, "fast": 1}
+# the plane's DNL takes each ring's last 18 laps of the trim window: the first laps follow the restart
+# and the code change before the window, whose DAC diode settles for some 100 ns (at tt the fast ring's
+# edge gap rose 1 % over its first 48 edges), while a catch three slow windows out needs about 50 edges
+SETTLED_EDGES = 54
 
 # least time from a catching edge to its catch latch: about 270 ps at ff_cold, and up to about 570 ps at
 # ss_hot, still short of a row's lap plus this
@@ -570,17 +574,24 @@ def cpu_seconds():
     return ngspice.cpu_seconds()
 
 
-def plane_dnl(window, thresholds, lock_steps=8):
+def plane_dnl(window, thresholds, lock_steps=8, edges=SETTLED_EDGES):
     """Mean step and DNL of the plane from the trim window's edge times and the nine comparators'
     thresholds in plane order, over three slow windows from the lock point.
 
-    Each ring's edge list starts at the phase that the window gives, or else at FIRST_PHASES.
+    Each ring gives its last EDGES rising edges of the window, taken as its own start, so that the
+    plane sees the delays that the window settled to. Edge n of a ring's whole list belongs to phase
+    (n + first) % 3, with the first phase that the window gives, or else FIRST_PHASES.
     """
     first = window.get("first_phases", FIRST_PHASES)
-    offsets = tdc_linearity.plane_offsets(thresholds, first["slow"], first["fast"])
+    rings = {}
+    for ring in ("slow", "fast"):
+        every = np.asarray(window[f"{ring}_edges"])
+        skip = max(every.size - edges, 0)
+        rings[ring] = (every[skip:] - every[skip], (first[ring] + skip) % 3)
+    offsets = tdc_linearity.plane_offsets(thresholds, rings["slow"][1], rings["fast"][1])
     step = 2 * (window["slow"] - window["fast"])
     low = (lock_steps - 0.5) * step
-    return tdc_linearity.linearity(window["slow_edges"], window["fast_edges"], low, low + 3 * K * step, offsets)
+    return tdc_linearity.linearity(rings["slow"][0], rings["fast"][0], low, low + 3 * K * step, offsets)
 
 
 def comparators(log):

@@ -108,3 +108,34 @@ def test_gap_spread_of_evenly_and_unevenly_spaced_phases():
     assert vernier_tdc.gap_spread(even) == pytest.approx(0.0, abs=1e-18)
     uneven = np.concatenate([[0.0], np.cumsum(np.tile([187e-12, 177e-12, 179e-12], 13))])
     assert vernier_tdc.gap_spread(uneven) == pytest.approx(10e-12, rel=1e-6)
+
+
+def plane_window(slow_gaps, fast_gaps, drift=0.0, count=120):
+    """A trim window's edge lists at the exact ratio, each ring's gaps repeating by phase, with the first
+    30 fast gaps DRIFT longer."""
+    tau_slow = 90e-12
+    tau_fast = tau_slow / vernier_tdc.RATIO
+
+    def edges(tau, gaps, stretch):
+        pattern = np.asarray(gaps, dtype=float)
+        spacing = np.tile(pattern / pattern.mean() * 2 * tau, count // 3)
+        spacing[:30] *= 1 + stretch
+        return np.concatenate([[0.0], np.cumsum(spacing)])
+
+    return {"slow": tau_slow, "fast": tau_fast, "slow_edges": edges(tau_slow, slow_gaps, 0.0),
+            "fast_edges": edges(tau_fast, fast_gaps, drift), "first_phases": {"slow": 1, "fast": 1}}
+
+
+def test_plane_dnl_takes_the_settled_end_of_the_window():
+    even = np.full((3, 3), -0.36e-12)
+    assert vernier_tdc.plane_dnl(plane_window([1, 1, 1], [1, 1, 1]), even)["dnl"] < 0.02
+    assert vernier_tdc.plane_dnl(plane_window([1, 1, 1], [1, 1, 1], drift=0.006), even)["dnl"] < 0.02
+    # the whole window, drifting start included, reads the drift as a ratio error
+    whole = vernier_tdc.plane_dnl(plane_window([1, 1, 1], [1, 1, 1], drift=0.006), even, edges=200)
+    assert whole["dnl"] > 0.3
+
+
+def test_plane_dnl_reads_uneven_phase_spacing():
+    even = np.full((3, 3), -0.36e-12)
+    found = vernier_tdc.plane_dnl(plane_window([187.3, 177.3, 179.0], [170.8, 161.7, 163.4]), even)
+    assert 0.6 < found["dnl"] < 0.8
