@@ -96,6 +96,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class Trimmed(Exception):
+    """A settled window has met both targets; its codes are the trim's."""
+
+
 def mirror_current(ring, band, code):
     """Starving current of a ring in DAC units: the band legs scale the base and the trim units alike, and
     each set band bit takes its cut off the base."""
@@ -539,6 +543,11 @@ def search(log=None):
             last[0] = key
             tried["slow"].append((setting["slow"], found["slow"], tolerance))
             tried["fast"].append((setting["fast"], found["fast"], tolerance))
+            # a settled window on target ends the search, since windows at one setting differ by up to
+            # 0.07 % while the DACs' diodes settle, so a bracket chosen from two can miss when run again
+            if tolerance <= FINE and abs(found["slow"] / TAU_SLOW - 1) <= SLOW_TOLERANCE and \
+                    abs(found["slow"] / found["fast"] / RATIO - 1) <= RATIO_TOLERANCE:
+                raise Trimmed(key)
         return windows[key]
 
     def tries(ring, tolerance=FLOOR):
@@ -557,6 +566,17 @@ def search(log=None):
         toward = (band, code + (1 if error > 0 else -1))
         other = [found for s, found, t in tried["slow"] if s == toward and t <= FINE]
         return not (abs(error) <= SLOW_TOLERANCE and other and abs(other[-1] / TAU_SLOW - 1) >= abs(error))
+
+    def dac_step(setting):
+        """The fast ring's relative delay step a code in SETTING's band, from the settled windows at the two
+        nearest codes with a code between them."""
+        band, code = setting
+        delays = {s[1]: tau for s, tau, t in tried["fast"] if t <= FINE and s[0] == band}
+        pairs = [(low, high) for low, high in zip(sorted(delays), sorted(delays)[1:])]
+        if not pairs:
+            return float("nan")
+        low, high = min(pairs, key=lambda pair: (pair[1] - pair[0], abs(pair[0] - code)))
+        return abs(delays[low] / delays[high] - 1) / (high - low)
 
     def settled_first(ring):
         """Every setting tried, each with its settled delay where it has one and otherwise its early delay
@@ -599,74 +619,73 @@ def search(log=None):
     # then the bracket, the code and the next one up, moved a code at a time while both lie on one side
     top = (1 << FAST_BITS) - 1
     chosen = None
-    for _ in range(SETTLED_ROUNDS):
-        found = yield from run(setting, FINE)
-        if slow_off(found["slow"], setting["slow"]):
-            slow = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0], settled("slow"))
-            if slow == setting["slow"]:
-                # the early windows' curve puts the target at the code just settled off it
-                band, code = slow
-                code += 1 if found["slow"] > TAU_SLOW else -1
-                slow = (band, min(max(code, 0), (1 << SLOW_BITS) - 1))
-            setting["slow"] = slow
-            # the slow code moves towards its target, so the fast one aims at that target's ratio
-            setting["fast"] = predict("fast", settled_first("fast"), TAU_SLOW / RATIO, setting["fast"][0],
-                                      settled("fast"))
-            continue
-        band, code = setting["fast"]
+    try:
+        for _ in range(SETTLED_ROUNDS):
+            found = yield from run(setting, FINE)
+            if slow_off(found["slow"], setting["slow"]):
+                slow = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0], settled("slow"))
+                if slow == setting["slow"]:
+                    # the early windows' curve puts the target at the code just settled off it
+                    band, code = slow
+                    code += 1 if found["slow"] > TAU_SLOW else -1
+                    slow = (band, min(max(code, 0), (1 << SLOW_BITS) - 1))
+                setting["slow"] = slow
+                # the slow code moves towards its target, so the fast one aims at that target's ratio
+                setting["fast"] = predict("fast", settled_first("fast"), TAU_SLOW / RATIO, setting["fast"][0],
+                                          settled("fast"))
+                continue
+            band, code = setting["fast"]
 
-        def error(fast_code):
-            found = yield from run({"slow": setting["slow"], "fast": (band, fast_code)}, FINE)
-            return found["slow"] / found["fast"] / RATIO - 1
+            def error(fast_code):
+                found = yield from run({"slow": setting["slow"], "fast": (band, fast_code)}, FINE)
+                return found["slow"] / found["fast"] / RATIO - 1
 
-        low = min(code, top - 1)
-        for _ in range(BRACKET_STEPS):
-            below, above = (yield from error(low)), (yield from error(low + 1))
-            if (below > 0) == (above > 0):
-                # towards the crossing by the pair's own step, at least a code and at most a band's
-                # sixteenth, since one step's slope carries the windows' noise
-                slope = above - below
-                move = -below / slope if slope > 0.1 * RATIO_TOLERANCE else 0.0
-                limit = (top + 1) // 16
-                move = int(np.clip(round(move), 1, limit)) if below < 0 else int(np.clip(round(move), -limit, -1))
-                moved = min(max(low + move, 0), top - 1)
-                if moved != low:
-                    low = moved
-                    continue
-            break
-        errors = {}
-        for fast_code in (low, low + 1):
-            errors[fast_code] = yield from error(fast_code)
-        if (errors[low] > 0) != (errors[low + 1] > 0) or low in (0, top - 1):
-            fast = min(errors, key=lambda c: abs(errors[c]))
-            chosen = {"slow": setting["slow"], "fast": (band, fast)}
-            key = (*chosen["slow"], *chosen["fast"])
-            if last[0] != key:
-                # the whole TDC starts from the holds that these codes leave
-                del windows[key]
-                yield from run(chosen, FINE)
-            final = windows[key]
-            ratio_error = final["slow"] / final["fast"] / RATIO - 1
-            if abs(ratio_error) <= RATIO_TOLERANCE and abs(final["slow"] / TAU_SLOW - 1) <= SLOW_TOLERANCE:
+            low = min(code, top - 1)
+            for _ in range(BRACKET_STEPS):
+                below, above = (yield from error(low)), (yield from error(low + 1))
+                if (below > 0) == (above > 0):
+                    # towards the crossing by the pair's own step, at least a code and at most a band's
+                    # sixteenth, since one step's slope carries the windows' noise
+                    slope = above - below
+                    move = -below / slope if slope > 0.1 * RATIO_TOLERANCE else 0.0
+                    limit = (top + 1) // 16
+                    move = np.clip(round(move), 1, limit) if below < 0 else np.clip(round(move), -limit, -1)
+                    moved = min(max(low + int(move), 0), top - 1)
+                    if moved != low:
+                        low = moved
+                        continue
                 break
-            # the delays drift for some 100 ns after a code change while the DACs' diodes settle, so a
-            # chosen code that misses again is bracketed afresh from new windows
-            for other in [k for k in windows if k != key]:
-                del windows[other]
-            setting["fast"] = chosen["fast"]
-            continue
-        slope = errors[low + 1] - errors[low]
-        if slope > 0.1 * RATIO_TOLERANCE:
-            # the bracket's own step, since the band's settled delays are the ones to trust
-            code = low - round(errors[low] / slope)
-            setting["fast"] = (band, min(max(code, 2), top - 2))
-        else:
-            # a code step that barely moves the settled delay: predict again over every band
-            setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, trusted=settled("fast"))
+            errors = {}
+            for fast_code in (low, low + 1):
+                errors[fast_code] = yield from error(fast_code)
+            if (errors[low] > 0) != (errors[low + 1] > 0) or low in (0, top - 1):
+                fast = min(errors, key=lambda c: abs(errors[c]))
+                chosen = {"slow": setting["slow"], "fast": (band, fast)}
+                key = (*chosen["slow"], *chosen["fast"])
+                if last[0] != key:
+                    # the whole TDC starts from the holds that these codes leave
+                    del windows[key]
+                    yield from run(chosen, FINE)
+                # a window on target has ended the search, so the chosen code missed when run again: the
+                # delays drift for some 100 ns after a code change, and the bracket is taken afresh
+                for other in [k for k in windows if k != key]:
+                    del windows[other]
+                setting["fast"] = chosen["fast"]
+                continue
+            slope = errors[low + 1] - errors[low]
+            if slope > 0.1 * RATIO_TOLERANCE:
+                # the bracket's own step, since the band's settled delays are the ones to trust
+                code = low - round(errors[low] / slope)
+                setting["fast"] = (band, min(max(code, 2), top - 2))
+            else:
+                # a code step that barely moves the settled delay: predict again over every band
+                setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, trusted=settled("fast"))
+    except Trimmed as trimmed:
+        chosen = {"slow": trimmed.args[0][:2], "fast": trimmed.args[0][2:]}
     if chosen is None:
         raise BenchError(f"no settled bracket of the fast code in {SETTLED_ROUNDS} rounds")
     best = windows[(*chosen["slow"], *chosen["fast"])]
-    return {"best": best, "floor": floor, "dac_step": abs(errors[low + 1] - errors[low]), "tried": len(settings_run)}
+    return {"best": best, "floor": floor, "dac_step": dac_step(chosen["fast"]), "tried": len(settings_run)}
 
 
 def simulate(session, title, name, started, rails=None):

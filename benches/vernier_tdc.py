@@ -623,7 +623,7 @@ STAGE_ERRORS = (ngspice.SimulationError, BenchError, MeasureError)
 
 def trim_figures(result):
     codes, window = result["codes"], result["window"]
-    return {
+    figures = {
         "trim_slow_band": codes[0], "trim_slow": codes[1], "trim_fast_band": codes[2], "trim_fast": codes[3],
         "tau_slow_ps": window["slow"] * 1e12, "tau_fast_ps": window["fast"] * 1e12,
         "ratio_error_pct": 100 * (window["slow"] / window["fast"] / RATIO - 1),
@@ -637,6 +637,10 @@ def trim_figures(result):
         "slow_gap_spread_ps": gap_spread(window["slow_edges"]) * 1e12,
         "fast_gap_spread_ps": gap_spread(window["fast_edges"]) * 1e12,
     }
+    # a trim on target at its first settled fast code has no code step to give
+    if not np.isfinite(result["dac_step"]):
+        del figures["fast_dac_step_pct"]
+    return figures
 
 
 def gap_spread(rising, skip=9):

@@ -42,11 +42,15 @@ def test_search_trims_model_rings_and_ends_at_its_codes():
     assert outcome["floor"]["setting"] == ring_trim.FULL
 
 
-def test_search_brackets_the_fast_code():
+def on_target(window):
+    return (abs(window["slow"] / ring_trim.TAU_SLOW - 1) <= ring_trim.SLOW_TOLERANCE
+            and abs(window["slow"] / window["fast"] / ring_trim.RATIO - 1) <= ring_trim.RATIO_TOLERANCE)
+
+
+def test_search_ends_at_its_first_settled_window_on_target():
     outcome, asked = run_search()
-    band, code = outcome["best"]["setting"]["fast"]
-    fast_codes = {request[0]["fast"][1] for request in asked if request[0]["fast"][0] == band}
-    assert {code - 1, code} <= fast_codes or {code, code + 1} <= fast_codes
+    settled = [model_window(request[0]) for request in asked if request[1] <= ring_trim.FINE]
+    assert on_target(settled[-1]) and not any(on_target(window) for window in settled[:-1])
 
 
 def test_level_ramps_from_where_it_is():
