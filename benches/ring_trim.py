@@ -558,14 +558,15 @@ def search(log=None):
 
     def slow_off(tau, setting):
         """The slow ring lies over half its tolerance off, and the next code towards the target has not
-        already settled farther off, since a slow code step is about 1.2 % at tt."""
+        already settled farther off or past the target, since a slow code step is 1 to 1.3 % at tt."""
         error = tau / TAU_SLOW - 1
         if abs(error) <= 0.5 * SLOW_TOLERANCE:
             return False
         band, code = setting
         toward = (band, code + (1 if error > 0 else -1))
-        other = [found for s, found, t in tried["slow"] if s == toward and t <= FINE]
-        return not (abs(error) <= SLOW_TOLERANCE and other and abs(other[-1] / TAU_SLOW - 1) >= abs(error))
+        other = [found / TAU_SLOW - 1 for s, found, t in tried["slow"] if s == toward and t <= FINE]
+        kept = other and (abs(other[-1]) >= abs(error) or other[-1] * error < 0)
+        return not (abs(error) <= SLOW_TOLERANCE and kept)
 
     def dac_step(setting):
         """The fast ring's relative delay step a code in SETTING's band, from the settled windows at the two
