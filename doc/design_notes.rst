@@ -931,8 +931,8 @@ The plane's DNL under mismatch left out eight comparators
    comparators' edges moved 0.7 ps apart at tt, alike arbiters read thresholds up to 0.15 ps apart at
    the 10 ps step (0.04 ps at 1 ps), so a threshold holds to about 0.1 ps, not 0.01 ps.
 
-   The trim window's edge lists start at phase 1 of each ring (rings started from the decks' power-up
-   state, a hand run at tt), so the offsets are rotated by that phase before the DNL.
+   The offsets are rotated by the phase that rises first in the trim's last window before the DNL
+   (the entry on a sample's phase spacing, below, gives why this is not always phase 1).
 
 The trim runs on a deck of the rings
    benches/ring_trim.py trims on gro_slow and gro_fast with their phase buffers, tdc_control, the bias
@@ -1123,3 +1123,104 @@ The divider restart lags more than planned
    The divider bench gives 1.43 to 1.66 ns from the release on a reference edge to the first divided
    edge, above the plan's 0.7 to 1.35 ns. The loop-close walk absorbs it, but the relock budget must
    be recomputed with it.
+
+Rebuilt TDC in the mismatch samples
+-----------------------------------
+
+The trim stopped on a setting read twice
+   A coarse window closes while the freeze hold is still moving, so two windows at one setting can
+   read on either side of the target. In sample 1 at tt the fast ring read 82.479 and 82.536 ps at
+   band 1, code 144, against a target of 82.5 ps. The prediction took the two reads as its bracket,
+   found no change of current between them and stopped the trim with "delay does not move with its
+   current" (samples 1, 7 and 10 in CI at 2b1577b). The prediction now keeps the latest delay of each
+   setting.
+
+The trim read a floor of 234 ps from windows of different age
+   In sample 5 the settled windows put the fast ring at 82.645 ps (band 1, code 192) and 82.217 ps
+   (code 203), while an early window at code 195, scaled by the settled-to-early ratio of code 192,
+   read 81.30 ps. The prediction paired code 195 with code 203, so more current gave a longer delay,
+   and it reported a floor of 234.53 ps. The prediction now takes the nearest pair whose fit falls
+   with current towards a floor below the target, and pairs of settled windows come first.
+
+The DACs' diodes settle for hundreds of nanoseconds
+   The DAC legs are switched at their drains, so a code change swings the drains of the legs' pfets and
+   kicks the shared diode node pd. That node carries the gates of about 2,000 units of 0.42/2 µm, and a
+   single 1/1 µm nfet feeds it. In sample 8, when the slow ring went from full code to band 1, code 13,
+   pd rose 18 mV and came back with a time constant of about 57 ns, and between 190 and 265 ns it still
+   moved 1.1 mV while the slow ring's delay moved 1.2 % (91.37 to 90.30 ps). A coarse window of 10 to
+   30 ns therefore read the slow ring up to 2 % away from a settled window at the same codes (sample 1,
+   band 1, code 17: 90.247 against 88.485 ps), and settled windows at one setting still differed by up
+   to 0.07 %, more than the ratio's tolerance of 0.05 %. In samples 8 and 9 the bracket chose a fast
+   code within tolerance, and the window run again at that code to leave the holds at it read 1.08965
+   and 1.09025.
+
+   The search now ends at the first settled window that meets both targets. Where a chosen code misses
+   when run again, the fast code is bracketed afresh from new windows. The bracket moves by its own
+   slope, and the fast ring aims at 90 ps over k/(k-1) while the slow code is still moving. A slow code
+   within 1 % is kept once the next code towards the target has settled farther off or past the target,
+   since a slow code step is 1 to 1.3 % at tt (before that, sample 5 swung between codes 8 and 9, at
+   90.59 and 89.46 ps, until its rounds ran out). A trim's pass therefore rests on one settled window,
+   and a window run again at its codes can read up to about 0.07 % away. The drift itself is the
+   circuit's. Open: legs that steer their current into a dummy diode instead of switching their drains,
+   so that a code change leaves pd where it was.
+
+A sample's DNL follows its rings' phase spacing
+   The plane's thresholds sit at the slow edge times less the fast ones, so a gap between two rising
+   phases of a ring that differs from a third of its lap moves every threshold of that phase. Each
+   picosecond by which one gap is long and another short costs about 0.067 LSB. In sample 8 the gaps at
+   band 1 code 13 and band 2 code 150 were 187.3, 177.3 and 179.0 ps on the slow ring and 170.8, 161.7
+   and 163.4 ps on the fast ring, which alone give 0.64 to 0.77 LSB with equal thresholds and the exact
+   ratio, depending on the phases the rings start from. In sample 3 (band 1 code 10, band 2 code 182)
+   they were 175.3, 184.2 and 181.5 ps and 170.0, 161.8 and 163.4 ps, and gave 0.653 LSB with equal
+   thresholds. The nominal rings' gaps differ by 0.01 to 0.02 ps. These DNLs are the rings' own and
+   stay misses.
+
+   Two faults of the bench were found on the way. The plane's offsets were rotated by phase 1 of each
+   ring, the phase that rises first from the power-up state, but the trim's last window starts where
+   the window before it froze the rings (phase 2 of the slow ring and phase 1 of the fast one at tt,
+   phases 2 and 0 in sample 3). The trim now reports the phase that rises first. The DNL was also
+   taken from the first edges of that window, which follow a code change. At tt the fast ring's gap
+   rose from 163.0 to 164.7 ps over its first 48 edges, which read as a ratio error of about 0.6 % and
+   gave 0.584 LSB, against 0.030 LSB from the last 54 edges with the same nine thresholds. The DNL now
+   takes each ring's last 54 edges of the window, where the delays have settled. The restart after a
+   freeze is not in this figure and stays with the ring restart's own item.
+
+The ten samples after these changes
+   The tdc bench ran in the ten samples at tt with ``signoff sim signoff/thoroughlock.toml tdc --corner
+   tt --samples 10`` (schematic, commit 896a9e5). The table gives the trimmed codes (slow band, slow,
+   fast band, fast), the trim's windows, the ratio error of the last window, the CPU seconds of the
+   trim and of the nine-comparator walk, the spread of each ring's phase gaps (slow, fast), the DNL
+   and the bench's cpu_s. Samples 2, 5 and 10 failed their trim, and sample 2's DNL comes from a
+   window that missed the ratio. Eight of the ten miss 0.5 LSB or give no figure, and they stay
+   misses.
+
+   ======  ===============  =======  =========  ========  ========  =========  =========  =====  ================================================
+   sample  codes            windows  ratio (%)  trim (s)  walk (s)  gaps (ps)  DNL (LSB)  cpu_s  failure
+   ======  ===============  =======  =========  ========  ========  =========  =========  =====  ================================================
+   1       (1, 16, 1, 163)  15       -0.0087    338       47        7.2, 9.0   0.536      386
+   2       (1, 11, 2, 191)  23       +0.0940    688       46        8.7, 11.0  0.899      734    ring ratio trims only to 1.09193 against 1.09091
+   3       (1, 10, 2, 181)  8        -0.0406    209       35        8.8, 8.1   0.846      244
+   4       (1, 12, 1, 234)  13       -0.0017    282       33        2.9, 8.2   0.491      314
+   5       none             none     none       362       none      none       none       362    no settled bracket of the fast code in 4 rounds
+   6       (1, 7, 2, 51)    19       +0.0114    408       36        5.4, 2.7   0.378      444
+   7       (1, 10, 1, 131)  20       -0.0045    512       43        5.6, 15.0  0.810      555
+   8       (1, 13, 2, 150)  9        -0.0139    252       36        9.9, 9.1   0.627      289
+   9       (1, 13, 2, 73)   10       -0.0130    227       35        6.1, 6.6   0.569      263
+   10      none             none     none       442       none      none       none       442    no settled bracket of the fast code in 4 rounds
+   ======  ===============  =======  =========  ========  ========  =========  =========  =====  ================================================
+
+   Sample 2 failed at the fast DAC's carry from code 191 to 192. Code 192 read 83.024 ps one window
+   after code 190 and 82.629 ps after a 155 ns window at code 191, with the fast DAC's diode 0.3 mV
+   apart, so no window at codes 190 to 192 read within 0.05 %. Samples 5 and 10 ran out of settled rounds. Sample 5
+   swung between slow codes 8 and 9, which read +0.65 % and -0.6 to -0.68 %, and commit df9a743 keeps
+   a slow code within 1 % once the next code has settled past the target. Sample 10 moved the slow
+   ring from band 1 to band 0 in its settled rounds (101.7 ps at code 14). The nominal tt run at 896a9e5 was stopped so that the samples ran two
+   at a time. At commit 3107dad it trimmed to (1, 13, 2, 57) in 11 windows and 240 CPU s and gave
+   0.030 LSB, and its whole-TDC window read the ratio 0.21 % away from the trim's, against 0.05 %.
+
+   The trim takes 86 to 94 % of a sample's CPU time, at 0.44 to 0.48 CPU s for each simulated
+   nanosecond, and the walk takes 33 to 47 s. Samples 3, 4, 8 and 9, whose trims end in 8 to 13
+   windows (450 to 640 ns), fit the plan's 6 CPU minutes. Samples 1, 2, 6 and 7 take 15 to 23
+   windows and 386 to 734 s, and the failed trims of samples 5 and 10 took 362 and 442 s. The windows
+   beyond ten are settled windows that wait on the DAC diodes' drift, so the line is met in every
+   sample only once a code change no longer moves pd.
