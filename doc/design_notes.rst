@@ -1218,8 +1218,8 @@ The ten samples after these changes
    trimmed to (1, 8, 1, 182) in 18 windows at +0.0135 %, with gaps of 5.7 and 8.3 ps and 0.470 LSB, in
    534 CPU s. Sample 10 moved the slow ring from band 1 to band 0 in its settled rounds (101.7 ps at
    code 14). The nominal tt run at 896a9e5 was stopped so that the samples ran two at a time. At commit
-   3107dad it trimmed to (1, 13, 2, 57) in 11 windows and 240 CPU s and gave 0.030 LSB, and its whole-
-   TDC window read the ratio 0.21 % away from the trim's, against 0.05 %.
+   3107dad it trimmed to (1, 13, 2, 57) in 11 windows and 240 CPU s and gave 0.030 LSB, and its
+   whole-TDC window read the ratio 0.21 % away from the trim's, against 0.05 %.
 
    The trim takes 86 to 94 % of a sample's CPU time, at 0.44 to 0.48 CPU s for each simulated
    nanosecond, and the walk takes 33 to 47 s. Samples 3, 4, 8 and 9, whose trims end in 8 to 13
