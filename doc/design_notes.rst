@@ -1422,24 +1422,24 @@ The ten samples with the corners' trim
    sim signoff/thoroughlock.toml tdc --corner tt --samples 10 -j 6`` (schematic, commit 1f1af16). The
    columns are those of the table above, and every trim met both targets.
 
-   =======  ===============  =======  =========  ========  ========  ===========  =========  =====
-   sample   codes            windows  ratio (%)  trim (s)  walk (s)  gaps (ps)    DNL (LSB)  cpu_s
-   =======  ===============  =======  =========  ========  ========  ===========  =========  =====
-   nominal  (1, 13, 2, 56)   3        -0.0174    33        32        0.005, 0.011 0.003      854
-   1        (1, 15, 1, 140)  10       -0.0440    378       31        7.3, 9.4     0.605      409
-   2        (1, 11, 2, 186)  10       -0.0169    238       38        8.7, 11.2    0.914      276
-   3        (1, 10, 2, 182)  14       -0.0472    303       33        8.8, 8.4     0.848      336
-   4        (1, 12, 1, 235)  13       +0.0176    465       41        2.9, 8.4     0.580      506
-   5        (1, 8, 1, 178)   19       -0.0479    473       46        5.8, 8.5     0.428      520
-   6        (1, 7, 2, 50)    8        -0.0028    227       37        5.5, 2.7     0.381      264
-   7        (1, 10, 1, 131)  10       -0.0312    206       31        5.6, 15.5    0.782      237
-   8        (1, 13, 2, 150)  12       -0.0237    209       45        9.8, 9.4     0.633      254
-   9        (1, 13, 2, 75)   15       +0.0369    280       31        6.0, 6.8     0.503      311
-   10       (1, 10, 2, 0)    12       -0.0436    191       30        14.9, 10.1   1.000      222
-   =======  ===============  =======  =========  ========  ========  ===========  =========  =====
+   =======  ===============  =======  =========  ========  ========  ============  =========  =====
+   sample   codes            windows  ratio (%)  trim (s)  walk (s)  gaps (ps)     DNL (LSB)  cpu_s
+   =======  ===============  =======  =========  ========  ========  ============  =========  =====
+   nominal  (1, 13, 2, 56)   3        -0.0174    33        32        0.005, 0.011  0.003      854
+   1        (1, 15, 1, 140)  10       -0.0440    378       31        7.3, 9.4      0.605      409
+   2        (1, 11, 2, 186)  10       -0.0169    238       38        8.7, 11.2     0.914      276
+   3        (1, 10, 2, 182)  14       -0.0472    303       33        8.8, 8.4      0.848      336
+   4        (1, 12, 1, 235)  13       +0.0176    465       41        2.9, 8.4      0.580      506
+   5        (1, 8, 1, 178)   19       -0.0479    473       46        5.8, 8.5      0.428      520
+   6        (1, 7, 2, 50)    8        -0.0028    227       37        5.5, 2.7      0.381      264
+   7        (1, 10, 1, 131)  10       -0.0312    206       31        5.6, 15.5     0.782      237
+   8        (1, 13, 2, 150)  12       -0.0237    209       45        9.8, 9.4      0.633      254
+   9        (1, 13, 2, 75)   15       +0.0369    280       31        6.0, 6.8      0.503      311
+   10       (1, 10, 2, 0)    12       -0.0436    191       30        14.9, 10.1    1.000      222
+   =======  ===============  =======  =========  ========  ========  ============  =========  =====
 
    The nominal cpu_s includes the whole-TDC check, the freeze sweep and the conversions. Its whole-TDC
    window read the ratio 0.0004 % away from the trim's. Samples 5 and 6 meet 0.5 LSB and the other
    eight miss it, and they stay misses. Sample 10 trimmed at code 0 of the fast ring's band 2, with no
-   code left below it. Several trims end within 0.005 % of the ratio's tolerance (samples 3, 5 and 10),
-   so a window run again at their codes can miss it, as noted above.
+   code left below it. The trims of samples 3 and 5 end within 0.003 % of the ratio's tolerance, so a
+   window run again at their codes can miss it, as noted above.
