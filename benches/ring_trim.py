@@ -54,7 +54,8 @@ TRIM_RUNS = 10
 BRACKET_STEPS = 4
 # the most codes that one bracket step moves on the pair's own slope
 BRACKET_JUMP = 12
-SETTLED_ROUNDS = 3
+# bracket rounds, each with its own fresh windows where the chosen code missed when run again
+SETTLED_ROUNDS = 4
 # a coarse window reads the rings up to 1.5 % slow while the holds travel after a band change
 NEAR = 0.03
 SLOW_MOVES = 2
@@ -117,6 +118,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class Trimmed(Exception):
+    """A settled window has met both targets; its codes are the trim's."""
+
+
 def mirror_current(ring, band, code):
     """Starving current of a ring in DAC units: the band legs scale the base and the trim units alike, and
     each set band bit takes its cut off the base."""
@@ -131,27 +136,45 @@ def settings(ring):
     return [(band, code) for band in range(1 << BAND_BITS) for code in range(1 << bits)]
 
 
-def predict(ring, tried, target, prefer=None):
-    """The band and code whose current the two tries nearest TARGET put at TARGET, on tau = a / I + c.
+def predict(ring, tried, target, prefer=None, trusted=()):
+    """The band and code whose current two tries near TARGET put at TARGET, on tau = a / I + c.
+
+    A setting tried more than once counts with its latest delay. The pair is the one nearest the target
+    that brackets it, or else the two nearest, among the pairs that fit a delay falling with current
+    towards a floor below the target; pairs of TRUSTED settings come first.
 
     Of the settings that give about that current, one in band PREFER is taken where it keeps two codes
     of room on both sides, since a change of band moves the freeze hold far and it takes some 100 ns to
     follow, and otherwise the one whose code is nearest its DAC's middle, so that the trim keeps room
     on both sides.
     """
-    points = sorted({(mirror_current(ring, *s), tau) for s, tau in tried}, key=lambda p: abs(p[1] - target))
+    # a coarse window's delay moves with the hold it starts from, so two windows at one setting can lie
+    # either side of the target, and a settled window and a scaled early one can disagree in order
+    latest = {}
+    for setting, tau in tried:
+        current = mirror_current(ring, *setting)
+        latest.pop(round(current, 9), None)
+        latest[round(current, 9)] = (setting, current, tau)
+    points = list(latest.values())
     if len(points) < 2:
         raise BenchError(f"{ring} ring: two tries are needed to predict its code")
-    # the nearest tries on either side of the target where there are such, since two close tries
-    # below it extrapolate the floor badly
-    below = [p for p in points if p[1] < target]
-    above = [p for p in points if p[1] > target]
-    (i0, t0), (i1, t1) = (below[0], above[0]) if below and above else points[:2]
-    if i0 == i1 or t0 == t1:
+
+    def rank(pair):
+        (s0, _, t0), (s1, _, t1) = pair
+        both_trusted = s0 in trusted and s1 in trusted
+        brackets = (t0 - target) * (t1 - target) < 0
+        return (not both_trusted, not brackets, abs(t0 - target) + abs(t1 - target))
+
+    pairs = sorted(((p, q) for n, p in enumerate(points) for q in points[n + 1:]), key=rank)
+    fits = []
+    for (_, i0, t0), (_, i1, t1) in pairs:
+        a = (t0 - t1) / (1 / i0 - 1 / i1)
+        fits.append((a, t0 - a / i0))
+    usable = [(a, c) for a, c in fits if a > 0 and target > c]
+    a, c = usable[0] if usable else fits[0]
+    if a <= 0:
         raise BenchError(f"{ring} ring: its delay does not move with its current")
-    a = (t0 - t1) / (1 / i0 - 1 / i1)
-    c = t0 - a / i0
-    if not target > c or a <= 0:
+    if not target > c:
         raise BenchError(f"{ring} ring cannot reach {target * 1e12:.2f} ps (floor {c * 1e12:.2f} ps)")
     wanted = a / (target - c)
     bits = SLOW_BITS if ring == "slow" else FAST_BITS
@@ -515,6 +538,10 @@ class Session:
             result[ring] = ring_delay(settled[-span:])
             result[f"{ring}_edges"] = found - found[0]
             result[f"{ring}_start"] = float(found[0])
+            # the phase that rises first, since a window starts wherever the last one froze the ring
+            firsts = [np.concatenate([rises[rises >= window["open"]], [np.inf]])[0] for rises in
+                      (edges(time, waves[phase], 0.5 * self.vdd, "rise") for phase in PHASES[ring])]
+            result.setdefault("first_phases", {})[ring] = int(np.argmin(firsts))
             lap = (time >= close - 6 * result[ring]) & (time < close)
             rail = {node: float(waves[f"x{ring}.{node}"][lap].mean()) for node in RAIL_NODES}
             result["rails"][ring] = {"running": rail, "frozen": {node: float(waves[f"x{ring}.{node}"][frozen].mean())
@@ -560,13 +587,15 @@ def search(log=None, floor=None):
     ring's band and code from its two tries nearest the target, and the fast target follows the latest
     slow delay. These windows close once their delays hold to COARSE, while the holds still move, and
     none run where the corner's start reads within NEAR of both targets.
-    The search ends with settled windows: the codes found, the slow code again (twice at most) if it
+    The search goes on with settled windows: the codes found, the slow code again (twice at most) if it
     has moved off its target, and a bracket of the fast code and the next one up, moved on the pair's
-    own slope while both lie on one side, and the last window runs at the chosen codes, whose state
-    the whole TDC's decks start from.
+    own slope while both lie on one side. The chosen codes run again, and a miss there takes the
+    bracket afresh. The search ends at its first settled window on both targets, whose state the whole
+    TDC's decks start from, or else at the last bracket's codes once SETTLED_ROUNDS rounds have run.
     """
     tried = {"slow": [], "fast": []}
     windows = {}
+    settings_run = set()
     last = [None]
 
     def run(setting, tolerance=FINE):
@@ -575,13 +604,45 @@ def search(log=None, floor=None):
             found = yield (dict(setting), tolerance)
             found["tolerance"] = tolerance
             windows[key] = found
+            settings_run.add(key)
             last[0] = key
             tried["slow"].append((setting["slow"], found["slow"], tolerance))
             tried["fast"].append((setting["fast"], found["fast"], tolerance))
+            # a settled window on target ends the search, since windows at one setting differ by up to
+            # 0.07 % while the DACs' diodes settle, so a bracket chosen from two can miss when run again
+            if tolerance <= FINE and abs(found["slow"] / TAU_SLOW - 1) <= SLOW_TOLERANCE and \
+                    abs(found["slow"] / found["fast"] / RATIO - 1) <= RATIO_TOLERANCE:
+                raise Trimmed(key)
         return windows[key]
 
     def tries(ring, tolerance=FLOOR):
         return [(s, tau) for s, tau, t in tried[ring] if t <= tolerance]
+
+    def settled(ring):
+        return {s for s, _, t in tried[ring] if t <= FINE}
+
+    def slow_off(tau, setting):
+        """The slow ring lies over half its tolerance off, and the next code towards the target has not
+        already settled farther off or past the target, since a slow code step is 1 to 1.3 % at tt."""
+        error = tau / TAU_SLOW - 1
+        if abs(error) <= 0.5 * SLOW_TOLERANCE:
+            return False
+        band, code = setting
+        toward = (band, code + (1 if error > 0 else -1))
+        other = [found / TAU_SLOW - 1 for s, found, t in tried["slow"] if s == toward and t <= FINE]
+        kept = other and (abs(other[-1]) >= abs(error) or other[-1] * error < 0)
+        return not (abs(error) <= SLOW_TOLERANCE and kept)
+
+    def dac_step(setting):
+        """The fast ring's relative delay step a code in SETTING's band, from the settled windows at the two
+        nearest codes with a code between them."""
+        band, code = setting
+        delays = {s[1]: tau for s, tau, t in tried["fast"] if t <= FINE and s[0] == band}
+        pairs = [(low, high) for low, high in zip(sorted(delays), sorted(delays)[1:])]
+        if not pairs:
+            return float("nan")
+        low, high = min(pairs, key=lambda pair: (pair[1] - pair[0], abs(pair[0] - code)))
+        return abs(delays[low] / delays[high] - 1) / (high - low)
 
     def settled_first(ring):
         """Every setting tried, each with its settled delay where it has one and otherwise its early delay
@@ -599,6 +660,7 @@ def search(log=None, floor=None):
     else:
         key = (*FULL["slow"], *FULL["fast"])
         windows[key] = dict(floor, tolerance=FLOOR)
+        settings_run.add(key)
         for ring in RINGS:
             tried[ring].append((FULL[ring], floor[ring], FLOOR))
     start = CORNER_START.get(ngspice.corner()["name"])
@@ -618,7 +680,7 @@ def search(log=None, floor=None):
         again = [tau for s, tau in tries("slow") if s == setting["slow"]]
         if not slow_done and again:
             band, code = setting["slow"]
-            code += 1 if again[0] > TAU_SLOW else -1
+            code += 1 if again[-1] > TAU_SLOW else -1
             setting["slow"] = (band, min(max(code, 0), (1 << SLOW_BITS) - 1))
         slow_tau = slow_now[1] if slow_done else TAU_SLOW
         fast_now = min(tries("fast"), key=lambda x: abs(x[1] - slow_tau / RATIO))
@@ -635,59 +697,73 @@ def search(log=None, floor=None):
     # then the bracket, the code and the next one up, moved on the pair's slope while both lie on one side
     top = (1 << FAST_BITS) - 1
     rounds = slow_moves = 0
-    while rounds < SETTLED_ROUNDS:
-        found = yield from run(setting, FINE)
-        if abs(found["slow"] / TAU_SLOW - 1) > 0.5 * SLOW_TOLERANCE and slow_moves < SLOW_MOVES:
-            # a move of the slow code takes no bracket round, so that the last round's bracket is the
-            # one that the chosen slow code ran with
-            slow_moves += 1
-            slow = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0])
-            if slow == setting["slow"]:
-                band, code = slow
-                slow = (band, min(max(code + (1 if found["slow"] > TAU_SLOW else -1), 0), (1 << SLOW_BITS) - 1))
-            setting["slow"] = slow
-            setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, setting["fast"][0])
-            continue
-        rounds += 1
-        band, code = setting["fast"]
+    chosen = None
+    try:
+        while rounds < SETTLED_ROUNDS:
+            found = yield from run(setting, FINE)
+            if slow_off(found["slow"], setting["slow"]) and slow_moves < SLOW_MOVES:
+                # a move of the slow code takes no bracket round, so that the last round's bracket is the
+                # one that the chosen slow code ran with
+                slow_moves += 1
+                slow = predict("slow", settled_first("slow"), TAU_SLOW, setting["slow"][0], settled("slow"))
+                if slow == setting["slow"]:
+                    # the early windows' curve puts the target at the code just settled off it
+                    band, code = slow
+                    code += 1 if found["slow"] > TAU_SLOW else -1
+                    slow = (band, min(max(code, 0), (1 << SLOW_BITS) - 1))
+                setting["slow"] = slow
+                # the slow code moves towards its target, so the fast one aims at that target's ratio
+                setting["fast"] = predict("fast", settled_first("fast"), TAU_SLOW / RATIO, setting["fast"][0],
+                                          settled("fast"))
+                continue
+            rounds += 1
+            band, code = setting["fast"]
 
-        def error(fast_code):
-            found = yield from run({"slow": setting["slow"], "fast": (band, fast_code)}, FINE)
-            return found["slow"] / found["fast"] / RATIO - 1
+            def error(fast_code):
+                found = yield from run({"slow": setting["slow"], "fast": (band, fast_code)}, FINE)
+                return found["slow"] / found["fast"] / RATIO - 1
 
-        low = min(code, top - 1)
-        for _ in range(BRACKET_STEPS):
-            below, above = (yield from error(low)), (yield from error(low + 1))
-            if (below > 0) != (above > 0) or (below > 0 and low == 0) or (below < 0 and low + 1 == top):
-                break
-            # where the pair's slope puts the zero, at least a code on and at most BRACKET_JUMP
-            slope = above - below
-            move = math.floor(-below / slope) if slope > 0.1 * RATIO_TOLERANCE else (-1 if below > 0 else 1)
-            move = max(-BRACKET_JUMP, min(move, -1)) if below > 0 else max(1, min(move, BRACKET_JUMP))
-            low = min(max(low + move, 0), top - 1)
-        errors = {}
-        for fast_code in (low, low + 1):
-            errors[fast_code] = yield from error(fast_code)
-        if (errors[low] > 0) != (errors[low + 1] > 0) or low in (0, top - 1):
-            break
-        slope = errors[low + 1] - errors[low]
-        if slope > 0.1 * RATIO_TOLERANCE:
-            # the bracket's own step, since the band's settled delays are the ones to trust
-            code = low - round(errors[low] / slope)
-            setting["fast"] = (band, min(max(code, 2), top - 2))
-        else:
-            # a code step that barely moves the settled delay: predict again over every band
-            setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO)
-    fast = min(errors, key=lambda c: abs(errors[c]))
-    chosen = {"slow": setting["slow"], "fast": (band, fast)}
-    key = (*chosen["slow"], *chosen["fast"])
-    if last[0] != key:
-        # the whole TDC starts from the holds that these codes leave; a slow code moved in the last
-        # round has not been run with this fast code yet
-        windows.pop(key, None)
-        yield from run(chosen, FINE)
-    best = windows[key]
-    return {"best": best, "floor": floor, "dac_step": abs(errors[low + 1] - errors[low]), "tried": len(windows)}
+            low = min(code, top - 1)
+            for _ in range(BRACKET_STEPS):
+                below, above = (yield from error(low)), (yield from error(low + 1))
+                if (below > 0) != (above > 0) or (below > 0 and low == 0) or (below < 0 and low + 1 == top):
+                    break
+                # where the pair's slope puts the zero, at least a code on and at most BRACKET_JUMP
+                slope = above - below
+                move = math.floor(-below / slope) if slope > 0.1 * RATIO_TOLERANCE else (-1 if below > 0 else 1)
+                move = max(-BRACKET_JUMP, min(move, -1)) if below > 0 else max(1, min(move, BRACKET_JUMP))
+                low = min(max(low + move, 0), top - 1)
+            errors = {}
+            for fast_code in (low, low + 1):
+                errors[fast_code] = yield from error(fast_code)
+            if (errors[low] > 0) != (errors[low + 1] > 0) or low in (0, top - 1):
+                fast = min(errors, key=lambda c: abs(errors[c]))
+                chosen = {"slow": setting["slow"], "fast": (band, fast)}
+                key = (*chosen["slow"], *chosen["fast"])
+                if last[0] != key:
+                    # the whole TDC starts from the holds that these codes leave
+                    windows.pop(key, None)
+                    yield from run(chosen, FINE)
+                # a window on target has ended the search, so the chosen code missed when run again: the
+                # delays drift for some 100 ns after a code change, and the bracket is taken afresh
+                for other in [k for k in windows if k != key]:
+                    del windows[other]
+                setting["fast"] = chosen["fast"]
+                continue
+            slope = errors[low + 1] - errors[low]
+            if slope > 0.1 * RATIO_TOLERANCE:
+                # the bracket's own step, since the band's settled delays are the ones to trust
+                code = low - round(errors[low] / slope)
+                setting["fast"] = (band, min(max(code, 2), top - 2))
+            else:
+                # a code step that barely moves the settled delay: predict again over every band
+                setting["fast"] = predict("fast", settled_first("fast"), found["slow"] / RATIO, trusted=settled("fast"))
+    except Trimmed as trimmed:
+        chosen = {"slow": trimmed.args[0][:2], "fast": trimmed.args[0][2:]}
+    if chosen is None:
+        raise BenchError(f"no settled bracket of the fast code in {SETTLED_ROUNDS} rounds")
+    best = windows[(*chosen["slow"], *chosen["fast"])]
+    return {"best": best, "floor": floor, "dac_step": dac_step(chosen["fast"]), "tried": len(settings_run)}
 
 
 def simulate(session, title, name, started, rails=None):
