@@ -19,16 +19,21 @@ def model_window(setting):
             "fast": charge_limited("fast", setting["fast"], 40e-12), "setting": setting}
 
 
-def run_search(window=model_window):
+def drive(window):
+    """Runs the search against WINDOW, which answers each (setting, tolerance) request."""
     search = ring_trim.search()
     request = next(search)
     asked = [request]
     try:
         while True:
-            request = search.send(window(request[0]))
+            request = search.send(window(request))
             asked.append(request)
     except StopIteration as stop:
         return stop.value, asked
+
+
+def run_search(window=model_window):
+    return drive(lambda request: window(request[0]))
 
 
 def test_search_trims_model_rings_and_ends_at_its_codes():
@@ -138,15 +143,7 @@ def test_search_ends_on_settled_windows_when_the_early_ones_read_short():
             found["fast"] *= 0.98
         return found
 
-    search = ring_trim.search()
-    request = next(search)
-    asked = [request]
-    try:
-        while True:
-            request = search.send(window(request))
-            asked.append(request)
-    except StopIteration as stop:
-        outcome = stop.value
+    outcome, asked = drive(window)
     best = outcome["best"]
     assert best["tolerance"] == ring_trim.FINE
     assert abs(best["slow"] / ring_trim.TAU_SLOW - 1) <= ring_trim.SLOW_TOLERANCE
@@ -167,15 +164,7 @@ def test_search_ends_at_a_window_of_its_chosen_slow_code_when_the_slow_ring_drif
             found["slow"] *= 1 - 0.007 * min(fine[0], 3)
         return found
 
-    search = ring_trim.search()
-    request = next(search)
-    asked = [request]
-    try:
-        while True:
-            request = search.send(window(request))
-            asked.append(request)
-    except StopIteration as stop:
-        outcome = stop.value
+    outcome, asked = drive(window)
     best = outcome["best"]
     assert asked[-1] == (best["setting"], ring_trim.FINE)
     bracket = [setting for setting, tolerance in asked if setting["slow"] == best["setting"]["slow"]
@@ -196,15 +185,7 @@ def test_search_from_the_corner_start_goes_straight_to_settled_windows():
         found["setting"] = setting
         return found
 
-    search = ring_trim.search()
-    request = next(search)
-    asked = [request]
-    try:
-        while True:
-            request = search.send(window(request))
-            asked.append(request)
-    except StopIteration as stop:
-        outcome = stop.value
+    outcome, asked = drive(window)
     best = outcome["best"]
     assert asked[1] == (start, ring_trim.COARSE)
     assert all(tolerance == ring_trim.FINE for _, tolerance in asked[2:])

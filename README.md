@@ -64,7 +64,7 @@ Every row of the specification that is not met, and every part not built, is lis
 | Rebuilt TDC trim on the rings' deck | band 1, code 13 and band 2, code 56 at tt (89.85 and 82.37 ps, ratio -0.014 % from 12/11) in 5 windows and 69 CPU s; the whole TDC at those codes agrees within 0.004 % | tdc bench, `signoff sim` at tt, commit 9ffd3f6 | schematic |
 | Ring ratio at the trimmed codes, 10 ps step against 1 ps | -0.014 % at tt, -0.019 % at ss_hot, -0.005 % at ff_cold | `make ring-step` at commit 8ca8188 | schematic |
 | Rebuilt TDC comparator walk | threshold -0.356 ps for all nine at tt; held output clean 355, 453 and 510 ps at 1, 0.1 and 0.01 ps of margin at tt (550 ps at 0.1 ps at ss_hot); 34 ps a factor e; one slow-falls-first case wrong | tdc bench, `signoff sim` at tt, commit 9ffd3f6 (ss_hot at 483c76e) | schematic |
-| Rebuilt TDC plane step and DNL from its nine thresholds | 14.93 ps and 0.128 LSB at tt | as above | schematic |
+| Rebuilt TDC plane step and DNL from its nine thresholds | 14.93 ps and 0.128 LSB at tt; in the ten mismatch samples at tt, after each sample's own trim, 0.381 to 1.000 LSB (two of ten within 0.5 LSB), from the rings' uneven phase spacing | tdc bench, `signoff sim` at tt, commit 9ffd3f6 (samples at 1f1af16) | schematic |
 | Rebuilt TDC conversions | 15 of 15 decoded at tt: step 15.00 ps, offset -0.97 steps, worst error 3.07 steps, range 0.30 ns, 4 or 5 fast edges from catch to freeze; 9 of 15 at ss_hot (step 15.38 ps) | tdc bench, `signoff sim` at tt, commit 9ffd3f6 (ss_hot at 483c76e) | schematic |
 | Rebuilt TDC, 31 conversions of one interval | at 8.37 steps, 30 of 30 valid at tt, readings 6 to 10, running sum of their errors spanning 4.9 steps against 2; 10 of 30 valid at ss_hot | `make tdc-shaping` at commit 8ca8188 | schematic |
 | Rebuilt front end, catch latch to frozen rings | 199 ps at ss_hot, 152 ps at tt, 112 ps at ff_cold; caught cleared 136, 116 and 98 ps before the slow ring's release | freeze-path deck of tdc_control and tdc_catch, by hand | schematic |
