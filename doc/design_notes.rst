@@ -413,13 +413,13 @@ A core that holds until both phases are low decides every margin but misses the 
    In the walking deck it had no failure at any corner, slow-falls-first cases included (clean held
    decision on the slow side, the fast side within 10 ps of it):
 
-   ======== ================= ============================== ========== ========== =====
-   corner   threshold (ps)    clean at 10, 1, 0.1, 0.01 ps   held per e nodes per e cpu_s
-   ======== ================= ============================== ========== ========== =====
-   ss_hot   -0.04 and +0.85   372, 394, 438 and 550 ps       33.6 ps    30.6 ps    622
-   tt       +0.11 and -0.11   289, 311, 343 and 386 ps       15.9 ps    27.5 ps    715
-   ff_cold  +0.11 and -0.05   224, 239, 270 and 300 ps       13.3 ps    21.9 ps    607
-   ======== ================= ============================== ========== ========== =====
+   ======== ================= ============================== ========== =========== =====
+   corner   threshold (ps)    clean at 10, 1, 0.1, 0.01 ps   held per e nodes per e  cpu_s
+   ======== ================= ============================== ========== =========== =====
+   ss_hot   -0.04 and +0.85   372, 394, 438 and 550 ps       33.6 ps    30.6 ps     622
+   tt       +0.11 and -0.11   289, 311, 343 and 386 ps       15.9 ps    27.5 ps     715
+   ff_cold  +0.11 and -0.05   224, 239, 270 and 300 ps       13.3 ps    21.9 ps     607
+   ======== ================= ============================== ========== =========== =====
 
    It still missed the 250 ps at 0.1 ps: at ss_hot the core's nodes were half the supply apart only
    235 ps after the later edge, and p, q and the output added about 200 ps. Each phase carried
