@@ -1443,3 +1443,12 @@ The ten samples with the corners' trim
    eight miss it, and they stay misses. Sample 10 trimmed at code 0 of the fast ring's band 2, with no
    code left below it. The trims of samples 3 and 5 end within 0.003 % of the ratio's tolerance, so a
    window run again at their codes can miss it, as noted above.
+
+   At the same commit the tdc bench ran at ss_hot and at ff_cold (``--samples 0 -j 1``, schematic). Both
+   trims took 3 windows from the corner's start, to (1, 37, 3, 146) at ss_hot in 36 CPU s (+0.023 %) and
+   (0, 10, 0, 75) at ff_cold in 33 CPU s (-0.021 %), and both whole-TDC windows agreed with the trim
+   within 0.005 %. The rest stays open. At ss_hot the freeze sweep failed 3 of 28 freezes on the slow
+   ring and 24 on the fast one, only 5 of 15 conversions decoded (5 unfinished), and the nine-comparator
+   walk stopped because comparator 0 held no decision after the slow-first lap (cpu_s 792). At ff_cold
+   the freeze sweep failed 2 slow freezes, 9 of 15 conversions decoded with 3 of the wrong sign, and the
+   fit gave a 148.9 ps step and no range, while the plane's DNL was 0.030 LSB (cpu_s 829).
