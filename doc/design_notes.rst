@@ -1335,6 +1335,28 @@ The tdc bench's misses at the corners
    conversions decode and the range is 0.242 ns, and at ff_cold the conversions read up to 37 steps
    from the fit with one wrong sign, so no range is met there. These are open.
 
+The rings' restart after a freeze, and a sweep that does not walk round the lap
+   The gro bench (``signoff sim`` of benches/vernier.toml at commit 0a04129, schematic, 0.25 pF
+   freeze hold) restarted each ring 27 times at its own trimmed codes and at full code. Every restart
+   missed the 0.5 % of its first lap, at every corner:
+
+   ======== ===================== ===================== ================= =================
+   corner   slow, trimmed: first  fast, trimmed: first  rails running and rails running and
+            lap on nodes, phases  lap on nodes, phases  frozen, slow (mV) frozen, fast (mV)
+   ======== ===================== ===================== ================= =================
+   tt       +3.2 %, +2.5 %        +6.0 %, +8.2 %        364 and 361       324 and 319
+   ss_hot   -48.7 %, +11.7 %      +7.2 %, +7.1 %        171 and 44        125 and 36
+   ff_cold  +5.0 %, +3.3 %        +4.8 %, +4.4 %        515 and 517       481 and 485
+   ======== ===================== ===================== ================= =================
+
+   At ss_hot the starved rails still fall while the rings are frozen, at the trimmed codes as at full
+   code (49 against 21 mV slow, 101 against 32 mV fast). The sweep is meant to place a freeze every
+   twenty-seventh of a lap by running each ring 3 1/27 laps between freezes, but each first lap runs
+   long by about as much as that twenty-seventh, so the freeze points crowd into part of the lap: the
+   largest gap between them was 454 ps of a 536 ps lap on the slow ring at tt and 229 ps of 490 ps on
+   the fast ring, against 20 ps. The sweep must place its freezes from the ring's own edges. Both are
+   open (``gro_restart``). The bench took 427 to 438 CPU s a corner.
+
 Loop on the rebuilt TDC
 -----------------------
 

@@ -71,8 +71,10 @@ Every row of the specification that is not met, and every part not built, is lis
 | Rebuilt rings, trim and restart | fast DAC's mean step 0.040 to 0.048 % of the ratio in every band; laps after an 8 ns freeze within 0.42 % at the trimmed codes at the bench's freeze point, up to 9.66 % at full code | benches/gro.py, `signoff sim` at three corners | schematic |
 | Loop and cycles on the rebuilt TDC | cycles 10 of 10 at tt in 1,675 CPU s; settling run 0 lock cycles at tt (readings 1.1 steps rms about the interval), 2,147 CPU s | loop and cycles benches of the reverted port, `signoff sim` at tt, commits 659b6dc and c111850 | schematic TDC, behavioural DCO and divider in the settling run |
 The figures in this table come from the runs named beside them. The latest `.ci/run` on a clean clone
-before these figures (at 2b1577b) took 75 minutes on 8 cores and ended SIGNOFF OPEN with 10 of 29 items
-met, the settling run and the ten transistor cycles on the first cut's TDC among them. `signoff run` writes the full table of rows and corners to
+(at 0a04129) took 31 minutes on 8 cores and ended SIGNOFF OPEN with 10 of 29 items met, the settling
+run (48 lock cycles, 914 CPU s) and the ten transistor cycles (10 of 10, 969 CPU s) on the first cut's
+TDC among them. Its tdc bench gave 15.2 ps at tt and took 876 to 918 CPU s a corner and 250 to 521 CPU s
+a mismatch sample. `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
 
 ## Tools
