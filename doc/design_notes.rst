@@ -757,6 +757,10 @@ Thirty conversions of one interval
    that first-order shaping does not remove is left in the readings. At ss_hot 20 conversions ended
    after the logic's sample. Open, with the rings' restart.
 
+   Its first form also printed a CPU time too small, because it read only the resource usage of child
+   processes, while the conversions run in ngspice's shared library inside the bench. It now counts
+   the shared library's CPU seconds as the other benches do, which gave the figures above.
+
 Front-end trials
    The first freeze path took 142 ps from caught at tt through a 10 µm en_b inverter on the go node;
    a one-stage run gate with a pass gate to en and an inverter to en_b takes 72 to 77 ps. Chains of
