@@ -86,12 +86,12 @@ C {devices/lab_pin.sym} 1520 260 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l30 lab=vss}
 N 1680 280 1900 280 {lab=q2}
 T {bias and trim dac} -200 420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M1 W=0.42 L=2 nf=1 mult=477 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M1 W=0.42 L=2 nf=1 mult=954 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l31 lab=vdd}
-T {local diode, 477 units, sets the current of one unit} 110 588 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {local diode, 954 units on two legs from vbn, so that pd settles twice as fast} 110 588 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M2 W=1 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l32 lab=vss}
-T {own leg from vbn, the bias diode's unit} 110 688 0 0 0.2 0.2 {}
+T {own legs from vbn, the bias diode's unit} 110 688 0 0 0.2 0.2 {}
 N 20 630 20 650 {lab=pd}
 N 20 650 20 670 {lab=pd}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l33 lab=pd}
@@ -123,7 +123,7 @@ T {band bit inverted for its cut} 1020 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=M5 W=0.42 L=2 nf=1 mult=80 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 600 0 1 {name=l47 lab=vdd}
 T {base units that a band bit turns off, so higher bands take larger steps} 1210 588 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 700 2 1 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 700 2 1 {name=M6 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 700 0 1 {name=l48 lab=vss}
 N 1120 630 1120 650 {lab=sc0}
 N 1120 650 1120 670 {lab=sc0}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1740 430 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 1740 470 0 0 {name=l57 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 600 0 0 {name=M7 W=0.42 L=2 nf=1 mult=160 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 600 0 1 {name=l58 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 700 2 1 {name=M8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 700 2 1 {name=M8 W=0.42 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 700 0 1 {name=l59 lab=vss}
 N 1840 630 1840 650 {lab=sc1}
 N 1840 650 1840 670 {lab=sc1}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 3800 600 0 0 {name=l112 lab=pd}
 C {devices/lab_pin.sym} 3800 700 0 0 {name=l113 lab=t6}
 C {sky130_fd_pr/pfet_01v8.sym} 4080 600 0 0 {name=M23 W=0.42 L=2 nf=1 mult=128 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4100 600 0 1 {name=l114 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 700 2 1 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 700 2 1 {name=M24 W=0.42 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4100 700 0 1 {name=l115 lab=vss}
 N 4100 630 4100 650 {lab=st7}
 N 4100 650 4100 670 {lab=st7}
@@ -463,3 +463,102 @@ C {devices/capa.sym} 1200 2600 0 0 {name=C8 m=1 value=3f}
 C {devices/lab_pin.sym} 1200 2570 0 0 {name=l230 lab=en_b}
 C {devices/lab_pin.sym} 1200 2630 0 0 {name=l231 lab=vss}
 T {enable wire} 1215 2608 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 820 0 0 {name=M100 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 790 0 1 {name=l600 lab=nd}
+C {devices/lab_pin.sym} 1180 820 0 0 {name=l601 lab=b0}
+C {devices/lab_pin.sym} 1220 850 0 1 {name=l602 lab=sc0}
+C {devices/lab_pin.sym} 1220 820 0 1 {name=l603 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 820 0 0 {name=M101 W=0.42 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 790 0 1 {name=l604 lab=nd}
+C {devices/lab_pin.sym} 1900 820 0 0 {name=l605 lab=b1}
+C {devices/lab_pin.sym} 1940 850 0 1 {name=l606 lab=sc1}
+C {devices/lab_pin.sym} 1940 820 0 1 {name=l607 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 820 0 0 {name=M102 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 790 0 1 {name=l608 lab=nd}
+C {devices/lab_pin.sym} 2160 820 0 0 {name=l609 lab=t0_b}
+C {devices/lab_pin.sym} 2200 850 0 1 {name=l610 lab=st0}
+C {devices/lab_pin.sym} 2200 820 0 1 {name=l611 lab=vss}
+C {gro_band_inverter.sym} 2140 460 0 0 {name=xit0}
+C {devices/lab_pin.sym} 2060 460 0 0 {name=l612 lab=t0}
+C {devices/lab_pin.sym} 2220 460 0 1 {name=l613 lab=t0_b}
+C {devices/lab_pin.sym} 2060 440 0 0 {name=l614 lab=vdd}
+C {devices/lab_pin.sym} 2060 480 0 0 {name=l615 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 820 0 0 {name=M103 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2640 790 0 1 {name=l616 lab=nd}
+C {devices/lab_pin.sym} 2600 820 0 0 {name=l617 lab=t1_b}
+C {devices/lab_pin.sym} 2640 850 0 1 {name=l618 lab=st1}
+C {devices/lab_pin.sym} 2640 820 0 1 {name=l619 lab=vss}
+C {gro_band_inverter.sym} 2580 460 0 0 {name=xit1}
+C {devices/lab_pin.sym} 2500 460 0 0 {name=l620 lab=t1}
+C {devices/lab_pin.sym} 2660 460 0 1 {name=l621 lab=t1_b}
+C {devices/lab_pin.sym} 2500 440 0 0 {name=l622 lab=vdd}
+C {devices/lab_pin.sym} 2500 480 0 0 {name=l623 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 820 0 0 {name=M104 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 790 0 1 {name=l624 lab=nd}
+C {devices/lab_pin.sym} 2860 820 0 0 {name=l625 lab=t2_b}
+C {devices/lab_pin.sym} 2900 850 0 1 {name=l626 lab=st2}
+C {devices/lab_pin.sym} 2900 820 0 1 {name=l627 lab=vss}
+C {gro_band_inverter.sym} 2840 460 0 0 {name=xit2}
+C {devices/lab_pin.sym} 2760 460 0 0 {name=l628 lab=t2}
+C {devices/lab_pin.sym} 2920 460 0 1 {name=l629 lab=t2_b}
+C {devices/lab_pin.sym} 2760 440 0 0 {name=l630 lab=vdd}
+C {devices/lab_pin.sym} 2760 480 0 0 {name=l631 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 820 0 0 {name=M105 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 790 0 1 {name=l632 lab=nd}
+C {devices/lab_pin.sym} 3120 820 0 0 {name=l633 lab=t3_b}
+C {devices/lab_pin.sym} 3160 850 0 1 {name=l634 lab=st3}
+C {devices/lab_pin.sym} 3160 820 0 1 {name=l635 lab=vss}
+C {gro_band_inverter.sym} 3100 460 0 0 {name=xit3}
+C {devices/lab_pin.sym} 3020 460 0 0 {name=l636 lab=t3}
+C {devices/lab_pin.sym} 3180 460 0 1 {name=l637 lab=t3_b}
+C {devices/lab_pin.sym} 3020 440 0 0 {name=l638 lab=vdd}
+C {devices/lab_pin.sym} 3020 480 0 0 {name=l639 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 820 0 0 {name=M106 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 790 0 1 {name=l640 lab=nd}
+C {devices/lab_pin.sym} 3380 820 0 0 {name=l641 lab=t4_b}
+C {devices/lab_pin.sym} 3420 850 0 1 {name=l642 lab=st4}
+C {devices/lab_pin.sym} 3420 820 0 1 {name=l643 lab=vss}
+C {gro_band_inverter.sym} 3360 460 0 0 {name=xit4}
+C {devices/lab_pin.sym} 3280 460 0 0 {name=l644 lab=t4}
+C {devices/lab_pin.sym} 3440 460 0 1 {name=l645 lab=t4_b}
+C {devices/lab_pin.sym} 3280 440 0 0 {name=l646 lab=vdd}
+C {devices/lab_pin.sym} 3280 480 0 0 {name=l647 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 820 0 0 {name=M107 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3680 790 0 1 {name=l648 lab=nd}
+C {devices/lab_pin.sym} 3640 820 0 0 {name=l649 lab=t5_b}
+C {devices/lab_pin.sym} 3680 850 0 1 {name=l650 lab=st5}
+C {devices/lab_pin.sym} 3680 820 0 1 {name=l651 lab=vss}
+C {gro_band_inverter.sym} 3620 460 0 0 {name=xit5}
+C {devices/lab_pin.sym} 3540 460 0 0 {name=l652 lab=t5}
+C {devices/lab_pin.sym} 3700 460 0 1 {name=l653 lab=t5_b}
+C {devices/lab_pin.sym} 3540 440 0 0 {name=l654 lab=vdd}
+C {devices/lab_pin.sym} 3540 480 0 0 {name=l655 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 820 0 0 {name=M108 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3940 790 0 1 {name=l656 lab=nd}
+C {devices/lab_pin.sym} 3900 820 0 0 {name=l657 lab=t6_b}
+C {devices/lab_pin.sym} 3940 850 0 1 {name=l658 lab=st6}
+C {devices/lab_pin.sym} 3940 820 0 1 {name=l659 lab=vss}
+C {gro_band_inverter.sym} 3880 460 0 0 {name=xit6}
+C {devices/lab_pin.sym} 3800 460 0 0 {name=l660 lab=t6}
+C {devices/lab_pin.sym} 3960 460 0 1 {name=l661 lab=t6_b}
+C {devices/lab_pin.sym} 3800 440 0 0 {name=l662 lab=vdd}
+C {devices/lab_pin.sym} 3800 480 0 0 {name=l663 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4180 820 0 0 {name=M109 W=0.42 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 790 0 1 {name=l664 lab=nd}
+C {devices/lab_pin.sym} 4160 820 0 0 {name=l665 lab=t7_b}
+C {devices/lab_pin.sym} 4200 850 0 1 {name=l666 lab=st7}
+C {devices/lab_pin.sym} 4200 820 0 1 {name=l667 lab=vss}
+C {gro_band_inverter.sym} 4140 460 0 0 {name=xit7}
+C {devices/lab_pin.sym} 4060 460 0 0 {name=l668 lab=t7}
+C {devices/lab_pin.sym} 4220 460 0 1 {name=l669 lab=t7_b}
+C {devices/lab_pin.sym} 4060 440 0 0 {name=l670 lab=vdd}
+C {devices/lab_pin.sym} 4060 480 0 0 {name=l671 lab=vss}
+T {steering switch: an idle leg keeps its current, into nd, so its drain and pd stay put} 2290 808 0 0 0.2 0.2 {}
+T {trim bit inverted for its steering switch} 2060 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4480 820 0 0 {name=M110 W=1 L=0.25 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4500 790 0 1 {name=l672 lab=nd}
+C {devices/lab_pin.sym} 4460 820 0 0 {name=l673 lab=nd}
+C {devices/lab_pin.sym} 4500 850 0 1 {name=l674 lab=vss}
+C {devices/lab_pin.sym} 4500 820 0 1 {name=l675 lab=vss}
+T {dump diode, the starving diode's unit, sized to sit near ng at mid code} 4590 808 0 0 0.2 0.2 {}
+T {one switch unit for each 34 units of leg, so that a switch drops under about 20 mV at ss_hot} 2190 728 0 0 0.2 0.2 {}

@@ -84,12 +84,12 @@ C {devices/lab_pin.sym} 1520 260 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l30 lab=vss}
 N 1680 280 1900 280 {lab=q2}
 T {bias and trim dac} -200 420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M1 W=0.42 L=2 nf=1 mult=288 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M1 W=0.42 L=2 nf=1 mult=576 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l31 lab=vdd}
-T {local diode, 288 units, sets the current of one unit} 110 588 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {local diode, 576 units on two legs from vbn, so that pd settles twice as fast} 110 588 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M2 W=1 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l32 lab=vss}
-T {own leg from vbn, the bias diode's unit} 110 688 0 0 0.2 0.2 {}
+T {own legs from vbn, the bias diode's unit} 110 688 0 0 0.2 0.2 {}
 N 20 630 20 650 {lab=pd}
 N 20 650 20 670 {lab=pd}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l33 lab=pd}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 1520 600 0 0 {name=l55 lab=pd}
 C {devices/lab_pin.sym} 1520 700 0 0 {name=l56 lab=t1}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=M9 W=0.42 L=2 nf=1 mult=68 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l57 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 700 2 1 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 700 2 1 {name=M10 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 700 0 1 {name=l58 lab=vss}
 N 1820 630 1820 650 {lab=st2}
 N 1820 650 1820 670 {lab=st2}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 1780 600 0 0 {name=l62 lab=pd}
 C {devices/lab_pin.sym} 1780 700 0 0 {name=l63 lab=t2}
 C {sky130_fd_pr/pfet_01v8.sym} 2060 600 0 0 {name=M11 W=0.42 L=2 nf=1 mult=136 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 600 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 700 2 1 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 700 2 1 {name=M12 W=0.42 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 700 0 1 {name=l65 lab=vss}
 N 2080 630 2080 650 {lab=st3}
 N 2080 650 2080 670 {lab=st3}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 2040 600 0 0 {name=l69 lab=pd}
 C {devices/lab_pin.sym} 2040 700 0 0 {name=l70 lab=t3}
 C {sky130_fd_pr/pfet_01v8.sym} 2320 600 0 0 {name=M13 W=0.42 L=2 nf=1 mult=272 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 600 0 1 {name=l71 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 700 2 1 {name=M14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 700 2 1 {name=M14 W=0.42 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 700 0 1 {name=l72 lab=vss}
 N 2340 630 2340 650 {lab=st4}
 N 2340 650 2340 670 {lab=st4}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 2300 600 0 0 {name=l76 lab=pd}
 C {devices/lab_pin.sym} 2300 700 0 0 {name=l77 lab=t4}
 C {sky130_fd_pr/pfet_01v8.sym} 2580 600 0 0 {name=M15 W=0.42 L=2 nf=1 mult=544 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 600 0 1 {name=l78 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 700 2 1 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 700 2 1 {name=M16 W=0.42 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 700 0 1 {name=l79 lab=vss}
 N 2600 630 2600 650 {lab=st5}
 N 2600 650 2600 670 {lab=st5}
@@ -370,3 +370,72 @@ C {devices/capa.sym} 1200 2600 0 0 {name=C8 m=1 value=3f}
 C {devices/lab_pin.sym} 1200 2570 0 0 {name=l174 lab=en_b}
 C {devices/lab_pin.sym} 1200 2630 0 0 {name=l175 lab=vss}
 T {enable wire} 1215 2608 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 820 0 0 {name=M100 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 790 0 1 {name=l600 lab=nd}
+C {devices/lab_pin.sym} 1180 820 0 0 {name=l601 lab=t0_b}
+C {devices/lab_pin.sym} 1220 850 0 1 {name=l602 lab=st0}
+C {devices/lab_pin.sym} 1220 820 0 1 {name=l603 lab=vss}
+C {gro_band_inverter.sym} 1160 450 0 0 {name=xit0}
+C {devices/lab_pin.sym} 1080 450 0 0 {name=l604 lab=t0}
+C {devices/lab_pin.sym} 1240 450 0 1 {name=l605 lab=t0_b}
+C {devices/lab_pin.sym} 1080 430 0 0 {name=l606 lab=vdd}
+C {devices/lab_pin.sym} 1080 470 0 0 {name=l607 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 820 0 0 {name=M101 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 790 0 1 {name=l608 lab=nd}
+C {devices/lab_pin.sym} 1620 820 0 0 {name=l609 lab=t1_b}
+C {devices/lab_pin.sym} 1660 850 0 1 {name=l610 lab=st1}
+C {devices/lab_pin.sym} 1660 820 0 1 {name=l611 lab=vss}
+C {gro_band_inverter.sym} 1600 450 0 0 {name=xit1}
+C {devices/lab_pin.sym} 1520 450 0 0 {name=l612 lab=t1}
+C {devices/lab_pin.sym} 1680 450 0 1 {name=l613 lab=t1_b}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l614 lab=vdd}
+C {devices/lab_pin.sym} 1520 470 0 0 {name=l615 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 820 0 0 {name=M102 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 790 0 1 {name=l616 lab=nd}
+C {devices/lab_pin.sym} 1880 820 0 0 {name=l617 lab=t2_b}
+C {devices/lab_pin.sym} 1920 850 0 1 {name=l618 lab=st2}
+C {devices/lab_pin.sym} 1920 820 0 1 {name=l619 lab=vss}
+C {gro_band_inverter.sym} 1860 450 0 0 {name=xit2}
+C {devices/lab_pin.sym} 1780 450 0 0 {name=l620 lab=t2}
+C {devices/lab_pin.sym} 1940 450 0 1 {name=l621 lab=t2_b}
+C {devices/lab_pin.sym} 1780 430 0 0 {name=l622 lab=vdd}
+C {devices/lab_pin.sym} 1780 470 0 0 {name=l623 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 820 0 0 {name=M103 W=0.42 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 790 0 1 {name=l624 lab=nd}
+C {devices/lab_pin.sym} 2140 820 0 0 {name=l625 lab=t3_b}
+C {devices/lab_pin.sym} 2180 850 0 1 {name=l626 lab=st3}
+C {devices/lab_pin.sym} 2180 820 0 1 {name=l627 lab=vss}
+C {gro_band_inverter.sym} 2120 450 0 0 {name=xit3}
+C {devices/lab_pin.sym} 2040 450 0 0 {name=l628 lab=t3}
+C {devices/lab_pin.sym} 2200 450 0 1 {name=l629 lab=t3_b}
+C {devices/lab_pin.sym} 2040 430 0 0 {name=l630 lab=vdd}
+C {devices/lab_pin.sym} 2040 470 0 0 {name=l631 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 820 0 0 {name=M104 W=0.42 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 790 0 1 {name=l632 lab=nd}
+C {devices/lab_pin.sym} 2400 820 0 0 {name=l633 lab=t4_b}
+C {devices/lab_pin.sym} 2440 850 0 1 {name=l634 lab=st4}
+C {devices/lab_pin.sym} 2440 820 0 1 {name=l635 lab=vss}
+C {gro_band_inverter.sym} 2380 450 0 0 {name=xit4}
+C {devices/lab_pin.sym} 2300 450 0 0 {name=l636 lab=t4}
+C {devices/lab_pin.sym} 2460 450 0 1 {name=l637 lab=t4_b}
+C {devices/lab_pin.sym} 2300 430 0 0 {name=l638 lab=vdd}
+C {devices/lab_pin.sym} 2300 470 0 0 {name=l639 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 820 0 0 {name=M105 W=0.42 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 790 0 1 {name=l640 lab=nd}
+C {devices/lab_pin.sym} 2660 820 0 0 {name=l641 lab=t5_b}
+C {devices/lab_pin.sym} 2700 850 0 1 {name=l642 lab=st5}
+C {devices/lab_pin.sym} 2700 820 0 1 {name=l643 lab=vss}
+C {gro_band_inverter.sym} 2640 450 0 0 {name=xit5}
+C {devices/lab_pin.sym} 2560 450 0 0 {name=l644 lab=t5}
+C {devices/lab_pin.sym} 2720 450 0 1 {name=l645 lab=t5_b}
+C {devices/lab_pin.sym} 2560 430 0 0 {name=l646 lab=vdd}
+C {devices/lab_pin.sym} 2560 470 0 0 {name=l647 lab=vss}
+T {steering switch: an idle leg keeps its current, into nd, so its drain and pd stay put} 1310 808 0 0 0.2 0.2 {}
+T {one switch unit for each 34 units of leg, so that a switch drops under about 20 mV at ss_hot} 1310 728 0 0 0.2 0.2 {}
+T {trim bit inverted for its steering switch} 1100 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 820 0 0 {name=M106 W=1 L=0.25 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 790 0 1 {name=l648 lab=nd}
+C {devices/lab_pin.sym} 2960 820 0 0 {name=l649 lab=nd}
+C {devices/lab_pin.sym} 3000 850 0 1 {name=l650 lab=vss}
+C {devices/lab_pin.sym} 3000 820 0 1 {name=l651 lab=vss}
+T {dump diode, the starving diode's unit, sized to sit near ng at mid code} 3090 808 0 0 0.2 0.2 {}
