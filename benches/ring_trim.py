@@ -192,12 +192,15 @@ def predict(ring, tried, target, prefer=None, trusted=()):
 
 
 def ring_delay(rising):
-    """Stage delay from a ring's merged rising edges over whole laps: two stage delays an edge."""
+    """Stage delay from a ring's merged rising edges over whole laps: six stage delays a lap."""
     rising = np.asarray(rising)
     rising = rising[:rising.size - rising.size % 3]
     if rising.size < 6:
         raise BenchError(f"only {rising.size} ring edges in the window")
-    return np.polyfit(np.arange(rising.size), rising, 1)[0] / 2
+    # each phase is fitted on its own edges: a fit over the merged edges tilts with the ring's uneven
+    # phase gaps by an amount that depends on the phase the span starts at, up to 0.1 % under mismatch
+    laps = [np.polyfit(np.arange(rising[phase::3].size), rising[phase::3], 1)[0] for phase in range(3)]
+    return float(np.mean(laps)) / 6
 
 
 def netlist_text():
@@ -736,6 +739,13 @@ def search(log=None, floor=None):
             errors = {}
             for fast_code in (low, low + 1):
                 errors[fast_code] = yield from error(fast_code)
+            at_end = low in (0, top - 1) and (errors[low] > 0) == (errors[low + 1] > 0)
+            if at_end and min(map(abs, errors.values())) > RATIO_TOLERANCE:
+                # the band ends short of the target: predict again over every band
+                other = predict("fast", settled_first("fast"), found["slow"] / RATIO, trusted=settled("fast"))
+                if other[0] != band:
+                    setting["fast"] = other
+                    continue
             if (errors[low] > 0) != (errors[low + 1] > 0) or low in (0, top - 1):
                 fast = min(errors, key=lambda c: abs(errors[c]))
                 chosen = {"slow": setting["slow"], "fast": (band, fast)}
@@ -827,6 +837,37 @@ def step_check(log=None):
     }
 
 
+def bracket_check(log=None):
+    """The fast DAC's step at the trimmed codes: settled windows at the trimmed fast code and the next one,
+    each run twice in turn from the trim's end state, so that the step and the spread of windows at one
+    setting come from the same run."""
+    result = trim(log)
+    setting = result["window"]["setting"]
+    band, code = setting["fast"]
+    other = code + 1 if code < (1 << FAST_BITS) - 1 else code - 1
+    order = [code, other, code, other]
+
+    def walk():
+        found = []
+        for fast in order:
+            window = yield ({"slow": setting["slow"], "fast": (band, fast)}, FINE)
+            found.append(window)
+        return {"best": found}
+
+    session = Session(walk(), log)
+    simulate(session, f"fast DAC step at {describe(setting)}", "ring_bracket", ngspice.cpu_seconds(),
+             result["rails"])
+    windows = session.outcome["best"]
+    fast = {c: [w["fast"] for w, o in zip(windows, order) if o == c] for c in (code, other)}
+    steps = [abs(low / high - 1) for low, high in zip(fast[min(code, other)], fast[max(code, other)])]
+    return {
+        "codes": result["codes"], "trim_cpu_s": result["cpu_s"], "other": other,
+        "ratios": [w["slow"] / w["fast"] / RATIO - 1 for w in windows],
+        "steps": steps,
+        "repeat": max(abs(values[1] / values[0] - 1) for values in fast.values()),
+    }
+
+
 def trim(log=None):
     """The trim on the small deck: codes, delays, step, full-code edge count, the rails and holds that a
     whole-TDC deck starts from, the windows run, and the trim's CPU seconds.
@@ -865,6 +906,23 @@ def trim(log=None):
 
 
 def main():
+    if "--bracket" in sys.argv[1:]:
+        try:
+            found = bracket_check(log=sys.stderr)
+        except (BenchError, ngspice.SimulationError) as error:
+            print(f"fast DAC step check failed: {error}")
+            print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+            return 1
+        print("trim_slow_band = {}\ntrim_slow = {}\ntrim_fast_band = {}\ntrim_fast = {}".format(*found["codes"]))
+        print(f"bracket_other_fast = {found['other']}")
+        for index, ratio in enumerate(found["ratios"]):
+            print(f"bracket_ratio_error_{index}_pct = {100 * ratio:.4f}")
+        for index, step in enumerate(found["steps"]):
+            print(f"bracket_step_{index}_pct = {100 * step:.4f}")
+        print(f"bracket_repeat_pct = {100 * found['repeat']:.4f}")
+        print(f"trim_cpu_s = {found['trim_cpu_s']:.1f}")
+        print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+        return 0
     if "--step" in sys.argv[1:]:
         try:
             found = step_check(log=sys.stderr)
