@@ -611,8 +611,8 @@ def search(log=None, floor=None):
             last[0] = key
             tried["slow"].append((setting["slow"], found["slow"], tolerance))
             tried["fast"].append((setting["fast"], found["fast"], tolerance))
-            # a settled window on target ends the search, since windows at one setting differ by up to
-            # 0.07 % while the DACs' diodes settle, so a bracket chosen from two can miss when run again
+            # a settled window on target ends the search, since a window run again at one setting can read
+            # a little apart (the holds, the rings' restart), so a bracket chosen from two can miss then
             if tolerance <= FINE and abs(found["slow"] / TAU_SLOW - 1) <= SLOW_TOLERANCE and \
                     abs(found["slow"] / found["fast"] / RATIO - 1) <= RATIO_TOLERANCE:
                 raise Trimmed(key)
@@ -742,9 +742,9 @@ def search(log=None, floor=None):
             at_end = low in (0, top - 1) and (errors[low] > 0) == (errors[low + 1] > 0)
             if at_end and min(map(abs, errors.values())) > RATIO_TOLERANCE:
                 # the band ends short of the target: predict again over every band
-                other = predict("fast", settled_first("fast"), found["slow"] / RATIO, trusted=settled("fast"))
-                if other[0] != band:
-                    setting["fast"] = other
+                elsewhere = predict("fast", settled_first("fast"), found["slow"] / RATIO, trusted=settled("fast"))
+                if elsewhere[0] != band:
+                    setting["fast"] = elsewhere
                     continue
             if (errors[low] > 0) != (errors[low + 1] > 0) or low in (0, top - 1):
                 fast = min(errors, key=lambda c: abs(errors[c]))
@@ -754,8 +754,8 @@ def search(log=None, floor=None):
                     # the whole TDC starts from the holds that these codes leave
                     windows.pop(key, None)
                     yield from run(chosen, FINE)
-                # a window on target has ended the search, so the chosen code missed when run again: the
-                # delays drift for some 100 ns after a code change, and the bracket is taken afresh
+                # a window on target has ended the search, so the chosen code missed when run again, and the
+                # bracket is taken afresh
                 for other in [k for k in windows if k != key]:
                     del windows[other]
                 setting["fast"] = chosen["fast"]
