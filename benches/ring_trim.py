@@ -40,14 +40,14 @@ START = {"slow": (1, 1 << SLOW_BITS - 1), "fast": (1, 1 << FAST_BITS - 1)}
 CORNER_START = {
     "tt": {"slow": (1, 13), "fast": (2, 56)},
     "ff_cold": {"slow": (0, 10), "fast": (0, 75)},
-    "ss_hot": {"slow": (1, 37), "fast": (3, 146)},
+    "ss_hot": {"slow": (1, 31), "fast": (3, 137)},
 }
 # the rails and holds, frozen, where the trim at each corner left them: the search from CORNER_START
 # starts its deck there, and the full-code window runs in a deck of its own from power-up, so that the
 # holds need not travel from full code's levels, which takes 250 ns or more to settle
 CORNER_RAILS = {
     "tt": {"slow": {"g": 1.2278, "h": 1.2455, "vt": 0.3650}, "fast": {"g": 1.1986, "h": 1.2018, "vt": 0.3338}},
-    "ss_hot": {"slow": {"g": 1.0570, "h": 1.0548, "vt": 0.2186}, "fast": {"g": 1.0245, "h": 1.0102, "vt": 0.1730}},
+    "ss_hot": {"slow": {"g": 1.0599, "h": 1.0573, "vt": 0.2221}, "fast": {"g": 1.0272, "h": 1.0128, "vt": 0.1762}},
     "ff_cold": {"slow": {"g": 1.4087, "h": 1.4275, "vt": 0.5308}, "fast": {"g": 1.3800, "h": 1.3900, "vt": 0.5007}},
 }
 TRIM_RUNS = 10

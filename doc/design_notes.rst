@@ -1569,3 +1569,107 @@ The ten samples with the corners' trim
    walk stopped because comparator 0 held no decision after the slow-first lap (cpu_s 792). At ff_cold
    the freeze sweep failed 2 slow freezes, 9 of 15 conversions decoded with 3 of the wrong sign, and the
    fit gave a 148.9 ps step and no range, while the plane's DNL was 0.030 LSB (cpu_s 829).
+
+Trim DAC with steered legs
+--------------------------
+
+A code change kicked the DAC's diode node
+   benches/trim_dac.py steps the codes of both rings, frozen, on a deck of the bias and the two ring
+   cells alone (7 s a case), and reads the ng diode's current against its level 1 µs later. It ran by
+   hand on the kit's corner files (tt, and ss with high resistors and capacitors at 1.71 V and
+   125 °C) and the cells' xschem netlists, at commit 547c6fe and again at 16c1efd. A switched-off leg
+   let its pfet's drain rise to vdd and its channel go from saturation to triode, and both moved charge
+   onto pd. The table gives the kick on pd and the time after the step until the current stays within
+   0.01 % of its final level.
+
+   ==========================================  =============  ===============  ===============  ===============
+   step                                        ring           547c6fe, tt      16c1efd, tt      16c1efd, ss_hot
+   ==========================================  =============  ===============  ===============  ===============
+   full code to the tt start (1, 13, 2, 56)    slow           18.8 mV, 460 ns  0.18 mV, 79 ns   0.18 mV, 100 ns
+   full code to the tt start                   fast           3.0 mV, 308 ns   0.07 mV, 38 ns   0.06 mV, 64 ns
+   code 31 to 32 (slow), 127 to 128 (fast)     slow           7.7 mV, 304 ns   0.02 mV, 7 ns    0.03 mV, 9 ns
+   code 31 to 32 (slow), 127 to 128 (fast)     fast           3.7 mV, 259 ns   0.01 mV, 6 ns    0.01 mV, 12 ns
+   one code up (13 to 14, 56 to 57)            slow           1.1 mV, 215 ns   4 µV, 5 ns       4 µV, 6 ns
+   one code up                                 fast           30 µV, 74 ns     1 µV, 8 ns       1 µV, 10 ns
+   fast band 2 to 1                            fast           4.6 mV, 217 ns   0.05 mV, 28 ns   0.03 mV, 38 ns
+   ==========================================  =============  ===============  ===============  ===============
+
+   At 547c6fe the same cases at ss_hot took 96 to 592 ns. Every leg now has a second switch, driven by
+   its bit's inverse, that steers the leg's current into a dump diode (nd, 11 units of the starving
+   diode's device on the slow ring and 3 on the fast ring, so that nd sits near ng at mid code) when
+   the bit is clear. The fast ring's band cuts are steered the same way. The pfet then stays saturated
+   and its drain moves only by the difference of ng and nd. The local diode is doubled (576 and 954
+   units, fed by two unit legs from vbn), which halves pd's time constant, and the step from full code
+   to a start code, which now settles in 38 to 100 ns, no longer lies in the trim's deck, since the
+   full-code window runs in a deck of its own. The mean current step is unchanged (0.0776 % a fast code
+   at tt).
+
+The slow DAC's top legs left saturation at ss_hot
+   Each bit switch was one 0.42/0.15 µm nfet, whatever its leg. At ss_hot the 544-unit leg carried
+   12.3 µA through it with its pfet's drain at 1.63 V, 80 mV from the supply, against 14.9 µA for 32
+   times the 17-unit leg (operating point at 547c6fe, code 32, band 1). The step from code 31 to 32
+   therefore lowered the current by 3.3 % at ss_hot, where it should raise it by 1.1 %, and by +0.76 %
+   at tt. A bit switch now has one unit for each 34 units of its leg (up to 16 on the slow ring's top
+   bit, 3 on the fast ring's), and the same step gives +1.09 % at tt and +0.89 % at ss_hot (16c1efd).
+
+Windows at one setting read apart by the phase they started at
+   ring_trim.ring_delay() fitted one line through the merged rising edges of a ring's three phases.
+   Under mismatch the three gaps of a lap differ by 3 to 20 ps, and over a span of six laps the fitted
+   slope then tilts by an amount that depends on which phase begins the span. Gaps of 185, 177 and
+   178 ps read 90.012, 89.969 and 90.019 ps for a 90 ps stage. A window starts wherever the last one
+   froze the ring, so windows at one setting read apart. In sample 10 at 16c1efd the slow ring at band
+   1, code 10 read 90.54 or 90.63 to 90.66 ps in 15 windows in turn, with no change of its code, and
+   the fast ring's steps between neighbouring codes read 0.025 to 0.08 %. The earlier spread of up to
+   0.07 % between settled windows at one setting, and the bracket's step of 0.067 % at tt, hold this
+   tilt as well as the diode's drift. Each phase is now fitted on its own edges and the three lap
+   times are averaged (3c95e96).
+
+The fast bracket stopped at the end of its band
+   In sample 7 at 16c1efd the fast ring reached band 1, code 255, still 0.087 % short of the ratio,
+   and the bracket, which took a band's last code as its end, chose it. A bracket whose two codes lie on
+   one side at a band's end now predicts again over every band and moves there when another band is
+   nearer.
+
+The mismatch samples took new draws
+   The added devices draw their own mismatch, and the draws follow the netlist's order, so a sample
+   number no longer gives the ring devices the values that it gave before. Sample 6's fast gaps spread
+   2.7 ps at 1f1af16 and 16.3 ps at 16c1efd, and sample 3's fast ring held its 21.5 ps spread over a
+   120 ns window at its trimmed codes (run by hand on the sample's header and netlist), so the spread is
+   the ring's and not a restart. The DNL of a sample number is therefore not comparable with earlier
+   runs of the same number.
+
+The ten samples with steered legs
+   The tdc bench ran in the ten samples at tt with ``signoff sim signoff/thoroughlock.toml tdc --corner
+   tt --samples 10 -j 2`` (schematic), first with the changed DAC alone (16c1efd) and then with the
+   phase-wise fit and the band change of the bracket (3c95e96). The columns are those of the tables
+   above, with the bracket's step (the fast ring's relative step between the last bracket's codes,
+   empty where the search met both targets before a bracket) and the CPU seconds at 16c1efd. Sample 10
+   at 16c1efd was stopped in its trim after 348 CPU s and 25 windows, its slow ring reading 90.54 or
+   90.65 ps at one code by turns, and sample 7 there failed at band 1, code 255 (-0.087 %).
+
+   =======  ================  =======  =========  ========  ========  ============  =========  ========  =====  ==========
+   sample   codes             windows  ratio (%)  trim (s)  walk (s)  gaps (ps)     DNL (LSB)  step (%)  cpu_s  16c1efd
+   =======  ================  =======  =========  ========  ========  ============  =========  ========  =====  ==========
+   nominal  (1, 13, 2, 56)    3        -0.0344    36        25        0.004, 0.007  0.039                747    762
+   1        (1, 15, 1, 227)   11       -0.0244    110       30        7.3, 9.7      0.716      0.035     141    185
+   2        (1, 11, 2, 129)   7        -0.0111    86        33        8.7, 8.1      0.630      0.039     119    157
+   3        (1, 10, 1, 167)   7        +0.0163    68        26        8.8, 21.5     1.000      0.038     95     101
+   4        (1, 12, 2, 149)   8        -0.0111    73        28        2.9, 14.3     0.717      0.049     102    102
+   5        (1, 8, 1, 33)     7        -0.0176    69        26        5.8, 23.3     1.000      0.037     96     153
+   6        (1, 7, 2, 118)    6        -0.0268    66        31        5.4, 16.3     0.886                97     126
+   7        (1, 10, 2, 0)     22       +0.5116    260       32        5.6, 2.5      0.659      0.048     292    194
+   8        (1, 13, 1, 100)   7        -0.0108    66        30        9.8, 9.8      0.703      0.056     97     84
+   9        (1, 13, 1, 160)   6        -0.0240    57        27        6.0, 6.0      0.361                84     108
+   10       (1, 11, 2, 110)   6        -0.0029    56        26        14.8, 5.6     0.798                83     none
+   =======  ================  =======  =========  ========  ========  ============  =========  ========  =====  ==========
+
+   Every sample now takes 83 to 292 CPU s, inside the plan's 6 CPU minutes, against 222 to 520 s at
+   547c6fe, and a settled window takes 10 to 35 ns of simulated time against up to 250 ns. Sample 9
+   meets 0.5 LSB and the others miss it, from their rings' phase spacing, and they stay misses. Sample
+   7 failed its trim, because its fast DAC leaves a gap between its bands: band 1, code 255 reads
+   82.647 ps (-0.075 % in the ratio) and band 2, code 0 reads 82.161 ps (+0.51 %). The nominal bands
+   overlap by 2.3 % in current (1,775 and 1,735 units), which the band legs' mismatch can close, so the
+   overlap must grow. The search then ended at band 2's bottom code, not at band 1's top one, which read
+   closer. Sample 8's bracket, codes 99 and 100 of band 1, spans a carry, and its step of 0.056 % is
+   over the 0.05 % that every step must keep. The nominal tt corner ended on its first settled window,
+   before a bracket.
