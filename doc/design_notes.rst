@@ -1673,3 +1673,33 @@ The ten samples with steered legs
    closer. Sample 8's bracket, codes 99 and 100 of band 1, spans a carry, and its step of 0.056 % is
    over the 0.05 % that every step must keep. The nominal tt corner ended on its first settled window,
    before a bracket.
+
+The fast DAC's step at tt sits on its limit
+   ``python3 benches/ring_trim.py --bracket`` trims and then runs settled windows at the trimmed fast
+   code and the next one up twice in turn, in one transient from the trim's end state. At tt (the
+   header and netlist of the nominal run at 3c95e96, by hand) band 2, codes 56 and 57 read ratio
+   errors of -0.0320, +0.0207, -0.0324 and +0.0237 %. The fast ring's step was 0.0456 % in the first
+   pass and 0.0528 % in the second, and the two windows at one code lay 0.0055 % apart (85 CPU s in
+   all). The kick no longer moves these windows, but the step itself is at the 0.05 % that every step
+   must keep, so it stays a miss. A band's step follows its current per code, 1.64 units of 1,826 at
+   band 2, code 56.
+
+The ss_hot trim started from the old DAC's codes
+   The bit switches now pass the slow DAC's full top leg at ss_hot, so the slow ring's code for 90 ps
+   fell from 37 to 31, and full code gives 73.36 ps a stage against 90 ps. From the old start (1, 37,
+   3, 146) the ss_hot trim took 8 windows and 88 CPU s to (1, 31, 3, 137) at -0.047 % (3c95e96). The
+   table of starts now holds (1, 31, 3, 137) with the rails and holds frozen there (g 1059.9 and
+   1027.2 mV, h 1057.3 and 1012.8 mV, vt 222.1 and 176.2 mV, from ``python3 benches/ring_trim.py`` on
+   the same header and netlist), and the trim took 4 windows and 50 CPU s to (1, 31, 3, 138) at 2c1baa4.
+   The tt and ff_cold trims still end in 3 windows at their table's codes, (1, 13, 2, 56) and (0, 10,
+   0, 75), so those entries stay.
+
+The tdc bench at the corners with steered legs
+   ``signoff sim signoff/thoroughlock.toml tdc --corner ss_hot,ff_cold --samples 0 -j 2`` (3c95e96)
+   and the nominal run of the samples' command took 747 CPU s at tt, 756 at ff_cold and 765 at ss_hot,
+   and the ss_hot run from the new start took 787 s (2c1baa4), all inside the plan's 20 CPU minutes.
+   At 547c6fe the same tt run took 716 s, with a trim of 27 s against 36 s. The later stages are
+   unchanged by the DAC: at tt 13 of 15 conversions decoded at both commits, with one freeze of the
+   fast ring misread and one comparator failure, and at ss_hot 4 of 15 decoded and the
+   nine-comparator walk stopped (2c1baa4). At ff_cold all 15 decoded, 3 with the wrong sign and the
+   worst 77 steps off, so the fit gave 17.21 ps and no range.
