@@ -288,9 +288,9 @@ C {devices/lab_pin.sym} 1380 1330 0 1 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 1340 1100 0 0 {name=l146 lab=b0}
 C {devices/lab_pin.sym} 1340 1200 0 0 {name=l147 lab=b1}
 C {devices/lab_pin.sym} 1340 1300 0 0 {name=l148 lab=ng}
-T {freeze hold} -200 1450 0 0 0.4 0.4 {}
+T {freeze load} -200 1450 0 0 0.4 0.4 {}
 T {A tenth of the mirror, its drain held at vt by a matched pair on one gate, takes the current that the mirror takes at the rail's level, triode or not.} -200 1500 0 0 0.2 0.2 {}
-T {The pair's gate, sampled while the ring runs, drives nine copies of its diode that give the other nine tenths while frozen.} -200 1530 0 0 0.2 0.2 {}
+T {The pair's second leg returns that tenth to the rail, so the ring takes nine tenths of the mirror. While the ring is frozen, a copy of its stages runs on the same rail and takes the ring's share, so the rail keeps its running level at every code, corner and duty cycle.} -200 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=M33 W=1 L=0.25 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1700 0 1 {name=l149 lab=vss}
 T {replica leg, a tenth} 110 1688 0 0 0.2 0.2 {}
@@ -375,50 +375,69 @@ C {devices/lab_pin.sym} 1440 1700 0 0 {name=l193 lab=rn}
 N 1440 1800 1440 1750 {lab=g}
 N 1440 1750 1480 1750 {lab=g}
 C {devices/lab_pin.sym} 1440 1900 0 0 {name=l194 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 1700 0 0 {name=M47 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 1700 0 1 {name=l195 lab=vss}
-C {devices/lab_pin.sym} 1840 1700 0 0 {name=l196 lab=en}
-C {sky130_fd_pr/pfet_01v8.sym} 2060 1700 2 1 {name=M48 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 1700 0 1 {name=l197 lab=vdd}
-C {devices/lab_pin.sym} 2040 1700 0 0 {name=l198 lab=en_b}
-N 1880 1670 1880 1640 {lab=h}
-N 1880 1640 1980 1640 {lab=h}
-N 1980 1640 2080 1640 {lab=h}
-N 2080 1640 2080 1670 {lab=h}
-N 1880 1730 1880 1760 {lab=g}
-N 1880 1760 1980 1760 {lab=g}
-N 1980 1760 2080 1760 {lab=g}
-N 2080 1760 2080 1730 {lab=g}
-N 1980 1640 1980 1600 {lab=h}
-C {devices/lab_pin.sym} 1980 1600 0 1 {name=l199 lab=h}
-N 1980 1760 1980 1800 {lab=g}
-C {devices/lab_pin.sym} 1980 1800 0 1 {name=l200 lab=g}
-T {sample while running, wide to track within a few ns} 1820 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 1700 0 0 {name=M49 W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2340 1700 0 0 {name=l201 lab=h}
-C {devices/lab_pin.sym} 2380 1670 0 1 {name=l202 lab=vss}
-C {devices/lab_pin.sym} 2380 1730 0 1 {name=l203 lab=vss}
-C {devices/lab_pin.sym} 2380 1700 0 1 {name=l204 lab=vss}
-T {hold capacitor, about 0.25 pF, so that it settles within the trim's first windows} 2470 1688 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 1850 0 0 {name=M55 W=1.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2340 1850 0 0 {name=l232 lab=h}
-C {devices/lab_pin.sym} 2380 1820 0 1 {name=l233 lab=en_b}
-C {devices/lab_pin.sym} 2380 1880 0 1 {name=l234 lab=en_b}
-C {devices/lab_pin.sym} 2380 1850 0 1 {name=l235 lab=vss}
-T {charge dummy: a freeze turns its channel off as the follower's forms, so the small hold keeps its level} 2470 1838 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 1700 0 0 {name=M50 W=2 L=0.5 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3060 1700 0 1 {name=l205 lab=vss}
-T {freeze follower, nine units} 3150 1688 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 1800 0 0 {name=M51 W=0.84 L=0.15 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3060 1800 0 1 {name=l206 lab=vss}
-T {hold switch: the follower drives vt only while frozen} 3150 1788 0 0 0.2 0.2 {}
-N 3060 1730 3060 1750 {lab=d}
-N 3060 1750 3060 1770 {lab=d}
-C {devices/lab_pin.sym} 3060 1750 0 1 {name=l207 lab=d}
-C {devices/lab_pin.sym} 3060 1670 0 1 {name=l208 lab=vdd}
-C {devices/lab_pin.sym} 3060 1830 0 1 {name=l209 lab=vt}
-C {devices/lab_pin.sym} 3020 1700 0 0 {name=l210 lab=h}
-C {devices/lab_pin.sym} 3020 1800 0 0 {name=l211 lab=en_b}
+T {dummy ring, a copy of the ring's stages and node loads} 1780 1560 0 0 0.2 0.2 {}
+C {gro_stage.sym} 1860 1750 0 0 {name=xd0}
+C {devices/lab_pin.sym} 1780 1750 0 0 {name=l300 lab=dc}
+C {devices/lab_pin.sym} 1940 1750 0 1 {name=l301 lab=da}
+C {devices/lab_pin.sym} 1780 1790 0 0 {name=l302 lab=en_b}
+C {devices/lab_pin.sym} 1780 1710 0 0 {name=l303 lab=en}
+C {devices/lab_pin.sym} 1940 1790 0 1 {name=l304 lab=vt}
+C {devices/lab_pin.sym} 1940 1710 0 1 {name=l305 lab=vdd}
+C {devices/lab_pin.sym} 1940 1810 0 1 {name=l306 lab=vss}
+C {gro_stage.sym} 2160 1750 0 0 {name=xd1}
+C {devices/lab_pin.sym} 2080 1750 0 0 {name=l307 lab=da}
+C {devices/lab_pin.sym} 2240 1750 0 1 {name=l308 lab=db}
+C {devices/lab_pin.sym} 2080 1790 0 0 {name=l309 lab=en_b}
+C {devices/lab_pin.sym} 2080 1710 0 0 {name=l310 lab=en}
+C {devices/lab_pin.sym} 2240 1790 0 1 {name=l311 lab=vt}
+C {devices/lab_pin.sym} 2240 1710 0 1 {name=l312 lab=vdd}
+C {devices/lab_pin.sym} 2240 1810 0 1 {name=l313 lab=vss}
+C {gro_stage.sym} 2460 1750 0 0 {name=xd2}
+C {devices/lab_pin.sym} 2380 1750 0 0 {name=l314 lab=db}
+C {devices/lab_pin.sym} 2540 1750 0 1 {name=l315 lab=dc}
+C {devices/lab_pin.sym} 2380 1790 0 0 {name=l316 lab=en_b}
+C {devices/lab_pin.sym} 2380 1710 0 0 {name=l317 lab=en}
+C {devices/lab_pin.sym} 2540 1790 0 1 {name=l318 lab=vt}
+C {devices/lab_pin.sym} 2540 1710 0 1 {name=l319 lab=vdd}
+C {devices/lab_pin.sym} 2540 1810 0 1 {name=l320 lab=vss}
+T {the enables swapped: runs while the ring is frozen} 1780 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 1700 0 0 {name=M56 W=1.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 1700 0 0 {name=l321 lab=da}
+C {devices/lab_pin.sym} 2800 1670 0 1 {name=l322 lab=vdd}
+C {devices/lab_pin.sym} 2800 1700 0 1 {name=l323 lab=vdd}
+C {devices/lab_pin.sym} 2800 1730 0 1 {name=l324 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 1820 0 0 {name=M57 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 1820 0 0 {name=l325 lab=da}
+C {devices/lab_pin.sym} 2800 1790 0 1 {name=l326 lab=vss}
+C {devices/lab_pin.sym} 2800 1820 0 1 {name=l327 lab=vss}
+C {devices/lab_pin.sym} 2800 1850 0 1 {name=l328 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 1700 0 0 {name=M58 W=1.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3060 1700 0 0 {name=l329 lab=db}
+C {devices/lab_pin.sym} 3100 1670 0 1 {name=l330 lab=vdd}
+C {devices/lab_pin.sym} 3100 1700 0 1 {name=l331 lab=vdd}
+C {devices/lab_pin.sym} 3100 1730 0 1 {name=l332 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 1820 0 0 {name=M59 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3060 1820 0 0 {name=l333 lab=db}
+C {devices/lab_pin.sym} 3100 1790 0 1 {name=l334 lab=vss}
+C {devices/lab_pin.sym} 3100 1820 0 1 {name=l335 lab=vss}
+C {devices/lab_pin.sym} 3100 1850 0 1 {name=l336 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3380 1700 0 0 {name=M60 W=1.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 1700 0 0 {name=l337 lab=dc}
+C {devices/lab_pin.sym} 3400 1670 0 1 {name=l338 lab=vdd}
+C {devices/lab_pin.sym} 3400 1700 0 1 {name=l339 lab=vdd}
+C {devices/lab_pin.sym} 3400 1730 0 1 {name=l340 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 1820 0 0 {name=M61 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3360 1820 0 0 {name=l341 lab=dc}
+C {devices/lab_pin.sym} 3400 1790 0 1 {name=l342 lab=vss}
+C {devices/lab_pin.sym} 3400 1820 0 1 {name=l343 lab=vss}
+C {devices/lab_pin.sym} 3400 1850 0 1 {name=l344 lab=vss}
+T {gate load of a phase buffer's input, pfet and nfet} 2780 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3680 1750 0 0 {name=M62 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3660 1750 0 0 {name=l345 lab=en}
+C {devices/lab_pin.sym} 3700 1720 0 1 {name=l346 lab=da}
+C {devices/lab_pin.sym} 3700 1750 0 1 {name=l347 lab=vss}
+C {devices/lab_pin.sym} 3700 1780 0 1 {name=l348 lab=vss}
+T {start: holds one node low while the ring runs, so the copy starts from a set state; minimum size} 3790 1738 0 0 0.2 0.2 {}
 T {start-up} -200 2030 0 0 0.4 0.4 {}
 T {The replica loop also rests with no current at all, as a DC solve at ss_hot found it, so a skewed inverter pulls the replica diode down until the pair's gate is up.} -200 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M52 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -451,10 +470,18 @@ C {devices/capa.sym} 300 2600 0 0 {name=C5 m=1 value=2f}
 C {devices/lab_pin.sym} 300 2570 0 0 {name=l224 lab=ng}
 C {devices/lab_pin.sym} 300 2630 0 0 {name=l225 lab=vss}
 T {mirror wire} 315 2608 0 0 0.16 0.16 {}
-C {devices/capa.sym} 600 2600 0 0 {name=C6 m=1 value=2f}
-C {devices/lab_pin.sym} 600 2570 0 0 {name=l226 lab=h}
-C {devices/lab_pin.sym} 600 2630 0 0 {name=l227 lab=vss}
-T {hold wire} 615 2608 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1500 2600 0 0 {name=C9 m=1 value=1f}
+C {devices/lab_pin.sym} 1500 2570 0 0 {name=l349 lab=da}
+C {devices/lab_pin.sym} 1500 2630 0 0 {name=l350 lab=vss}
+T {dummy ring wire} 1515 2608 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1800 2600 0 0 {name=C10 m=1 value=1f}
+C {devices/lab_pin.sym} 1800 2570 0 0 {name=l351 lab=db}
+C {devices/lab_pin.sym} 1800 2630 0 0 {name=l352 lab=vss}
+T {dummy ring wire} 1815 2608 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2100 2600 0 0 {name=C11 m=1 value=1f}
+C {devices/lab_pin.sym} 2100 2570 0 0 {name=l353 lab=dc}
+C {devices/lab_pin.sym} 2100 2630 0 0 {name=l354 lab=vss}
+T {dummy ring wire} 2115 2608 0 0 0.16 0.16 {}
 C {devices/capa.sym} 900 2600 0 0 {name=C7 m=1 value=3f}
 C {devices/lab_pin.sym} 900 2570 0 0 {name=l228 lab=en}
 C {devices/lab_pin.sym} 900 2630 0 0 {name=l229 lab=vss}

@@ -212,9 +212,9 @@ C {devices/lab_pin.sym} 1140 1070 0 1 {name=l99 lab=vt}
 C {devices/lab_pin.sym} 1140 1230 0 1 {name=l100 lab=vss}
 C {devices/lab_pin.sym} 1100 1100 0 0 {name=l101 lab=b1}
 C {devices/lab_pin.sym} 1100 1200 0 0 {name=l102 lab=ng}
-T {freeze hold} -200 1450 0 0 0.4 0.4 {}
+T {freeze load} -200 1450 0 0 0.4 0.4 {}
 T {A tenth of the mirror, its drain held at vt by a matched pair on one gate, takes the current that the mirror takes at the rail's level, triode or not.} -200 1500 0 0 0.2 0.2 {}
-T {The pair's gate, sampled while the ring runs, drives nine copies of its diode that give the other nine tenths while frozen.} -200 1530 0 0 0.2 0.2 {}
+T {The pair's second leg returns that tenth to the rail, so the ring takes nine tenths of the mirror. While the ring is frozen, a copy of its stages runs on the same rail and takes the ring's share, so the rail keeps its running level at every code, corner and duty cycle.} -200 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=M22 W=1 L=0.25 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1700 0 1 {name=l103 lab=vss}
 T {replica leg, a tenth} 110 1688 0 0 0.2 0.2 {}
@@ -282,50 +282,69 @@ C {devices/lab_pin.sym} 1240 1700 0 0 {name=l137 lab=rn}
 N 1240 1800 1240 1750 {lab=g}
 N 1240 1750 1280 1750 {lab=g}
 C {devices/lab_pin.sym} 1240 1900 0 0 {name=l138 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1700 0 0 {name=M33 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1700 0 1 {name=l139 lab=vss}
-C {devices/lab_pin.sym} 1640 1700 0 0 {name=l140 lab=en}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 1700 2 1 {name=M34 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 1700 0 1 {name=l141 lab=vdd}
-C {devices/lab_pin.sym} 1840 1700 0 0 {name=l142 lab=en_b}
-N 1680 1670 1680 1640 {lab=h}
-N 1680 1640 1780 1640 {lab=h}
-N 1780 1640 1880 1640 {lab=h}
-N 1880 1640 1880 1670 {lab=h}
-N 1680 1730 1680 1760 {lab=g}
-N 1680 1760 1780 1760 {lab=g}
-N 1780 1760 1880 1760 {lab=g}
-N 1880 1760 1880 1730 {lab=g}
-N 1780 1640 1780 1600 {lab=h}
-C {devices/lab_pin.sym} 1780 1600 0 1 {name=l143 lab=h}
-N 1780 1760 1780 1800 {lab=g}
-C {devices/lab_pin.sym} 1780 1800 0 1 {name=l144 lab=g}
-T {sample while running, wide to track within a few ns} 1620 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1700 0 0 {name=M35 W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 1700 0 0 {name=l145 lab=h}
-C {devices/lab_pin.sym} 2180 1670 0 1 {name=l146 lab=vss}
-C {devices/lab_pin.sym} 2180 1730 0 1 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 2180 1700 0 1 {name=l148 lab=vss}
-T {hold capacitor, about 0.25 pF, so that it settles within the trim's first windows} 2270 1688 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1850 0 0 {name=M41 W=1.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 1850 0 0 {name=l176 lab=h}
-C {devices/lab_pin.sym} 2180 1820 0 1 {name=l177 lab=en_b}
-C {devices/lab_pin.sym} 2180 1880 0 1 {name=l178 lab=en_b}
-C {devices/lab_pin.sym} 2180 1850 0 1 {name=l179 lab=vss}
-T {charge dummy: a freeze turns its channel off as the follower's forms, so the small hold keeps its level} 2270 1838 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2840 1700 0 0 {name=M36 W=2 L=0.5 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2860 1700 0 1 {name=l149 lab=vss}
-T {freeze follower, nine units} 2950 1688 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2840 1800 0 0 {name=M37 W=0.84 L=0.15 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2860 1800 0 1 {name=l150 lab=vss}
-T {hold switch: the follower drives vt only while frozen} 2950 1788 0 0 0.2 0.2 {}
-N 2860 1730 2860 1750 {lab=d}
-N 2860 1750 2860 1770 {lab=d}
-C {devices/lab_pin.sym} 2860 1750 0 1 {name=l151 lab=d}
-C {devices/lab_pin.sym} 2860 1670 0 1 {name=l152 lab=vdd}
-C {devices/lab_pin.sym} 2860 1830 0 1 {name=l153 lab=vt}
-C {devices/lab_pin.sym} 2820 1700 0 0 {name=l154 lab=h}
-C {devices/lab_pin.sym} 2820 1800 0 0 {name=l155 lab=en_b}
+T {dummy ring, a copy of the ring's stages and node loads} 1580 1560 0 0 0.2 0.2 {}
+C {gro_stage.sym} 1660 1750 0 0 {name=xd0}
+C {devices/lab_pin.sym} 1580 1750 0 0 {name=l300 lab=dc}
+C {devices/lab_pin.sym} 1740 1750 0 1 {name=l301 lab=da}
+C {devices/lab_pin.sym} 1580 1790 0 0 {name=l302 lab=en_b}
+C {devices/lab_pin.sym} 1580 1710 0 0 {name=l303 lab=en}
+C {devices/lab_pin.sym} 1740 1790 0 1 {name=l304 lab=vt}
+C {devices/lab_pin.sym} 1740 1710 0 1 {name=l305 lab=vdd}
+C {devices/lab_pin.sym} 1740 1810 0 1 {name=l306 lab=vss}
+C {gro_stage.sym} 1960 1750 0 0 {name=xd1}
+C {devices/lab_pin.sym} 1880 1750 0 0 {name=l307 lab=da}
+C {devices/lab_pin.sym} 2040 1750 0 1 {name=l308 lab=db}
+C {devices/lab_pin.sym} 1880 1790 0 0 {name=l309 lab=en_b}
+C {devices/lab_pin.sym} 1880 1710 0 0 {name=l310 lab=en}
+C {devices/lab_pin.sym} 2040 1790 0 1 {name=l311 lab=vt}
+C {devices/lab_pin.sym} 2040 1710 0 1 {name=l312 lab=vdd}
+C {devices/lab_pin.sym} 2040 1810 0 1 {name=l313 lab=vss}
+C {gro_stage.sym} 2260 1750 0 0 {name=xd2}
+C {devices/lab_pin.sym} 2180 1750 0 0 {name=l314 lab=db}
+C {devices/lab_pin.sym} 2340 1750 0 1 {name=l315 lab=dc}
+C {devices/lab_pin.sym} 2180 1790 0 0 {name=l316 lab=en_b}
+C {devices/lab_pin.sym} 2180 1710 0 0 {name=l317 lab=en}
+C {devices/lab_pin.sym} 2340 1790 0 1 {name=l318 lab=vt}
+C {devices/lab_pin.sym} 2340 1710 0 1 {name=l319 lab=vdd}
+C {devices/lab_pin.sym} 2340 1810 0 1 {name=l320 lab=vss}
+T {the enables swapped: runs while the ring is frozen} 1580 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 1700 0 0 {name=M42 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 1700 0 0 {name=l321 lab=da}
+C {devices/lab_pin.sym} 2600 1670 0 1 {name=l322 lab=vdd}
+C {devices/lab_pin.sym} 2600 1700 0 1 {name=l323 lab=vdd}
+C {devices/lab_pin.sym} 2600 1730 0 1 {name=l324 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 1820 0 0 {name=M43 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 1820 0 0 {name=l325 lab=da}
+C {devices/lab_pin.sym} 2600 1790 0 1 {name=l326 lab=vss}
+C {devices/lab_pin.sym} 2600 1820 0 1 {name=l327 lab=vss}
+C {devices/lab_pin.sym} 2600 1850 0 1 {name=l328 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 1700 0 0 {name=M44 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2860 1700 0 0 {name=l329 lab=db}
+C {devices/lab_pin.sym} 2900 1670 0 1 {name=l330 lab=vdd}
+C {devices/lab_pin.sym} 2900 1700 0 1 {name=l331 lab=vdd}
+C {devices/lab_pin.sym} 2900 1730 0 1 {name=l332 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 1820 0 0 {name=M45 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2860 1820 0 0 {name=l333 lab=db}
+C {devices/lab_pin.sym} 2900 1790 0 1 {name=l334 lab=vss}
+C {devices/lab_pin.sym} 2900 1820 0 1 {name=l335 lab=vss}
+C {devices/lab_pin.sym} 2900 1850 0 1 {name=l336 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3180 1700 0 0 {name=M46 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 1700 0 0 {name=l337 lab=dc}
+C {devices/lab_pin.sym} 3200 1670 0 1 {name=l338 lab=vdd}
+C {devices/lab_pin.sym} 3200 1700 0 1 {name=l339 lab=vdd}
+C {devices/lab_pin.sym} 3200 1730 0 1 {name=l340 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 1820 0 0 {name=M47 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 1820 0 0 {name=l341 lab=dc}
+C {devices/lab_pin.sym} 3200 1790 0 1 {name=l342 lab=vss}
+C {devices/lab_pin.sym} 3200 1820 0 1 {name=l343 lab=vss}
+C {devices/lab_pin.sym} 3200 1850 0 1 {name=l344 lab=vss}
+T {gate load of a phase buffer's input, pfet and nfet} 2580 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3480 1750 0 0 {name=M48 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3460 1750 0 0 {name=l345 lab=en}
+C {devices/lab_pin.sym} 3500 1720 0 1 {name=l346 lab=da}
+C {devices/lab_pin.sym} 3500 1750 0 1 {name=l347 lab=vss}
+C {devices/lab_pin.sym} 3500 1780 0 1 {name=l348 lab=vss}
+T {start: holds one node low while the ring runs, so the copy starts from a set state; minimum size} 3590 1738 0 0 0.2 0.2 {}
 T {start-up} -200 2030 0 0 0.4 0.4 {}
 T {The replica loop also rests with no current at all, as a DC solve at ss_hot found it, so a skewed inverter pulls the replica diode down until the pair's gate is up.} -200 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M38 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -358,10 +377,18 @@ C {devices/capa.sym} 300 2600 0 0 {name=C5 m=1 value=2f}
 C {devices/lab_pin.sym} 300 2570 0 0 {name=l168 lab=ng}
 C {devices/lab_pin.sym} 300 2630 0 0 {name=l169 lab=vss}
 T {mirror wire} 315 2608 0 0 0.16 0.16 {}
-C {devices/capa.sym} 600 2600 0 0 {name=C6 m=1 value=2f}
-C {devices/lab_pin.sym} 600 2570 0 0 {name=l170 lab=h}
-C {devices/lab_pin.sym} 600 2630 0 0 {name=l171 lab=vss}
-T {hold wire} 615 2608 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1500 2600 0 0 {name=C9 m=1 value=1f}
+C {devices/lab_pin.sym} 1500 2570 0 0 {name=l349 lab=da}
+C {devices/lab_pin.sym} 1500 2630 0 0 {name=l350 lab=vss}
+T {dummy ring wire} 1515 2608 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1800 2600 0 0 {name=C10 m=1 value=1f}
+C {devices/lab_pin.sym} 1800 2570 0 0 {name=l351 lab=db}
+C {devices/lab_pin.sym} 1800 2630 0 0 {name=l352 lab=vss}
+T {dummy ring wire} 1815 2608 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2100 2600 0 0 {name=C11 m=1 value=1f}
+C {devices/lab_pin.sym} 2100 2570 0 0 {name=l353 lab=dc}
+C {devices/lab_pin.sym} 2100 2630 0 0 {name=l354 lab=vss}
+T {dummy ring wire} 2115 2608 0 0 0.16 0.16 {}
 C {devices/capa.sym} 900 2600 0 0 {name=C7 m=1 value=3f}
 C {devices/lab_pin.sym} 900 2570 0 0 {name=l172 lab=en}
 C {devices/lab_pin.sym} 900 2630 0 0 {name=l173 lab=vss}
