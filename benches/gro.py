@@ -98,7 +98,7 @@ def deck(setting, stop, freeze, directory, data, rails=None, holds=None):
     if rails:
         start += " " + " ".join(f"v(x{ring}.vt)={rails[ring]:.4f}" for ring in RINGS)
     if holds:
-        start += " " + " ".join(f"v(x{ring}.h)={holds[ring]:.4f} v(x{ring}.g)={holds[ring]:.4f}" for ring in RINGS)
+        start += " " + " ".join(f"v(x{ring}.g)={holds[ring]:.4f}" for ring in RINGS)
     title = ", ".join(f"{ring} band {band} code {code}" for ring, (band, code) in setting.items())
     rings_text = "\n".join(rings)
     return f"""* gated rings, {title}
@@ -219,7 +219,7 @@ def run_wave(runs, vdd, inverted):
 
 
 def hold_vectors():
-    return [f"x{ring}.{node}" for ring in RINGS for node in ("a", "b", "c", "vt", "h", "g")] + [
+    return [f"x{ring}.{node}" for ring in RINGS for node in ("a", "b", "c", "vt", "g")] + [
         f"{ring}_q{k}" for ring in RINGS for k in range(3)]
 
 
@@ -304,9 +304,8 @@ def hold_and_restart(setting, laps, name):
             windows.append({
                 "vt_running": mean_over(wave, f"{prefix}.vt", stop - 2 * laps[ring], stop),
                 "vt_frozen": mean_over(wave, f"{prefix}.vt", frozen_end - 1e-9, frozen_end),
-                "h_running": mean_over(wave, f"{prefix}.h", stop - 0.5e-9, stop),
                 "g_running": mean_over(wave, f"{prefix}.g", stop - 2 * laps[ring], stop),
-                "h_frozen": mean_over(wave, f"{prefix}.h", frozen_end - 1e-9, frozen_end),
+                "g_frozen": mean_over(wave, f"{prefix}.g", frozen_end - 1e-9, frozen_end),
             })
 
         # the running lap from the last window, on the first phase
@@ -362,28 +361,26 @@ def hold_and_restart(setting, laps, name):
                            "order": order, "rail": rail})
         offsets = np.sort([p["point"] % lap for p in points])
         gaps = np.diff(np.concatenate([offsets, [offsets[0] + lap]]))
-        found[ring] = {"powerup_h": float(wave[f"{prefix}.h"][0]), "powerup_g": float(wave[f"{prefix}.g"][0]),
+        found[ring] = {"powerup_g": float(wave[f"{prefix}.g"][0]),
                        "powerup_vt": float(wave[f"{prefix}.vt"][0]), "windows": windows, "lap": lap,
                        "points": points, "gap": float(gaps.max())}
     return found
 
 
 def report_hold(label, found):
-    """Print the rails, the holds' settling and the sweep's first laps of one setting."""
+    """Print the rails running and frozen and the sweep's first laps of one setting."""
     ok = True
     for ring, result in found.items():
         key = f"{label}_{ring}"
-        print(f"# {key}: power-up hold {result['powerup_h']:.3f} V, replica gate {result['powerup_g']:.3f} V, "
+        print(f"# {key}: power-up replica gate {result['powerup_g']:.3f} V, "
               f"rail {result['powerup_vt'] * 1e3:.1f} mV")
         for n, w in enumerate(result["windows"]):
             print(f"# {key} window {n + 1}: vt running {w['vt_running'] * 1e3:.1f} mV, frozen "
-                  f"{w['vt_frozen'] * 1e3:.1f} mV; hold {w['h_running']:.3f} V against gate {w['g_running']:.3f} V "
-                  f"running, {w['h_frozen']:.3f} V frozen")
+                  f"{w['vt_frozen'] * 1e3:.1f} mV; replica gate {w['g_running']:.3f} V running, {w['g_frozen']:.3f} V frozen")
         last = result["windows"][-1]
         shift = last["vt_frozen"] - last["vt_running"]
         print(f"{key}_vt_running_mv = {last['vt_running'] * 1e3:.1f}")
         print(f"{key}_vt_frozen_mv = {last['vt_frozen'] * 1e3:.1f}")
-        print(f"{key}_hold_gap_mv = {(last['h_running'] - last['g_running']) * 1e3:.1f}")
         ok &= abs(shift) <= RAIL_TOLERANCE
         if result["points"]:
             for p in sorted(result["points"], key=lambda p: p["point"] % result["lap"]):

@@ -46,9 +46,9 @@ CORNER_START = {
 # starts its deck there, and the full-code window runs in a deck of its own from power-up, so that the
 # holds need not travel from full code's levels, which takes 250 ns or more to settle
 CORNER_RAILS = {
-    "tt": {"slow": {"g": 1.2278, "h": 1.2455, "vt": 0.3650}, "fast": {"g": 1.1986, "h": 1.2018, "vt": 0.3338}},
-    "ss_hot": {"slow": {"g": 1.0570, "h": 1.0548, "vt": 0.2186}, "fast": {"g": 1.0245, "h": 1.0102, "vt": 0.1730}},
-    "ff_cold": {"slow": {"g": 1.4087, "h": 1.4275, "vt": 0.5308}, "fast": {"g": 1.3800, "h": 1.3900, "vt": 0.5007}},
+    "tt": {"slow": {"g": 1.2278, "vt": 0.3650}, "fast": {"g": 1.1986, "vt": 0.3338}},
+    "ss_hot": {"slow": {"g": 1.0570, "vt": 0.2186}, "fast": {"g": 1.0245, "vt": 0.1730}},
+    "ff_cold": {"slow": {"g": 1.4087, "vt": 0.5308}, "fast": {"g": 1.3800, "vt": 0.5007}},
 }
 TRIM_RUNS = 10
 BRACKET_STEPS = 4
@@ -86,8 +86,8 @@ SPAN_LAPS = 6
 FLOOR = 5e-3
 COARSE = 1e-3
 FINE = 3e-5
-# a settled window also has both holds moving less than this (the delays move about 0.01 % for each mV
-# of hold, and the hold follows the replica's gate with a time constant of some 20 ns)
+# a settled window also has both replica gates moving less than this, since the replica loop settles
+# over some 20 ns from power-up
 HOLD_RATES = {FLOOR: 5e6, FINE: 0.1e6}
 # the step check's windows, the second with a 1 ps step
 STEP_CHECK_WINDOW = 8e-9
@@ -109,7 +109,7 @@ LOADS = {
 }
 RINGS = ("slow", "fast")
 PHASES = {"slow": ("sq0", "sq1", "sq2"), "fast": ("fq0", "fq1", "fq2")}
-RAIL_NODES = ("vt", "h", "g")
+RAIL_NODES = ("vt", "g")
 # the DAC's local diode and the starving mirror's gate, logged with the rails
 MIRROR_NODES = ("pd", "ng")
 
@@ -339,14 +339,13 @@ def code_levels(setting):
 
 
 def power_up_state(prefix="", control="xcontrol", rails=None):
-    """.ic terms of the power-up state: rings frozen at (vdd, 0, vdd), the hold capacitors discharged,
-    as a supply ramp leaves them, the trim window closed and the sign latch cleared. RAILS, as
-    {ring: {node: level}}, starts the rails and holds elsewhere."""
+    """.ic terms of the power-up state: rings frozen at (vdd, 0, vdd), the trim window closed and the sign latch cleared. RAILS, as
+    {ring: {node: level}}, starts the rails and replica gates elsewhere."""
     vdd = ngspice.corner()["vdd"]
     terms = []
     for ring in RINGS:
         terms += [f"v({prefix}x{ring}.{node})={level}" for node, level in zip("abc", (vdd, 0, vdd))]
-        levels = rails[ring] if rails else {"h": 0.0}
+        levels = rails[ring] if rails else {}
         terms += [f"v({prefix}x{ring}.{node})={level:.4f}" for node, level in sorted(levels.items())]
     terms += [f"v({prefix}{control}.w_b)={vdd}", f"v({prefix}sign)=0", f"v({prefix}{control}.sign_b)={vdd}"]
     return " ".join(terms)
@@ -513,13 +512,13 @@ class Session:
         return max(moved.values()) <= window["tolerance"]
 
     def hold_rates(self, time):
-        """Each hold's rate of change over the last slow span."""
+        """Each replica gate's rate of change over the last slow span."""
         times = np.array(self.time[-4000:])
         inside = times >= time - 3 * SPAN_LAPS * 2 * TAU_SLOW
         rates = {}
         for ring in RINGS:
-            hold = np.array(self.waves[f"x{ring}.h"][-4000:])[inside]
-            rates[ring] = abs(np.polyfit(times[inside], hold, 1)[0]) if inside.sum() > 2 else np.inf
+            gate = np.array(self.waves[f"x{ring}.g"][-4000:])[inside]
+            rates[ring] = abs(np.polyfit(times[inside], gate, 1)[0]) if inside.sum() > 2 else np.inf
         return rates
 
     def measure(self, window):
@@ -568,7 +567,7 @@ class Session:
                   f"{result['length'] * 1e9:.1f} ns, {result['points']} points, cpu {ngspice.cpu_seconds():.0f} s, spans apart {max(window['moved'].values()) * 100:.4f} %, "
                   f"rails {rails['slow']['running']['vt'] * 1e3:.1f} and {rails['fast']['running']['vt'] * 1e3:.1f} mV "
                   f"running, {rails['slow']['frozen']['vt'] * 1e3:.1f} and {rails['fast']['frozen']['vt'] * 1e3:.1f} mV "
-                  f"frozen, holds {rails['slow']['frozen']['h'] * 1e3:.1f} and {rails['fast']['frozen']['h'] * 1e3:.1f} mV, "
+                  f"frozen, replica gates {rails['slow']['frozen']['g'] * 1e3:.1f} and {rails['fast']['frozen']['g'] * 1e3:.1f} mV, "
                   f"mirror diodes {mirrors['slow']['pd'] * 1e3:.1f} and {mirrors['fast']['pd'] * 1e3:.1f} mV",
                   file=self.log, flush=True)
         return result
@@ -895,7 +894,7 @@ def main():
     print(f"full_code_edges = {result['full_code_edges']}")
     print(f"windows = {result['windows']}")
     for ring, levels in result["rails"].items():
-        print(f"# {ring} rail and holds frozen at the end: " + ", ".join(
+        print(f"# {ring} rail and replica gate frozen at the end: " + ", ".join(
             f"{node} {level * 1e3:.1f} mV" for node, level in sorted(levels.items())))
     print(f"cpu_s = {result['cpu_s']:.1f}")
     return 0

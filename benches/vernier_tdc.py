@@ -90,9 +90,9 @@ RING_PHASES = [f"xtdc.{ring}q{k}" for ring in "sf" for k in range(3)]
 CONVERSION_VECTORS = OUTPUTS + ["ref_clk", "fb_clk"] + RING_PHASES
 # ring nodes of gro_slow and gro_fast, for the power-up state
 RING_NODES = ("a", "b", "c")
-# the starved rail, the freeze hold's capacitor and its replica's gate: the logic trims before it
+# the starved rail and its replica's gate: the logic trims before it
 # converts, so every deck starts them where the trim left them, frozen
-RAIL_NODES = ("vt", "h", "g")
+RAIL_NODES = ("vt", "g")
 RAILS = {}
 # a slow lap, over which a running rail is averaged
 LAP_SPAN = 0.55e-9
@@ -108,11 +108,9 @@ def is_sample():
 
 
 def rails():
-    """The rail and hold levels that decks start from: where the latest trim left them, or before any
-    trim the hold discharged, as a supply ramp leaves it."""
-    if RAILS:
-        return RAILS
-    return {(ring, "h"): 0.0 for ring in ("slow", "fast")}
+    """The rail levels that decks start from: where the latest trim left them, or before any trim the
+    power-up solve's."""
+    return RAILS
 
 
 def take_rails(levels):

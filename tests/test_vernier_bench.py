@@ -104,7 +104,7 @@ def test_ring_delay_from_merged_edges():
 
 
 def trim_window(setting, slow, fast, tolerance):
-    rails = {ring: {"frozen": {"vt": 0.2, "h": 1.0, "g": 0.9}} for ring in ("slow", "fast")}
+    rails = {ring: {"frozen": {"vt": 0.2, "g": 0.9}} for ring in ("slow", "fast")}
     return {"setting": setting, "codes": (*setting["slow"], *setting["fast"]), "slow": slow, "fast": fast,
             "tolerance": tolerance, "rails": rails, "close": 1e-7,
             "slow_edges": 2 * slow * np.arange(60), "fast_edges": 2 * fast * np.arange(60)}
@@ -128,7 +128,7 @@ def test_best_window_of_a_stopped_trim_prefers_settled_windows_on_the_slow_targe
     assert found["codes"] == (1, 38, 3, 178)
     assert found["ratio_error"] == pytest.approx(0.002, rel=1e-6)
     assert found["full_code_edges"] == int(10e-9 // (2 * 74e-12))
-    assert found["rails"]["fast"]["h"] == 1.0
+    assert found["rails"]["fast"]["g"] == 0.9
     assert "fast_dac_step_pct" not in vernier_tdc.trim_figures({**found, "window": {
         **found["window"], "slow_edge_time": 1e-11, "fast_edge_time": 1e-11, "slow_high": (1e-10, 1e-10),
         "fast_high": (1e-10, 1e-10), "moved": {"slow": 0.0, "fast": 0.0}}})
