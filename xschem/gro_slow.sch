@@ -339,12 +339,7 @@ C {devices/lab_pin.sym} 3200 1790 0 1 {name=l342 lab=vss}
 C {devices/lab_pin.sym} 3200 1820 0 1 {name=l343 lab=vss}
 C {devices/lab_pin.sym} 3200 1850 0 1 {name=l344 lab=vss}
 T {gate load of a phase buffer's input, pfet and nfet} 2580 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 1750 0 0 {name=M48 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3460 1750 0 0 {name=l345 lab=en}
-C {devices/lab_pin.sym} 3500 1720 0 1 {name=l346 lab=da}
-C {devices/lab_pin.sym} 3500 1750 0 1 {name=l347 lab=vss}
-C {devices/lab_pin.sym} 3500 1780 0 1 {name=l348 lab=vss}
-T {start: holds one node low while the ring runs, so the copy starts from a set state; minimum size} 3590 1738 0 0 0.2 0.2 {}
+T {No start device: one that holds a node while the ring runs restarts the copy from a set state at every freeze, and its first edge comes late.} 3460 1738 0 0 0.2 0.2 {}
 T {start-up} -200 2030 0 0 0.4 0.4 {}
 T {The replica loop also rests with no current at all, as a DC solve at ss_hot found it, so a skewed inverter pulls the replica diode down until the pair's gate is up.} -200 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M38 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
