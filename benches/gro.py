@@ -94,7 +94,8 @@ def deck(setting, stop, freeze, directory, data, rails=None, holds=None):
         rings.append(f"x{ring} vdd 0 vbn en en_b {ports} {ring}_q0 {ring}_q1 {ring}_q2 gro_{ring}")
         rings.append(code_lines(ring, band, code, vdd))
         rings += [f"c{ring}_q{k} {ring}_q{k} 0 {PHASE_LOAD}" for k in range(3)]
-    start = " ".join(f"v(x{ring}.a)={vdd} v(x{ring}.b)=0 v(x{ring}.c)={vdd}" for ring in RINGS)
+    start = " ".join(f"v(x{ring}.{copy}a)={vdd} v(x{ring}.{copy}b)=0 v(x{ring}.{copy}c)={vdd}"
+                     for ring in RINGS for copy in ("", "d"))
     if rails:
         start += " " + " ".join(f"v(x{ring}.vt)={rails[ring]:.4f}" for ring in RINGS)
     if holds:
@@ -252,7 +253,8 @@ def hold_deck(setting, runs, directory, data):
         lines.append(f"ren_{ring} en_{ring}_source en_{ring} 100")
         lines.append(f"venb_{ring} en_{ring}_b_source 0 pwl({run_wave(runs[ring], vdd, True)})")
         lines.append(f"renb_{ring} en_{ring}_b_source en_{ring}_b 100")
-    start = " ".join(f"v(x{ring}.a)={vdd} v(x{ring}.b)=0 v(x{ring}.c)={vdd}" for ring in RINGS)
+    start = " ".join(f"v(x{ring}.{copy}a)={vdd} v(x{ring}.{copy}b)=0 v(x{ring}.{copy}c)={vdd}"
+                     for ring in RINGS for copy in ("", "d"))
     stop = max(r[-1][1] for r in runs.values()) + FREEZE
     title = ", ".join(f"{ring} band {band} code {code}" for ring, (band, code) in setting.items())
     body = "\n".join(lines)

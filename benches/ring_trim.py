@@ -339,12 +339,12 @@ def code_levels(setting):
 
 
 def power_up_state(prefix="", control="xcontrol", rails=None):
-    """.ic terms of the power-up state: rings frozen at (vdd, 0, vdd), the trim window closed and the sign latch cleared. RAILS, as
+    """.ic terms of the power-up state: rings and their copies at (vdd, 0, vdd), the trim window closed and the sign latch cleared. RAILS, as
     {ring: {node: level}}, starts the rails and replica gates elsewhere."""
     vdd = ngspice.corner()["vdd"]
     terms = []
     for ring in RINGS:
-        terms += [f"v({prefix}x{ring}.{node})={level}" for node, level in zip("abc", (vdd, 0, vdd))]
+        terms += [f"v({prefix}x{ring}.{node})={level}" for node, level in zip(("a", "b", "c", "da", "db", "dc"), (vdd, 0, vdd) * 2)]
         levels = rails[ring] if rails else {}
         terms += [f"v({prefix}x{ring}.{node})={level:.4f}" for node, level in sorted(levels.items())]
     terms += [f"v({prefix}{control}.w_b)={vdd}", f"v({prefix}sign)=0", f"v({prefix}{control}.sign_b)={vdd}"]

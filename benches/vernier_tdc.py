@@ -88,8 +88,8 @@ COUNTER_NETS = [net for ring in "sf" for group in COUNTERS[ring] for net in grou
 OUTPUTS = ["done", "sign", *CATCH, *PHASES, *COUNTER_NETS]
 RING_PHASES = [f"xtdc.{ring}q{k}" for ring in "sf" for k in range(3)]
 CONVERSION_VECTORS = OUTPUTS + ["ref_clk", "fb_clk"] + RING_PHASES
-# ring nodes of gro_slow and gro_fast, for the power-up state
-RING_NODES = ("a", "b", "c")
+# ring nodes of gro_slow and gro_fast and of their copies, for the power-up state
+RING_NODES = ("a", "b", "c", "da", "db", "dc")
 # the starved rail and its replica's gate: the logic trims before it
 # converts, so every deck starts them where the trim left them, frozen
 RAIL_NODES = ("vt", "g")
@@ -224,7 +224,7 @@ def initial_state(instance="xtdc"):
     """
     vdd = ngspice.corner()["vdd"]
     top = "" if instance == "xtdc" else f"{instance}."
-    state = dict(zip(RING_NODES, (vdd, 0, vdd)))
+    state = dict(zip(RING_NODES, (vdd, 0, vdd) * 2))
     terms = [f"v({instance}.x{ring}.{node})={level}" for ring in ("slow", "fast") for node, level in state.items()]
     terms += [f"v({instance}.x{ring}.{node})={level:.4f}" for (ring, node), level in sorted(rails().items())]
     control = f"{instance}.xcontrol"
