@@ -42,13 +42,13 @@ CORNER_START = {
     "ff_cold": {"slow": (0, 10), "fast": (0, 75)},
     "ss_hot": {"slow": (1, 37), "fast": (3, 146)},
 }
-# the rails and holds, frozen, where the trim at each corner left them: the search from CORNER_START
-# starts its deck there, and the full-code window runs in a deck of its own from power-up, so that the
-# holds need not travel from full code's levels, which takes 250 ns or more to settle
+# the rails and replica gates where the trim at each corner left them, read over the first 0.4 ns of
+# its last freeze: the search from CORNER_START starts its deck there, and the full-code window runs in
+# a deck of its own from power-up
 CORNER_RAILS = {
-    "tt": {"slow": {"g": 1.2278, "vt": 0.3650}, "fast": {"g": 1.1986, "vt": 0.3338}},
-    "ss_hot": {"slow": {"g": 1.0570, "vt": 0.2186}, "fast": {"g": 1.0245, "vt": 0.1730}},
-    "ff_cold": {"slow": {"g": 1.4087, "vt": 0.5308}, "fast": {"g": 1.3800, "vt": 0.5007}},
+    "tt": {"slow": {"g": 1.2095, "vt": 0.3400}, "fast": {"g": 1.1755, "vt": 0.2987}},
+    "ss_hot": {"slow": {"g": 1.0412, "vt": 0.1889}, "fast": {"g": 1.0117, "vt": 0.1523}},
+    "ff_cold": {"slow": {"g": 1.3720, "vt": 0.4909}, "fast": {"g": 1.3382, "vt": 0.4483}},
 }
 TRIM_RUNS = 10
 BRACKET_STEPS = 4
