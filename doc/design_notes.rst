@@ -713,6 +713,80 @@ The hold follows the conversions' duty cycle
    and the mirror, with a 0.3 pF rail capacitor and the follower on the mirror's side, froze the rail
    but its own charge left the rail 60 to 80 mV low while frozen and the first laps 3 to 7 % long.
 
+The sampled hold carried the restart's lift of the rail into every freeze
+   A short deck of one ring, its rail and its freeze hold (benches/rail_hold.py in a first form,
+   schematic at commit 547c6fe, tt) ran the slow ring at band 0, code 31 for 2 ns in every 10 ns from
+   power-up, the run growing by a ninth of a lap each time so that the freeze points walk round the
+   lap. The hold reached its fixed point only after about 130 ns, and there the rail sat 15.4 to
+   16.6 mV above its running level (367.5 mV) before every restart, the hold 16 mV above the replica
+   gate's running level, and the first lap on the ring nodes ran +1.7 to +3.2 % long (2.7 % rms over
+   nine restarts). With the rail held at its running level by an ideal source, the same restarts gave
+   0.92 % at worst and 0.37 % rms, so the rail carried about 2.3 % rms of the 2.7 %. The lift comes
+   from the restart itself: the ring's first discharges after a restart raise the rail by 30 to
+   45 mV for about 0.5 ns, since a rail of some 100 fF moves about 1 mV a picosecond, the gate
+   follows the rail, and the 2 ns run is too short for the hold to average it out through its switch.
+   An ideal switch that held the frozen rail at exactly the running level still left the first laps
+   up to 3.1 % long, and at 19 mV below it 1.2 %, so no sampled level suits every freeze point. At
+   ss_hot (band 1, code 37, with three trim-like windows first) the rail before the first restarts
+   sat 206 to 105 mV low over the first 87 ns, the collapse of the design review's entry on the held
+   rail at ff_cold, and was still moving at 400 ns.
+
+A copy of the ring holds the rail through a freeze
+   The sample switch, the hold capacitor, its charge dummy and the nine-unit follower are gone. While
+   the ring is frozen, a copy of its three stages runs on the same rail with the enables swapped, each
+   node loaded by its wire and by the gate area of a phase buffer's input (2.4/0.84 µm slow,
+   1.6/1.2 µm fast), so the rail sees the ring's own load at every code, corner and duty cycle, and
+   nothing has to settle from power-up. The replica pair stays and still returns its tenth of the
+   mirror to the rail, so the ring's current and the trimmed codes are unchanged. The copy costs the
+   current that the follower took, and adds the gates of three stages' enables to en and en_b.
+
+   ======== ================ ======================= ======================= ==================
+   corner   setting          slow rail running and   fast rail running and   rail before the
+                             frozen (mV)             frozen (mV)             restarts (mV)
+   ======== ================ ======================= ======================= ==================
+   tt       trimmed          366.3 and 362.9         327.4 and 325.4         -4.5 and -2.5
+   tt       full code        50.9 and 50.3           188.6 and 185.0         -1.2 and -4.3
+   ss_hot   trimmed          214.3 and 209.9         171.6 and 168.4         -5.2 and -3.7
+   ss_hot   full code        53.9 and 53.0           136.0 and 132.7         -1.4 and -3.8
+   ff_cold  trimmed          517.9 and 516.7         483.5 and 484.5         -2.2 and +0.6
+   ff_cold  full code        54.9 and 54.1           238.0 and 235.1         -1.4 and -3.7
+   ======== ================ ======================= ======================= ==================
+
+   These are the gro bench's (``signoff sim`` of benches/vernier.toml, schematic, commit 2df1727 at tt
+   and 46b02ad at ss_hot and ff_cold), the frozen level over the last nanosecond of the third
+   trim-like window's freeze, and the last column the worst of the 27 restarts of the sweep. The
+   first window from power-up already holds within 4 mV (slow) and 7 mV (fast) at ss_hot, against
+   171 and 44 mV before. The sweep's freeze points now spread over most of the lap (largest gaps 95 and
+   32 ps at tt, 36 ps at ss_hot, but 390 and 305 ps at ff_cold), and 13 of 27 trimmed restarts on
+   the fast ring at tt meet 0.5 %, but most still miss it: on the nodes the trimmed first laps reach
+   +2.0 and +1.4 % at tt, +1.3 and +0.9 % at ss_hot and +2.4 and +1.9 % at ff_cold, and on the
+   phases 4.7 and 4.9 % at tt and up to 14.9 % on the fast ring at full code at ff_cold. benches/rail_hold.py at
+   commit 2df1727 gives at tt, slow band 0 code 31, the rail within 4.1 mV of its running level
+   before every restart and first laps of +1.81 % at worst and 0.84 % rms, against 0.43 % and 0.23 %
+   with the rail held by an ideal source; the fast ring at band 2, code 59 gives 2.0 mV, +1.01 % and
+   0.58 % rms; the slow ring at ss_hot, band 2, code 13, gives 4.9 mV, +1.22 % and 0.61 % rms against
+   0.35 % and 0.16 % (43 to 55 CPU s a run). What remains of the rail's share is the kick of the
+   ring's first discharges after a restart; a 0.5 pF capacitor on the rail brought the tt worst to
+   0.87 % (rms 0.68 %) and 2 pF to 1.03 % (0.68 %), and was not kept, since the trim's windows were
+   not run with a rail that slows so much after a code change. The gro bench took 546 to 622 CPU s a
+   corner, against 414 s at tt before, for the copies' devices.
+
+A reset of the ring's copy pulled the rail down after every freeze
+   A 0.42/0.15 µm nfet held one node of the copy at vss while the ring ran, so that the copy always
+   started from a set state. The copy's first edge then came a stage late, and in the short deck the
+   rail fell 24 to 36 mV in the first 0.4 ns after each freeze; ring_trim read the frozen rails 46 and
+   47 mV under their running levels at tt (commit c5e27e2). Without it the copy runs on from where it
+   froze, and the benches start its nodes from (vdd, 0, vdd) as they start the ring's, since a
+   noiseless power-up solve leaves a symmetric ring at its balanced point. The trim still
+   converges at tt, ss_hot and ff_cold on the codes it found before (about 30 CPU s a corner, commit
+   2df1727), but over the first 0.4 ns of a freeze after its windows of 14 to 27 ns it reads the
+   frozen rails 19 and 15 mV under their running levels at tt, 15 and 10 mV at ss_hot and 31 and
+   37 mV at ff_cold, where the short deck after 22 ns windows at tt, with ideal complementary
+   enables, reads 20 mV low over the first 0.1 ns and within 6 mV from 0.4 ns on. The trim deck's
+   enables come from tdc_control's drivers, and a gap between en falling and en_b rising would leave
+   both the ring and its copy off while the mirror still sinks its current; that skew has not been
+   measured. Open: the rail in the first nanosecond after a freeze in the trim.
+
 A freeze moves the ring's nodes
    The ring stages switch at the rails (header and foot), so a node caught inside an edge goes on
    moving after the freeze as it shares charge with its stage's isolated header or foot node. At tt
