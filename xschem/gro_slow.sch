@@ -269,7 +269,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1260 1800 0 0 {name=M31 W=2 L=0.5 nf=1 mult=1 mod
 C {devices/lab_pin.sym} 1280 1800 0 1 {name=l131 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1900 0 0 {name=M32 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1900 0 1 {name=l132 lab=vss}
-T {copy of a hold switch unit} 1370 1888 0 0 0.2 0.2 {}
+T {matches the series switch of the replica leg} 1370 1888 0 0 0.2 0.2 {}
 N 1280 1730 1280 1750 {lab=g}
 N 1280 1750 1280 1770 {lab=g}
 C {devices/lab_pin.sym} 1280 1750 0 1 {name=l133 lab=g}
@@ -339,7 +339,7 @@ C {devices/lab_pin.sym} 3200 1790 0 1 {name=l342 lab=vss}
 C {devices/lab_pin.sym} 3200 1820 0 1 {name=l343 lab=vss}
 C {devices/lab_pin.sym} 3200 1850 0 1 {name=l344 lab=vss}
 T {gate load of a phase buffer's input, pfet and nfet} 2580 1600 0 0 0.2 0.2 {}
-T {No start device: one that holds a node while the ring runs restarts the copy from a set state at every freeze, and its first edge comes late.} 3460 1738 0 0 0.2 0.2 {}
+T {no start device: one that holds a node while the ring runs restarts the copy from a set state at every freeze, and its first edge comes late.} 3460 1738 0 0 0.2 0.2 {}
 T {start-up} -200 2030 0 0 0.4 0.4 {}
 T {The replica loop also rests with no current at all, as a DC solve at ss_hot found it, so a skewed inverter pulls the replica diode down until the pair's gate is up.} -200 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M38 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
