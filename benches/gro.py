@@ -94,11 +94,12 @@ def deck(setting, stop, freeze, directory, data, rails=None, holds=None):
         rings.append(f"x{ring} vdd 0 vbn en en_b {ports} {ring}_q0 {ring}_q1 {ring}_q2 gro_{ring}")
         rings.append(code_lines(ring, band, code, vdd))
         rings += [f"c{ring}_q{k} {ring}_q{k} 0 {PHASE_LOAD}" for k in range(3)]
-    start = " ".join(f"v(x{ring}.a)={vdd} v(x{ring}.b)=0 v(x{ring}.c)={vdd}" for ring in RINGS)
+    start = " ".join(f"v(x{ring}.{copy}a)={vdd} v(x{ring}.{copy}b)=0 v(x{ring}.{copy}c)={vdd}"
+                     for ring in RINGS for copy in ("", "d"))
     if rails:
         start += " " + " ".join(f"v(x{ring}.vt)={rails[ring]:.4f}" for ring in RINGS)
     if holds:
-        start += " " + " ".join(f"v(x{ring}.h)={holds[ring]:.4f} v(x{ring}.g)={holds[ring]:.4f}" for ring in RINGS)
+        start += " " + " ".join(f"v(x{ring}.g)={holds[ring]:.4f}" for ring in RINGS)
     title = ", ".join(f"{ring} band {band} code {code}" for ring, (band, code) in setting.items())
     rings_text = "\n".join(rings)
     return f"""* gated rings, {title}
@@ -219,7 +220,7 @@ def run_wave(runs, vdd, inverted):
 
 
 def hold_vectors():
-    return [f"x{ring}.{node}" for ring in RINGS for node in ("a", "b", "c", "vt", "h", "g")] + [
+    return [f"x{ring}.{node}" for ring in RINGS for node in ("a", "b", "c", "vt", "g")] + [
         f"{ring}_q{k}" for ring in RINGS for k in range(3)]
 
 
@@ -252,7 +253,8 @@ def hold_deck(setting, runs, directory, data):
         lines.append(f"ren_{ring} en_{ring}_source en_{ring} 100")
         lines.append(f"venb_{ring} en_{ring}_b_source 0 pwl({run_wave(runs[ring], vdd, True)})")
         lines.append(f"renb_{ring} en_{ring}_b_source en_{ring}_b 100")
-    start = " ".join(f"v(x{ring}.a)={vdd} v(x{ring}.b)=0 v(x{ring}.c)={vdd}" for ring in RINGS)
+    start = " ".join(f"v(x{ring}.{copy}a)={vdd} v(x{ring}.{copy}b)=0 v(x{ring}.{copy}c)={vdd}"
+                     for ring in RINGS for copy in ("", "d"))
     stop = max(r[-1][1] for r in runs.values()) + FREEZE
     title = ", ".join(f"{ring} band {band} code {code}" for ring, (band, code) in setting.items())
     body = "\n".join(lines)
@@ -304,9 +306,8 @@ def hold_and_restart(setting, laps, name):
             windows.append({
                 "vt_running": mean_over(wave, f"{prefix}.vt", stop - 2 * laps[ring], stop),
                 "vt_frozen": mean_over(wave, f"{prefix}.vt", frozen_end - 1e-9, frozen_end),
-                "h_running": mean_over(wave, f"{prefix}.h", stop - 0.5e-9, stop),
                 "g_running": mean_over(wave, f"{prefix}.g", stop - 2 * laps[ring], stop),
-                "h_frozen": mean_over(wave, f"{prefix}.h", frozen_end - 1e-9, frozen_end),
+                "g_frozen": mean_over(wave, f"{prefix}.g", frozen_end - 1e-9, frozen_end),
             })
 
         # the running lap from the last window, on the first phase
@@ -362,28 +363,26 @@ def hold_and_restart(setting, laps, name):
                            "order": order, "rail": rail})
         offsets = np.sort([p["point"] % lap for p in points])
         gaps = np.diff(np.concatenate([offsets, [offsets[0] + lap]]))
-        found[ring] = {"powerup_h": float(wave[f"{prefix}.h"][0]), "powerup_g": float(wave[f"{prefix}.g"][0]),
+        found[ring] = {"powerup_g": float(wave[f"{prefix}.g"][0]),
                        "powerup_vt": float(wave[f"{prefix}.vt"][0]), "windows": windows, "lap": lap,
                        "points": points, "gap": float(gaps.max())}
     return found
 
 
 def report_hold(label, found):
-    """Print the rails, the holds' settling and the sweep's first laps of one setting."""
+    """Print the rails running and frozen and the sweep's first laps of one setting."""
     ok = True
     for ring, result in found.items():
         key = f"{label}_{ring}"
-        print(f"# {key}: power-up hold {result['powerup_h']:.3f} V, replica gate {result['powerup_g']:.3f} V, "
+        print(f"# {key}: power-up replica gate {result['powerup_g']:.3f} V, "
               f"rail {result['powerup_vt'] * 1e3:.1f} mV")
         for n, w in enumerate(result["windows"]):
             print(f"# {key} window {n + 1}: vt running {w['vt_running'] * 1e3:.1f} mV, frozen "
-                  f"{w['vt_frozen'] * 1e3:.1f} mV; hold {w['h_running']:.3f} V against gate {w['g_running']:.3f} V "
-                  f"running, {w['h_frozen']:.3f} V frozen")
+                  f"{w['vt_frozen'] * 1e3:.1f} mV; replica gate {w['g_running']:.3f} V running, {w['g_frozen']:.3f} V frozen")
         last = result["windows"][-1]
         shift = last["vt_frozen"] - last["vt_running"]
         print(f"{key}_vt_running_mv = {last['vt_running'] * 1e3:.1f}")
         print(f"{key}_vt_frozen_mv = {last['vt_frozen'] * 1e3:.1f}")
-        print(f"{key}_hold_gap_mv = {(last['h_running'] - last['g_running']) * 1e3:.1f}")
         ok &= abs(shift) <= RAIL_TOLERANCE
         if result["points"]:
             for p in sorted(result["points"], key=lambda p: p["point"] % result["lap"]):
