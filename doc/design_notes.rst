@@ -783,9 +783,13 @@ A reset of the ring's copy pulled the rail down after every freeze
    frozen rails 19 and 15 mV under their running levels at tt, 15 and 10 mV at ss_hot and 31 and
    37 mV at ff_cold, where the short deck after 22 ns windows at tt, with ideal complementary
    enables, reads 20 mV low over the first 0.1 ns and within 6 mV from 0.4 ns on. The trim deck's
-   enables come from tdc_control's drivers, and a gap between en falling and en_b rising would leave
-   both the ring and its copy off while the mirror still sinks its current; that skew has not been
-   measured. Open: the rail in the first nanosecond after a freeze in the trim.
+   enables come from tdc_control's drivers, and a gap between en falling and en_b rising leaves both
+   the ring and its copy off while the mirror still sinks its current. In the short deck an en_b
+   30 ps late made the rail read 26 mV low over the first 0.4 ns of a freeze (83 mV at its lowest)
+   and, through the overlap at the restart, made the first laps up to 6.5 % long (4.7 % rms), so the
+   copy needs en and en_b within a few picoseconds of each other at the rings. The skew at the rings
+   in the trim deck has not been measured. Open: en and en_b's skew at the rings, and the rail in
+   the first nanosecond after a freeze in the trim.
 
 A freeze moves the ring's nodes
    The ring stages switch at the rails (header and foot), so a node caught inside an edge goes on
