@@ -20,6 +20,7 @@ import ngspice  # noqa: E402
 import ring_trim  # noqa: E402
 from model import gains as loop_gains  # noqa: E402
 from model import measure  # noqa: E402
+from model import reading_error  # noqa: E402
 from model import vernier_code  # noqa: E402
 
 ROOT = ngspice.ROOT
@@ -72,6 +73,14 @@ SPARE = "spare_"
 
 # inputs held at a level in these runs
 HELD_HIGH = {"rst_n"}
+
+# ring nodes in firing order, enables and starved rails, kept for the reading-error diagnosis
+RINGS = ("slow", "fast")
+RING_NODES = {ring: [f"xtdc.x{ring}.{node}" for node in ("a", "b", "c")] for ring in RINGS}
+RING_ENABLES = {"slow": "xtdc.en_s", "fast": "xtdc.en_f"}
+RING_RAILS = {ring: f"xtdc.x{ring}.vt" for ring in RINGS}
+# readings from this cycle on are past the start's transient, as in the design notes' figures
+DIAGNOSIS_FROM = 20
 
 
 def declared_widths(text):
@@ -594,13 +603,14 @@ def shared_settling_run(fits, library, directory, stop=SETTLING_STOP):
     vectors = ["ref_clk", "fb_clk", "lock", *transistor_vectors()]
     run = ngshared.Run(shared_settling_deck(fits, library, stop), "settling", {"vfinish": None}, point, max_step,
                        directory)
-    saved = [f"v({v})" for v in vectors] + [f"v({n})" for n in enables] + ["v(finish)"]
+    saved = [f"v({v})" for v in vectors] + [f"v({n})" for n in enables if n not in vectors] + ["v(finish)"]
     return run.run(f"tran 1p {stop + 1e-9:.6e} 0 {TRANSISTOR_STEP:.3e}", saved,
                    after=["rusage all", f"wrdata {directory / 'settling.txt'} {' '.join(f'v({v})' for v in vectors)}"])
 
 
 def transistor_vectors():
-    return [*tdc_outputs(), "tdc_en", "cnt_clr"]
+    rings = [name for ring in RINGS for name in (*RING_NODES[ring], RING_ENABLES[ring], RING_RAILS[ring])]
+    return [*tdc_outputs(), "tdc_en", "cnt_clr", *rings]
 
 
 def phase_response(directory, step, transistor_tdc=False, base=None):
@@ -644,6 +654,103 @@ def tdc_readings(data, reference, base):
         value, valid = decoder.read(reading, restart=bool(restart), enable=bool(enable))
         readings.append(value if valid else np.nan)
     return np.array(readings, dtype=float)
+
+
+def ring_states(data, reference, samples):
+    """Each ring's freeze in each conversion: lap position at the freeze (stage delays from node a's
+    rise, NaN where the ring did not run), node levels at the logic's sample in vdd, and the starved
+    rail at the conversion's restart."""
+    vdd = ngspice.corner()["vdd"]
+    time = data["time"]
+    states = {}
+    for ring in RINGS:
+        times, indices = reading_error.transitions(time, [data[n] for n in RING_NODES[ring]], vdd / 2)
+        starts = measure.edges(time, data[RING_ENABLES[ring]], vdd / 2, "rise")
+        stops = measure.edges(time, data[RING_ENABLES[ring]], vdd / 2, "fall")
+        found = []
+        for edge in reference:
+            sample = samples[samples > edge][0] if np.any(samples > edge) else time[-1]
+            opened = starts[(starts > edge - 2.5e-9) & (starts < sample)]
+            closed = stops[(stops > edge - 2.5e-9) & (stops < sample + 0.2e-9)]
+            position = reading_error.lap_position(times, indices, closed[-1]) if opened.size and closed.size else np.nan
+            levels = [float(np.interp(sample, time, data[n])) / vdd for n in RING_NODES[ring]]
+            rail = float(np.interp(opened[0], time, data[RING_RAILS[ring]])) if opened.size else np.nan
+            found.append({"position": position, "levels": levels, "rail": rail})
+        states[ring] = found
+    return states
+
+
+def diagnose(directory, step, base, log=sys.stderr):
+    """Prints each conversion's interval at the TDC's inputs beside its reading and both rings' freezes,
+    then the reading error's rms and its parts, and returns the summary as figures.
+
+    The reading error of conversion n is taken against the restart from conversion n - 1's freeze
+    (where the rings stood when they started again) and against its own freeze. The shaped and
+    unshaped parts come from the running sum of the errors over runs of decoded conversions.
+    """
+    vdd = ngspice.corner()["vdd"]
+    vectors = ["ref_clk", "fb_clk", "lock", *transistor_vectors()]
+    data = ngspice.read_wrdata(directory / "settling.txt", vectors)
+    reference = measure.edges(data["time"], data["ref_clk"], vdd / 2)
+    feedback = measure.edges(data["time"], data["fb_clk"], vdd / 2)
+    samples = measure.edges(data["time"], data["ref_clk"], vdd / 2, "fall")
+    intervals = measure.phase_errors(reference, feedback, step)
+    readings = tdc_readings(data, reference, base)
+    states = ring_states(data, reference, samples)
+    reader = tdc_module()
+
+    print("# conversion, interval at the tdc's inputs and reading (steps), then for each ring the latched "
+          "phases, the node levels a b c at the sample (vdd), the lap position at the freeze (stage delays "
+          "from a's rise) and the starved rail at the restart (V)", file=log)
+    for n, edge in enumerate(reference):
+        sample = samples[samples > edge]
+        latched = reader.read_outputs(data, sample[0], []) if sample.size else None
+        text = [f"# {n:3d} {intervals[n]:7.2f} {readings[n]:4.0f}"]
+        for ring in RINGS:
+            state = states[ring][n]
+            word = f"{latched[f'levels_{ring}']:03b}" if latched else "---"
+            levels = " ".join(f"{level:.2f}" for level in state["levels"])
+            text.append(f"{ring} {word} {levels} {state['position']:5.2f} {state['rail']:.3f}")
+        print("  ".join(text), file=log)
+
+    cycles = np.arange(reference.size)
+    restart = {ring: np.array([np.nan] + [s["position"] for s in states[ring][:-1]]) for ring in RINGS}
+    own = {ring: np.array([s["position"] for s in states[ring]]) for ring in RINGS}
+    used = (cycles >= DIAGNOSIS_FROM) & np.isfinite(readings) & np.isfinite(intervals)
+    used &= np.all([np.isfinite(p) for p in (*restart.values(), *own.values())], axis=0)
+    if used.sum() < 12:
+        raise measure.MeasureError(f"only {int(used.sum())} decoded conversions from cycle {DIAGNOSIS_FROM} on")
+    # a chain of decoded readings, whose differences telescope, breaks at every invalid conversion
+    chains = reading_error.segments_of(np.isfinite(readings) & np.isfinite(intervals))[used]
+    offset = float(np.mean(readings[used] - intervals[used]))
+    errors = readings[used] - intervals[used] - offset
+    figures = {"reading_error_rms": float(np.sqrt(np.mean(errors ** 2)))}
+    for name, regressors in (
+            ("slow_restart", reading_error.features(restart["slow"][used])),
+            ("fast_restart", reading_error.features(restart["fast"][used])),
+            ("both_restart", np.hstack([reading_error.features(restart[r][used]) for r in RINGS])),
+            ("both_own_freeze", np.hstack([reading_error.features(own[r][used]) for r in RINGS]))):
+        fitted, left_out = reading_error.correlated_part(errors, regressors)
+        figures[f"reading_error_{name}_fit_rms"] = fitted
+        figures[f"reading_error_{name}_rms"] = left_out
+    shaped, unshaped, span = reading_error.shaping(errors, chains)
+    figures.update({"reading_error_shaped_rms": shaped, "reading_error_unshaped_rms": unshaped,
+                    "reading_error_running_sum_span": span})
+
+    print(f"# reading error from cycle {DIAGNOSIS_FROM} on, {errors.size} decoded conversions in "
+          f"{np.unique(chains).size} chains: offset {offset:+.2f} steps, rms {figures['reading_error_rms']:.2f}, "
+          f"running sum spans {span:.2f} steps", file=log)
+    for ring in RINGS:
+        whole = np.floor(restart[ring][used]).astype(int)
+        means = ", ".join(f"{state}: {errors[whole == state].mean():+.2f} ({int((whole == state).sum())})"
+                          for state in range(reading_error.STATES) if np.any(whole == state))
+        print(f"# {ring} ring's restart state: mean error (count) {means}", file=log)
+    for name in ("slow_restart", "fast_restart", "both_restart", "both_own_freeze"):
+        print(f"# part following {name.replace('_', ' ')}: {figures[f'reading_error_{name}_fit_rms']:.2f} "
+              f"steps rms fitted, {figures[f'reading_error_{name}_rms']:.2f} left out one at a time", file=log)
+    print(f"# first-order shaped part {shaped:.2f} steps rms, unshaped part {unshaped:.2f} steps rms "
+          "(running sum's spread over 1 to 8 conversions)", file=log)
+    return figures
 
 
 def run_statistics(log):
@@ -731,7 +838,9 @@ def main():
     print(f"conversions = {readings.size}")
     print(f"settling_points = {statistics['points']:.0f}")
     print(f"settling_iterations = {statistics['iterations']:.0f}")
-    print(f"ms_per_point = {1e3 * statistics['seconds'] / statistics['points']:.1f}")
+    print(f"ms_per_point = {1e3 * statistics['seconds'] / statistics['points']:.1f}", flush=True)
+    for name, value in diagnose(directory / "transistor", fits.tdc_step, fits.window_base).items():
+        print(f"{name} = {value:.3f}")
     return 0
 
 

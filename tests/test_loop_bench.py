@@ -273,3 +273,66 @@ def test_transistor_deck_holds_the_trim_pins_instead_of_the_logic():
     assert not pins & set(loop.settling_drives(transistor_tdc=True).values())
     held = loop.held_trim((1, 13, 2, 57))
     assert {line.split()[1] for line in held} == pins
+
+
+def running_ring(time, windows, stage, first=0):
+    """Nodes of a 3-stage ring in firing order that runs in WINDOWS and holds in between, with its
+    transitions counted from FIRST."""
+    levels = ((1, 1, 0), (1, 0, 0), (1, 0, 1), (0, 0, 1), (0, 1, 1), (0, 1, 0))
+    running = np.zeros(time.size)
+    for start, stop in windows:
+        running[(time >= start) & (time < stop)] = 1.0
+    count = np.floor(np.cumsum(running) * (time[1] - time[0]) / stage + 1e-9).astype(int) + first
+    width = 4
+    kernel = np.ones(width) / width
+    nodes = []
+    for node in range(3):
+        wave = VDD * np.array([levels[(c - 1) % 6][node] for c in count], dtype=float)
+        nodes.append(np.convolve(np.pad(wave, width, mode="edge"), kernel, mode="same")[width:-width])
+    return nodes
+
+
+def test_diagnosis_prints_every_conversion_and_the_error_parts(tmp_path, monkeypatch, capsys):
+    rng = np.random.default_rng(7)
+    intervals = list(8.0 + rng.uniform(-1.5, 1.5, 30))
+    readings = ideal_readings(intervals)
+    cleared = dict(readings[0], levels_slow=0b110, levels_fast=0b110, catch=0, done=0)
+    held, reference = waves(cleared, readings)
+    # the rings and fb_clk need a finer grid than the held outputs, which end after the last sample
+    time = np.arange(held["time"][0], reference[-1] + 0.7 * PERIOD, 10e-12)
+    data = {"time": time}
+    for name, wave in held.items():
+        if name != "time":
+            data[name] = wave[np.searchsorted(held["time"], time, side="right") - 1]
+    rises = loop.measure.edges(time, data["ref_clk"], VDD / 2)
+    step = 15e-12
+    lead = np.array([8.0] * CLEARED + intervals)
+    data["fb_clk"] = np.zeros(time.size)
+    for edge in rises + lead * step:
+        data["fb_clk"] += VDD * np.clip(0.5 + (time - edge) / 20e-12, 0, 1) * (time < edge + PERIOD / 2)
+    data["lock"] = np.zeros(time.size)
+    # each ring runs 1.2 to 1.6 ns from its reference edge, so it freezes all round its lap
+    for ring, stage in (("slow", 90e-12), ("fast", 82.5e-12)):
+        windows = [(edge, edge + 1.2e-9 + 0.4e-9 * rng.uniform()) for edge in rises]
+        for name, wave in zip(loop.RING_NODES[ring], running_ring(time, windows, stage)):
+            data[name] = wave
+        enable = np.zeros(time.size)
+        for start, stop in windows:
+            enable[(time >= start) & (time < stop)] = VDD
+        data[loop.RING_ENABLES[ring]] = enable
+        data[loop.RING_RAILS[ring]] = np.full(time.size, 0.35)
+    vectors = ["ref_clk", "fb_clk", "lock", *loop.transistor_vectors()]
+    np.savetxt(tmp_path / "settling.txt", np.column_stack([time] + [data[name] for name in vectors]), fmt="%.6g")
+    monkeypatch.setattr(loop, "DIAGNOSIS_FROM", 5)
+
+    figures = loop.diagnose(tmp_path, step, base=None, log=sys.stdout)
+    lines = [line.split() for line in capsys.readouterr().out.splitlines() if re.match(r"# +\d+ ", line)]
+    assert len(lines) == rises.size == reference.size
+    assert np.allclose([float(line[2]) for line in lines], lead, atol=0.05)
+    # the ideal readings carry only their quantisation, first-order shaped
+    assert figures["reading_error_rms"] < 0.8
+    assert figures["reading_error_running_sum_span"] <= 2
+    assert figures["reading_error_unshaped_rms"] < 0.3
+    positions = [float(line[9]) for line in lines]
+    assert all(0 <= p < 6 for p in positions)
+    assert np.ptp(positions) > 4
