@@ -81,6 +81,9 @@ RING_ENABLES = {"slow": "xtdc.en_s", "fast": "xtdc.en_f"}
 RING_RAILS = {ring: f"xtdc.x{ring}.vt" for ring in RINGS}
 # readings from this cycle on are past the start's transient, as in the design notes' figures
 DIAGNOSIS_FROM = 20
+# a ring node counts as switched past these fractions of vdd, so that one frozen near mid-rail
+# counts no transition until it moves on
+SWITCH_LOW, SWITCH_HIGH = 0.25, 0.75
 
 
 def declared_widths(text):
@@ -658,24 +661,29 @@ def tdc_readings(data, reference, base):
 
 def ring_states(data, reference, samples):
     """Each ring's freeze in each conversion: lap position at the freeze (stage delays from node a's
-    rise, NaN where the ring did not run), node levels at the logic's sample in vdd, and the starved
-    rail at the conversion's restart."""
+    rise, NaN where the ring did not run), node levels at the logic's sample in vdd, the starved rail
+    at the conversion's restart, and the time the ring lost at that restart."""
     vdd = ngspice.corner()["vdd"]
     time = data["time"]
     states = {}
     for ring in RINGS:
-        times, indices = reading_error.transitions(time, [data[n] for n in RING_NODES[ring]], vdd / 2)
+        times, indices = reading_error.transitions(time, [data[n] for n in RING_NODES[ring]],
+                                                   SWITCH_LOW * vdd, SWITCH_HIGH * vdd)
         starts = measure.edges(time, data[RING_ENABLES[ring]], vdd / 2, "rise")
         stops = measure.edges(time, data[RING_ENABLES[ring]], vdd / 2, "fall")
-        found = []
+        found, runs = [], []
         for edge in reference:
             sample = samples[samples > edge][0] if np.any(samples > edge) else time[-1]
             opened = starts[(starts > edge - 2.5e-9) & (starts < sample)]
             closed = stops[(stops > edge - 2.5e-9) & (stops < sample + 0.2e-9)]
-            position = reading_error.lap_position(times, indices, closed[-1]) if opened.size and closed.size else np.nan
+            ran = bool(opened.size and closed.size and closed[-1] > opened[0])
+            runs.append((opened[0], closed[-1]) if ran else None)
+            position = reading_error.lap_position(times, indices, closed[-1]) if ran else np.nan
             levels = [float(np.interp(sample, time, data[n])) / vdd for n in RING_NODES[ring]]
             rail = float(np.interp(opened[0], time, data[RING_RAILS[ring]])) if opened.size else np.nan
             found.append({"position": position, "levels": levels, "rail": rail})
+        for state, loss in zip(found, reading_error.restart_losses(times, indices, runs)):
+            state["loss"] = loss
         states[ring] = found
     return states
 
@@ -699,9 +707,10 @@ def diagnose(directory, step, base, log=sys.stderr):
     states = ring_states(data, reference, samples)
     reader = tdc_module()
 
+    print(f"# diagnosis at a step of {step * 1e12:.3f} ps, window base {base}", file=log)
     print("# conversion, interval at the tdc's inputs and reading (steps), then for each ring the latched "
           "phases, the node levels a b c at the sample (vdd), the lap position at the freeze (stage delays "
-          "from a's rise) and the starved rail at the restart (V)", file=log)
+          "from a's rise), the starved rail at the restart (V) and the time lost at the restart (ps)", file=log)
     for n, edge in enumerate(reference):
         sample = samples[samples > edge]
         latched = reader.read_outputs(data, sample[0], []) if sample.size else None
@@ -710,14 +719,16 @@ def diagnose(directory, step, base, log=sys.stderr):
             state = states[ring][n]
             word = f"{latched[f'levels_{ring}']:03b}" if latched else "---"
             levels = " ".join(f"{level:.2f}" for level in state["levels"])
-            text.append(f"{ring} {word} {levels} {state['position']:5.2f} {state['rail']:.3f}")
+            text.append(f"{ring} {word} {levels} {state['position']:5.2f} {state['rail']:.3f} "
+                        f"{state['loss'] * 1e12:6.1f}")
         print("  ".join(text), file=log)
 
     cycles = np.arange(reference.size)
     restart = {ring: np.array([np.nan] + [s["position"] for s in states[ring][:-1]]) for ring in RINGS}
     own = {ring: np.array([s["position"] for s in states[ring]]) for ring in RINGS}
     used = (cycles >= DIAGNOSIS_FROM) & np.isfinite(readings) & np.isfinite(intervals)
-    used &= np.all([np.isfinite(p) for p in (*restart.values(), *own.values())], axis=0)
+    losses = {ring: np.array([s["loss"] for s in states[ring]]) for ring in RINGS}
+    used &= np.all([np.isfinite(p) for p in (*restart.values(), *own.values(), *losses.values())], axis=0)
     if used.sum() < 12:
         raise measure.MeasureError(f"only {int(used.sum())} decoded conversions from cycle {DIAGNOSIS_FROM} on")
     # a chain of decoded readings, whose differences telescope, breaks at every invalid conversion
@@ -733,6 +744,18 @@ def diagnose(directory, step, base, log=sys.stderr):
         fitted, left_out = reading_error.correlated_part(errors, regressors)
         figures[f"reading_error_{name}_fit_rms"] = fitted
         figures[f"reading_error_{name}_rms"] = left_out
+    # a slow ring that lost time starts late and shortens the reading, a fast one lengthens it
+    lost = {"slow": -losses["slow"][used] / step, "fast": losses["fast"][used] / step}
+    lost = {ring: value - value.mean() for ring, value in lost.items()}
+    for ring in RINGS:
+        figures[f"restart_loss_{ring}_rms_ps"] = float(np.std(losses[ring][used]) * 1e12)
+        figures[f"reading_error_{ring}_loss_correlation"] = float(np.corrcoef(errors, lost[ring])[0, 1])
+    predicted = lost["slow"] + lost["fast"]
+    remainder = errors - predicted
+    figures["reading_error_loss_correlation"] = float(np.corrcoef(errors, predicted)[0, 1])
+    figures["reading_error_after_losses_rms"] = float(np.std(remainder))
+    both = np.column_stack([lost["slow"], lost["fast"]])
+    weights, *_ = np.linalg.lstsq(both, errors, rcond=None)
     shaped, unshaped, span = reading_error.shaping(errors, chains)
     figures.update({"reading_error_shaped_rms": shaped, "reading_error_unshaped_rms": unshaped,
                     "reading_error_running_sum_span": span})
@@ -750,6 +773,18 @@ def diagnose(directory, step, base, log=sys.stderr):
               f"steps rms fitted, {figures[f'reading_error_{name}_rms']:.2f} left out one at a time", file=log)
     print(f"# first-order shaped part {shaped:.2f} steps rms, unshaped part {unshaped:.2f} steps rms "
           "(running sum's spread over 1 to 8 conversions)", file=log)
+    for ring, weight in zip(RINGS, weights):
+        value = losses[ring][used] * 1e12
+        print(f"# {ring} ring's restart loss {value.mean():.1f} ps mean, {value.std():.1f} ps rms "
+              f"({value.min():.1f} to {value.max():.1f}), {lost[ring].std():.2f} steps rms; correlation with the "
+              f"error {figures[f'reading_error_{ring}_loss_correlation']:+.2f}, weight in the joint fit {weight:.2f}",
+              file=log)
+    rest_shaped, rest_unshaped, rest_span = reading_error.shaping(remainder, chains)
+    print(f"# both losses as steps, {predicted.std():.2f} steps rms, correlate with the error at "
+          f"{figures['reading_error_loss_correlation']:+.2f}", file=log)
+    print(f"# error less both losses {figures['reading_error_after_losses_rms']:.2f} steps rms, "
+          f"shaped part {rest_shaped:.2f}, unshaped part {rest_unshaped:.2f}, running sum spans {rest_span:.2f} "
+          "steps", file=log)
     return figures
 
 
@@ -844,8 +879,18 @@ def main():
     return 0
 
 
+def diagnose_saved(arguments):
+    """The diagnosis of a saved transistor settling run: loop.py --diagnose FOLDER STEP_PS BASE."""
+    folder, step, base = Path(arguments[0]), float(arguments[1]) * 1e-12, int(arguments[2])
+    for name, value in diagnose(folder, step, base, log=sys.stdout).items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
 if __name__ == "__main__":
     try:
+        if sys.argv[1:2] == ["--diagnose"]:
+            sys.exit(diagnose_saved(sys.argv[2:]))
         sys.exit(main())
     except (RuntimeError, ValueError, ImportError, KeyError, AttributeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

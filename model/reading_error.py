@@ -12,14 +12,31 @@ def transition_index(node, rising):
     return index if rising else (index + 3) % STATES
 
 
-def transitions(time, nodes, threshold):
-    """Every crossing of THRESHOLD on the ring's NODES (in firing order) as sorted (times, indices)."""
+def schmitt_edges(time, wave, low, high):
+    """Rising crossings of HIGH and falling crossings of LOW, each after the other kind, as (times, rising).
+
+    A node frozen near mid-rail can wander across a single threshold and back, which would count two
+    transitions that the ring never made.
+    """
+    rises = measure.edges(time, wave, high, "rise")
+    falls = measure.edges(time, wave, low, "fall")
+    merged = sorted([(t, True) for t in rises] + [(t, False) for t in falls])
+    kept, state = [], None
+    for t, rising in merged:
+        if rising != state:
+            kept.append((t, rising))
+            state = rising
+    return np.array([t for t, _ in kept]), np.array([r for _, r in kept], dtype=bool)
+
+
+def transitions(time, nodes, low, high):
+    """Every transition of the ring's NODES (in firing order) between LOW and HIGH, as sorted
+    (times, indices)."""
     times, indices = [], []
     for node, wave in enumerate(nodes):
-        for rising in (True, False):
-            found = measure.edges(time, wave, threshold, "rise" if rising else "fall")
-            times.append(found)
-            indices.append(np.full(found.size, transition_index(node, rising)))
+        found, rising = schmitt_edges(time, wave, low, high)
+        times.append(found)
+        indices.append(np.array([transition_index(node, bool(r)) for r in rising], dtype=int))
     times, indices = np.concatenate(times), np.concatenate(indices)
     order = np.argsort(times, kind="stable")
     return times[order], indices[order]
@@ -39,6 +56,71 @@ def lap_position(times, indices, freeze, stages=6):
     delay = (times[last] - times[last - stages]) / stages
     fraction = min((freeze - times[last]) / delay, 0.999)
     return float(indices[last] + fraction)
+
+
+def steady_fit(times, indices, first, last):
+    """Transition times FIRST to LAST - 1 fitted as a steady ring: a stage delay and one offset for
+    each transition of the lap, which holds the rise and fall delays apart."""
+    count = np.arange(first, last)
+    design = np.column_stack([count] + [(indices[count] == state).astype(float) for state in range(STATES)])
+    coefficients, *_ = np.linalg.lstsq(design, times[count], rcond=None)
+    return coefficients
+
+
+def fitted_time(coefficients, anchor, anchor_index, count):
+    """The fitted ring's time at a COUNT that may lie between transitions, with transition ANCHOR of
+    index ANCHOR_INDEX."""
+    delay, offsets = coefficients[0], coefficients[1:]
+    whole = int(np.floor(count))
+
+    def at(value):
+        return delay * value + offsets[(anchor_index + value - anchor) % STATES]
+
+    return at(whole) + (count - whole) * (at(whole + 1) - at(whole))
+
+
+def continuous_count(coefficients, anchor, anchor_index, moment):
+    """The fitted ring's transition count at MOMENT, with transition ANCHOR of index ANCHOR_INDEX."""
+    delay, offsets = coefficients[0], coefficients[1:]
+
+    def at(count):
+        return delay * count + offsets[(anchor_index + count - anchor) % STATES]
+
+    count = int(np.floor((moment - offsets.mean()) / delay))
+    for _ in range(4 * STATES):
+        if at(count) > moment:
+            count -= 1
+        elif at(count + 1) <= moment:
+            count += 1
+        else:
+            break
+    return count + (moment - at(count)) / (at(count + 1) - at(count))
+
+
+def restart_losses(times, indices, runs, settle=STATES):
+    """Time each ring run lost at its restart against a ring that had never stopped, NaN for the first.
+
+    RUNS holds each conversion's (enable, freeze) times, or None where the ring did not run. Each run
+    is fitted from its SETTLE-th transition to its last before the freeze. The loss is the time at
+    which this run's fit reaches the count at which the previous run's fit stood at its freeze, less
+    this run's enable.
+    """
+    losses, previous = [], None
+    for run in runs:
+        loss = np.nan
+        inside = np.nonzero((times > run[0]) & (times < run[1]))[0] if run else np.array([], dtype=int)
+        if inside.size >= 2 * settle:
+            first = inside[0] + settle
+            fit = steady_fit(times, indices, first, inside[-1])
+            if previous is not None:
+                old_fit, old_first, freeze = previous
+                frozen = continuous_count(old_fit, old_first, indices[old_first], freeze)
+                loss = fitted_time(fit, first, indices[first], frozen) - run[0]
+            previous = (fit, first, run[1])
+        else:
+            previous = None
+        losses.append(loss)
+    return np.array(losses)
 
 
 def features(positions):

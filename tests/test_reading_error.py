@@ -37,13 +37,14 @@ def test_lap_position_places_the_freeze_in_its_stage():
     time = np.arange(0, 3e-9, 1e-12)
     stop = 1.0e-9 + 10.4 * STAGE
     nodes = ring_waves(time, 1.0e-9, stop)
-    times, indices = reading_error.transitions(time, nodes, VDD / 2)
+    times, indices = reading_error.transitions(time, nodes, 0.25 * VDD, 0.75 * VDD)
     assert np.allclose(np.diff(times), STAGE, atol=2e-12)
-    assert times[0] == pytest.approx(1.0e-9, abs=2e-12)
+    # the first rise counts at 0.75 of vdd, a quarter of its 20 ps edge late
+    assert times[0] == pytest.approx(1.005e-9, abs=2e-12)
     assert np.all(np.diff(indices) % 6 == 1)
     position = reading_error.lap_position(times, indices, stop)
     last = indices[times < stop][-1]
-    assert position == pytest.approx(last + 0.4, abs=0.05)
+    assert position == pytest.approx(last + 0.4 - 5e-12 / STAGE, abs=0.02)
 
 
 def test_lap_position_needs_a_lap_of_transitions():
@@ -101,3 +102,50 @@ def test_running_sum_restarts_in_every_chain():
 def test_segments_follow_the_valid_conversions():
     labels = reading_error.segments_of([True, True, False, True, False, False, True])
     assert list(labels) == [0, 0, -1, 1, -1, -1, 2]
+
+
+def test_a_node_wandering_about_mid_rail_makes_no_transition():
+    time = np.arange(0, 1e-9, 1e-12)
+    wave = np.where(time < 0.2e-9, 0.0, 0.5 * VDD) + 0.05 * VDD * np.sin(2 * np.pi * time / 0.1e-9)
+    wave = np.where(time > 0.8e-9, VDD, wave)
+    found, rising = reading_error.schmitt_edges(time, wave, 0.25 * VDD, 0.75 * VDD)
+    assert found.size == 1 and rising[0]
+    assert found[0] == pytest.approx(0.8e-9, abs=2e-12)
+
+
+def ring_runs(lost):
+    """Transitions of a ring with stage delays alternating 80 and 100 ps that runs 2 ns in every
+    10 ns and loses LOST[n] at its n-th restart."""
+    times, indices, runs, count = [], [], [], 0
+    position = 0.0
+    for n, loss in enumerate(lost):
+        start = 1e-9 + n * 10e-9
+        stop = start + 2e-9
+        moment = start + loss - position
+        while True:
+            delay = 80e-12 if count % 2 == 0 else 100e-12
+            if moment + delay >= stop:
+                position = stop - moment
+                break
+            moment += delay
+            times.append(moment)
+            indices.append(count % 6)
+            count += 1
+        runs.append((start, stop))
+    return np.array(times), np.array(indices), runs
+
+
+def test_restart_losses_give_the_time_lost_at_each_restart():
+    lost = [0.0, 0.0, 30e-12, -12e-12, 55e-12]
+    times, indices, runs = ring_runs(lost)
+    found = reading_error.restart_losses(times, indices, runs)
+    assert np.isnan(found[0])
+    assert np.allclose(found[1:], lost[1:], atol=0.5e-12)
+
+
+def test_a_ring_that_did_not_run_breaks_the_losses():
+    times, indices, runs = ring_runs([0.0, 10e-12, 0.0, 20e-12])
+    runs[1] = None
+    found = reading_error.restart_losses(times, indices, runs)
+    assert np.isnan(found[:3]).all()
+    assert found[3] == pytest.approx(20e-12, abs=0.5e-12)
