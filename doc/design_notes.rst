@@ -1406,7 +1406,9 @@ The settling run's scatter is the rings' time lost at each restart
    mid-rail crossed vdd/2 back and forth and added 34 false transitions to the slow ring's count.
    The figures below are that diagnosis (commit 6cb1227, ``python3 benches/loop.py --diagnose`` with
    the run's step and window base) of the settling waveform of the tt run above, over the 60 decoded
-   conversions from cycle 20 on.
+   conversions from cycle 20 on. The loop bench at 6cb1227 (``signoff sim`` at tt) ran the same
+   waveform again and printed the same figures itself, in 1,608.6 CPU s (fits 68.2, trim 25.8, check
+   55.4, logic 19.1, model 61.8, conversions 1,377.0).
 
    ============================================================= =============================================
    figure                                                        steps rms (ps where given)
