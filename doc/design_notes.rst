@@ -1433,9 +1433,9 @@ The settling run's scatter is the rings' time lost at each restart
    came after a slow ring frozen 0.1 to 0.2 of a stage past a rise (87 to 90 ps lost) and a fast ring
    frozen half a stage past a fall (64 to 66 ps lost). A harmonic fit of the error on the lap positions alone, left out
    one conversion at a time, explains 0.84 steps rms on the slow ring's restart point and 0.48 on the
-   fast ring's. In the waveform the node in transition at a freeze moves on by 0.05 to 0.2 of vdd over
-   the first 0.3 ns after the enable falls, and then every node creeps up by 0.02 to 0.05 of vdd over
-   the 7 to 8.5 ns freeze, those at the high rail to 1.03 to 1.06 of vdd (conversions 36 to 44). The
+   fast ring's. In the waveform the nodes in transition at a freeze move on by 0.05 to 0.27 of vdd
+   over the first 0.3 ns after the enable falls, and most nodes then creep up by up to 0.08 of vdd
+   over the 7 to 8.5 ns freeze, those at the high rail to 1.03 to 1.06 of vdd (freezes 36 to 44). The
    loss is not shaped, because each conversion starts from a ring phase that already
    carries it, so it is what keeps the flag down. Open, in the rings' freeze and restart, where a
    loss that does not depend on the freeze point within about 7 ps (half a step) on both rings would
