@@ -1684,8 +1684,8 @@ The fast DAC's step at tt sits on its limit
    must keep, so it stays a miss. A band's step follows its current per code, 1.64 units of 1,826 at
    band 2, code 56. On the changed DAC the gro bench gives mean fast steps of 0.0453, 0.0468, 0.0484
    and 0.0488 % for bands 0 to 3 at tt and 0.0445 to 0.0474 % at ss_hot, and 0.0529 and 0.0464 % at
-   its own bracket (``signoff sim benches/vernier.toml gro --corner tt,ss_hot``, 5e8c109), the same as
-   before the change at tt.
+   its own bracket (``signoff sim benches/vernier.toml gro --corner tt,ss_hot``, 5e8c109). That bench
+   fails on its restart figures, as before.
 
 The ss_hot trim started from the old DAC's codes
    The bit switches now pass the slow DAC's full top leg at ss_hot, so the slow ring's code for 90 ps
