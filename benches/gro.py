@@ -31,12 +31,19 @@ WINDOW = 2.5e-9
 BRACKET_WINDOW = 8e-9
 FREEZE = 8e-9
 MAX_STEP = "2p"
-# the hold deck: trim-like windows from the power-up state, then a freeze at every SWEEP_POINTS-th of a
-# lap, each after SWEEP_LAPS laps and that fraction, so that the freeze points walk once round the lap
+# the hold deck: trim-like windows from the power-up state, then the sweep's freezes, each placed a set
+# delay after a rising edge of the ring's node a in the same run, so that the restarts cannot move them
 HOLD_WINDOWS = 3
 HOLD_RUN = SETTLE + WINDOW
-SWEEP_POINTS = 27
-SWEEP_LAPS = 3
+SWEEP_SPACING = 17.5e-12
+# the delays span this much of the lap estimate, so that a lap a few % longer is still covered
+SWEEP_SPAN = 1.08
+# laps run after a restart before the sweep looks for the next edge, and the wait for that edge
+SWEEP_LAPS = 2.2
+SWEEP_WAIT = 1.1
+ARM_EDGE = 20e-12
+# the sweep's behavioural latches settle with this time constant; their delay is the same at every point
+LATCH_TAU = 2e-12
 # the laps after a restart are judged against 0.5 %, and the freeze points must leave no gap over 20 ps
 RESTART_TOLERANCE = 0.005
 SWEEP_GAP = 20e-12
@@ -220,21 +227,65 @@ def run_wave(runs, vdd, inverted):
 
 def hold_vectors():
     return [f"x{ring}.{node}" for ring in RINGS for node in ("a", "b", "c", "vt", "h", "g")] + [
-        f"{ring}_q{k}" for ring in RINGS for k in range(3)]
+        f"{ring}_q{k}" for ring in RINGS for k in range(3)] + [f"en_{ring}" for ring in RINGS]
 
 
 def schedule(laps):
-    """Each ring's runs: HOLD_WINDOWS windows as the trim's, then the sweep's runs of SWEEP_LAPS laps and a
-    further SWEEP_POINTS-th of a lap, each followed by a freeze."""
+    """Each ring's HOLD_WINDOWS windows as the trim's, then the sweep: one arming window a freeze point,
+    inside which the ring freezes at that point's delay after node a's next rise and restarts FREEZE later.
+
+    The delays step evenly across SWEEP_SPAN laps, so the points cover the lap whatever the restarts do
+    to the ring's phase; those past a lap fall again at its start.
+    """
     windows = [(START + n * (HOLD_RUN + FREEZE), START + n * (HOLD_RUN + FREEZE) + HOLD_RUN)
                for n in range(HOLD_WINDOWS)]
     sweep_start = windows[-1][1] + FREEZE
-    runs = {}
+    sweeps = {}
     for ring, lap in laps.items():
-        length = (SWEEP_LAPS + 1 / SWEEP_POINTS) * lap
-        runs[ring] = windows + [(sweep_start + n * (length + FREEZE), sweep_start + n * (length + FREEZE) + length)
-                                for n in range(SWEEP_POINTS)]
-    return runs
+        points = int(np.ceil(SWEEP_SPAN * lap / SWEEP_SPACING))
+        arms = []
+        begin = sweep_start + ENABLE_EDGE + SWEEP_LAPS * lap
+        for n in range(points):
+            delay = n * SWEEP_SPAN * lap / points
+            end = begin + SWEEP_WAIT * lap + delay + FREEZE + 2 * ENABLE_EDGE + SWEEP_LAPS * lap
+            arms.append((begin, end, delay))
+            begin = end + 2 * ARM_EDGE + 4 * ENABLE_EDGE
+        sweeps[ring] = {"windows": windows, "sweep_start": sweep_start, "arms": arms, "stop": arms[-1][1]}
+    return sweeps
+
+
+def sweep_lines(ring, sweep, vdd):
+    """The behavioural sweep of one ring: armed, it waits for node a to be low and then to rise, ramps at
+    1 V/ns from that rise and holds the enable low while the ramp lies between the point's delay and that
+    plus FREEZE (both in ns). The enable's edges are ENABLE_EDGE long, as the windows' are."""
+    arm = [(0, 0)]
+    delay = [(0, sweep["arms"][0][2] * 1e9)]
+    for begin, end, point in sweep["arms"]:
+        arm += [(begin, 0), (begin + ARM_EDGE, 1), (end, 1), (end + ARM_EDGE, 0)]
+        delay += [(begin - ARM_EDGE, point * 1e9), (begin, point * 1e9)]
+    arm_text = " ".join(f"{t:.6e} {v}" for t, v in arm)
+    delay_text = " ".join(f"{t:.6e} {v:.6f}" for t, v in delay)
+    node, half, rate = f"x{ring}.a", 0.5 * vdd, 1 / LATCH_TAU * 1e-12
+    edge = ENABLE_EDGE * 1e9
+    freeze = FREEZE * 1e9
+    low_seen = f"(v({ring}_arm) > 0.5 && (v({ring}_low) > 0.5 || v({node}) < {half}))"
+    risen = f"(v({ring}_arm) > 0.5 && (v({ring}_rise) > 0.5 || (v({ring}_low) > 0.5 && v({node}) > {half})))"
+    window = (f"(uramp(v({ring}_ramp) - v({ring}_delay)) - uramp(v({ring}_ramp) - v({ring}_delay) - {edge}) "
+              f"- uramp(v({ring}_ramp) - v({ring}_delay) - {freeze}) "
+              f"+ uramp(v({ring}_ramp) - v({ring}_delay) - {freeze} - {edge})) / {edge}")
+    return [
+        f"v{ring}_arm {ring}_arm 0 pwl({arm_text})",
+        f"v{ring}_delay {ring}_delay 0 pwl({delay_text})",
+        f"b{ring}_low 0 {ring}_low i = {rate} * (({low_seen} ? 1 : 0) - v({ring}_low))",
+        f"c{ring}_low {ring}_low 0 1p",
+        f"b{ring}_rise 0 {ring}_rise i = {rate} * (({risen} ? 1 : 0) - v({ring}_rise))",
+        f"c{ring}_rise {ring}_rise 0 1p",
+        # the ramp resets only once the arm is fully low, after the enable's window has been gated off
+        f"b{ring}_ramp 0 {ring}_ramp i = v({ring}_rise) > 0.5 ? 1e-3 : (v({ring}_arm) < 0.1 ? "
+        f"-{rate} * v({ring}_ramp) : 0)",
+        f"c{ring}_ramp {ring}_ramp 0 1p",
+        f"b{ring}_hold {ring}_hold 0 v = (v({ring}_arm) > 0.5 ? 1 : 0) * {window}",
+    ]
 
 
 def hold_deck(setting, runs, directory, data):
@@ -248,12 +299,16 @@ def hold_deck(setting, runs, directory, data):
         lines.append(f"x{ring} vdd 0 vbn en_{ring} en_{ring}_b {ports} {ring}_q0 {ring}_q1 {ring}_q2 gro_{ring}")
         lines.append(code_lines(ring, band, code, vdd))
         lines += [f"c{ring}_q{k} {ring}_q{k} 0 {PHASE_LOAD}" for k in range(3)]
-        lines.append(f"ven_{ring} en_{ring}_source 0 pwl({run_wave(runs[ring], vdd, False)})")
+        sweep = runs[ring]
+        windows = sweep["windows"] + [(sweep["sweep_start"], sweep["stop"] + FREEZE)]
+        lines.append(f"ven_{ring} en_{ring}_window 0 pwl({run_wave(windows, vdd, False)})")
+        lines += sweep_lines(ring, sweep, vdd)
+        lines.append(f"ben_{ring} en_{ring}_source 0 v = v(en_{ring}_window) * (1 - v({ring}_hold))")
         lines.append(f"ren_{ring} en_{ring}_source en_{ring} 100")
-        lines.append(f"venb_{ring} en_{ring}_b_source 0 pwl({run_wave(runs[ring], vdd, True)})")
+        lines.append(f"benb_{ring} en_{ring}_b_source 0 v = {vdd} - v(en_{ring}_source)")
         lines.append(f"renb_{ring} en_{ring}_b_source en_{ring}_b 100")
     start = " ".join(f"v(x{ring}.a)={vdd} v(x{ring}.b)=0 v(x{ring}.c)={vdd}" for ring in RINGS)
-    stop = max(r[-1][1] for r in runs.values()) + FREEZE
+    stop = max(sweep["stop"] for sweep in runs.values())
     title = ", ".join(f"{ring} band {band} code {code}" for ring, (band, code) in setting.items())
     body = "\n".join(lines)
     return f"""* gated rings from power-up, freeze sweep, {title}
@@ -285,6 +340,26 @@ def rising(wave, name):
     return edges(wave["time"], wave[name], 0.5 * ngspice.corner()["vdd"], "rise")
 
 
+def sweep_runs(wave, ring, sweep):
+    """The sweep's runs from its enable's own crossings at half supply, each as (restart, freeze), the
+    first from the last window's freeze and the last ending with the deck; every arming window must have
+    frozen the ring exactly once."""
+    time, half = wave["time"], 0.5 * ngspice.corner()["vdd"]
+    start, stop = sweep["sweep_start"], sweep["stop"]
+    falls = edges(time, wave[f"en_{ring}"], half, "fall")
+    rises = edges(time, wave[f"en_{ring}"], half, "rise")
+    # the other ring's sweep may end later, so this ring's window closes after the deck
+    falls = falls[(falls > start + ENABLE_EDGE) & (falls < stop)]
+    rises = rises[(rises > start - ENABLE_EDGE) & (rises < stop)]
+    if falls.size != len(sweep["arms"]) or rises.size != falls.size + 1:
+        raise BenchError(f"{ring} ring: {falls.size} freezes and {rises.size} restarts in the sweep against "
+                         f"{len(sweep['arms'])} points")
+    for (begin, end, _), fall in zip(sweep["arms"], falls):
+        if not begin < fall < end:
+            raise BenchError(f"{ring} ring: a freeze at {fall * 1e9:.3f} ns lies outside its arming window")
+    return list(zip(rises, list(falls) + [stop]))
+
+
 def hold_and_restart(setting, laps, name):
     """The power-up level of each hold, each ring's rail running and frozen in every window, and the first
     lap after a restart from each freeze point of the sweep, on the ring nodes and on the phases."""
@@ -297,7 +372,7 @@ def hold_and_restart(setting, laps, name):
     found = {}
     for ring in RINGS:
         prefix = f"x{ring}"
-        ring_runs = runs[ring]
+        ring_runs = runs[ring]["windows"]
         windows = []
         for start, stop in ring_runs[:HOLD_WINDOWS]:
             frozen_end = stop + FREEZE
@@ -320,10 +395,9 @@ def hold_and_restart(setting, laps, name):
         signals = ["a", "b", "c"], [f"{ring}_q{k}" for k in range(3)]
         crossings = {name: rising(wave, name) for name in [f"{prefix}.{n}" for n in signals[0]] + signals[1]}
         points = []
-        sweep = ring_runs[HOLD_WINDOWS - 1:]
-        for (_, stop), (resume, next_stop) in zip(sweep[:-1], sweep[1:]):
-            freeze = stop + 0.5 * ENABLE_EDGE
-            restart_at = resume + 0.5 * ENABLE_EDGE
+        sweep = [(ring_runs[-1][0] + 0.5 * ENABLE_EDGE, ring_runs[-1][1] + 0.5 * ENABLE_EDGE)]
+        sweep += sweep_runs(wave, ring, runs[ring])
+        for (_, freeze), (restart_at, next_stop) in zip(sweep[:-1], sweep[1:]):
             before = crossings[f"{prefix}.a"]
             before = before[before < freeze]
             if before.size == 0:
