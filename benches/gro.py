@@ -43,7 +43,7 @@ SWEEP_LAPS = 2.2
 SWEEP_WAIT = 1.1
 ARM_EDGE = 20e-12
 # the sweep's behavioural latches settle with this time constant; their delay is the same at every point
-LATCH_TAU = 2e-12
+LATCH_TAU = 5e-12
 # the laps after a restart are judged against 0.5 %, and the freeze points must leave no gap over 20 ps
 RESTART_TOLERANCE = 0.005
 SWEEP_GAP = 20e-12
