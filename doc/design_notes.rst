@@ -1357,6 +1357,108 @@ The rings' restart after a freeze, and a sweep that does not walk round the lap
    the fast ring, against 20 ps. The sweep must place its freezes from the ring's own edges. Both are
    open (``gro_restart``). The bench took 427 to 438 CPU s a corner.
 
+The freeze sweep placed its freezes from a guessed lap
+   The sweep ran each ring 3 1/27 laps between freezes, so every long first lap moved the next freeze
+   point and the points crowded (above). Each freeze is now placed from the ring's own edges: an arming
+   window waits for node a to be low and then to rise, and the enable falls a set delay after that
+   rise and comes back 8 ns later. The delays step by at most 17.5 ps over 1.08 of the lap estimate,
+   so a lap a few % longer than the estimate is still covered, and every restart runs 2.2 laps before
+   the next arming window, which leaves two rises of every node for the first lap. The detector is
+   behavioural (latches and a 1 V/ns ramp on B-sources in the deck), and its delay from the edge is the
+   same at every point. The bench takes the freeze and restart times from the enable's own crossings
+   and fails if an arming window did not freeze its ring exactly once. The first form paired the last
+   window's freeze with the first sweep run's restart, which read shifts of 36 % of a lap at one point.
+   With the latches' time constant at 2 ps the deck at ss_hot stopped at 78 ns on a time step too
+   small at the replica node su, where the sweep's delay source stepped (commit 9cd40d2), so the
+   latches now settle with 5 ps, which moves every freeze by the same few picoseconds. At one point in
+   each of a few settings a ring node parks within millivolts of half supply through the freeze and
+   crosses it again at the restart, which the bench counts as an edge, so its first lap reads about
+   -50 % (the fast ring at tt below). That figure says where the node stopped, not how late it was.
+
+Freeze sweep at three corners
+   ``signoff sim benches/vernier.toml gro`` at commit 509c1b5, schematic, the rings' first node and
+   phase edges after each restart against their own time, in % of a lap, at the trimmed codes:
+
+   ======= =========== ============= ============== ============= ============== =====
+   corner  largest gap slow, node    slow, phase    fast, node    fast, phase    CPU s
+   ======= =========== ============= ============== ============= ============== =====
+   tt      18.8 ps     -2.2 to +4.8  -5.0 to +6.1   -0.5 to +4.9  -3.1 to +7.0   503
+   ss_hot  18.9 ps     -9.5 to +14.0 -13.6 to +15.7 -7.2 to +14.0 -11.0 to +15.5 517
+   ff_cold 19.0 ps     -0.3 to +7.0  -0.6 to +9.0   +1.0 to +6.8  -13.2 to +8.7  496
+   ======= =========== ============= ============== ============= ============== =====
+
+   The gaps include full code. Every restart at the trimmed codes misses 0.5 % at every corner. At
+   tt one fast point read -46.4 % on the node, a node parked at half supply, and is left out of the
+   table's range. At ss_hot the rails still fall while the rings are frozen (171 and 125 mV running,
+   44 and 36 mV frozen at the trimmed codes), and the rail before a restart moves from 127 mV below to
+   53 mV above its running level over the sweep, which sets most of the spread there. Before the latch
+   change the same sweep at tt and ff_cold (commit 9cd40d2) gave largest gaps of 18.0 to 19.3 ps for
+   445 and 472 CPU s.
+
+Where the restart error comes from
+   benches/ring_freeze.py freezes the slow ring alone (band 1, code 13, 538.7 ps lap at tt, rails and
+   hold from the trim's table) for 8 ns at 6 or 12 points across a third of a lap, where the ring's
+   state repeats with its nodes rotated, and compares every edge after the restart with the same edge
+   of an unfrozen run. Parts of the freeze are made ideal in turn: the ring nodes tied to an ideal copy
+   of themselves while frozen (clamp), the stages' header and foot nodes likewise (inner), and the
+   starved rail held by a source at its running level (rail). The spread over the points is what
+   matters, since a shift that is the same at every point is an offset. At tt (commit c460973):
+
+   =================== ================== ==================== ============
+   freeze              first edge (ps)    seventh edge (ps)    rail lift at
+                                                               restart (mV)
+   =================== ================== ==================== ============
+   as drawn            -10.5 to +8.4      -14.0 to +7.0        15 to 29
+   rail ideal          -9.9 to +3.9       -7.1 to +2.2         0
+   nodes held          +26.4 to +31.4     +11.3 to +24.6       3 to 28
+   nodes held, rail    +22.0 to +32.6     +22.1 to +32.8       0
+   nodes and inner     +5.8 to +14.2      -8.5 to +8.6         4 to 20
+   held
+   all held, rail      +7.8 to +13.6      +7.9 to +13.8        0
+   =================== ================== ==================== ============
+
+   As drawn the nodes' first edges spread over 18.9 ps (3.5 % of the lap) and the seventh over 21 ps.
+   Node movement while frozen (the charge sharing with the header and foot nodes, and the slow drift
+   after it) is the largest part of the first edge: holding every node of the stages cuts its spread
+   to 8.4 ps. The rail's lift at the restart, which follows the freeze point, spreads the later edges:
+   with the rail ideal the seventh edge spreads over 9.3 ps against 21 ps, and with every ring node
+   held and a real rail it still spreads over 17 ps. With all of it ideal, 5.8 ps of spread and a
+   +11 ps offset remain, from the enables' own charge at the restart. The phase buffers add little at
+   most points (phase and node within 4 ps) but lose an edge in flight at one point in twelve: at
+   119.7 ps the phase's first edge came 37.0 ps early against 10.5 ps on the node, because an ungated
+   buffer finishes an edge that was already in its stages when the ring froze. In the gro bench at tt
+   (commit 9cd40d2) the trimmed rings' first node edges after a restart lay -2.2 to +4.8 % (slow) and
+   -0.6 to +4.8 % (fast) of a lap from their own time, and the fast ring's phase lost such
+   an edge at one point (-10.6 % against +2.0 % on its node). A single point like that carries most of
+   the phase error's rms over the lap.
+
+Stage and buffer trials for the restart
+   No trial below cut the spread at no cost in speed, so the stage and the buffers are as drawn. All
+   were throwaway stages in benches/ring_freeze.py at the same code at tt. As drawn the lap is
+   538.7 ps, and the first edges spread over 3.5 % and the seventh over 3.9 % of the lap.
+
+   ================================== ========= ============ =============
+   stage                              lap (ps)  first edge   seventh edge
+                                                spread       spread
+   ================================== ========= ============ =============
+   no dummies                         540.6     4.7 %        4.0 %
+   enables and dummies half size      634.3     1.8 %        3.0 %
+   header beside the node (4 µm)      837.1     2.9 %        4.0 %
+   header beside the node (2 µm), no  670.9     3.3 %        2.4 %
+   header dummy
+   foot beside the node               782.7     5.4 %        5.3 %
+   first buffer stage gated beside    532.8     7.7 %        4.9 %
+   its output (enables 4.8/1.68 µm)
+   ================================== ========= ============ =============
+
+   An enable beside the node stops the node but leaves an inner node that charges to the other rail
+   while frozen and shares with the node at the restart, and the starved edge must also move that
+   inner node's charge, which costs 24 to 55 % in speed at one code. Half-size enables cut the first
+   edge's spread by half but run 18 % slower, beyond the 8 % by which the slow ring's full code at
+   ss_hot clears 80 ps. The gated first buffer stage held its own edge, but its second and third
+   stages still settled while frozen and its restart took the enable's delay, so every phase's first
+   edge came 15 to 26 ps early or late. Open: the spread must fall by about seven times to reach 0.5 %.
+
 Loop on the rebuilt TDC
 -----------------------
 

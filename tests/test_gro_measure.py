@@ -72,18 +72,54 @@ def test_phase_order():
         gro.check_order(time, [phases[0], phases[2], phases[1]], 0.5e-9, 3e-9)
 
 
-def test_sweep_walks_the_freeze_once_round_the_lap():
+def test_sweep_delays_cover_the_lap_in_short_steps():
     laps = {"slow": 540e-12, "fast": 495e-12}
     runs = gro.schedule(laps)
     for ring, lap in laps.items():
-        sweep = runs[ring][gro.HOLD_WINDOWS:]
-        assert len(sweep) == gro.SWEEP_POINTS
-        assert all(b > a for a, b in sweep)
-        ends = np.array([stop for _, stop in sweep])
-        ring_time = np.cumsum([stop - start for start, stop in sweep])
-        steps = np.diff(np.mod(ring_time, lap))
-        assert np.allclose(steps, lap / gro.SWEEP_POINTS, rtol=1e-6)
-        assert np.all(np.diff(ends) > gro.FREEZE)
+        arms = runs[ring]["arms"]
+        delays = np.array([delay for _, _, delay in arms])
+        assert delays[0] == 0
+        assert np.all(np.diff(delays) <= gro.SWEEP_SPACING)
+        assert delays[-1] + gro.SWEEP_SPACING >= lap
+        assert runs[ring]["sweep_start"] == runs[ring]["windows"][-1][1] + gro.FREEZE
+        for (begin, end, delay), (next_begin, _, _) in zip(arms, arms[1:] + [(np.inf, 0, 0)]):
+            assert end - begin >= (gro.SWEEP_WAIT + gro.SWEEP_LAPS) * lap + delay + gro.FREEZE
+            assert next_begin > end + gro.ARM_EDGE
+        assert runs[ring]["stop"] == arms[-1][1]
+
+
+def sweep_wave(sweep, freezes):
+    """An enable high from the sweep's start, low for FREEZE from each of FREEZES."""
+    points = [(0, 0), (sweep["sweep_start"], 0), (sweep["sweep_start"] + gro.ENABLE_EDGE, VDD)]
+    for start in freezes:
+        points += [(start, VDD), (start + gro.ENABLE_EDGE, 0), (start + gro.FREEZE, 0),
+                   (start + gro.FREEZE + gro.ENABLE_EDGE, VDD)]
+    points.append((sweep["stop"] + 1e-9, VDD))
+    times, values = zip(*points)
+    time = np.arange(0, sweep["stop"] + 1e-9, 1e-12)
+    return {"time": time, "en_slow": np.interp(time, times, values)}
+
+
+def test_sweep_runs_pair_each_restart_with_the_next_freeze(monkeypatch):
+    monkeypatch.setattr(gro.ngspice, "corner", lambda: {"vdd": VDD})
+    sweep = gro.schedule({"slow": 540e-12})["slow"]
+    freezes = [begin + 0.6e-9 for begin, _, _ in sweep["arms"]]
+    found = gro.sweep_runs(sweep_wave(sweep, freezes), "slow", sweep)
+    assert len(found) == len(freezes) + 1
+    assert found[0][0] == pytest.approx(sweep["sweep_start"] + 0.5 * gro.ENABLE_EDGE, abs=1e-13)
+    for (_, freeze), start in zip(found, freezes):
+        assert freeze == pytest.approx(start + 0.5 * gro.ENABLE_EDGE, abs=1e-13)
+    for (restart, _), start in zip(found[1:], freezes):
+        assert restart == pytest.approx(start + gro.FREEZE + 0.5 * gro.ENABLE_EDGE, abs=1e-13)
+    assert found[-1][1] == sweep["stop"]
+
+
+def test_sweep_runs_fail_on_a_point_that_never_froze(monkeypatch):
+    monkeypatch.setattr(gro.ngspice, "corner", lambda: {"vdd": VDD})
+    sweep = gro.schedule({"slow": 540e-12})["slow"]
+    freezes = [begin + 0.6e-9 for begin, _, _ in sweep["arms"]][:-1]
+    with pytest.raises(gro.BenchError):
+        gro.sweep_runs(sweep_wave(sweep, freezes), "slow", sweep)
 
 
 def test_run_wave_is_high_over_each_run():
