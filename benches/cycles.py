@@ -14,17 +14,16 @@ from divider import kit_cell  # noqa: E402
 from model import measure  # noqa: E402
 
 CYCLES = 10
-# conversion 0 closes the start-up period. The counter clear holds the TDC frozen for two more
-# reference cycles, and the decoder's first reading after the clear only becomes its previous one, so
-# conversions 1 to 3 give the logic no decoded reading and are the warm-up
-WARM_UP = 3
+# conversion 0 closes the start-up period and conversion 1 is the warm-up, whose correction the
+# logic takes from the preset start rather than from a settled reading
+WARM_UP = 1
 # the thermometer keeps line 0 on at code 0, and the dither's mean is the word's fraction, so the
 # fine lines of an uncorrected word average the word plus one unit
 ALWAYS_ON_UNITS = 1
-# above the lock point. On the first cut's TDC two steps left the error near one step, and the
-# corrections' sign was not clear in 7 of 10 cycles. On the rebuilt TDC a start 4 steps above read
-# 2.7 steps above and decayed to 0.8 steps by cycle 11, so the start is 6 steps above
-INITIAL_STEPS = 6
+# above the lock point, where conversions read alike (below it, between about 15 and 19 steps at tt,
+# readings alternate); at two steps the error came out near one step and the corrections' sign was
+# not clear in 7 of 10 cycles
+INITIAL_STEPS = 4
 STEPS_PER_CYCLE = 50
 STEP = 1 / (STEPS_PER_CYCLE * 3.2e9)
 PROBE_STOP = 45e-9
@@ -38,18 +37,19 @@ PATH_DRIVES = {"clock_select": "sel", "divide_select0": "div0", "divide_select1"
 
 def drives():
     """Every logic output that reaches the analog top, through its own driver resistance."""
-    result = {name: f"{name}_out" for name in loop.driven_outputs() if name not in PATH_DRIVES}
+    nodes = loop.cosim_nodes()
+    result = {name: f"{name}_out" for name in nodes["fine_low"] + nodes["fine_high"] + nodes["bank"]
+              if name not in PATH_DRIVES}
     result.update({name: f"{pin}_out" for name, pin in PATH_DRIVES.items()})
     result["lock"] = "lock"
     return result
 
 
 def top_pins():
-    # the TDC's pins from tdc_en to done follow its own port list
-    tdc = loop.tdc_module().ports().split()
     return " ".join([
         "vdd vss ref_in dco_en div_rst_n", *(f"c{i}" for i in range(5)), *(f"m{i}" for i in range(5)),
-        *(f"f{i}" for i in range(64)), "fd", *(pin for pin in tdc[3:] if pin not in ("ref_clk", "fb_clk")),
+        *(f"f{i}" for i in range(64)), "fd tdc_en trim", *(f"ts{i}" for i in range(6)),
+        *(f"tf{i}" for i in range(8)), *loop.TDC_OUTPUTS[1:], loop.TDC_OUTPUTS[0],
         "pd_rst_n sel div0 div1 rst_n init_n clr_ref alive ref_on pll_on ref_clk fb_clk ck_div clk_out",
     ])
 
@@ -100,13 +100,10 @@ def deck(fits, library, rises, stop):
     vdd = ngspice.corner()["vdd"]
     lines = [
         "* ten reference cycles on transistors",
-        ngspice.includes("spice/coil.sp", "spice/dco.sp", "spice/tdc_plane.sp", "spice/vernier_tdc.sp",
-                         "spice/top.sp"),
+        ngspice.includes("spice/coil.sp", "spice/dco.sp", "spice/tdc.sp", "spice/top.sp"),
         kit_cell("sky130_fd_sc_hd__clkinv_16"),
         f"xtop {top_pins()} top",
-        "* the TDC's rings and rails where the trim left them",
-        f".ic {loop.tdc_module().initial_state('xtop.xtdc')}",
-        *common(vdd, library, ["ref_clk", "fb_clk", "alive", *loop.tdc_outputs()], rises, stop),
+        *common(vdd, library, ["ref_clk", "fb_clk", "alive", *loop.TDC_OUTPUTS], rises, stop),
     ]
     lines = [line.replace("kick_n kick_p", "xtop.xdco.outn xtop.xdco.outp") for line in lines]
     return "\n".join(lines + record(vdd)) + "\n"
@@ -138,9 +135,7 @@ def record(vdd):
     return [
         ".control",
         "set wr_singlescale",
-        f"save v(ref_clk) v(fb_clk) v(ck_div) {' '.join(f'v(f{i})' for i in range(64))} v(fd)",
         "run",
-        "rusage all",
         f"let fine_units = ({fine})/{vdd}",
         "wrdata cycles.txt v(ref_clk) v(fb_clk) v(ck_div) fine_units",
         ".endc",
@@ -211,50 +206,27 @@ def right_cycles(run, step, rest_units, lock_point):
 
 def main():
     directory = ngspice.workdir() / "cycles"
-    cpu = {}
-    try:
-        mark = ngspice.cpu_seconds()
-        fit = dco.fit()
-        delay = loop.reference_delay(directory / "reference")
-        cpu["fits_cpu_s"] = ngspice.cpu_seconds() - mark
-        step, trim, base, missed = loop.tdc_fit(cpu)
-        # the check converts where the run does, above the lock point
-        mark = ngspice.cpu_seconds()
-        try:
-            offset, base = loop.check_tdc(step, trim, base, steps=loop.CHECK_STEPS + INITIAL_STEPS)
-        finally:
-            cpu["check_cpu_s"] = ngspice.cpu_seconds() - mark
-        loop.trim_stop(missed)
-        # the transistor divider runs here, so its fitted delay, edge and lag are not used
-        fits = loop.Fits(fit, 0.0, 0.0, 0.0, delay, step, trim, base, tdc_offset=offset)
-        fits.logic = loop.logic_parameters(fit, step, trim, base)
-        mark = ngspice.cpu_seconds()
-        library = loop.logic_library(directory / "logic", fits, behavioural_tdc=False)
-        cpu["logic_cpu_s"] = ngspice.cpu_seconds() - mark
-        loop.print_cpu(cpu)
-        cpu.clear()
+    fit = dco.fit()
+    step, trim = loop.tdc_fit()
+    # the check converts where the run does, above the lock point
+    offset = loop.check_tdc(step, trim, steps=loop.CHECK_STEPS + INITIAL_STEPS)
+    # the transistor divider runs here, so its fitted delay, edge and lag are not used
+    fits = loop.Fits(fit, 0.0, 0.0, 0.0, loop.reference_delay(directory / "reference"), step, trim,
+                     tdc_offset=offset)
+    fits.logic = loop.logic_parameters(fit, step, trim)
+    library = loop.logic_library(directory / "logic", fits, behavioural_tdc=False)
 
-        mark = ngspice.cpu_seconds()
-        far = [PROBE_STOP + 1 / loop.REFERENCE_HZ]
-        ngspice.run(probe_deck(fits, library, far, PROBE_STOP), "probe", directory / "probe", 7200)
-        rises = reference_times(fits, read(directory / "probe"))
-        cpu["probe_cpu_s"] = ngspice.cpu_seconds() - mark
-        mark = ngspice.cpu_seconds()
-        stop = rises[-1] + 0.5 / loop.REFERENCE_HZ
-        log = ngspice.run(deck(fits, library, rises, stop), "cycles", directory / "run", 7200)
-        cpu["run_cpu_s"] = ngspice.cpu_seconds() - mark
-    finally:
-        loop.print_cpu(cpu)
-        print(f"cpu_s = {ngspice.cpu_seconds():.1f}", flush=True)
+    far = [PROBE_STOP + 1 / loop.REFERENCE_HZ]
+    ngspice.run(probe_deck(fits, library, far, PROBE_STOP), "probe", directory / "probe", 7200)
+    rises = reference_times(fits, read(directory / "probe"))
+    stop = rises[-1] + 0.5 / loop.REFERENCE_HZ
+    ngspice.run(deck(fits, library, rises, stop), "cycles", directory / "run", 7200)
 
     rest = fits.logic["PRESET_FINE"] / 64 + ALWAYS_ON_UNITS
     warm_up, right = right_cycles(read(directory / "run"), step, rest, fits.lock_point())
-    statistics = loop.run_statistics(log)
     print(f"warm_up_right = {warm_up}")
     print(f"right_cycles = {right}")
-    print(f"run_points = {statistics['points']:.0f}")
-    print(f"run_iterations = {statistics['iterations']:.0f}")
-    print(f"ms_per_point = {1e3 * statistics['seconds'] / statistics['points']:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 

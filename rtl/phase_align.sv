@@ -1,6 +1,7 @@
 module phase_align #(
-  // 8 steps, in half steps
-  parameter logic signed [12:0] TARGET = 13'sd16,
+  // 16 steps in half steps: the reference leads by about 21 steps (320 ps) at tt, where the TDC's
+  // first coincidence comes after its catch is armed, and the arbiter is far from its metastable point
+  parameter logic signed [12:0] TARGET = 13'sd32,
   parameter bit AT_TARGET = 1'b0
 ) (
   input  logic               clk,

@@ -12,10 +12,7 @@ module pll_logic #(
   parameter logic [11:0] MEDIUM_STEP = 12'd1067,
   parameter logic [5:0]  TRIM_SLOW = 6'd32,
   parameter logic [7:0]  TRIM_FAST = 8'd128,
-  parameter logic [1:0]  TRIM_SLOW_BAND = 2'd1,
-  parameter logic [1:0]  TRIM_FAST_BAND = 2'd1,
-  // fast edges from the catching edge to the freeze; below zero, the decoder's table places it
-  parameter int          WINDOW_BASE = -1
+  parameter int          FREEZE_EDGES = 5
 ) (
   input  logic        ref_clk,
   input  logic        fb_clk,
@@ -26,14 +23,10 @@ module pll_logic #(
   input  logic        tdc_done,
   input  logic        tdc_sign,
   input  logic [8:0]  tdc_catch,
-  input  logic [2:0]  tdc_levels_slow,
-  input  logic [2:0]  tdc_levels_fast,
-  input  logic [11:0] tdc_count_slow0,
-  input  logic [4:0]  tdc_count_slow1,
-  input  logic [4:0]  tdc_count_slow2,
-  input  logic [11:0] tdc_count_fast0,
-  input  logic [4:0]  tdc_count_fast1,
-  input  logic [4:0]  tdc_count_fast2,
+  input  logic [2:0]  tdc_phase_slow,
+  input  logic [2:0]  tdc_phase_fast,
+  input  logic [11:0] tdc_lap_slow,
+  input  logic [11:0] tdc_lap_fast,
 
   input  logic        reg_req,
   input  logic        reg_we,
@@ -49,11 +42,8 @@ module pll_logic #(
   output logic        dco_en,
   output logic        tdc_en,
   output logic        tdc_trim,
-  output logic        tdc_clear,
   output logic [5:0]  trim_slow,
   output logic [7:0]  trim_fast,
-  output logic [1:0]  trim_slow_band,
-  output logic [1:0]  trim_fast_band,
   output logic        divider_rst_n,
   output logic        postdiv_rst_n,
   output logic        clock_select,
@@ -90,41 +80,34 @@ module pll_logic #(
       logic done_sample;
       logic signed [11:0] code_sample;
 
-      // a behavioural TDC in the model hands over its code on the first slow counter's bus
+      // a behavioural TDC in the model hands over its code on the slow lap bus
       always_ff @(negedge ref_clk or negedge reset_n)
         if (!reset_n) begin
           done_sample <= 1'b0;
           code_sample <= '0;
         end else begin
           done_sample <= tdc_done;
-          code_sample <= tdc_count_slow0;
+          code_sample <= tdc_lap_slow;
         end
 
       assign tdc_phase = code_sample;
       assign tdc_conversion = done_sample;
     end else begin : decoder
-      // the logic has no trim sequence yet, so it counts no trim-mode edges for the table
-      vernier_decode #(
-        .WINDOW_BASE (WINDOW_BASE)
-      ) vernier_decode (
-        .clk         (ref_clk),
-        .rst_n       (reset_n),
-        .restart     (tdc_clear),
-        .enable      (tdc_en),
-        .done        (tdc_done),
-        .sign        (tdc_sign),
-        .catch       (tdc_catch),
-        .levels_slow (tdc_levels_slow),
-        .levels_fast (tdc_levels_fast),
-        .count_slow0 (tdc_count_slow0),
-        .count_slow1 (tdc_count_slow1),
-        .count_slow2 (tdc_count_slow2),
-        .count_fast0 (tdc_count_fast0),
-        .count_fast1 (tdc_count_fast1),
-        .count_fast2 (tdc_count_fast2),
-        .trim_edges  (12'd0),
-        .e           (tdc_phase),
-        .valid       (tdc_conversion)
+      tdc_decode #(
+        .FREEZE_EDGES (FREEZE_EDGES)
+      ) tdc_decode (
+        .clk        (ref_clk),
+        .rst_n      (reset_n),
+        .enable     (tdc_en),
+        .done       (tdc_done),
+        .sign       (tdc_sign),
+        .catch      (tdc_catch),
+        .phase_slow (tdc_phase_slow),
+        .phase_fast (tdc_phase_fast),
+        .lap_slow   (tdc_lap_slow),
+        .lap_fast   (tdc_lap_fast),
+        .e          (tdc_phase),
+        .valid      (tdc_conversion)
       );
     end
   endgenerate
@@ -169,22 +152,12 @@ module pll_logic #(
     .state_code    (state_code)
   );
 
-  // The counters are cleared, and the decoder restarted, from reset and through standby until the
-  // first reference edge after it. The clear starts only once tdc_en is low and ends half a cycle
-  // before tdc_en rises, so the rings stay frozen throughout, and the decoder samples the restart at
-  // a falling edge with the frozen levels that the counters were cleared in.
-  always_ff @(posedge ref_clk or negedge reset_n)
-    if (!reset_n)
-      tdc_clear <= 1'b1;
-    else
-      tdc_clear <= standby & ~tdc_en;
-
   // the TDC is enabled between reference edges, never across one
   always_ff @(negedge ref_clk or negedge reset_n)
     if (!reset_n)
-      tdc_en <= 1'b0;
+      tdc_en <= PRESET_START;
     else
-      tdc_en <= tdc_request & ~standby & ~tdc_clear;
+      tdc_en <= tdc_request;
 
   phase_align #(
     .AT_TARGET (PRESET_START)
@@ -304,6 +277,4 @@ module pll_logic #(
   assign tdc_trim = 1'b0;
   assign trim_slow = TRIM_SLOW;
   assign trim_fast = TRIM_FAST;
-  assign trim_slow_band = TRIM_SLOW_BAND;
-  assign trim_fast_band = TRIM_FAST_BAND;
 endmodule

@@ -21,17 +21,17 @@ DCO_PERIOD = 1 / 3.2e9
 STEP = 15e-12
 MEDIUM_UNITS = 2.5e6 / 150e3
 # the logic's target reading in steps, as in rtl/phase_align.sv and tests/test_rtl_loop.sv
-TARGET = 8
+TARGET = 16
 
 CASES = {
     "close_fast_dco": {"PRESET_START": 0, "OFFSET_UNITS": 4.0, "START_PHASE": 1000.0},
     "close_slow_dco": {"PRESET_START": 0, "OFFSET_UNITS": -6.0, "START_PHASE": 700.0},
     "close_late_restart": {"PRESET_START": 0, "OFFSET_UNITS": 2.5, "START_PHASE": 1350.0},
-    "preset_phase_error": {"PRESET_START": 1, "OFFSET_UNITS": 0.0, "START_PHASE": 210.0},
-    "preset_negative_error": {"PRESET_START": 1, "OFFSET_UNITS": -1.5, "START_PHASE": 60.0},
-    "medium_up": {"PRESET_START": 1, "OFFSET_UNITS": 24.0, "START_PHASE": 120.0,
+    "preset_phase_error": {"PRESET_START": 1, "OFFSET_UNITS": 0.0, "START_PHASE": 330.0},
+    "preset_negative_error": {"PRESET_START": 1, "OFFSET_UNITS": -1.5, "START_PHASE": 180.0},
+    "medium_up": {"PRESET_START": 1, "OFFSET_UNITS": 24.0, "START_PHASE": 240.0,
                   "CYCLES": 1400, "MEDIUM_MOVES": 1},
-    "medium_down": {"PRESET_START": 1, "OFFSET_UNITS": -24.0, "START_PHASE": 120.0,
+    "medium_down": {"PRESET_START": 1, "OFFSET_UNITS": -24.0, "START_PHASE": 240.0,
                     "CYCLES": 1400, "MEDIUM_MOVES": -1},
 }
 
@@ -86,14 +86,13 @@ def sampled_loop(latency, cycles, start, alpha, rho):
 def test_latency_matches_sampled_loop(pipeline, tmp_path):
     # a 12-step phase error from the preset start, traced edge by edge
     codes = filter_parameters(pipeline)
-    log = run_case("trace", {"PRESET_START": 1, "OFFSET_UNITS": 0.0, "START_PHASE": 300.0,
+    log = run_case("trace", {"PRESET_START": 1, "OFFSET_UNITS": 0.0, "START_PHASE": 420.0,
                              "TRACE": 1, "PIPELINE": pipeline, **codes}, tmp_path)
     trace = [float(m.group(1)) for m in re.finditer(r"^TRACE \d+ (\S+)", log, re.MULTILINE)]
     assert len(trace) > 100, log[-2000:]
 
-    # the edge whose conversion the filter takes first, after the reset synchroniser and the TDC's
-    # counter clear
-    first = 6
+    # the edge whose conversion the filter takes first, after the reset synchroniser
+    first = 4
     measured = np.array(trace[first:first + 70])
     assert measured[0] == pytest.approx(TARGET + 12.0)
     alpha, rho = codes["ALPHA"] / 64, codes["RHO"] / 4096

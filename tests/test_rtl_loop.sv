@@ -19,7 +19,7 @@ module test_rtl_loop #(
   localparam real FINE_GAIN = 150.0e3;
   localparam real MEDIUM_GAIN = 2.5e6;
   localparam real CENTRE = 3.2e9;
-  localparam int  TARGET = 8;
+  localparam int  TARGET = 16;
 
   logic ref_clk = 1'b0;
   logic fb_clk = 1'b0;
@@ -30,11 +30,10 @@ module test_rtl_loop #(
   logic [4:0] coarse_code, medium_code;
   logic [63:0] fine;
   logic fine_dither, dco_en, tdc_en, divider_rst_n, lock;
-  logic reg_ack, tdc_trim, tdc_clear, postdiv_rst_n, clock_select, mux_rst_n, ref_clear, lor;
+  logic reg_ack, tdc_trim, postdiv_rst_n, clock_select, mux_rst_n, ref_clear, lor;
   logic [7:0] reg_rdata;
   logic [5:0] trim_slow;
   logic [7:0] trim_fast;
-  logic [1:0] trim_slow_band, trim_fast_band;
   logic [1:0] divide_select;
 
   pll_logic #(
@@ -54,14 +53,10 @@ module test_rtl_loop #(
     .tdc_done       (tdc_done),
     .tdc_sign       (1'b0),
     .tdc_catch      (9'd0),
-    .tdc_levels_slow (3'd0),
-    .tdc_levels_fast (3'd0),
-    .tdc_count_slow0 (code),
-    .tdc_count_slow1 (5'd0),
-    .tdc_count_slow2 (5'd0),
-    .tdc_count_fast0 (12'd0),
-    .tdc_count_fast1 (5'd0),
-    .tdc_count_fast2 (5'd0),
+    .tdc_phase_slow (3'd0),
+    .tdc_phase_fast (3'd0),
+    .tdc_lap_slow   (code),
+    .tdc_lap_fast   (12'd0),
     .reg_req        (1'b0),
     .reg_we         (1'b0),
     .reg_addr       (4'd0),
@@ -75,11 +70,8 @@ module test_rtl_loop #(
     .dco_en         (dco_en),
     .tdc_en         (tdc_en),
     .tdc_trim       (tdc_trim),
-    .tdc_clear      (tdc_clear),
     .trim_slow      (trim_slow),
     .trim_fast      (trim_fast),
-    .trim_slow_band (trim_slow_band),
-    .trim_fast_band (trim_fast_band),
     .divider_rst_n  (divider_rst_n),
     .postdiv_rst_n  (postdiv_rst_n),
     .clock_select   (clock_select),
@@ -154,7 +146,7 @@ module test_rtl_loop #(
       checks++;
       // a reduction, because this Icarus reports $isunknown of a concatenation wrongly
       if (^{reg_ack, reg_rdata, coarse_code, medium_code, fine, fine_dither, dco_en, tdc_en,
-                      tdc_trim, tdc_clear, trim_slow, trim_fast, trim_slow_band, trim_fast_band, divider_rst_n, postdiv_rst_n, clock_select,
+                      tdc_trim, trim_slow, trim_fast, divider_rst_n, postdiv_rst_n, clock_select,
                       mux_rst_n, ref_clear, divide_select, lock, lor} === 1'bx)
         fail("unknown output");
     end

@@ -25,13 +25,11 @@ bank control are synthesisable SystemVerilog clocked at the reference rate.
 
 ## Status
 
-The analog blocks exist as first-cut transistor schematics and the loop logic as RTL. The loop and
-cycles benches run on the rebuilt TDC (below), trimmed once on the rings' deck, with the logic's
-decoder for it and a target reading of 8 steps. At tt all ten transistor cycles correct in the right
-sense, but the settling run's lock flag never rises. Its readings lie 1.33 steps rms about the
-interval, and nearly all of that is the time each ring loses at its restart, which depends on where
-in its stage the ring froze and is not shaped. The first cut's TDC, which locked at tt, stays in the
-project until both benches lock on the rebuilt one.
+The analog blocks exist as first-cut transistor schematics and the loop logic as RTL. The loop runs on
+the first cut's TDC, which latches its first catch by row and column, freezes both rings, and hands the
+logic the latched catch, both lap counts and the frozen ring phases. At tt the settling run holds lock
+for 48 cycles, and all ten transistor cycles correct in the right sense. The loop locks with the
+reference about 21 steps ahead (a target reading of 16 steps), where that TDC converts soonest.
 
 The TDC is rebuilt on regenerative arbiters, trimmed rings with tapered buffers and a read-out with
 a counter on every phase (spice/vernier_tdc.sp, model/vernier_code.py, rtl/vernier_decode.sv). The
@@ -40,6 +38,10 @@ tdc_control (benches/ring_trim.py), one whole-TDC transient of a check window, a
 conversion sweep, and the comparators' walks. At tt every conversion of the sweep decodes, for a step of
 15.0 ps, and the bench takes about 15 CPU minutes. At ss_hot a catch takes about a row's lap, and
 conversions near a threshold or far out with the reference leading end after the logic's sample.
+The rings' first laps after a freeze still depend on where they froze, so the readings carry an
+unshaped error of a step or more. For that reason the loop does not lock on the rebuilt TDC yet, and it
+still runs on the first cut's TDC. A port of the loop and cycles benches to the rebuilt TDC stands in
+the history of main, with its runs in doc/design_notes.rst.
 The corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built.
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
@@ -67,7 +69,7 @@ Every row of the specification that is not met, and every part not built, is lis
 | Rebuilt TDC, 31 conversions of one interval | at 8.37 steps, 30 of 30 valid at tt, readings 6 to 10, running sum of their errors spanning 4.9 steps against 2; 10 of 30 valid at ss_hot | `make tdc-shaping` at commit 8ca8188 | schematic |
 | Rebuilt front end, catch latch to frozen rings | 199 ps at ss_hot, 152 ps at tt, 112 ps at ff_cold; caught cleared 136, 116 and 98 ps before the slow ring's release | freeze-path deck of tdc_control and tdc_catch, by hand | schematic |
 | Rebuilt rings, trim and restart | fast DAC's mean step 0.040 to 0.048 % of the ratio in every band; laps after an 8 ns freeze within 0.42 % at the trimmed codes at the bench's freeze point, up to 9.66 % at full code | benches/gro.py, `signoff sim` at three corners | schematic |
-| Loop and cycles on the rebuilt TDC | cycles 10 of 10 at tt in 1,308.6 CPU s; settling run 0 lock cycles at tt, readings 1.33 steps rms about the interval, 0.43 after the rings' restart losses (slow 45 to 90 ps, fast 60 to 95 ps), 1,663.5 CPU s; the loop bench stops at its check at ss_hot | loop and cycles benches, `signoff sim` at 9d1b374 (diagnosis of the tt waveform at 6cb1227) | schematic TDC, behavioural DCO and divider in the settling run |
+| Loop and cycles on the rebuilt TDC | cycles 10 of 10 at tt in 1,675 CPU s; settling run 0 lock cycles at tt (readings 1.1 steps rms about the interval), 2,147 CPU s | loop and cycles benches of the reverted port, `signoff sim` at tt, commits 659b6dc and c111850 | schematic TDC, behavioural DCO and divider in the settling run |
 The figures in this table come from the runs named beside them. The latest `.ci/run` on a clean clone
 (at 0a04129) took 31 minutes on 8 cores and ended SIGNOFF OPEN with 10 of 29 items met, the settling
 run (48 lock cycles, 914 CPU s) and the ten transistor cycles (10 of 10, 969 CPU s) on the first cut's
