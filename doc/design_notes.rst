@@ -1547,9 +1547,80 @@ Loop on the rebuilt TDC
 The loop and cycles benches were ported to the rebuilt TDC (its trim on the rings' deck, the whole-TDC
 deck in the settling run and the ten cycles, vernier_decode in the logic, the target at 8 steps) and
 run at three corners. The cycles bench gave 10 right cycles of 10 at tt inside its CPU line, but the
-settling run did not lock, so the port was reverted to keep lock_typical and lock_cycles_typical on
-the first cut's TDC. It stands in the history of main as the merge commit 6b360d7, reverted by the
-commit after it. The entries below are the port's runs, all ``signoff sim`` of the schematic.
+settling run did not lock, so the port was reverted once to keep lock_typical and lock_cycles_typical
+on the first cut's TDC (merge 6b360d7, reverted by 89e95b0). It was restored on top of the trim's
+mended search, with a diagnosis of every conversion added to the settling run, and reverted again
+when the settling run still did not lock with the rings' copies in place of the freeze hold (merge
+9a376f7, reverted by fe225d6). Both stand in the history of main. The entries below are the port's
+runs, all ``signoff sim`` of the schematic.
+
+The restored port at tt
+   Both benches ran at tt at commit 9d1b374 (``signoff sim signoff/thoroughlock.toml loop --corner tt``
+   and the same for cycles, on the rings of main at 12e8703). The trim now starts from its typed
+   codes and ended at band 1, code 13 and band 2, code 56 in 3 windows (step 14.95 ps, 86 edges at
+   full code, window base 3).
+
+   ========= ============================== ===== ====== ===== ===== ====== =============================
+   bench     result                         fits  trim   check logic model  run
+                                            (s)   (s)    (s)   (s)   (s)    (CPU s)
+   ========= ============================== ===== ====== ===== ===== ====== =============================
+   cycles    10 right cycles of 10          62.5  26.8   72.1  9.6   ..     1,117.1 (28,609 points at
+                                                                            38.4 ms), probe 19.7
+   loop      0 lock cycles, flag never up   71.0  30.6   53.1  18.7  64.4   1,424.2 (50,820 points at
+                                                                            27.8 ms)
+   ========= ============================== ===== ====== ===== ===== ====== =============================
+
+   The cycles bench took 1,308.6 CPU s in all against its 2,280, and the loop bench 1,663.5 against
+   its 2,700. The loop's check at 120 ps read 1.28 steps over the interval. Of 79 conversions 3 did
+   not decode, and the lock flag never rose. Readings of 11 steps up to cycle 15 and of 5 steps at
+   cycles 37, 39, 55, 57, 66 and 72 fell outside the detector's 2 steps about the target, so the
+   longest run inside it was 21 conversions against 32.
+
+The settling run's scatter is the rings' time lost at each restart
+   The settling run prints each conversion's interval at the TDC's inputs (ref_clk and fb_clk at
+   vdd/2, in fitted steps) beside its decoded reading, each ring's latched phases, its node levels at
+   the logic's sample and its lap position at the freeze. It also fits each run of a ring from its
+   sixth transition to the freeze as a steady ring (a stage delay and one offset for each of the six
+   transitions of a lap) and gives the time that the ring lost at its restart: the time at which the
+   new run's fit reaches the count at which the previous run's fit stood at its freeze, less the
+   enable's edge. A node counts as switched past 0.25 and 0.75 of vdd, because a node frozen near
+   mid-rail crossed vdd/2 back and forth and added 34 false transitions to the slow ring's count.
+   The figures below are that diagnosis (commit 6cb1227, ``python3 benches/loop.py --diagnose`` with
+   the run's step and window base) of the settling waveform of the tt run above, over the 60 decoded
+   conversions from cycle 20 on. The loop bench at 6cb1227 (``signoff sim`` at tt) ran the same
+   waveform again and printed the same figures itself, in 1,608.6 CPU s (fits 68.2, trim 25.8, check
+   55.4, logic 19.1, model 61.8, conversions 1,377.0).
+
+   ============================================================= =============================================
+   figure                                                        steps rms (ps where given)
+   ============================================================= =============================================
+   reading less interval, about its mean (+0.60 steps)           1.33
+   running sum of those errors, span                             8.44 steps
+   shaped and unshaped parts (running sum's spread, 1 to 8 lags) 1.14 and 1.13
+   slow ring's restart loss                                      0.71 (63.9 ps mean, 10.7 ps rms, 45 to 90 ps)
+   fast ring's restart loss                                      0.70 (86.0 ps mean, 10.4 ps rms, 60 to 95 ps)
+   both losses as steps, fast less slow                          1.22, correlation +0.95
+   error less both losses                                        0.43, running sum 4.85 steps
+   ============================================================= =============================================
+
+   A slow ring that starts late shortens the reading and a late fast ring lengthens it, so the two
+   losses enter with opposite signs. They correlate with the error at +0.87 (slow) and +0.76 (fast)
+   each, and at +0.95 together, with no fitted weight. What remains, 0.43 steps rms, is about the
+   0.41 steps of first-order shaped quantisation alone. The loss follows the freeze point within the
+   stage. The slow ring lost 87 to 90 ps after freezes 0.1 to 0.2 of a stage past a node's rise, 55
+   to 69 ps after freezes 0.6 to 1.0 of a stage past it, and 45 to 59 ps up to half a stage past the
+   following fall. The fast ring lost 87 to 95 ps after freezes up to 0.45 of a stage past a rise, 65
+   to 79 ps at 0.55 to 0.85 past it, and 60 to 66 ps past a fall. Each of the six readings of 5 steps
+   came after a slow ring frozen 0.1 to 0.2 of a stage past a rise (87 to 90 ps lost) and a fast ring
+   frozen half a stage past a fall (64 to 66 ps lost). A harmonic fit of the error on the lap positions alone, left out
+   one conversion at a time, explains 0.84 steps rms on the slow ring's restart point and 0.48 on the
+   fast ring's. In the waveform the nodes in transition at a freeze move on by 0.05 to 0.27 of vdd
+   over the first 0.3 ns after the enable falls, and most nodes then creep up by up to 0.08 of vdd
+   over the 7 to 8.5 ns freeze, those at the high rail to 1.03 to 1.06 of vdd (freezes 36 to 44). The
+   loss is not shaped, because each conversion starts from a ring phase that already
+   carries it, so it is what keeps the flag down. Open, in the rings' freeze and restart, where a
+   loss that does not depend on the freeze point within about 7 ps (half a step) on both rings would
+   leave the quantisation alone.
 
 The cycles bench judged two cycles before the logic had a reading
    On the rebuilt TDC the cycles bench at tt (``signoff sim``, schematic) gave 8 right cycles of 10.
@@ -1596,13 +1667,20 @@ The settling run does not lock on the rebuilt TDC
    check 75, logic 19, model 64, conversions 1,643 for 50,598 points at 32.2 ms and 4.2 Newton
    iterations a point), inside the plan's 2,700.
 
-The ring trim stops on a missing window at ss_hot
-   At ss_hot both lock benches stop in ring_trim.trim() with a KeyError on settings (1, 37, 3, 173)
-   after 12 windows, so they never reach their conversion check. The settled rounds moved the slow
+The ring trim stopped on a missing window at ss_hot
+   At ss_hot both lock benches stopped in ring_trim.trim() with a KeyError on settings (1, 37, 3, 173)
+   after 12 windows, so they never reached their conversion check. The settled rounds moved the slow
    code to 37 on their last round and then chose that code with the previous round's fast bracket, a
    setting that no window ran. The lock benches now name such a stop and print the trim's CPU
-   seconds. The trim's search now runs the codes it chooses (Ring trim on the rings' deck, above),
-   but the lock benches were not run at ss_hot again.
+   seconds, and the trim's search runs the codes it chooses (Ring trim on the rings' deck, above).
+
+The loop bench stops at its conversion check at ss_hot
+   With the mended search the loop bench at ss_hot (``signoff sim`` at commit 9d1b374, schematic)
+   trimmed in 3 windows to band 1, code 37 and band 3, code 146 (step 15.04 ps, 67 edges at full code,
+   window base 4, trim 36.3 CPU s). Its check at 120 ps then stopped the bench: conversion 1 ended
+   4.68 ns after the earlier edge, against the 4.50 ns limit, since a catch takes about a row's lap
+   there (TDC bench at the corners, above). The bench took 162.6 CPU s (fits 63.8, check 61.9). The
+   cycles bench was not run at ss_hot again. It shares the trim and the check, at 210 ps.
 
 The lock benches stop at their conversion checks at ff_cold
    At ff_cold the ring trim ends in 19 windows at band 0, code 10 and band 0, code 76 (110 slow edges
@@ -1610,6 +1688,21 @@ The lock benches stop at their conversion checks at ff_cold
    7.8 steps, and the cycles bench's check at 210 ps read -19 steps against 13.7 in its third
    conversion, so both stop before their long runs (560 and 599 CPU s). The misreads are not traced
    yet.
+
+The rings' copies halve the slow ring's restart loss but not the fast ring's
+   With the steered trim DAC and the rings' copies that hold the rail through a freeze (A copy of the ring
+   holds the rail through a freeze, above), the restored port's settling run at tt (``signoff sim`` of the loop bench at
+   merge 9a376f7, schematic) still kept its lock flag down. The trim ended in 3 windows at the same
+   codes as before. The slow ring's restart loss fell from 10.7 to 5.4 ps rms and now correlates with
+   the error at only +0.37, but the fast ring's stayed at 12.0 ps rms (+0.76), so the readings lay
+   1.17 steps rms about the interval from cycle 20 on, with a running sum spanning 16.3 steps, and
+   0.76 steps rms remain after both losses. The bench took 2,462.3 CPU s (fits 68.4, trim 34.0,
+   check 160.4, logic 22.3, model 68.3, conversions 2,107.2 for 57,610 points at 36.3 ms), inside its
+   2,700, and its response against the model's step read 153 % apart. In the diagnosis above the fast
+   ring lost 25 to 30 ps more after a freeze past a rise than past a fall, which the rail does not
+   set; this run's losses were not broken down by freeze point. Open, in the stages' freeze
+   (gro_restart).
+
 
 Rebuilt TDC in the mismatch samples
 -----------------------------------
