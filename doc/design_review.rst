@@ -408,8 +408,9 @@ pending row that stands while it misses.
        solve with the codes stepped inside it; the whole TDC checks the trimmed codes once a corner;
        every bench prints cpu_s, the tdc bench its trim's and its stages' apart.
      - Every bench's cpu_s in the sign-off run against the CI table of the plan (the tdc bench took
-       904 CPU s at tt in ``signoff sim``, against 1,200). A mismatch sample still takes up to 12
-       CPU minutes where its trim waits on the DACs' diode node (``trim_dac``).
+       747 to 787 CPU s a corner in ``signoff sim``, against 1,200). A mismatch sample takes 83 to
+       292 CPU s, against 360, since the trim DAC steers each idle leg into a dump diode and a code
+       change no longer kicks its diode node (``trim_dac``).
    * - R45
      - The whole-TDC decks' 20 ps step left the ring ratio 0.29 to 0.59 % off.
      - serious
@@ -444,9 +445,12 @@ pending row that stands while it misses.
      - The gro bench restarts each ring from freeze points every 20 ps or less across a lap and
        prints the first lap's error on the ring nodes and on the buffered phases; the freeze hold
        is 0.25 pF with a dummy branch.
-     - benches/gro.py at three corners; ``make tdc-shaping`` (31 conversions of one interval, each
-       from where the last froze), whose running sum spans 4.9 steps at tt against 2, and the whole
-       TDC's check, whose first laps read the ratio 0.09 to 0.18 % off (``gro_restart``).
+     - benches/gro.py at three corners, its freezes placed from each ring's own edges (gaps under
+       20 ps), where the first node edges still lie up to 2.9 % of a lap from the ring's own time at
+       tt and 3.7 % at ss_hot; ``make tdc-shaping`` (31 conversions of one interval, each from where
+       the last froze), whose running sum spans 4.9 steps at tt against 2; the settling run's
+       diagnosis, which puts the readings' scatter on each ring's time lost at its restart
+       (``gro_restart``).
    * - R50
      - A model TDC fitted from the thresholds alone would convert at corners where the transistor
        TDC does not.
@@ -476,7 +480,8 @@ pending row that stands while it misses.
      - At ff_cold the starved rails read 2 to 10 mV frozen against 261 and 362 mV running in the
        trim's first windows.
      - serious
-     - A dummy branch takes the starving current while a ring is frozen, and its 0.25 pF hold
-       settles within the trim's first windows from its power-up level.
+     - A copy of each ring's three stages on the same rail runs while the ring is frozen, in
+       place of the sampled hold, so the rail keeps its operating point whatever the duty cycle.
      - benches/gro.py prints each ring's rail running and frozen at three corners, at full code and
-       at the trimmed codes (``gro_restart``).
+       at the trimmed codes: within 5.2 mV at every corner (``signoff sim`` of benches/vernier.toml
+       gro, schematic).
