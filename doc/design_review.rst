@@ -443,8 +443,9 @@ pending row that stands while it misses.
      - A ring's first lap after a freeze depends on where it froze, up to 7.8 % at tt.
      - serious
      - The gro bench restarts each ring from freeze points every 20 ps or less across a lap and
-       prints the first lap's error on the ring nodes and on the buffered phases; the freeze hold
-       is 0.25 pF with a dummy branch.
+       prints the first lap's error on the ring nodes and on the buffered phases; a copy of each
+       ring holds the starved rail through a freeze. The stages' own share (a node in flight moves
+       on after the freeze, and the enables' charge at the restart) is not mended.
      - benches/gro.py at three corners, its freezes placed from each ring's own edges (gaps under
        20 ps), where the first node edges still lie up to 2.9 % of a lap from the ring's own time at
        tt and 3.7 % at ss_hot; ``make tdc-shaping`` (31 conversions of one interval, each from where
