@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 20 730 0 1 {name=l35 lab=vss}
 N -20 600 -20 650 {lab=pd}
 N -20 650 20 650 {lab=pd}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l36 lab=vbn}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M3 W=0.42 L=2 nf=1 mult=980 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M3 W=0.42 L=2 nf=1 mult=1005 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l37 lab=vdd}
 T {base current, always on} 710 588 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=M4 W=1 L=0.25 nf=1 mult=25 model=nfet_01v8 spiceprefix=X}
@@ -120,10 +120,10 @@ C {devices/lab_pin.sym} 1180 450 0 1 {name=l44 lab=b0_b}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1020 470 0 0 {name=l46 lab=vss}
 T {band bit inverted for its cut} 1020 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=M5 W=0.42 L=2 nf=1 mult=80 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=M5 W=0.42 L=2 nf=1 mult=110 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 600 0 1 {name=l47 lab=vdd}
 T {base units that a band bit turns off, so higher bands take larger steps} 1210 588 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 700 2 1 {name=M6 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 700 2 1 {name=M6 W=0.42 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 700 0 1 {name=l48 lab=vss}
 N 1120 630 1120 650 {lab=sc0}
 N 1120 650 1120 670 {lab=sc0}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 1740 450 0 0 {name=l54 lab=b1}
 C {devices/lab_pin.sym} 1900 450 0 1 {name=l55 lab=b1_b}
 C {devices/lab_pin.sym} 1740 430 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 1740 470 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 600 0 0 {name=M7 W=0.42 L=2 nf=1 mult=160 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 600 0 0 {name=M7 W=0.42 L=2 nf=1 mult=145 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 600 0 1 {name=l58 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 700 2 1 {name=M8 W=0.42 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 700 0 1 {name=l59 lab=vss}
@@ -259,9 +259,9 @@ C {devices/lab_pin.sym} 660 1070 0 1 {name=l128 lab=vt}
 C {devices/lab_pin.sym} 660 1230 0 1 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 620 1100 0 0 {name=l130 lab=b0}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l131 lab=ng}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1100 0 0 {name=M28 W=13 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1100 0 0 {name=M28 W=11 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 1100 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1200 0 0 {name=M29 W=1 L=0.25 nf=1 mult=70 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1200 0 0 {name=M29 W=1 L=0.25 nf=1 mult=60 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 1200 0 1 {name=l133 lab=vss}
 N 1140 1130 1140 1150 {lab=sb1}
 N 1140 1150 1140 1170 {lab=sb1}
@@ -270,12 +270,12 @@ C {devices/lab_pin.sym} 1140 1070 0 1 {name=l135 lab=vt}
 C {devices/lab_pin.sym} 1140 1230 0 1 {name=l136 lab=vss}
 C {devices/lab_pin.sym} 1100 1100 0 0 {name=l137 lab=b1}
 C {devices/lab_pin.sym} 1100 1200 0 0 {name=l138 lab=ng}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1100 0 0 {name=M30 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1100 0 0 {name=M30 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1100 0 1 {name=l139 lab=vss}
 T {series switches of the leg for both band bits, each twice as wide} 1470 1088 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1200 0 0 {name=M31 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1200 0 0 {name=M31 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1200 0 1 {name=l140 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1300 0 0 {name=M32 W=1 L=0.25 nf=1 mult=30 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1300 0 0 {name=M32 W=1 L=0.25 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1300 0 1 {name=l141 lab=vss}
 N 1380 1130 1380 1150 {lab=sw2_0}
 N 1380 1150 1380 1170 {lab=sw2_0}
@@ -308,9 +308,9 @@ C {devices/lab_pin.sym} 340 1670 0 1 {name=l156 lab=x}
 C {devices/lab_pin.sym} 340 1830 0 1 {name=l157 lab=vss}
 C {devices/lab_pin.sym} 300 1700 0 0 {name=l158 lab=b0}
 C {devices/lab_pin.sym} 300 1800 0 0 {name=l159 lab=ng}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1700 0 0 {name=M36 W=1.3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1700 0 0 {name=M36 W=1.1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1700 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=M37 W=1 L=0.25 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=M37 W=1 L=0.25 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1800 0 1 {name=l161 lab=vss}
 N 540 1730 540 1750 {lab=rb1}
 N 540 1750 540 1770 {lab=rb1}
@@ -319,11 +319,11 @@ C {devices/lab_pin.sym} 540 1670 0 1 {name=l163 lab=x}
 C {devices/lab_pin.sym} 540 1830 0 1 {name=l164 lab=vss}
 C {devices/lab_pin.sym} 500 1700 0 0 {name=l165 lab=b1}
 C {devices/lab_pin.sym} 500 1800 0 0 {name=l166 lab=ng}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1700 0 0 {name=M38 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1700 0 0 {name=M38 W=0.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1700 0 1 {name=l167 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1800 0 0 {name=M39 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1800 0 0 {name=M39 W=0.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1800 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1900 0 0 {name=M40 W=1 L=0.25 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1900 0 0 {name=M40 W=1 L=0.25 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1900 0 1 {name=l169 lab=vss}
 N 740 1730 740 1750 {lab=rw2_0}
 N 740 1750 740 1770 {lab=rw2_0}
@@ -485,7 +485,7 @@ C {devices/capa.sym} 1200 2600 0 0 {name=C8 m=1 value=3f}
 C {devices/lab_pin.sym} 1200 2570 0 0 {name=l230 lab=en_b}
 C {devices/lab_pin.sym} 1200 2630 0 0 {name=l231 lab=vss}
 T {enable wire} 1215 2608 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 820 0 0 {name=M100 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 820 0 0 {name=M100 W=0.42 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 790 0 1 {name=l600 lab=nd}
 C {devices/lab_pin.sym} 1180 820 0 0 {name=l601 lab=b0}
 C {devices/lab_pin.sym} 1220 850 0 1 {name=l602 lab=sc0}
