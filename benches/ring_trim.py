@@ -38,17 +38,17 @@ START = {"slow": (1, 1 << SLOW_BITS - 1), "fast": (1, 1 << FAST_BITS - 1)}
 # the second window's codes at each corner, where the trim ended there, so that a corner or sample near
 # them needs no second band change and no second travel of the holds
 CORNER_START = {
-    "tt": {"slow": (1, 13), "fast": (2, 56)},
-    "ff_cold": {"slow": (0, 10), "fast": (0, 75)},
-    "ss_hot": {"slow": (1, 31), "fast": (3, 137)},
+    "tt": {"slow": (1, 13), "fast": (2, 67)},
+    "ff_cold": {"slow": (0, 10), "fast": (0, 35)},
+    "ss_hot": {"slow": (1, 31), "fast": (3, 215)},
 }
 # the rails and replica gates where the trim at each corner left them, read over the first 0.4 ns of
 # its last freeze: the search from CORNER_START starts its deck there, and the full-code window runs in
 # a deck of its own from power-up
 CORNER_RAILS = {
-    "tt": {"slow": {"g": 1.2095, "vt": 0.3400}, "fast": {"g": 1.1755, "vt": 0.2987}},
-    "ss_hot": {"slow": {"g": 1.0412, "vt": 0.1889}, "fast": {"g": 1.0117, "vt": 0.1523}},
-    "ff_cold": {"slow": {"g": 1.3720, "vt": 0.4909}, "fast": {"g": 1.3382, "vt": 0.4483}},
+    "tt": {"slow": {"g": 1.2036, "vt": 0.3295}, "fast": {"g": 1.1785, "vt": 0.3030}},
+    "ss_hot": {"slow": {"g": 1.0475, "vt": 0.1971}, "fast": {"g": 1.0142, "vt": 0.1550}},
+    "ff_cold": {"slow": {"g": 1.3794, "vt": 0.4946}, "fast": {"g": 1.3463, "vt": 0.4627}},
 }
 TRIM_RUNS = 10
 BRACKET_STEPS = 4
