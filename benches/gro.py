@@ -590,6 +590,21 @@ def report(result, full):
     print(f"high_margin_ps = {margin * 1e12:.1f}")
 
 
+def band_run():
+    """Both ends of every band, with each fast band's overlap on the next, in % of the delay."""
+    spans, _ = Search(sys.stderr).bands({})
+    fast = spans["fast"]
+    print("# fast spans (code 0 to full) by band: " + ", ".join(f"{a * 1e12:.3f}-{b * 1e12:.3f}" for a, b in fast))
+    for band, step in enumerate(band_steps(fast, RINGS["fast"])):
+        print(f"fast_step_band{band}_pct = {step:.4f}")
+    for band in range(3):
+        overlap = np.log(fast[band + 1][0] / fast[band][1])
+        print(f"fast_overlap_band{band}_pct = {100 * overlap:.3f}")
+        print(f"fast_overlap_band{band}_of_span = {overlap / np.log(fast[band + 1][0] / fast[band + 1][1]):.3f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+    return 0
+
+
 def hand_run(codes):
     """The hold decks at given codes, with the laps from one window at each setting."""
     trimmed = {"slow": tuple(codes[:2]), "fast": tuple(codes[2:])}
@@ -608,6 +623,7 @@ def main():
     parser.add_argument("--corner", help="corner for a run by hand (tt, ss_hot, ff_cold)")
     parser.add_argument("--codes", type=int, nargs=4, metavar=("SLOW_BAND", "SLOW", "FAST_BAND", "FAST"),
                         help="run the hold decks alone at these codes, for a run by hand")
+    parser.add_argument("--bands", action="store_true", help="the fast bands' spans and overlaps alone")
     args = parser.parse_args()
     if args.corner:
         settings = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.71, 125), "ff_cold": ("ff", 1.89, -40)}
@@ -617,6 +633,8 @@ def main():
         os.environ.setdefault("SIGNOFF_DIR", str(ngspice.ROOT / "build" / "work" / f"gro_{args.corner}"))
     if args.codes:
         return hand_run(args.codes)
+    if args.bands:
+        return band_run()
     try:
         result = trim()
         trimmed = {"slow": (result["slow_band"], result["slow"]), "fast": (result["fast_band"], result["fast"])}
