@@ -1865,3 +1865,74 @@ The tdc bench at the corners with steered legs
    fast ring misread and one comparator failure, and at ss_hot 4 of 15 decoded and the
    nine-comparator walk stopped (2c1baa4). At ff_cold all 15 decoded, 3 with the wrong sign and the
    worst 77 steps off, so the fit gave 17.21 ps and no range.
+
+The fast DAC's bands overlapped too little for mismatch
+   The fast DAC's bands overlapped by 0.89, 1.39 and 0.42 % of the delay at tt (band 0 on 1, 1 on 2
+   and 2 on 3), which is 0.03 to 0.11 of a band's span, while the band legs' mismatch moves one band
+   against the next by up to 2 %. The same band windows run by hand with the mismatch header of seed 7
+   (a deck of the bias and the two rings alone, so the draws are not those of tdc sample 7) read
+   overlaps of -1.07, +2.63 and -1.16 %, because the bands with b0 set ran 1.6 to 2.2 % faster than the
+   nominal ones and the others at most 1.0 %. The mean step was already 0.047 to 0.049 % at tt, so
+   a band's span could not grow. The overlap was taken instead from the ends of the range, where band 0
+   at code 0 ran 3.5 % slower than 82.5 ps at ff_cold and band 3 at full code 4.3 % faster at ss_hot.
+
+   The base is now 1260 units, of which b0 cuts 110 and b1 145 (bit switches of 3 and 4 units), and
+   the mirror's band legs are 30 units (b0), 60 units (b1) and 20 units (both bits), with switches of
+   6, 11 and 8 µm. The replica legs stay a tenth of them (3, 6 and 2 units). The sizes came from a fit
+   of log delay against log current to the old DAC's band ends at each corner, which predicted the new
+   band ends within 0.25 ps. The table gives the new band ends from the gro bench's band windows
+   (``python3 benches/gro.py --corner C --bands``, schematic at c18fe4d, which holds the sizes of
+   bb86f7a), with the mean fast step of each band and each band's overlap on the next one up, in % of
+   the delay.
+
+   =======  ======================================================  ==============================  ================
+   corner   fast spans, code 0 to full, bands 0 to 3 (ps)           mean steps (%)                  overlaps (%)
+   =======  ======================================================  ==============================  ================
+   tt       103.72-92.30, 94.20-83.35, 85.23-75.50, 77.82-68.61     0.0457, 0.0480, 0.0475, 0.0494  2.04, 2.23, 3.02
+   ss_hot   122.12-108.80, 110.94-98.33, 100.43-89.23, 91.87-81.50  0.0453, 0.0473, 0.0464, 0.0470  1.95, 2.12, 2.92
+   ff_cold  83.73-74.74, 76.28-67.73, 69.25-61.58, 63.46-56.16      0.0445, 0.0466, 0.0460, 0.0480  2.03, 2.21, 3.01
+   =======  ======================================================  ==============================  ================
+
+   The overlaps are now 0.16 to 0.25 of a band's span, and the seed-7 deck reads 0.08, 3.45 and 1.35 %.
+   The ends keep 1.5 % at ff_cold (83.73 ps at band 0, code 0) and 1.2 % at ss_hot (81.50 ps at band 3,
+   full code). The mean step stays under 0.05 %, but a band's step falls along its codes with the
+   current, and the current ratio puts band 3's first codes at tt near 0.055 % (not measured). The ring trim (``signoff sim
+   benches/vernier.toml ring_trim --corner tt,ss_hot,ff_cold -j 2``, bb86f7a) ended at (1, 13, 2, 67)
+   in 5 windows and 52 CPU s at tt (-0.025 %), (1, 31, 3, 215) in 6 windows and 72 s at ss_hot
+   (-0.014 %) and (0, 10, 0, 35) in 11 windows and 184 s at ff_cold (-0.035 %), from the old starts.
+   These codes and the rails and holds frozen at the end are the corners' starts now.
+
+The ten samples with the wider band overlap
+   The tdc bench ran in the ten samples at tt with ``signoff sim signoff/thoroughlock.toml tdc --corner
+   tt --samples 10 -j 2`` (schematic, commit 998e056). The band change altered only sizes, not the
+   device count, so the draws are those of 3c95e96 (the slow gaps agree within 0.1 ps). The columns are
+   those of the tables above. The step is the fast ring's relative step between the last two windows
+   at neighbouring fast codes, empty where the search met both targets before such a pair.
+
+   =======  ================  =======  =========  ========  ========  ============  =========  ========  =====
+   sample   codes             windows  ratio (%)  trim (s)  walk (s)  gaps (ps)     DNL (LSB)  step (%)  cpu_s
+   =======  ================  =======  =========  ========  ========  ============  =========  ========  =====
+   nominal  (1, 13, 2, 67)    3        -0.0268    28        43        0.014, 0.032  0.021                1042
+   1        (1, 15, 1, 147)   6        -0.0131    53        36        7.3, 11.6     0.607                89
+   2        (1, 11, 2, 46)    8        -0.0494    115       32        8.7, 4.8      0.508      0.049     147
+   3        (1, 10, 2, 65)    6        -0.0115    58        31        8.8, 6.7      0.599      0.049     89
+   4        (1, 12, 1, 186)   7        -0.0500    100       46        2.9, 6.3      0.407      0.053     147
+   5        (1, 8, 1, 19)     6        +0.0085    83        55        5.8, 4.1      0.358                139
+   6        (1, 7, 2, 36)     7        -0.0408    93        60        5.5, 12.2     0.604      0.027     153
+   7        (1, 10, 1, 144)   7        -0.0345    89        41        5.5, 12.3     0.629      0.021     131
+   8        (1, 13, 2, 104)   10       +0.0376    173       52        9.8, 9.8      0.732      0.051     226
+   9        (1, 13, 2, 38)    11       +0.0042    163       65        6.0, 7.2      0.528      0.043     228
+   10       (1, 11, 1, 192)   8        -0.0143    141       57        14.8, 2.5     0.741      0.088     199
+   =======  ================  =======  =========  ========  ========  ============  =========  ========  =====
+
+   Every sample now trims, sample 7 at band 1, code 144, and takes 89 to 228 CPU s, inside the plan's
+   6 CPU minutes. The nominal run took 1,042 CPU s against 747 s at 3c95e96, still inside 20 minutes,
+   and it decoded 15 of 15 conversions (14.94 ps, range 1.196 ns) against 13 at 3c95e96, with 5 of 28
+   fast freezes failed against 1. Samples 4 and 5 meet 0.5 LSB and the other eight miss it, from their rings'
+   phase spacing as before, and they stay misses. Sample 4 ended on the ratio's tolerance itself.
+
+   The steps show that the binary legs' mismatch, not the bands, now limits the fast step. Windows at
+   one code read up to 0.018 % apart (sample 4, code 183), so a single pair's step holds that much
+   noise, but the carries do not. Sample 10 stepped 0.088 % from code 191 to 192 against 0.045 % from
+   179 to 180, and in sample 8 the fast delay rose by 0.011 % from code 79 to 80, where a higher code
+   must lower it. These stay misses of the step of at most 0.05 %.
