@@ -655,8 +655,8 @@ The fast DAC steps too coarsely
    code step moves the delay by about 0.63 of its step in current, against 0.45 near the ring's floor
    at ss_hot. Four bands of one relative span (740 base units and a 1.345 span) could not keep the mean
    step under 0.05 % of the ratio, which was 0.057 to 0.074 %, and still reach 80 ps at full code at
-   ss_hot. The fast DAC's base is now 1220 units, of which a set b0 switches off 80 and a set b1 160,
-   so that the higher bands, where the delay follows the current less, take larger steps. Its mirror is
+   ss_hot. The fast DAC's base became 1220 units, of which a set b0 switches off 80 and a set b1 160,
+   so that the higher bands, where the delay follows the current less, take larger steps. Its mirror was
    110 units with band legs of 30 units (b0), 70 units (b1) and 30 units (both bits, through two series
    switches), and its local diode is 477 units. The mean step is 0.040 to 0.048 % in every band at the
    three corners, and the fast ring trims at band 0 code 75 (ff_cold), band 2 code 59 (tt) and band 3
