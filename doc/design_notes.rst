@@ -658,8 +658,8 @@ The fast DAC steps too coarsely
    ss_hot. The fast DAC's base became 1220 units, of which a set b0 switches off 80 and a set b1 160,
    so that the higher bands, where the delay follows the current less, take larger steps. Its mirror was
    110 units with band legs of 30 units (b0), 70 units (b1) and 30 units (both bits, through two series
-   switches), and its local diode is 477 units. The mean step is 0.040 to 0.048 % in every band at the
-   three corners, and the fast ring trims at band 0 code 75 (ff_cold), band 2 code 59 (tt) and band 3
+   switches), and its local diode is 477 units. The mean step was 0.040 to 0.048 % in every band at the
+   three corners, and the fast ring trimmed at band 0 code 75 (ff_cold), band 2 code 59 (tt) and band 3
    code 135 (ss_hot). The bracket's step at the trimmed code is 0.047 % at ss_hot and ff_cold but
    0.053 % at tt, so a step between two codes can still pass 0.05 % where the band's mean does not.
    Full code gives 79.38 ps at ss_hot. The mismatch samples, whose carry steps reached 0.26 % with the
