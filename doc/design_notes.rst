@@ -1901,8 +1901,8 @@ The fast DAC's bands overlapped too little for mismatch
    in 5 windows and 52 CPU s at tt (-0.025 %), (1, 31, 3, 215) in 6 windows and 72 s at ss_hot
    (-0.014 %) and (0, 10, 0, 35) in 11 windows and 184 s at ff_cold (-0.035 %), from the old starts.
    These codes and the rails and holds frozen at the end are the corners' starts now, and from them the
-   same command (cd68bb8, bench and schematic as at 998e056) ends in 3 windows at every corner, at the same codes: 34 CPU s at tt
-   (-0.027 %), 37 s at ss_hot (-0.012 %) and 43 s at ff_cold (-0.039 %).
+   same command (cd68bb8, bench and schematic as at 998e056) ends in 3 windows at every corner, at the
+   same codes: 34 CPU s at tt (-0.027 %), 37 s at ss_hot (-0.012 %) and 43 s at ff_cold (-0.039 %).
 
 The ten samples with the wider band overlap
    The tdc bench ran in the ten samples at tt with ``signoff sim signoff/thoroughlock.toml tdc --corner
