@@ -1541,6 +1541,74 @@ Stage and buffer trials for the restart
    stages still settled while frozen and its restart took the enable's delay, so every phase's first
    edge came 15 to 26 ps early or late. Open: the spread must fall by about seven times to reach 0.5 %.
 
+Stage trials on both rings with the copies
+   The trials above were repeated on both rings with the rings' copies holding the rail through the
+   freeze (commit 429aae6, netlists from ``make all``). They are short-deck trials on the schematic,
+   from a scratch deck on the method of benches/ring_freeze.py that was not kept. Each ring ran alone
+   with its copy and the bias at the trim's codes at tt (slow band 1, code 13, fast band 2, code 56),
+   was frozen for 8 ns at 12 points a sixth of a stage apart across a third of a lap, and every node
+   edge after the restart was compared with the same edge of an unfrozen run. The variant stage took
+   the place of gro_stage in the ring and in its copy, and the capacitors were ideal. A spread is the
+   largest less the smallest error over the 12 points, in ps and in % of the ring's own lap. The
+   full-code stage delay at ss_hot is read over the last 5 ns of an unfrozen 11 ns run.
+
+   ============================ ============ =========== =========== =========== =========== ===========
+   stage (W in µm)              laps at tt   slow, first slow,       fast, first fast,       full code
+                                slow, fast   edge        seventh     edge        seventh     at ss_hot,
+                                (ps)                     edge                    edge        slow, fast
+                                                                                             (ps)
+   ============================ ============ =========== =========== =========== =========== ===========
+   as drawn                     537.7, 491.4 18.2, 3.4 % 26.7, 5.0 % 16.1, 3.3 % 23.2, 4.7 % 73.5, 78.2
+   as drawn, rail ideal         537.4, 491.5 15.0, 2.8 % 11.2, 2.1 % 12.5, 2.5 % 11.2, 2.3 %
+   foot 1.5, its dummy 0.75     571.1, 524.3 20.6, 3.6 % 19.5, 3.4 % 19.4, 3.7 % 20.8, 4.0 % 83.2, 86.2
+   foot 2, its dummy 1          554.4, 507.9 20.0, 3.6 % 22.3, 4.0 % 16.6, 3.3 % 16.3, 3.2 % 78.3, 82.1
+   header 3, input pfet 4,      594.2, 543.4 27.6, 4.6 % 24.5, 4.1 % 16.8, 3.1 % 12.2, 2.2 % 81.5, 87.0
+   header dummy 1.5
+   dummies full size (4, 3)     535.7, 489.3 22.2, 4.1 % 29.3, 5.5 % 19.3, 3.9 % 22.8, 4.7 % 72.8, 77.7
+   no header dummy              539.3, 493.2 19.8, 3.7 % 25.9, 4.8 % 17.2, 3.5 % 22.3, 4.5 % 74.1, 78.7
+   2 fF from head to vss        536.3, 490.0 23.7, 4.4 % 31.6, 5.9 % 21.4, 4.4 % 26.7, 5.5 % 73.0, 77.9
+   2 fF from foot to vss        537.4, 491.2 15.8, 2.9 % 24.7, 4.6 % 13.5, 2.8 % 21.0, 4.3 % 73.4, 78.2
+   5 fF from foot to vss        536.9, 490.8 9.1, 1.7 %  20.4, 3.8 % 7.3, 1.5 %  15.8, 3.2 % 73.3, 78.1
+   10 fF from foot to vss       536.1, 490.1 9.5, 1.8 %  12.2, 2.3 % 21.2, 4.3 % 9.2, 1.9 %  73.1, 77.9
+   20 fF from foot to vss       534.3, 488.6 31.0, 5.8 % 13.7, 2.6 % 27.7, 5.7 % 19.8, 4.0 % 72.6, 77.4
+   5 fF from foot, rail ideal   536.7, 490.8 8.8, 1.6 %  8.3, 1.5 %  7.8, 1.6 %  9.1, 1.9 %
+   ============================ ============ =========== =========== =========== =========== ===========
+
+   As drawn the fast ring's seventh edge came up to 13.4 ps late after a freeze half a stage past a
+   node's rise, while the next node's starved fall was in flight, and up to 9.8 ps early half a stage
+   past a fall (7.7 ps rms over the points). That difference of 23 ps is near the 25 to 30 ps by
+   which the settling run's fast ring lost more past a rise than past a fall. With the rail held by
+   an ideal source at its running level the seventh edge spreads over 11.2 ps on both rings against
+   26.7 and 23.2 ps, so even with the copies the rail's answer to the restart makes more than half of
+   the later edges' spread.
+
+   A capacitor from the foot node to vss was the only change that cut the spread at no cost in speed.
+   With 5 fF in every stage the first edge's spread fell by half on both rings (18.2 to 9.1 ps slow,
+   16.1 to 7.3 ps fast), but the seventh edge's fell only from 26.7 to 20.4 ps and from 23.2 to
+   15.8 ps, and with the rail also ideal 8.3 and 9.1 ps remained. With 10 fF the seventh edge's
+   spread fell to 12.2 ps (2.3 %) on the slow ring and 9.2 ps (1.9 %) on the fast one, 3.7 and 2.5 ps
+   rms over the points against 9.2 and 7.7 ps as drawn, and the slow ring's first edge to 9.5 ps. The
+   fast ring's first edge read 21.2 ps, all of it from one point (-32.3 ps, against -20.1 to
+   -11.1 ps at the other eleven), which was not traced. 20 fF went past the best again (first edges
+   31.0 and 27.7 ps). None of them slowed a ring, and 10 fF gives 73.1 ps at full code at ss_hot.
+   Every edge moves about 10 ps earlier with 10 fF, the same at every point, so an offset. The foot 2 µm
+   variant (dummy 1 µm) slowed both rings by 3 % at tt, left 78.3 ps at ss_hot and cut only the fast
+   ring's seventh edge, and the 1.5 µm foot and the smaller header with a wider input pfet broke the
+   80 ps at ss_hot. Full-size dummies, no header dummy and a capacitor on the head node widened the
+   spread.
+
+   The best variant is the drawn stage (header 4, input pfet 3, input nfet 2, foot 3, header dummy 2,
+   foot dummy 1.5, all L 0.15 µm) with 10 fF from the foot node to vss in every stage of both rings
+   and of their copies. It halved the seventh edge's spread on both rings but not the fast
+   ring's first edge, and its optimum is narrow, so the cells stay as drawn until it has been run at
+   ss_hot and ff_cold, as a drawn capacitor, and in the settling run. The foot 2 µm, 10 fF and 20 fF
+   runs and a repeat of the drawn one held the step to 1.9 ps, because with 2 ps one freeze run of
+   each of the first two stopped at its end time on a time step too small (node su). The drawn stage
+   gave the same figures with either limit to 0.01 ps. A variant took 160 to 240 CPU s at tt and
+   about 10 s at ss_hot. benches/ring_freeze.py itself no longer runs, since it
+   starts the node of the freeze hold that the copies replaced. Open: the rail's kick at the
+   restart, and the foot capacitor at the other corners.
+
 Loop on the rebuilt TDC
 -----------------------
 
