@@ -1584,30 +1584,37 @@ Stage trials on both rings with the copies
 
    A capacitor from the foot node to vss was the only change that cut the spread at no cost in speed.
    With 5 fF in every stage the first edge's spread fell by half on both rings (18.2 to 9.1 ps slow,
-   16.1 to 7.3 ps fast), but the seventh edge's fell only from 26.7 to 20.4 ps and from 23.2 to
-   15.8 ps, and with the rail also ideal 8.3 and 9.1 ps remained. With 10 fF the seventh edge's
-   spread fell to 12.2 ps (2.3 %) on the slow ring and 9.2 ps (1.9 %) on the fast one, 3.7 and 2.5 ps
-   rms over the points against 9.2 and 7.7 ps as drawn, and the slow ring's first edge to 9.5 ps. The
-   fast ring's first edge read 21.2 ps, all of it from one point (-32.3 ps, against -20.1 to
-   -11.1 ps at the other eleven), which was not traced. 20 fF went past the best again (first edges
-   31.0 and 27.7 ps). None of them slowed a ring, and 10 fF gives 73.1 ps at full code at ss_hot.
-   Every edge moves about 10 ps earlier with 10 fF, the same at every point, so an offset. The foot 2 µm
-   variant (dummy 1 µm) slowed both rings by 3 % at tt, left 78.3 ps at ss_hot and cut only the fast
-   ring's seventh edge, and the 1.5 µm foot and the smaller header with a wider input pfet broke the
-   80 ps at ss_hot. Full-size dummies, no header dummy and a capacitor on the head node widened the
-   spread.
+   16.1 to 7.3 ps fast), but the seventh edge's fell only from 26.7 to 20.4 ps and from 23.2 to 15.8
+   ps, and with the rail also ideal 8.3 and 9.1 ps remained. With 10 fF the seventh edge's spread fell
+   to 12.2 ps (2.3 %) on the slow ring and 9.2 ps (1.9 %) on the fast one, 3.7 and 2.5 ps rms over the
+   points against 9.2 and 7.7 ps as drawn, and the slow ring's first edge to 9.5 ps. The fast ring's
+   first edge read 21.2 ps, all of it from one point (-32.3 ps, against -20.1 to -11.1 ps at the other
+   eleven), where one node sat at 0.895 V at the restart, 5 mV under mid-rail, so that its first
+   crossing says where it stopped. Its next edge read -10.8 ps, and without that point the spread is
+   9.0 ps (1.8 %). 20 fF went past the best again (first edges 31.0 and 27.7 ps). None of them slowed
+   a ring, and 10 fF gives 73.1 ps at full code at ss_hot. Every edge moves about 10 ps earlier with
+   10 fF, the same at every point, so an offset. The foot 2 µm variant (dummy 1 µm) slowed both rings
+   by 3 % at tt, left 78.3 ps at ss_hot and cut only the fast ring's seventh edge, and the 1.5 µm foot
+   and the smaller header with a wider input pfet broke the 80 ps at ss_hot. Full-size dummies, no
+   header dummy and a capacitor on the head node widened the spread.
+
+   At ss_hot, at the trim's codes there (slow band 1, code 31, fast band 3, code 137) and with the
+   same method, the drawn stage spread the first edge over 19.5 and 13.8 ps and the seventh over 19.9
+   and 17.9 ps (slow and fast, laps 540.3 and 493.8 ps). With 10 fF on the foot they fell to 12.4 and
+   10.5 ps and to 11.3 and 8.3 ps, so only the fast ring's seventh edge halved there.
 
    The best variant is the drawn stage (header 4, input pfet 3, input nfet 2, foot 3, header dummy 2,
    foot dummy 1.5, all L 0.15 µm) with 10 fF from the foot node to vss in every stage of both rings
-   and of their copies. It halved the seventh edge's spread on both rings but not the fast
-   ring's first edge, and its optimum is narrow, so the cells stay as drawn until it has been run at
-   ss_hot and ff_cold, as a drawn capacitor, and in the settling run. The foot 2 µm, 10 fF and 20 fF
-   runs and a repeat of the drawn one held the step to 1.9 ps, because with 2 ps one freeze run of
-   each of the first two stopped at its end time on a time step too small (node su). The drawn stage
-   gave the same figures with either limit to 0.01 ps. A variant took 160 to 240 CPU s at tt and
-   about 10 s at ss_hot. benches/ring_freeze.py itself no longer runs, since it
-   starts the node of the freeze hold that the copies replaced. Open: the rail's kick at the
-   restart, and the foot capacitor at the other corners.
+   and of their copies. At tt it halved the seventh edge's spread on both rings, and the first edge's
+   too but for the parked node. Its optimum is narrow and it did less at ss_hot, so the cells stay as
+   drawn until it has been run at ff_cold, as a drawn capacitor, and in the settling run. The foot 2
+   µm, 10 fF and 20 fF runs and a repeat of the drawn one held the step to 1.9 ps, because with 2 ps
+   one freeze run of each of the first two stopped at its end time on a time step too small (node su).
+   The drawn stage gave the same figures with either limit to 0.01 ps. The ss_hot freeze runs held it
+   to 1.9 ps too. A variant took 160 to 240 CPU s for its freeze runs at a corner and about 10 s for
+   its full-code run. benches/ring_freeze.py itself no longer runs, since it starts the node of the
+   freeze hold that the copies replaced. Open: the rail's kick at the restart, and the foot capacitor
+   at ff_cold and in the settling run.
 
 Loop on the rebuilt TDC
 -----------------------
