@@ -4,6 +4,8 @@
 Run by hand: python3 benches/ring_freeze.py --corner tt [--stage NAME]. Each variant runs once without a
 freeze, as the ring's own time, and once for every freeze point; the error of an edge is its time after the
 restart, the freeze taken out, against the same edge of the unfrozen run.
+It reads the corner's models from build/dev/headers/CORNER.spice, a copy of the header.spice that signoff
+writes into a run folder of the corner.
 """
 import argparse
 import os
@@ -100,7 +102,8 @@ ren en_source en 100
 venb en_b_source 0 pwl({enable(vdd, freeze_at, True)})
 renb en_b_source en_b 100
 {body}
-.ic v(xslow.a)={vdd} v(xslow.b)=0 v(xslow.c)={vdd} v(xslow.vt)={rails['vt']} v(xslow.h)={rails['h']} v(xslow.g)={rails['g']}
+.ic v(xslow.a)={vdd} v(xslow.b)=0 v(xslow.c)={vdd} v(xslow.vt)={rails['vt']} v(xslow.g)={rails['g']}
++ v(xslow.da)={vdd} v(xslow.db)=0 v(xslow.dc)={vdd}
 .option method=trap klu
 .control
 set wr_singlescale
