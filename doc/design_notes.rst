@@ -1614,7 +1614,7 @@ Stage trials on both rings with the copies
    to 1.9 ps too. A variant took 160 to 240 CPU s for its freeze runs at a corner and about 10 s for
    its full-code run. benches/ring_freeze.py started the node of the freeze hold that the copies
    replaced and failed on it; it now starts the copy's nodes instead, and at tt two freeze points of
-   the drawn ring gave first edges 9.3 ps and seventh edges 8.5 ps early (16.9 CPU s). Open: the rail's kick at the restart, and the foot capacitor
+   the drawn ring gave first edges 7.4 and 9.3 ps and seventh edges 6.2 and 8.5 ps early (16.9 CPU s). Open: the rail's kick at the restart, and the foot capacitor
    at ff_cold and in the settling run.
 
 Loop on the rebuilt TDC
