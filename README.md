@@ -38,10 +38,14 @@ tdc_control (benches/ring_trim.py), one whole-TDC transient of a check window, a
 conversion sweep, and the comparators' walks. At tt every conversion of the sweep decodes, for a step of
 15.0 ps, and the bench takes about 15 CPU minutes. At ss_hot a catch takes about a row's lap, and
 conversions near a threshold or far out with the reference leading end after the logic's sample.
-The rings' first laps after a freeze still depend on where they froze, so the readings carry an
-unshaped error of a step or more. For that reason the loop does not lock on the rebuilt TDC yet, and it
-still runs on the first cut's TDC. A port of the loop and cycles benches to the rebuilt TDC stands in
-the history of main, with its runs in doc/design_notes.rst.
+The trim DAC steers each idle leg into a dump diode, so a code change no longer disturbs its diode
+node, and every mismatch sample trims inside its CPU line. While a ring is frozen a copy of its three
+stages runs on the same starved rail, which keeps the rail within about 5 mV of its running level at
+every corner. The rings' first laps after a freeze still depend on where they froze, because a node in
+flight moves on during the freeze, so the readings carry an unshaped error of about a step. For that
+reason the loop does not lock on the rebuilt TDC yet, and it still runs on the first cut's TDC. Two
+ports of the loop and cycles benches to the rebuilt TDC stand in the history of main, with their runs
+and a diagnosis of every conversion in doc/design_notes.rst.
 The corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built.
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
@@ -64,17 +68,17 @@ Every row of the specification that is not met, and every part not built, is lis
 | Rebuilt TDC trim on the rings' deck | band 1, code 13 and band 2, code 56 at tt (89.85 and 82.37 ps, ratio -0.014 % from 12/11) in 5 windows and 69 CPU s; the whole TDC at those codes agrees within 0.004 % | tdc bench, `signoff sim` at tt, commit 9ffd3f6 | schematic |
 | Ring ratio at the trimmed codes, 10 ps step against 1 ps | -0.014 % at tt, -0.019 % at ss_hot, -0.005 % at ff_cold | `make ring-step` at commit 8ca8188 | schematic |
 | Rebuilt TDC comparator walk | threshold -0.356 ps for all nine at tt; held output clean 355, 453 and 510 ps at 1, 0.1 and 0.01 ps of margin at tt (550 ps at 0.1 ps at ss_hot); 34 ps a factor e; one slow-falls-first case wrong | tdc bench, `signoff sim` at tt, commit 9ffd3f6 (ss_hot at 483c76e) | schematic |
-| Rebuilt TDC plane step and DNL from its nine thresholds | 14.93 ps and 0.128 LSB at tt; in the ten mismatch samples at tt, after each sample's own trim, 0.381 to 1.000 LSB (two of ten within 0.5 LSB), from the rings' uneven phase spacing | tdc bench, `signoff sim` at tt, commit 9ffd3f6 (samples at 1f1af16) | schematic |
-| Rebuilt TDC conversions | 15 of 15 decoded at tt: step 15.00 ps, offset -0.97 steps, worst error 3.07 steps, range 0.30 ns, 4 or 5 fast edges from catch to freeze; 9 of 15 at ss_hot (step 15.38 ps) | tdc bench, `signoff sim` at tt, commit 9ffd3f6 (ss_hot at 483c76e) | schematic |
+| Rebuilt TDC plane DNL from its nine thresholds | 0.021 LSB at tt; in the ten mismatch samples at tt, after each sample's own trim, 0.358 to 0.741 LSB (two of ten within 0.5 LSB), from the rings' uneven phase spacing; 112 to 205 CPU s a sample | tdc bench in the sign-off run of `.ci/run` on a clean clone at 03ade38 | schematic |
+| Rebuilt TDC conversions | 15 of 15 decoded at tt: step 14.94 ps, offset 0.53 steps, worst error 2.4 steps, range 1.196 ns; 5 of 15 at ss_hot; 15 of 15 at ff_cold, step 13.3 ps, worst error 37.9 steps; 912 to 990 CPU s a corner | tdc bench in the sign-off run of `.ci/run` on a clean clone at 03ade38 | schematic |
 | Rebuilt TDC, 31 conversions of one interval | at 8.37 steps, 30 of 30 valid at tt, readings 6 to 10, running sum of their errors spanning 4.9 steps against 2; 10 of 30 valid at ss_hot | `make tdc-shaping` at commit 8ca8188 | schematic |
 | Rebuilt front end, catch latch to frozen rings | 199 ps at ss_hot, 152 ps at tt, 112 ps at ff_cold; caught cleared 136, 116 and 98 ps before the slow ring's release | freeze-path deck of tdc_control and tdc_catch, by hand | schematic |
-| Rebuilt rings, trim and restart | fast DAC's mean step 0.040 to 0.048 % of the ratio in every band; laps after an 8 ns freeze within 0.42 % at the trimmed codes at the bench's freeze point, up to 9.66 % at full code | benches/gro.py, `signoff sim` at three corners | schematic |
-| Loop and cycles on the rebuilt TDC | cycles 10 of 10 at tt in 1,675 CPU s; settling run 0 lock cycles at tt (readings 1.1 steps rms about the interval), 2,147 CPU s | loop and cycles benches of the reverted port, `signoff sim` at tt, commits 659b6dc and c111850 | schematic TDC, behavioural DCO and divider in the settling run |
+| Rebuilt rings, trim and restart | fast DAC's mean step 0.045 to 0.049 % of the ratio in every band, bands overlapping by 2.0 to 3.0 %; rails frozen within 5.2 mV of running; first node edges after a freeze up to 2.9 % of a lap from the ring's own time at tt and 3.7 % at ss_hot, freezes at most 19.3 ps apart | benches/gro.py, `signoff sim` at three corners (bands at bb86f7a, restart at tt and ss_hot at c9e1668) | schematic |
+| Loop and cycles on the rebuilt TDC | cycles 10 of 10 at tt in 1,309 CPU s; settling run 0 lock cycles at tt, readings 1.33 steps rms about the interval, of which each ring's time lost at its restart leaves 0.43; with the rings' copies 1.17 steps rms, 2,462 CPU s | loop and cycles benches of the reverted ports, `signoff sim` at tt, commits b836920 and 9d1b374, and merge 9a376f7 | schematic TDC, behavioural DCO and divider in the settling run |
 The figures in this table come from the runs named beside them. The latest `.ci/run` on a clean clone
-(at 0a04129) took 31 minutes on 8 cores and ended SIGNOFF OPEN with 10 of 29 items met, the settling
-run (48 lock cycles, 914 CPU s) and the ten transistor cycles (10 of 10, 969 CPU s) on the first cut's
-TDC among them. Its tdc bench gave 15.2 ps at tt and took 876 to 918 CPU s a corner and 250 to 521 CPU s
-a mismatch sample. `signoff run` writes the full table of rows and corners to
+(at 03ade38) took 30 minutes on 8 cores, passed 392 tests and ended SIGNOFF OPEN with 10 of 29 items
+met, the settling run (48 lock cycles, 854 CPU s) and the ten transistor cycles (10 of 10, 884 CPU s) on
+the first cut's TDC among them. Its tdc bench gave 14.94 ps at tt and took 912 to 990 CPU s a corner and
+112 to 205 CPU s a mismatch sample. `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
 
 ## Tools
