@@ -72,7 +72,7 @@ Every row of the specification that is not met, and every part not built, is lis
 | Rebuilt TDC conversions | 15 of 15 decoded at tt: step 14.94 ps, offset 0.53 steps, worst error 2.4 steps, range 1.196 ns; 5 of 15 at ss_hot; 15 of 15 at ff_cold, step 13.3 ps, worst error 37.9 steps; 912 to 990 CPU s a corner | tdc bench in the sign-off run of `.ci/run` on a clean clone at 03ade38 | schematic |
 | Rebuilt TDC, 31 conversions of one interval | at 8.37 steps, 30 of 30 valid at tt, readings 6 to 10, running sum of their errors spanning 4.9 steps against 2; 10 of 30 valid at ss_hot | `make tdc-shaping` at commit 8ca8188 | schematic |
 | Rebuilt front end, catch latch to frozen rings | 199 ps at ss_hot, 152 ps at tt, 112 ps at ff_cold; caught cleared 136, 116 and 98 ps before the slow ring's release | freeze-path deck of tdc_control and tdc_catch, by hand | schematic |
-| Rebuilt rings, trim and restart | fast DAC's mean step 0.045 to 0.049 % of the ratio in every band, bands overlapping by 2.0 to 3.0 %; rails frozen within 5.2 mV of running; first node edges after a freeze up to 2.9 % of a lap from the ring's own time at tt and 3.7 % at ss_hot, freezes at most 19.3 ps apart | benches/gro.py, `signoff sim` at three corners (bands at bb86f7a, restart at tt and ss_hot at c9e1668) | schematic |
+| Rebuilt rings, trim and restart | fast DAC's mean step 0.045 to 0.049 % of the ratio in every band, bands overlapping by 1.95 to 3.02 %; rails frozen within 5.2 mV of running; first node edges after a freeze up to 2.9 % of a lap from the ring's own time at tt and 3.7 % at ss_hot, freezes at most 19.3 ps apart | benches/gro.py, `signoff sim` at three corners (bands at bb86f7a, restart at tt and ss_hot at c9e1668) | schematic |
 | Loop and cycles on the rebuilt TDC | cycles 10 of 10 at tt in 1,309 CPU s; settling run 0 lock cycles at tt, readings 1.33 steps rms about the interval, of which each ring's time lost at its restart leaves 0.43; with the rings' copies 1.17 steps rms, 2,462 CPU s | loop and cycles benches of the reverted ports, `signoff sim` at tt, commits b836920 and 9d1b374, and merge 9a376f7 | schematic TDC, behavioural DCO and divider in the settling run |
 The figures in this table come from the runs named beside them. The latest `.ci/run` on a clean clone
 (at 03ade38) took 30 minutes on 8 cores, passed 392 tests and ended SIGNOFF OPEN with 10 of 29 items
