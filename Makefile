@@ -11,7 +11,7 @@ OSDI := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(VERILOGA))
 # a netlist that xschem wrote before it failed is not kept
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists schematics model logic test check lock-typical tdc-blocks ring-step tdc-shaping clean
+.PHONY: all netlists schematics model logic test check lock-typical tdc-blocks ring-step tdc-shaping clock-crossings clean
 
 all: netlists model logic
 
@@ -94,6 +94,15 @@ tdc-shaping: all
 	status=0; for corner in tt ss_hot; do \
 	  signoff sim benches/vernier.toml tdc_shaping --corner $$corner --out build/so_shaping_$$corner -j 1 || status=1; \
 	done; exit $$status
+
+# the clock path at every crossing of supply and temperature with each process corner, recorded in
+# doc/design_notes.rst
+CROSSING_CORNERS ?= tt ss_hot ff_cold
+
+clock-crossings: all
+	status=0; for corner in $(CROSSING_CORNERS); do \
+	  signoff sim signoff/thoroughlock.toml clock_path --corner $$corner --at vdd=1.71,1.89 --at temp=-40,27,125 \
+	  -j 2 --out build/so_crossings_$$corner || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

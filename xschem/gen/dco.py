@@ -64,23 +64,38 @@ def core(fixed_mf, fixed_size):
     for index, (tank, out) in enumerate((("outp", "ck_div"), ("outn", "ck_post"))):
         x = 0
         y = 600 + 400 * index
-        coupled, first, second = f"{out}_in", f"{out}_1", f"{out}_2"
+        number = 10 * index
         sheet.text(x - 100, y - 120, f"{out} buffer")
-        sheet.mim(f"C{10 + 10 * index}", x, y, tank, coupled, W=4, L=4, MF=1,
-                  note="ac coupling, 34 fF against 5 fF of gate")
-        sheet.resistor("res_xhigh_po_0p35", f"R{10 + 10 * index}", x + 200, y, first, coupled, "vss", L=17.5,
+        sheet.mim(f"C{10 + number}", x, y, tank, f"{out}_in", W=4, L=4, MF=1,
+                  note="ac coupling, 34 fF against 10 fF of gate")
+        sheet.resistor("res_xhigh_po_0p35", f"R{10 + number}", x + 200, y, f"{out}_1", f"{out}_in", "vss", L=17.5,
                        note="130 kohm self-bias at the inverter threshold")
-        sheet.mos("pfet_01v8", f"M{20 + 10 * index}", x + 400, y - 100, first, coupled, "vdd", "vdd", W=2, L=0.15,
-                  note="small first stage, light tank load")
-        sheet.mos("nfet_01v8", f"M{21 + 10 * index}", x + 400, y + 100, first, coupled, "vss", "vss", W=1, L=0.15)
-        sheet.mos("pfet_01v8", f"M{22 + 10 * index}", x + 700, y - 100, second, first, "vdd", "vdd", W=6, L=0.15,
-                  note="taper of 3")
-        sheet.mos("nfet_01v8", f"M{23 + 10 * index}", x + 700, y + 100, second, first, "vss", "vss", W=3, L=0.15)
-        sheet.mos("pfet_01v8", f"M{24 + 10 * index}", x + 1000, y - 100, out, second, "vdd", "vdd", W=16, L=0.15,
-                  nf=2, note="drives the next stage and its wire")
-        sheet.mos("nfet_01v8", f"M{25 + 10 * index}", x + 1000, y + 100, out, second, "vss", "vss", W=8, L=0.15,
-                  nf=2)
-        sheet.capacitor(f"C{11 + 10 * index}", x + 1300, y, out, "20f", note="wire to the next stage")
+        sheet.mos("pfet_01v8", f"M{20 + number}", x + 400, y - 100, f"{out}_1", f"{out}_in", "vdd", "vdd",
+                  W=4, L=0.15, note="equal first stages on both tank nodes")
+        sheet.mos("nfet_01v8_lvt", f"M{21 + number}", x + 400, y + 100, f"{out}_1", f"{out}_in", "vss", "vss",
+                  W=2, L=0.15, note="lvt nfet keeps gain at ss, 1.71 V, -40 C")
+        sheet.mim(f"C{12 + number}", x + 600, y, f"{out}_1", f"{out}_1c", W=4, L=4, MF=1)
+        sheet.resistor("res_xhigh_po_0p35", f"R{12 + number}", x + 800, y, f"{out}_2", f"{out}_1c", "vss", L=17.5,
+                       note="self-biased too, so a small swing meets its own threshold")
+        sheet.mos("pfet_01v8", f"M{22 + number}", x + 1000, y - 100, f"{out}_2", f"{out}_1c", "vdd", "vdd",
+                  W=8, L=0.15)
+        sheet.mos("nfet_01v8_lvt", f"M{23 + number}", x + 1000, y + 100, f"{out}_2", f"{out}_1c", "vss", "vss",
+                  W=4, L=0.15)
+        if out == "ck_div":
+            sheet.mos("pfet_01v8", f"M{24 + number}", x + 1300, y - 100, out, f"{out}_2", "vdd", "vdd", W=16,
+                      L=0.15, nf=2, note="divider input and its wire")
+            sheet.mos("nfet_01v8", f"M{25 + number}", x + 1300, y + 100, out, f"{out}_2", "vss", "vss", W=8,
+                      L=0.15, nf=2)
+        else:
+            sheet.mos("pfet_01v8", f"M{24 + number}", x + 1300, y - 100, f"{out}_3", f"{out}_2", "vdd", "vdd",
+                      W=12, L=0.15, note="one stage more: 57.5 um of post-divider clock gate")
+            sheet.mos("nfet_01v8", f"M{25 + number}", x + 1300, y + 100, f"{out}_3", f"{out}_2", "vss", "vss",
+                      W=6, L=0.15)
+            sheet.mos("pfet_01v8", f"M{26 + number}", x + 1600, y - 100, out, f"{out}_3", "vdd", "vdd", W=30,
+                      L=0.15, nf=2)
+            sheet.mos("nfet_01v8", f"M{27 + number}", x + 1600, y + 100, out, f"{out}_3", "vss", "vss", W=15,
+                      L=0.15, nf=2)
+        sheet.capacitor(f"C{11 + number}", x + 1900, y, out, "20f", note="wire to the next stage")
     return sheet
 
 
