@@ -34,6 +34,21 @@ The frequency drifts after start-up
    the amplitude has settled. The cause is not found yet. The fit measures after 10 ns, which keeps its
    error under 50 kHz.
 
+The clock buffers lost the clock at slow process
+   Each buffer was one AC-coupled, self-biased 2/1 µm inverter of standard devices followed by 6/3
+   and 16/8 µm inverters. At ss and 1.71 V the first stage had a gain of one or less at 3.1 GHz, so
+   the second could not follow it. At ss_hot ck_post never fell below 0.48 V under the post-divider's
+   57.5 µm of clock gate and the post-divider missed every other edge (d2 up to 5 DCO cycles, d4
+   and d8 at half rate); at 27 and -40 °C no divided clock came out at all. The benches had clocked
+   the dividers from an ideal pulse, and the one bench with the real path ran at tt alone. The first
+   two stages are now both AC-coupled and self-biased, with lvt nfets (4/2 and 8/4 µm), so each meets
+   its own threshold, and ck_post has two more stages (12/6 and 30/15 µm). `make clock-crossings`
+   (at b80a241) runs the clock_path bench at tt, ss_hot and ff_cold at 1.71 and 1.89 V and -40, 27 and 125 °C:
+   every one of the 18 runs divides exactly, and ck_post is 45.1 to 50.4 % high. On a deck run by hand,
+   with the tank replaced by a 0.40 V sine, every divided clock stayed right up to 3.5 GHz at ss,
+   1.71 V, -40 °C, and with a 0.33 V sine. On that deck at tt the two buffers draw 3.7 mW with their loads'
+   clock gates, against 2.6 mW before and the plan's 2.0 mW.
+
 TDC
 ---
 

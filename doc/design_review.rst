@@ -486,3 +486,9 @@ pending row that stands while it misses.
      - benches/gro.py prints each ring's rail running and frozen at three corners, at full code and
        at the trimmed codes: within 5.2 mV at every corner (``signoff sim`` of benches/vernier.toml
        gro, schematic).
+   * - R55
+     - At ss and 1.71 V the DCO's clock buffers had no gain: no divided clock below 125 °C, a
+       half-rate post-divider at ss_hot.
+     - serious
+     - Two self-biased lvt stages a buffer, one more stage on ck_post.
+     - clock_path bench in CI; ``make clock-crossings``.
