@@ -26,14 +26,15 @@ KICK_CHARGE = dco.FAST_KICK_C
 RATIOS = {"fb_clk": 32, "d2": 2, "d4": 4, "d8": 8}
 
 
-def deck(vdd):
-    coarse, medium, fine = CODES
+def dco_lines(vdd, codes=CODES):
+    """Supplies, bias and the DCO at CODES from 500 ohm logic drivers, with dco_en high.
+
+    Wired as in spice/top.sp, on nets vdd, vss and an ideal logic high, high; the DCO drives ck_div and ck_post.
+    """
+    coarse, medium, fine = codes
     levels = dco.bits(coarse, 5) + dco.bits(medium, 5) + dco.thermometer(fine) + [0]
     names = [f"c{i}" for i in range(5)] + [f"m{i}" for i in range(5)] + [f"f{i}" for i in range(64)] + ["fd"]
-    lines = [
-        "* clock path: DCO buffers into the feedback divider and the post-divider",
-        ngspice.includes("spice/coil.sp", "spice/dco.sp"),
-        ".option method=trap klu",
+    return [
         f"vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "xbias vdd vss vbp vbn bias",
@@ -42,19 +43,49 @@ def deck(vdd):
         "renable high dco_en 500",
         *(f"r{name} {'high' if level else 'vss'} {name} 500" for name, level in zip(names, levels)),
         f"xdco vdd vss vbp dco_en {' '.join(names)} ck_div ck_post dco",
+    ]
+
+
+def kick_lines(kick_charge=KICK_CHARGE):
+    """A charge of KICK_CHARGE into the tank at 50 ps, which otherwise sits at its balanced point."""
+    return [
+        "* kick into the tank",
+        f"ikick xdco.outn xdco.outp pulse(0 {kick_charge / 100e-12:.6g} 0.05n 10p 10p 80p 1)",
+    ]
+
+
+def divider_lines():
+    """The feedback divider on ck_div with its restart held released, fb_clk loaded by the TDC input and logic clock."""
+    return [
         "* feedback divider with its restart held released, and the TDC input and logic clock on fb_clk",
         "xdivider vdd vss ck_div high fb_clk divider",
         "xfbp fb_load fb_clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xfbn fb_load fb_clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "cfb fb_clk vss 20f",
+    ]
+
+
+def postdiv_lines(vdd, release=POSTDIV_RELEASE):
+    """The post-divider on ck_post, its reset released by the logic at RELEASE through 500 ohm; outputs d2, d4, d8."""
+    return [
         "* post-divider, its reset released by the logic, into the output multiplexer's inputs",
-        f"vpd pd_src 0 pwl(0 0 {POSTDIV_RELEASE:.4e} 0 {POSTDIV_RELEASE + 100e-12:.4e} {vdd})",
+        f"vpd pd_src 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})",
         "rpd pd_src pd_rst_n 500",
         "xpostdiv vdd vss ck_post pd_rst_n d2 d4 d8 postdiv",
+    ]
+
+
+def deck(vdd):
+    lines = [
+        "* clock path: DCO buffers into the feedback divider and the post-divider",
+        ngspice.includes("spice/coil.sp", "spice/dco.sp"),
+        ".option method=trap klu",
+        *dco_lines(vdd),
+        *divider_lines(),
+        *postdiv_lines(vdd),
         "xclkmux vdd vss vss d2 d4 d8 high vss vss high high vss out alive ref_on pll_on clkmux",
         "cout out vss 20f",
-        "* kick into the tank",
-        f"ikick xdco.outn xdco.outp pulse(0 {KICK_CHARGE / 100e-12:.6g} 0.05n 10p 10p 80p 1)",
+        *kick_lines(),
         ".control",
         "set wr_singlescale",
         "save xdco.outp xdco.outn ck_div ck_post fb_clk d2 d4 d8",

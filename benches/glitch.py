@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-import resource
+"""Glitch bench: the output clock through five switching events, clocked by the DCO's own ck_post buffer.
+
+Bias, the DCO, the feedback divider and the post-divider come from benches/clock_path.py, wired as in
+spice/top.sp. The tank starts during START; every control, reference edge and the post-divider's reset
+release comes that much later, and only output pulses after START are judged. The nominal high times of
+d2, d4 and d8 are one, two and four DCO periods as measured in each run from the tank's rising zero crossings.
+"""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,17 +15,21 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import clock_path  # noqa: E402
 import ngspice  # noqa: E402
-from divider import driver, kit_cell  # noqa: E402
+from divider import kit_cell  # noqa: E402
 from model.measure import MeasureError, edges  # noqa: E402
 
-DCO_HZ = 3.2e9
 REFERENCE_PERIOD = 10e-9
-NOMINAL_HIGH = {"ref": 0.5 * REFERENCE_PERIOD, "d2": 1 / DCO_HZ, "d4": 2 / DCO_HZ, "d8": 4 / DCO_HZ}
+REFERENCE_HIGH = 0.5 * REFERENCE_PERIOD
 MAX_PATH_DELAY = 1.5e-9
-STEPS_PER_CYCLE = 50
+STEP = clock_path.STEP
+# the tank's start-up: at ss_hot the kicked tank is within 0.5 % of its full amplitude and period by 8 ns
+START = 10e-9
+SETTLE_TOLERANCE = 0.01
 
-# control waveforms: (time, level) pairs, first level from t = 0
+# control waveforms: (time, level) pairs, first level from t = 0; every time after it, each event's
+# stop and the reference edges are counted from START
 EVENTS = {
     "handover": dict(stop=46e-9, sources=("ref", "d2"), first="ref", last="d2",
                      controls=dict(sel=[(0, 0), (22.4e-9, 1)])),
@@ -37,7 +47,47 @@ EVENTS = {
                    controls=dict(sel=[(0, 0), (12.4e-9, 1)], clr_ref=[(0, 0), (26e-9, 1)])),
 }
 DEFAULTS = dict(sel=[(0, 0)], div0=[(0, 0)], div1=[(0, 0)], rst_n=[(0, 1)], clr_ref=[(0, 0)],
-                init_n=[(0, 0), (1.5e-9, 1)], pd_rst_n=[(0, 0), (1.5e-9, 1)])
+                init_n=[(0, 0), (1.5e-9, 1)])
+POSTDIV_RELEASE = 1.5e-9
+
+
+def nominal_high(dco_period):
+    """Nominal high time of each source: half the reference period, and one, two and four DCO periods."""
+    if not np.isfinite(dco_period) or dco_period <= 0:
+        raise MeasureError(f"DCO period must be positive, not {dco_period}")
+    return {"ref": REFERENCE_HIGH, "d2": dco_period, "d4": 2 * dco_period, "d8": 4 * dco_period}
+
+
+def dco_period(time, tank, start, tolerance=SETTLE_TOLERANCE, minimum_cycles=20):
+    """Mean period of the tank's rising zero crossings after START.
+
+    The tank must have settled by START: every period within TOLERANCE of the mean, and the swing of the
+    first whole cycle after START within TOLERANCE of the last one's.
+    """
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    if time.ndim != 1 or time.shape != tank.shape or not np.all(np.isfinite(time)) \
+            or not np.all(np.isfinite(tank)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("tank record must be finite, of equal length and in increasing time")
+    after = time >= start
+    rises = edges(time[after], tank[after], 0.0, "rise")
+    if rises.size < minimum_cycles + 1:
+        raise MeasureError(f"{max(rises.size - 1, 0)} tank cycles after start-up, at least {minimum_cycles} needed")
+    periods = np.diff(rises)
+    period = periods.mean()
+    if np.max(np.abs(periods - period)) > tolerance * period:
+        raise MeasureError(f"tank period spans {1e12 * periods.min():.1f} to {1e12 * periods.max():.1f} ps "
+                           "after start-up: not settled")
+    early = np.ptp(tank[(time >= rises[0]) & (time <= rises[1])])
+    late = np.ptp(tank[(time >= rises[-2]) & (time <= rises[-1])])
+    if abs(early - late) > tolerance * late:
+        raise MeasureError(f"tank swing {early:.3f} V early and {late:.3f} V late after start-up: not settled")
+    return period
+
+
+def shifted(steps, by=START):
+    """Control STEPS with every time after the first moved later BY."""
+    return [steps[0]] + [(time + by, level) for time, level in steps[1:]]
 
 
 def control(name, steps, vdd, edge=100e-12):
@@ -65,39 +115,45 @@ def reference(rises, vdd, edge=200e-12):
     return f"vref refsrc 0 pwl({' '.join(points)})"
 
 
+WAVES = ["tank", "clk_out", "ref_clk", "d2", "d4", "d8", "alive", "ref_on", "pll_on"]
+
+
 def deck(event, vdd):
     settings = EVENTS[event]
     controls = dict(DEFAULTS)
     controls.update(settings["controls"])
-    step = 1 / DCO_HZ / STEPS_PER_CYCLE
+    stop = START + settings["stop"]
+    rises = START + np.asarray(settings.get("reference", np.arange(2e-9, settings["stop"], REFERENCE_PERIOD)))
     lines = [
-        f"* glitch bench, {event}",
-        ngspice.includes(),
+        f"* glitch bench, {event}, clocked by the DCO's ck_post buffer",
+        ngspice.includes("spice/coil.sp", "spice/dco.sp"),
         kit_cell("sky130_fd_sc_hd__clkinv_16"),
         ".option method=trap klu",
-        f"vclk vclk 0 {vdd}",
-        f"vdrv vdrv 0 {vdd}",
         f"vlog vlog 0 {vdd}",
+        "* bias, DCO, feedback divider and post-divider as in the analog top",
+        *clock_path.dco_lines(vdd),
+        *clock_path.kick_lines(),
+        *clock_path.divider_lines(),
+        *clock_path.postdiv_lines(vdd, START + POSTDIV_RELEASE),
         "* reference through 50 ohm with real edges",
-        reference(settings.get("reference", np.arange(2e-9, settings["stop"], REFERENCE_PERIOD)), vdd),
+        reference(rises, vdd),
         "rref refsrc ref_in 50",
-        "xrefbuf vclk 0 ref_in ref_clk refbuf",
-        "* dco clock and post-divider",
-        driver(DCO_HZ, 0.0, vdd),
-        "xpostdiv vclk 0 ck pd_rst_n d2 d4 d8 postdiv",
+        "xrefbuf vdd vss ref_in ref_clk refbuf",
         "* multiplexer, output buffer and clock-tree root",
-        "xclkmux vclk 0 ref_clk d2 d4 d8 sel div0 div1 rst_n init_n clr_ref out alive ref_on pll_on clkmux",
-        "xoutbuf vclk 0 out clk_out outbuf",
-        "xroot1 clk_out 0 0 vlog vlog root1 sky130_fd_sc_hd__clkinv_16",
-        "xroot2 clk_out 0 0 vlog vlog root2 sky130_fd_sc_hd__clkinv_16",
-        "cwire clk_out 0 100f",
+        "xclkmux vdd vss ref_clk d2 d4 d8 sel div0 div1 rst_n init_n clr_ref out alive ref_on pll_on clkmux",
+        "xoutbuf vdd vss out clk_out outbuf",
+        "xroot1 clk_out vss vss vlog vlog root1 sky130_fd_sc_hd__clkinv_16",
+        "xroot2 clk_out vss vss vlog vlog root2 sky130_fd_sc_hd__clkinv_16",
+        "cwire clk_out vss 100f",
     ]
-    lines += [control(name, steps, vdd) for name, steps in controls.items()]
+    lines += [control(name, shifted(steps), vdd) for name, steps in controls.items()]
     lines += [
         ".control",
         "set wr_singlescale",
-        f"tran {step:.4e} {settings['stop']:.4e} 0 {step:.4e}",
-        "wrdata glitch.txt v(clk_out) v(ref_clk) v(d2) v(d4) v(d8) v(alive) v(ref_on) v(pll_on)",
+        "save xdco.outp xdco.outn clk_out ref_clk d2 d4 d8 alive ref_on pll_on",
+        f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}",
+        "wrdata glitch.txt v(xdco.outp)-v(xdco.outn) v(clk_out) v(ref_clk) v(d2) v(d4) v(d8) v(alive) v(ref_on) "
+        "v(pll_on)",
         ".endc",
         ".end",
     ]
@@ -131,9 +187,15 @@ def path_delays(output_pulses, source_rises, first, last):
     """
     if not output_pulses:
         raise MeasureError("no output pulse")
-    delays = {last: latest_lag(output_pulses[-1][0], source_rises[last])}
-    if first is not None:
-        delays[first] = latest_lag(output_pulses[0][0], source_rises[first])
+    delays = {}
+    for name, which, pulse in ((last, "last", output_pulses[-1]), (first, "first", output_pulses[0])):
+        if name is None:
+            continue
+        try:
+            delays[name] = latest_lag(pulse[0], source_rises[name])
+        except MeasureError as error:
+            raise MeasureError(f"no {name} edge within {1e9 * MAX_PATH_DELAY:.1f} ns before the {which} of "
+                               f"{len(output_pulses)} output pulses") from error
     return delays
 
 
@@ -154,8 +216,8 @@ def classify(rise, source_rises, delays, enabled=None, tolerance=120e-12):
     return found[0] if len(found) == 1 else None
 
 
-def pulse_shares(output_pulses, source_rises, delays, enabled=None, sources=None, nominal=NOMINAL_HIGH):
-    """Each output pulse as (source, width over that source's nominal high time).
+def pulse_shares(output_pulses, source_rises, delays, nominal, enabled=None, sources=None):
+    """Each output pulse as (source, width over that source's nominal high time, from NOMINAL).
 
     A pulse that no source edge explains, or that several could, is held to the longest nominal
     high time among the sources in play.
@@ -196,42 +258,60 @@ def run_event(event, directory):
     folder = Path(directory) / event
     (folder / "glitch.txt").unlink(missing_ok=True)
     ngspice.run(deck(event, vdd), event, folder)
-    names = ["clk_out", "ref_clk", "d2", "d4", "d8", "alive", "ref_on", "pll_on"]
-    data = ngspice.read_wrdata(folder / "glitch.txt", names)
+    data = ngspice.read_wrdata(folder / "glitch.txt", WAVES)
     half = 0.5 * vdd
     settings = EVENTS[event]
-    source_rises = {name: edges(data["time"], data[name if name != "ref" else "ref_clk"], half)
-                    for name in settings["sources"]}
-    enabled = {name: level(data["time"], data["ref_on" if name == "ref" else "pll_on"], half)
-               for name in settings["sources"]}
-    output = pulses(data["time"], data["clk_out"], half)
+    after = data["time"] >= START
+    time = data["time"][after]
     try:
+        period = dco_period(data["time"], data["tank"], START)
+        source_rises = {name: edges(time, data[name if name != "ref" else "ref_clk"][after], half)
+                        for name in settings["sources"]}
+        enabled = {name: level(time, data["ref_on" if name == "ref" else "pll_on"][after], half)
+                   for name in settings["sources"]}
+        output = pulses(time, data["clk_out"][after], half)
         delays = path_delays(output, source_rises, settings["first"], settings["last"])
-        shares = pulse_shares(output, source_rises, delays, enabled, settings["sources"])
-        worst = judge(shares, settings["first"], settings["last"])
+        shares = pulse_shares(output, source_rises, delays, nominal_high(period), enabled, settings["sources"])
     except MeasureError as error:
         raise MeasureError(f"{event}: {error}") from error
-    if event == "reset" and not (np.max(data["alive"]) > half and data["alive"][-1] < half):
+    try:
+        worst = judge(shares, settings["first"], settings["last"])
+    except MeasureError as error:
+        seen = ", ".join(f"{name} {100 * share:.1f} %" for name, share in shares)
+        raise MeasureError(f"{event}: {error} (output pulses judged before the stop: {seen})") from error
+    alive = data["alive"][after]
+    if event == "reset" and not (np.max(alive) > half and alive[-1] < half):
         raise MeasureError("keep-alive did not rise and then clear during the reset")
-    return worst, shares
+    return worst, shares, period
 
 
 def main():
     directory = ngspice.workdir() / "glitch"
     results = {}
-    try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            futures = {event: pool.submit(run_event, event, directory) for event in EVENTS}
-            for event, future in futures.items():
+    failures = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {event: pool.submit(run_event, event, directory) for event in EVENTS}
+        for event, future in futures.items():
+            try:
                 results[event] = future.result()
-    except (ngspice.SimulationError, MeasureError) as error:
-        print(f"glitch bench failed: {error}", file=sys.stderr)
+            except (ngspice.SimulationError, MeasureError) as error:
+                failures.append(str(error))
+    for event, (worst, shares, period) in results.items():
+        print(f"{event}: shortest pulse {100 * worst:.1f} % over {len(shares)} pulses, "
+              f"DCO {1e-9 / period:.4f} GHz", file=sys.stderr)
+    if failures:
+        # an event that cannot be judged gives no figure: the shortest pulse of the others would hide it
+        print(f"cpu_s = {ngspice.cpu_seconds():.1f}", flush=True)
+        for failure in failures:
+            print(f"glitch bench failed: {failure}", file=sys.stderr)
+        print(f"glitch bench failed: {len(failures)} of {len(EVENTS)} events cannot be judged; {failures[0]}",
+              file=sys.stderr)
         return 1
-    for event, (worst, shares) in results.items():
-        print(f"{event}: shortest pulse {100 * worst:.1f} % over {len(shares)} pulses", file=sys.stderr)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"min_pulse_pct = {100 * min(worst for worst, _ in results.values()):.1f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    for event, (worst, _, _) in results.items():
+        print(f"{event}_min_pulse_pct = {100 * worst:.1f}")
+    print(f"dco_ghz = {1e-9 / np.mean([period for _, _, period in results.values()]):.4f}")
+    print(f"min_pulse_pct = {100 * min(worst for worst, _, _ in results.values()):.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 
