@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""The DCO's own clock buffers into the real feedback divider and post-divider, wired as in the analog top.
-
-Each divided clock is judged by counting tank cycles between its rising edges: fb_clk must close every
-period on 32 DCO cycles, d2, d4 and d8 on 2, 4 and 8. A divided clock that has no two rising edges in the
-window is given the window's whole count, a lower bound on its period.
-"""
 import sys
 from pathlib import Path
 

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Glitch bench: the output clock through five switching events, clocked by the DCO's own ck_post buffer.
-
-Bias, the DCO, the feedback divider and the post-divider come from benches/clock_path.py, wired as in
-spice/top.sp. The tank starts during START; every control, reference edge and the post-divider's reset
-release comes that much later, and only output pulses after START are judged. The nominal high times of
-d2, d4 and d8 are one, two and four DCO periods as measured in each run from the tank's rising zero crossings.
-"""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
