@@ -112,6 +112,25 @@ def cycle_ratios(dco_rises, divided_rises, ratio):
     return counts.max() / ratio, counts.min() / ratio, counts.size
 
 
+def fall_skew(reference_falls, falls, period):
+    """Largest distance, in PERIODs, from each falling edge in REFERENCE_FALLS to the nearest of FALLS."""
+    reference_falls = np.asarray(reference_falls, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    for name, vector in (("reference", reference_falls), ("compared", falls)):
+        if vector.ndim != 1 or not np.all(np.isfinite(vector)) or np.any(np.diff(vector) <= 0):
+            raise MeasureError(f"{name} edge times must be a finite, strictly increasing vector")
+    if not np.isfinite(period) or period <= 0:
+        raise MeasureError(f"period must be positive, not {period}")
+    if falls.size < 2:
+        raise MeasureError("fewer than two compared falling edges")
+    inside = reference_falls[(reference_falls > falls[0]) & (reference_falls < falls[-1])]
+    if inside.size == 0:
+        raise MeasureError("no reference falling edge between the compared edges")
+    index = np.searchsorted(falls, inside)
+    nearest = np.minimum(falls[index] - inside, inside - falls[index - 1])
+    return float(nearest.max() / period)
+
+
 def main():
     corner = ngspice.corner()
     vdd = corner["vdd"]
@@ -128,10 +147,21 @@ def main():
         for name, ratio in RATIOS.items():
             rises = edges(time, data[name][window], 0.5 * vdd, "rise")
             results[name] = cycle_ratios(tank_rises, rises, ratio)
+        period = np.mean(np.diff(tank_rises))
     except (ngspice.SimulationError, MeasureError) as error:
         print(f"clock_path bench failed: {error}", file=sys.stderr)
         return 1
-    period = np.mean(np.diff(tank_rises))
+
+    # the output multiplexer changes on d8's falling edge, where d2 and d4 must fall too; without those
+    # edges the skew figure is left out, so its row reads as not measured
+    skews = {}
+    try:
+        d8_falls = edges(time, data["d8"][window], 0.5 * vdd, "fall")
+        for name in ("d2", "d4"):
+            skews[name] = fall_skew(d8_falls, edges(time, data[name][window], 0.5 * vdd, "fall"), period)
+    except MeasureError as error:
+        print(f"no fall skew: {error}", file=sys.stderr)
+        skews = {}
     print(f"dco_ghz = {1e-9 / period:.4f}")
     print(f"tank_amplitude_v = {0.5 * np.ptp(data['tank'][window]):.3f}")
     for name in ("ck_div", "ck_post"):
@@ -146,6 +176,10 @@ def main():
         print(f"{name}_short_ratio = {shortest:.4f}")
     print(f"long_ratio = {max(longest for longest, _, _ in results.values()):.4f}")
     print(f"short_ratio = {min(shortest for _, shortest, _ in results.values()):.4f}")
+    for name, skew in skews.items():
+        print(f"{name}_fall_skew = {skew:.3f}")
+    if skews:
+        print(f"fall_skew = {max(skews.values()):.3f}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 

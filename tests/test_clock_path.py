@@ -52,3 +52,35 @@ def test_garbled_edges_fail():
         clock_path.cycle_ratios(dco(), divided(32)[::-1], 32)
     with pytest.raises(MeasureError):
         clock_path.cycle_ratios(dco(count=40), divided(32, count=1), 32)
+
+
+def falls(count=40, start=50e-9, every=2, shift=0.0):
+    return start + PERIOD * (every * np.arange(count) + shift)
+
+
+def test_aligned_falls_read_small_skew():
+    assert clock_path.fall_skew(falls(10, every=8), falls(40, every=2, shift=-0.06), PERIOD) \
+        == pytest.approx(0.06)
+
+
+def test_one_period_off_reads_one():
+    assert clock_path.fall_skew(falls(10, every=8, shift=1.0), falls(40, every=2), PERIOD) == pytest.approx(1.0)
+    assert clock_path.fall_skew(falls(10, every=8, shift=-1.0), falls(40, every=2), PERIOD) == pytest.approx(1.0)
+
+
+def test_worst_of_unequal_skews_in_both_orders():
+    compared = falls(40, every=2)
+    compared[[8, 24]] += np.array([0.3, 0.1]) * PERIOD
+    assert clock_path.fall_skew(falls(10, every=8), compared, PERIOD) == pytest.approx(0.3)
+    compared = falls(40, every=2)
+    compared[[8, 24]] += np.array([0.1, 0.3]) * PERIOD
+    assert clock_path.fall_skew(falls(10, every=8), compared, PERIOD) == pytest.approx(0.3)
+
+
+def test_skew_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        clock_path.fall_skew(falls(10, every=8), np.array([]), PERIOD)
+    with pytest.raises(MeasureError):
+        clock_path.fall_skew(falls(10, every=8), falls(40)[::-1], PERIOD)
+    with pytest.raises(MeasureError):
+        clock_path.fall_skew(falls(10, every=8), falls(40), -PERIOD)

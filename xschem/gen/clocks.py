@@ -90,12 +90,12 @@ def tspc_flop(grid, tag, clock, d, q, sizes, reset_high=False, notes=None, reset
 
 
 # falling-edge flop with asynchronous clear, master open while clock is high
-def static_flop(grid, tag, d, q, clock, clock_n, clear, note=None):
+def static_flop(grid, tag, d, q, clock, clock_n, clear, note=None, slave=(0.42, 0.84), output=(0.84, 1.68)):
     grid.tristate(f"{tag}i", d, f"{tag}a", clock, clock_n, 0.42, 0.84, note=note or "master input, open on ck high")
     grid.nor(f"{tag}m", [f"{tag}a", clear], f"{tag}b", 0.42, 0.84, note="clear forces master")
     grid.tristate(f"{tag}k", f"{tag}b", f"{tag}a", clock_n, clock, 0.42, 0.42, note="weak master keeper")
-    grid.tristate(f"{tag}t", f"{tag}b", f"{tag}c", clock_n, clock, 0.42, 0.84, note="slave input, open on ck low")
-    grid.nor(f"{tag}s", [f"{tag}c", clear], q, 0.84, 1.68, note="clear forces q low")
+    grid.tristate(f"{tag}t", f"{tag}b", f"{tag}c", clock_n, clock, *slave, note="slave input, open on ck low")
+    grid.nor(f"{tag}s", [f"{tag}c", clear], q, *output, note="clear forces q low")
     grid.tristate(f"{tag}h", q, f"{tag}c", clock, clock_n, 0.42, 0.42, note="weak slave keeper")
 
 
@@ -111,12 +111,12 @@ DIVIDER_SIZES = [
 POSTDIVIDER_SIZES = dict(p1=1.5, n1=0.75, p3=1.5, n2=3.0, p4=3.0, n4=1.5)
 
 
-def reset_release(grid):
+def reset_release(grid, slave_n_width=0.84, slave_p_width=1.68):
     grid.section("reset: asserted at once, released on a falling ck edge")
     grid.inverter("r", "rst_n", "rst", 0.42, 0.84, note="local reset, slow is fine")
     grid.inverter("k", "ck", "ckn", 0.84, 1.68, note="must pass the highest ck")
     grid.tristate("sm", "rst_n", "rsm", "ck", "ckn", 0.84, 1.68, note="c2mos master, open while ck is high")
-    grid.tristate("ss", "rsm", "rsync", "ckn", "ck", 0.84, 1.68,
+    grid.tristate("ss", "rsm", "rsync", "ckn", "ck", slave_n_width, slave_p_width,
                   note="c2mos slave: a held tspc output dips on every edge, this one does not")
 
 
@@ -166,9 +166,17 @@ def postdiv():
                             ("d2", "out"), ("d4", "out"), ("d8", "out")])
     sizes = POSTDIVIDER_SIZES
 
-    reset_release(grid)
-    grid.nand("g", ["rst_n", "rsync"], "rst_e", 1.5, 1.5, note="fans out to every flop")
-    grid.inverter("g", "rst_e", "rst_ne", 2.0, 4.0, note="releases every flop within the low phase")
+    # the release must reach every flop within one low phase of ck at ss, 1.71 V (under 160 ps), or the
+    # toggle and the johnson rings start a ck edge apart and d8 no longer falls with d2 and d4
+    reset_release(grid, slave_n_width=1.68, slave_p_width=5.0)
+    grid.mos("pfet_01v8", "MPg0", 1.5, 0.15, "rst_e", "rst_n", "vdd", note="fans out to every flop")
+    grid.mos("pfet_01v8", "MPg1", 1.5, 0.15, "rst_e", "rsync", "vdd")
+    grid.mos("nfet_01v8_lvt", "MNg0", 6.0, 0.15, "rst_e", "rst_n", "g_s0", nf=2,
+             note="release edge: wide lvt stack")
+    grid.mos("nfet_01v8_lvt", "MNg1", 6.0, 0.15, "g_s0", "rsync", "vss", nf=2)
+    grid.mos("pfet_01v8", "MPg", 16.0, 0.15, "rst_ne", "rst_e", "vdd", nf=4,
+             note="releases every flop within the low phase")
+    grid.mos("nfet_01v8", "MNg", 2.0, 0.15, "rst_ne", "rst_e", "vss")
     grid.text("every flop runs on ck and feeds the next directly, so no path has logic between flops")
     reset = dict(reset_n="rst_ne", reset="rst_e", clock_at_bottom=True)
 
@@ -269,7 +277,7 @@ def clkmux():
     static_flop(grid, "R2", "r1", "ref_on", "rg", "rgn", "rclr")
 
     grid.section("pll side, clocked by the common falling edge of d8")
-    grid.inverter("k1", "d8", "d8n", 0.84, 1.68, note="one stage, so the enables change early")
+    grid.inverter("k1", "d8", "d8n", 3.0, 6.0, note="one wide stage, so the enables change early")
     static_flop(grid, "A1", "reqp", "p1", "d8", "d8n", "pclr", note="sync of the pll request")
     static_flop(grid, "B0", "div0", "b0", "d8", "d8n", "pclr", note="sync of the division select")
     static_flop(grid, "B1", "div1", "b1", "d8", "d8n", "pclr")
@@ -279,10 +287,13 @@ def clkmux():
     grid.nor("k5", ["p1n", "b1", "b0n"], "w4", 0.42, 1.26, note="pick /4")
     grid.inverter("k6", "b1", "b1n", 0.42, 0.84)
     grid.nor("k7", ["p1n", "b1n"], "w8", 0.42, 0.84, note="pick /8")
-    static_flop(grid, "E2", "w2", "e2", "d8", "d8n", "pclr", note="final enables, q must settle in d2 low time")
-    static_flop(grid, "E4", "w4", "e4", "d8", "d8n", "pclr")
-    static_flop(grid, "E8", "w8", "e8", "d8", "d8n", "pclr")
-    static_flop(grid, "EA", "p1", "pll_on", "d8", "d8n", "pclr", note="equals e2 or e4 or e8, with no dip on a change")
+    fast = dict(slave=(1.0, 2.0), output=(2.0, 4.0))
+    static_flop(grid, "E2", "w2", "e2", "d8", "d8n", "pclr", note="final enables, q must settle in d2 low time",
+                **fast)
+    static_flop(grid, "E4", "w4", "e4", "d8", "d8n", "pclr", **fast)
+    static_flop(grid, "E8", "w8", "e8", "d8", "d8n", "pclr", **fast)
+    static_flop(grid, "EA", "p1", "pll_on", "d8", "d8n", "pclr", note="equals e2 or e4 or e8, with no dip on a change",
+                **fast)
     grid.nor("k10", ["p1", "pll_on"], "pllx", 0.42, 0.84)
     grid.inverter("k11", "pllx", "pll_any", 0.42, 0.84)
 
