@@ -39,15 +39,17 @@ The clock buffers lost the clock at slow process
    and 16/8 µm inverters. At ss and 1.71 V the first stage had a gain of one or less at 3.1 GHz, so
    the second could not follow it. At ss_hot ck_post never fell below 0.48 V under the post-divider's
    57.5 µm of clock gate and the post-divider missed every other edge (d2 up to 5 DCO cycles, d4
-   and d8 at half rate); at 27 and -40 °C no divided clock came out at all. The benches had clocked
+   and d8 at half rate), and at 27 and -40 °C no divided clock came out at all (clock_path bench
+   at 79136d7, `signoff sim` at ss_hot and at ss_hot with the temperature moved). The benches had clocked
    the dividers from an ideal pulse, and the one bench with the real path ran at tt alone. The first
    two stages are now both AC-coupled and self-biased, with lvt nfets (4/2 and 8/4 µm), so each meets
-   its own threshold, and ck_post has two more stages (12/6 and 30/15 µm). `make clock-crossings`
-   (at b80a241) runs the clock_path bench at tt, ss_hot and ff_cold at 1.71 and 1.89 V and -40, 27 and 125 °C:
-   every one of the 18 runs divides exactly, and ck_post is 45.1 to 50.4 % high. On a deck run by hand,
-   with the tank replaced by a 0.40 V sine, every divided clock stayed right up to 3.5 GHz at ss,
-   1.71 V, -40 °C, and with a 0.33 V sine. On that deck at tt the two buffers draw 3.7 mW with their loads'
-   clock gates, against 2.6 mW before and the plan's 2.0 mW.
+   its own threshold, and ck_post has two more stages (12/6 and 30/15 µm). With the post-divider's
+   and the mux's mends under Clock path, `make clock-crossings` at 4305fcd (the clock_path bench at
+   tt, ss_hot and ff_cold, each at 1.71 and 1.89 V and -40, 27 and 125 °C) divides exactly in all 18
+   runs, with ck_post 44.9 to 50.4 % high and d2 and d4 falling within 0.071 to 0.118 DCO periods of
+   d8. On a deck run by hand, with the tank replaced by a 0.40 V sine, every divided clock stayed
+   right up to 3.5 GHz at ss, 1.71 V, -40 °C, and with a 0.33 V sine. On that deck at tt the two
+   buffers draw 3.7 mW with their loads' clock gates, against 2.6 mW before and the plan's 2.0 mW.
 
 TDC
 ---
@@ -1111,6 +1113,24 @@ Diode clamps in the reference buffer stopped the simulator
 The mux's pll_on flag dipped at division changes
    It was the OR of one enable falling and another rising, and dipped for about 100 ps at each change.
    It now has its own flop on the PLL request.
+
+The post-divider's release missed the low phase at ss
+   With the DCO's own clock at ss and 1.71 V the release reached the flops 232 ps after the falling
+   edge that launched it, 66 ps into the next high phase, so the toggle flop gave a runt and came out
+   a DCO cycle apart from the Johnson rings. d8 then fell with a rising edge of d2, not with its
+   falling edge. The release slave (5/1.68 µm), the lvt stack of its NAND (6 µm) and its driver
+   (16/2 µm) now bring the release 131 to 143 ps after the falling edge at ss and 1.71 V, 36 to 44 ps
+   before the next rising edge, on a deck run by hand with a 0.43 V sine in place of the tank. The
+   clock_path bench prints the skew of d2 and d4 from each falling edge of d8.
+
+The mux's enables changed after the low time of d2 at ss_hot
+   Once d8 fell with d2, the glitch bench at ss_hot gave 40.5 %, a first /2 pulse of 133 ps after the
+   handover. The enables changed 487 ps after d8 fell, because the inverter on d8 (0.84/1.68 µm) drove
+   every flop's clock in 172 ps and the enables' slave and output gates were minimum size, while d2 at
+   the output gate rose again 449 ps after d8 fell. A 3/6 µm inverter on d8 and 1/2 and 2/4 µm slave
+   and output gates in the four final flops move the change to 284 ps at ss_hot, 223 at tt and 172 at
+   ff_cold, inside windows of 57 to 441, 50 to 404 and 40 to 367 ps (handover deck of the glitch bench
+   by hand).
 
 Logic
 -----

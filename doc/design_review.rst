@@ -487,8 +487,8 @@ pending row that stands while it misses.
        at the trimmed codes: within 5.2 mV at every corner (``signoff sim`` of benches/vernier.toml
        gro, schematic).
    * - R55
-     - At ss and 1.71 V the DCO's clock buffers had no gain: no divided clock below 125 °C, a
-       half-rate post-divider at ss_hot.
+     - At ss, 1.71 V the DCO's buffers lost the clock; on the real clock the post-divider's
+       release and the mux's enables missed their half cycle.
      - serious
-     - Two self-biased lvt stages a buffer, one more stage on ck_post.
-     - clock_path bench in CI; ``make clock-crossings``.
+     - Self-biased lvt buffer stages, faster release and enable paths.
+     - clock_path and glitch benches, ``make clock-crossings``.

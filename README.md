@@ -46,6 +46,9 @@ flight moves on during the freeze, so the readings carry an unshaped error of ab
 reason the loop does not lock on the rebuilt TDC yet, and it still runs on the first cut's TDC. Two
 ports of the loop and cycles benches to the rebuilt TDC stand in the history of main, with their runs
 and a diagnosis of every conversion in doc/design_notes.rst.
+The DCO's clock buffers, the post-divider and the output multiplexer give exact divided clocks at
+every crossing of process, supply and temperature that the clock_path bench runs, and the glitch bench,
+clocked by the DCO's own buffer, holds the shortest output pulse above 86 % at the three corners.
 The corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built.
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
@@ -59,7 +62,8 @@ Every row of the specification that is not met, and every part not built, is lis
 | Fine step near 3.2 GHz (mean of the 64 equal units) | 144.7 kHz at tt, 142.1 at ss_hot, 139.8 at ff_cold | as above | schematic |
 | Divider's highest counting frequency, headroom over the DCO's highest | 5.95 GHz and 61 % at tt with the 20 fF output wire (`signoff sim` of the divider bench); 4.74 GHz and 33.6 % at ss_hot, 7.15 GHz and 87.2 % at ff_cold in the first whole sign-off run, before the wire | divider bench | schematic |
 | Divider delay, restart lag and output edge at 3.2 GHz | 655 ps, 1.57 ns and 109 ps (10-90 %) at tt | divider bench, `signoff sim` at tt | schematic |
-| Shortest output pulse over five switching events | 86.4 % at tt and 92.1 % at ff_cold in the first whole sign-off run, 100 % at ss_hot in `signoff sim` of the glitch bench | glitch bench | schematic |
+| Shortest output pulse over five switching events, clocked by the DCO's own ck_post buffer | 88.0 % at tt, 86.9 % at ss_hot, 89.7 % at ff_cold | glitch bench, `signoff sim` at 4305fcd | schematic |
+| Divided clocks from the DCO's buffers | every period of fb_clk, d2, d4 and d8 on exactly 32, 2, 4 and 8 DCO cycles at tt, ss_hot and ff_cold, each at 1.71 and 1.89 V and -40, 27 and 125 °C; ck_post 44.9 to 50.4 % high; d2 and d4 fall within 0.071 to 0.118 DCO periods of d8 | `make clock-crossings` at 4305fcd | schematic |
 | First cut's TDC, trim and conversion sweep at tt | slow code 48, fast code 237, step 15.20 ps, offset -3.4 steps, worst error 3.2 steps, range 0 ns and DNL 3.5 LSB by the bench's tolerance | benches/tdc.py, `signoff sim` at tt, before the tdc bench took the rebuilt TDC | schematic |
 | TDC check at 298 ps with fb_clk driven as by the behavioural divider | reads 4.2 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
@@ -108,6 +112,9 @@ bash .ci/run
 
 `make tdc-blocks TDC_CORNER=ss_hot` runs the rebuilt TDC's block benches (arbiter, plane, rings, front
 end) and the whole-TDC bench at one corner through `signoff sim` with benches/vernier.toml.
+
+`make clock-crossings` runs the clock_path bench (the DCO's buffers into the feedback divider and the
+post-divider) at tt, ss_hot and ff_cold, each at 1.71 and 1.89 V and at -40, 27 and 125 °C.
 
 ## Files
 
