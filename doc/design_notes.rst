@@ -1123,6 +1123,15 @@ The post-divider's release missed the low phase at ss
    before the next rising edge, on a deck run by hand with a 0.43 V sine in place of the tank. The
    clock_path bench prints the skew of d2 and d4 from each falling edge of d8.
 
+The settling run lost its lock margin with the new clock buffers
+   The settling run fits its behavioural DCO to the transistor DCO, and the new buffers' larger input
+   moved the DCO's range by about 0.05 % (2.8719 to 3.6952 GHz at tt against 2.873 to 3.697). On that
+   path one conversion of the first cut's TDC read 124 steps against 16 at cycle 47, the lock flag
+   rose only at cycle 81 of 88, and the run held 8 lock cycles against 48 before (sign-off run of
+   .ci/run on a clean clone at 4f9403c). With the tank's wire capacitors C4 and C5 trimmed from 40 to
+   36 fF, to move the range back, it held 24 (loop bench, ``signoff sim`` at tt, not landed), so the
+   loop on the first cut's TDC has little margin against a shift of a few fF. Not mended yet.
+
 The mux's enables changed after the low time of d2 at ss_hot
    Once d8 fell with d2, the glitch bench at ss_hot gave 40.5 %, a first /2 pulse of 133 ps after the
    handover. The enables changed 487 ps after d8 fell, because the inverter on d8 (0.84/1.68 µm) drove
