@@ -1125,12 +1125,23 @@ The post-divider's release missed the low phase at ss
 
 The settling run lost its lock margin with the new clock buffers
    The settling run fits its behavioural DCO to the transistor DCO, and the new buffers' larger input
-   moved the DCO's range by about 0.05 % (2.8719 to 3.6952 GHz at tt against 2.873 to 3.697). On that
-   path one conversion of the first cut's TDC read 124 steps against 16 at cycle 47, the lock flag
-   rose only at cycle 81 of 88, and the run held 8 lock cycles against 48 before (sign-off run of
-   .ci/run on a clean clone at 4f9403c). With the tank's wire capacitors C4 and C5 trimmed from 40 to
-   36 fF, to move the range back, it held 24 (loop bench, ``signoff sim`` at tt, not landed), so the
-   loop on the first cut's TDC has little margin against a shift of a few fF. Not mended yet.
+   moved the DCO's range by about 0.05 % (2.8719 to 3.6952 GHz at tt against 2.873 to 3.697). The run
+   then took another path, and its lock count restarted at cycle 48, where the TDC read 124 steps
+   against 16. After cycle 47 the slow ring had frozen with its node a at the first phase buffer's
+   threshold. sq0 rose to about 1 V over the next 5 ns and stayed there until the restart, and the lap
+   counter took three laps too many (1,306 to 1,315 against 1,311). The lock flag rose only at cycle
+   82 of 89, which left 8 lock cycles against 48 before (loop bench, ``signoff sim`` at 868fa2c, tt,
+   its deck rerun to 0.49 µs with the ring phases probed). A hand deck of the slow ring at code 48 and
+   its lap counter, frozen at steps down to 0.1 fs across a lap, finds the fault within about 1.5 ps of
+   the threshold crossing, where q0 stays between 0.2 and 0.8 of vdd for up to 4.6 ns and the counter
+   toggles seven times for four rising edges.
+
+   Tried: the tank's wire capacitors C4 and C5 trimmed from 40 to 36 fF, to move the range back, gave
+   24 lock cycles (``signoff sim`` at tt, not landed). A keeper (0.42/0.42 µm at L 1 µm) from each
+   phase back to its first buffer stage cut the mid-rail time in the hand deck to 0.42 ns, with the
+   counts right except within a few fs of the threshold crossing. It delayed the phases by 25 to 35 ps,
+   though, and the loop bench's TDC check at 300 ps then failed, with conversions of 5, 3 and 2 laps
+   and the third one invalid (``signoff sim`` at tt, reverted). Not mended yet.
 
 The mux's enables changed after the low time of d2 at ss_hot
    Once d8 fell with d2, the glitch bench at ss_hot gave 40.5 %, a first /2 pulse of 133 ps after the

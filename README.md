@@ -29,8 +29,10 @@ The analog blocks exist as first-cut transistor schematics and the loop logic as
 the first cut's TDC, which latches its first catch by row and column, freezes both rings, and hands the
 logic the latched catch, both lap counts and the frozen ring phases. At tt all ten transistor cycles
 correct in the right sense. The settling run held lock for 48 cycles until the DCO's clock buffers
-were rebuilt; with their slightly larger load on the tank it now holds 8, short of the 32 needed. The loop locks with the
-reference about 21 steps ahead (a target reading of 16 steps), where that TDC converts soonest.
+were rebuilt. It now holds 8, short of the 32 needed, because on its new path a slow-ring node froze at
+its phase buffer's threshold and the lap counter took three laps too many, which restarted the lock
+count. The loop locks with the reference about 21 steps ahead (a target reading of 16 steps), where
+that TDC converts soonest.
 
 The TDC is rebuilt on regenerative arbiters, trimmed rings with tapered buffers and a read-out with
 a counter on every phase (spice/vernier_tdc.sp, model/vernier_code.py, rtl/vernier_decode.sv). The
