@@ -1152,6 +1152,14 @@ The mux's enables changed after the low time of d2 at ss_hot
    ff_cold, inside windows of 57 to 441, 50 to 404 and 40 to 367 ps (handover deck of the glitch bench
    by hand).
 
+A change between /4 and /8 passes /2 for one d8 period
+   The multiplexer samples div0 and div1 in two separate flops (B0 and B1) on the falling edge of d8
+   and decodes the enables from their outputs. A change between /4 and /8 moves both bits in one write
+   of the register port. When they move shortly before a falling edge of d8, one flop can take the new
+   bit and the other the old one, so the code reads 00 for one d8 period and the /2 enable is chosen,
+   which fails the 45 % row at ss_hot. The glitch bench changes only from /2 to /8, which moves one
+   bit, so it does not see this. Not mended yet.
+
 Logic
 -----
 

@@ -50,8 +50,10 @@ reason the loop does not lock on the rebuilt TDC yet, and it still runs on the f
 ports of the loop and cycles benches to the rebuilt TDC stand in the history of main, with their runs
 and a diagnosis of every conversion in doc/design_notes.rst.
 The DCO's clock buffers, the post-divider and the output multiplexer give exact divided clocks at
-every crossing of process, supply and temperature that the clock_path bench runs, and the glitch bench,
-clocked by the DCO's own buffer, holds the shortest output pulse above 86 % at the three corners.
+every crossing of process, supply and temperature that the clock_path bench runs. Over its five events
+the glitch bench, clocked by the DCO's own buffer, holds the shortest output pulse above 86 % at the
+three corners, but a change between /4 and /8 fails at ss_hot, because the multiplexer's two select
+flops can take the two select bits on different edges of d8.
 The corners, the sequencer and calibrations, the model, the flow and the drawn TDC are not built.
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason, and `make check` prints that list.
