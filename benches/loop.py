@@ -391,6 +391,7 @@ def settling_deck(fits, library, transistor_tdc, stop=SETTLING_STOP):
             "* transistor TDC with its bias",
             "xbias vdd vss vbp vbn bias",
             f"xtdc vdd vss vbn tdc_en trim ref_clk fb_clk {trims} {raw} tdc",
+            f".ic {importlib.import_module('tdc').ring_start(vdd)}",
         ]
     # the transistor run also keeps the TDC's outputs, which the bench decodes at the logic's sample
     tdc_vectors = "".join(f" v({name})" for name in TDC_OUTPUTS) if transistor_tdc else ""

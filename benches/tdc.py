@@ -62,9 +62,14 @@ def code_sources(slow, fast, vdd):
     return "\n".join(lines)
 
 
+def ring_start(vdd):
+    """.ic terms of the rings' power-up state, which also settles the frozen phase buffers' keepers."""
+    return " ".join(f"v(xtdc.x{ring}.a)={vdd} v(xtdc.x{ring}.b)=0 v(xtdc.x{ring}.c)={vdd}" for ring in ("slow", "fast"))
+
+
 def deck(title, slow, fast, ref_times, fb_times, trim, stop, vectors, data_file, high=2.5e-9, divider_edge=None):
     vdd = ngspice.corner()["vdd"]
-    rings = " ".join(f"v(xtdc.x{ring}.a)={vdd} v(xtdc.x{ring}.b)=0 v(xtdc.x{ring}.c)={vdd}" for ring in ("slow", "fast"))
+    rings = ring_start(vdd)
     return f"""* {title}
 {ngspice.includes('spice/tdc.sp')}
 vdd vdd 0 {vdd}
@@ -126,13 +131,22 @@ def trim_window(slow, fast, name):
 
 
 def secant_code(tried, target, bits):
-    """Next integer code from the two tried codes closest to TARGET, on a curve that falls or rises monotonically."""
+    """Next integer code from the try closest to TARGET and the nearest other try on the same trend.
+
+    The curve falls or rises monotonically over the code, but between close codes a DAC carry can
+    step it the other way, and a secant across such a step runs off to the wrong end.
+    """
     ranked = sorted(tried, key=lambda x: abs(x[1] - target))
-    (c0, v0), (c1, v1) = ranked[0], ranked[1]
-    if v1 == v0 or c1 == c0:
+    c0, v0 = ranked[0]
+    codes, values = zip(*tried)
+    if len(set(codes)) < 2:
         return c0
-    code = c0 + (target - v0) * (c1 - c0) / (v1 - v0)
-    return int(min(max(round(code), 0), (1 << bits) - 1))
+    trend = np.sign(np.polyfit(codes, values, 1)[0])
+    for c1, v1 in ranked[1:]:
+        if c1 != c0 and v1 != v0 and np.sign((v1 - v0) / (c1 - c0)) == trend:
+            code = c0 + (target - v0) * (c1 - c0) / (v1 - v0)
+            return int(min(max(round(code), 0), (1 << bits) - 1))
+    return c0
 
 
 def trim(log=None):

@@ -25,6 +25,11 @@ def gro():
                        note="phase buffer, high threshold trims the duty below 2/3" if first else None)
         block.inverter(f"r{k}", f"q{k}", 3.36, 1.68,
                        note="second stage: sharp edges, the TSPC needs them" if first else None)
+        block.pmos(f"kp{k}", "en", "vdd", 0.42,
+                   note="keeper, on only while frozen: a node stopped at the threshold gives one clean edge" if first else None)
+        block.pmos(f"r{k}", f"q{k}", f"kp{k}", 0.42)
+        block.nmos(f"r{k}", f"q{k}", f"kn{k}", 0.42)
+        block.nmos(f"kn{k}", "en_b", "vss", 0.42)
 
     for phase in ("q1", "q2"):
         block.pmos("vdd", phase, "vdd", 1.26, note=f"dummy of the lap counter clock load, {phase}")
