@@ -35,7 +35,9 @@ CHECK_STEPS = 20
 # the run starts above its lock point, so that it never crosses the span where readings alternate
 INITIAL_STEPS = 4
 LOCK_TOLERANCE = 2
-SETTLING_STOP = 0.9e-6
+# the flag needs 32 conversions inside the window and the row counts 32 more with it up, and one
+# conversion lost to the first cut's TDC restarts the count, so the run gives room for that
+SETTLING_STOP = 1.2e-6
 REFERENCE_START = 2e-9
 REFERENCE_EDGE = 50e-12
 INDUCTANCE = 1.1e-9
