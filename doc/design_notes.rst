@@ -203,8 +203,9 @@ A frozen node at the phase buffer's threshold rose late
    L 0.5 µm); it moved the threshold but regenerated only through the 40 fF phase wire, and late
    edges reached 1.56 ns. A Schmitt-trigger first stage slowed the slow ring (102 against 97 ps a
    stage at slow code 36), and the fast ring's trim then failed. Both reverted. With the lock point
-   moved, conversions end about 0.7 ns sooner, so most late edges settle before the sample; a
-   read-out that resolves a frozen phase at once stays open.
+   moved, conversions end about 0.7 ns sooner, so most late edges settle before the sample. A keeper
+   that acts only while the ring is frozen now resolves such a node (see the settling run's lost lock
+   margin under DCO).
 
 The check's first conversion ran past the deadline
    The first conversion of the loop's check starts from the rings' power-up state and only gives the
@@ -1138,10 +1139,25 @@ The settling run lost its lock margin with the new clock buffers
 
    Tried: the tank's wire capacitors C4 and C5 trimmed from 40 to 36 fF, to move the range back, gave
    24 lock cycles (``signoff sim`` at tt, not landed). A keeper (0.42/0.42 µm at L 1 µm) from each
-   phase back to its first buffer stage cut the mid-rail time in the hand deck to 0.42 ns, with the
-   counts right except within a few fs of the threshold crossing. It delayed the phases by 25 to 35 ps,
-   though, and the loop bench's TDC check at 300 ps then failed, with conversions of 5, 3 and 2 laps
-   and the third one invalid (``signoff sim`` at tt, reverted). Not mended yet.
+   phase back to its first buffer stage cut the mid-rail time in the hand deck to 0.42 ns, but it
+   delayed the phases by 25 to 35 ps, and the loop bench's TDC check at 300 ps then failed, with
+   conversions of 5, 3 and 2 laps and the third one invalid (``signoff sim`` at tt, reverted).
+
+   Each phase buffer now has a keeper of 0.42 µm devices in series with switches on en and en_b, so
+   it acts only while the ring is frozen and the running buffers are as before. In the hand deck q0
+   then stays between 0.2 and 0.8 of vdd for 0.18 ns at most, and every edge is counted once, except
+   within a few fs of the threshold crossing, where it comes late but clean. Two bench faults showed up
+   with it. The keepers' latches left the settling deck without an operating point, and ngspice sat
+   in its transient operating point for over 40 minutes, so that deck now sets the rings' power-up
+   state as the TDC bench's decks do. The trim's secant took two fast codes that stepped the wrong
+   way across a DAC carry and ran to code 255, so it now pairs the closest try with the nearest one on
+   the trend of all tries. With the keepers the settling run had no lap miscount, but a conversion at
+   cycle 30 caught late and its done flag sat at 0.78 of vdd at the logic's sample. That restarted the
+   count, and the flag rose at cycle 65, 25 cycles before the end of the 0.9 µs run. The flag needs 32
+   conversions in the window and the row counts 32 more, so the run now lasts 1.2 µs (119 conversions),
+   which leaves room for one lost conversion. It held 55 lock cycles (loop bench, ``signoff sim`` at
+   d75effd, tt, 1,795.8 CPU s), and the ten transistor cycles gave 10 of 10 (``signoff sim`` at
+   68f907a, tt, 1,462.8 CPU s). The late catch is not mended.
 
 The mux's enables changed after the low time of d2 at ss_hot
    Once d8 fell with d2, the glitch bench at ss_hot gave 40.5 %, a first /2 pulse of 133 ps after the
@@ -1218,9 +1234,9 @@ The settling run with the transistor TDC is slow
    evaluation (the lap counters alone hold about 380 of its 1,100 MOSFETs). With the step held to
    20 ps for d_cosim, 1.0 µs of settling run needs some 50,000 idle points and about 700 points for
    each conversion while the rings run, and the loop bench reached its 40-minute limit after 34 CPU
-   minutes of settling. The run is now 0.9 µs long with the step held to 50 ps, since d_cosim lost no
-   edges at 100 ps. ngspice's device bypass cut the cost by a third in a short run but stopped the
-   rings from starting, so it is not used.
+   minutes of settling. The step is now held to 50 ps, since d_cosim lost no edges at 100 ps.
+   ngspice's device bypass cut the cost by a third in a short run but stopped the rings from starting,
+   so it is not used.
 
 The loop settled past the lock point that the TDC check predicts
    The loop bench centred its lock window on the interval at which the TDC reads the target, taken from

@@ -74,9 +74,9 @@ Findings of the first review
      - serious
      - The settling run's behavioural DCO gives the divided clock from its phase, and the run starts
        near lock.
-     - The loop bench prints its CPU time (``loop.cpu_s``) when it completes. It stops at its TDC check
-       so far (``thoroughlock:spec:lock_typical``). The settling run with the behavioural TDC took about
-       4.5 CPU minutes at tt.
+     - The loop bench prints its CPU time (``loop.cpu_s``), 1,795.8 CPU s at tt for the 1.2 µs run on
+       the first cut's TDC (``signoff sim`` at d75effd). The settling run with the behavioural TDC took
+       about 4.5 CPU minutes at tt.
    * - R9
      - A medium trial drifts only 2.1 steps over 4 cycles, against 2 steps of shaped error.
      - minor

@@ -28,11 +28,11 @@ bank control are synthesisable SystemVerilog clocked at the reference rate.
 The analog blocks exist as first-cut transistor schematics and the loop logic as RTL. The loop runs on
 the first cut's TDC, which latches its first catch by row and column, freezes both rings, and hands the
 logic the latched catch, both lap counts and the frozen ring phases. At tt all ten transistor cycles
-correct in the right sense. The settling run held lock for 48 cycles until the DCO's clock buffers
-were rebuilt. It now holds 8, short of the 32 needed, because on its new path a slow-ring node froze at
-its phase buffer's threshold and the lap counter took three laps too many, which restarted the lock
-count. The loop locks with the reference about 21 steps ahead (a target reading of 16 steps), where
-that TDC converts soonest.
+correct in the right sense, and the settling run holds lock for 55 cycles at the end of 1.2 µs. A
+ring node frozen at its phase buffer's threshold no longer leaves a phase between the rails, because
+a keeper holds each phase buffer while its ring is frozen, but a late catch still costs a conversion
+now and then. The loop locks with the reference about 21 steps ahead (a target reading of 16 steps),
+where that TDC converts soonest.
 
 The TDC is rebuilt on regenerative arbiters, trimmed rings with tapered buffers and a read-out with
 a counter on every phase (spice/vernier_tdc.sp, model/vernier_code.py, rtl/vernier_decode.sv). The
@@ -72,8 +72,8 @@ Every row of the specification that is not met, and every part not built, is lis
 | First cut's TDC, trim and conversion sweep at tt | slow code 48, fast code 237, step 15.20 ps, offset -3.4 steps, worst error 3.2 steps, range 0 ns and DNL 3.5 LSB by the bench's tolerance | benches/tdc.py, `signoff sim` at tt, before the tdc bench took the rebuilt TDC | schematic |
 | TDC check at 298 ps with fb_clk driven as by the behavioural divider | reads 4.2 steps under the interval | conversion check of the loop bench, `signoff sim` at tt | schematic |
 | Loop gains for 1.5 MHz at K = 150 kHz, 15 ps, one cycle of latency | alpha 2.284 units a step, rho 0.0283, 1.00 dB peaking | model/gains.py | model |
-| Settling run, lock cycles at the end of 0.9 µs | 8 (32 needed; 48 before the clock buffers were rebuilt): the TDC read 5.15 steps under the interval in the run and 4.21 in the bench's check; 3 of 89 conversions did not decode, and one read 124 steps; phase 20.13 to 20.18 steps over the lock cycles; 1,030 CPU s | loop bench in the sign-off run of `.ci/run` on a clean clone at 02108e2, tt | schematic TDC and reference buffer, behavioural DCO and divider |
-| Ten transistor cycles, right cycles | 10 of 10, each judged against the fine lines' rest level after one warm-up conversion; 1,036 CPU s | cycles bench in the sign-off run of `.ci/run` on a clean clone at 02108e2, tt | schematic |
+| Settling run, lock cycles at the end of 1.2 µs | 55 (32 needed): the TDC read 4.99 steps under the interval in the run and 4.19 in the bench's check; 8 of 119 conversions did not decode, one of them a late catch at cycle 30 that restarted the lock count; phase 19.74 to 20.60 steps over the lock cycles; 1,795.8 CPU s | loop bench, `signoff sim` at d75effd, tt | schematic TDC and reference buffer, behavioural DCO and divider |
+| Ten transistor cycles, right cycles | 10 of 10, each judged against the fine lines' rest level after one warm-up conversion; 1,462.8 CPU s | cycles bench, `signoff sim` at 68f907a, tt | schematic |
 | Rebuilt TDC trim on the rings' deck | band 1, code 13 and band 2, code 56 at tt (89.85 and 82.37 ps, ratio -0.014 % from 12/11) in 5 windows and 69 CPU s; the whole TDC at those codes agrees within 0.004 % | tdc bench, `signoff sim` at tt, commit 9ffd3f6 | schematic |
 | Ring ratio at the trimmed codes, 10 ps step against 1 ps | -0.014 % at tt, -0.019 % at ss_hot, -0.005 % at ff_cold | `make ring-step` at commit 8ca8188 | schematic |
 | Rebuilt TDC comparator walk | threshold -0.356 ps for all nine at tt; held output clean 355, 453 and 510 ps at 1, 0.1 and 0.01 ps of margin at tt (550 ps at 0.1 ps at ss_hot); 34 ps a factor e; one slow-falls-first case wrong | tdc bench, `signoff sim` at tt, commit 9ffd3f6 (ss_hot at 483c76e) | schematic |
@@ -83,11 +83,9 @@ Every row of the specification that is not met, and every part not built, is lis
 | Rebuilt front end, catch latch to frozen rings | 199 ps at ss_hot, 152 ps at tt, 112 ps at ff_cold; caught cleared 136, 116 and 98 ps before the slow ring's release | freeze-path deck of tdc_control and tdc_catch, by hand | schematic |
 | Rebuilt rings, trim and restart | fast DAC's mean step 0.045 to 0.049 % of the ratio in every band, bands overlapping by 1.95 to 3.02 %; rails frozen within 5.2 mV of running; first node edges after a freeze up to 2.9 % of a lap from the ring's own time at tt and 3.7 % at ss_hot, freezes at most 19.3 ps apart | benches/gro.py, `signoff sim` at three corners (bands at bb86f7a, restart at tt and ss_hot at c9e1668) | schematic |
 | Loop and cycles on the rebuilt TDC | cycles 10 of 10 at tt in 1,309 CPU s; settling run 0 lock cycles at tt, readings 1.33 steps rms about the interval, of which each ring's time lost at its restart leaves 0.43; with the rings' copies 1.17 steps rms, 2,462 CPU s | loop and cycles benches of the reverted ports, `signoff sim` at tt, commits b836920 and 9d1b374, and merge 9a376f7 | schematic TDC, behavioural DCO and divider in the settling run |
-The figures in this table come from the runs named beside them. The sign-off run of `.ci/run` on a
-clean clone at 02108e2 passed 403 tests and met 12 of 32 items, the ten transistor cycles (10 of 10)
-among them, but not the settling run's lock (8 cycles), which is now on the pending list. Its tdc bench
-took 1,063 to 1,154 CPU s a corner and 108 to 254 CPU s a mismatch sample, and the glitch bench 581 to
-673 CPU s a corner. `signoff run` writes the full table of rows and corners to
+The figures in this table come from the runs named beside them. In the sign-off run of `.ci/run` on a
+clean clone at 02108e2 the tdc bench took 1,063 to 1,154 CPU s a corner and 108 to 254 CPU s a
+mismatch sample, and the glitch bench 581 to 673 CPU s a corner. `signoff run` writes the full table of rows and corners to
 `build/signoff/thoroughlock/spec/table.md`.
 
 ## Tools
