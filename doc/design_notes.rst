@@ -1130,12 +1130,12 @@ The settling run lost its lock margin with the new clock buffers
    then took another path, and its lock count restarted at cycle 48, where the TDC read 124 steps
    against 16. After cycle 47 the slow ring had frozen with its node a at the first phase buffer's
    threshold. sq0 rose to about 1 V over the next 5 ns and stayed there until the restart, and the lap
-   counter took three laps too many (1,306 to 1,315 against 1,311). The lock flag rose only at cycle
-   82 of 89, which left 8 lock cycles against 48 before (loop bench, ``signoff sim`` at 868fa2c, tt,
-   its deck rerun to 0.49 µs with the ring phases probed). A hand deck of the slow ring at code 48 and
-   its lap counter, frozen at steps down to 0.1 fs across a lap, finds the fault within about 1.5 ps of
-   the threshold crossing, where q0 stays between 0.2 and 0.8 of vdd for up to 4.6 ns and the counter
-   toggles seven times for four rising edges.
+   counter took three laps too many (1,306 to 1,315 against 1,311). The lock flag rose only at cycle 82
+   of 89, which left 8 lock cycles against 48 before (loop bench, ``signoff sim`` at 868fa2c, tt, its
+   deck rerun to 0.49 µs with the ring phases probed). A hand deck of the slow ring at code 48 and its
+   lap counter, frozen at 10 ps steps over most of a lap and down to 0.1 fs at the rising crossing,
+   finds the fault within about 1.5 ps of that crossing, where q0 stays between 0.2 and 0.8 of vdd for
+   up to 4.6 ns and the counter toggles seven times for four rising edges.
 
    Tried: the tank's wire capacitors C4 and C5 trimmed from 40 to 36 fF, to move the range back, gave
    24 lock cycles (``signoff sim`` at tt, not landed). A keeper (0.42/0.42 µm at L 1 µm) from each
@@ -1143,21 +1143,22 @@ The settling run lost its lock margin with the new clock buffers
    delayed the phases by 25 to 35 ps, and the loop bench's TDC check at 300 ps then failed, with
    conversions of 5, 3 and 2 laps and the third one invalid (``signoff sim`` at tt, reverted).
 
-   Each phase buffer now has a keeper of 0.42 µm devices in series with switches on en and en_b, so
-   it acts only while the ring is frozen and the running buffers are as before. In the hand deck q0
-   then stays between 0.2 and 0.8 of vdd for 0.18 ns at most, and every edge is counted once, except
-   within a few fs of the threshold crossing, where it comes late but clean. Two bench faults showed up
-   with it. The keepers' latches left the settling deck without an operating point, and ngspice sat
-   in its transient operating point for over 40 minutes, so that deck now sets the rings' power-up
-   state as the TDC bench's decks do. The trim's secant took two fast codes that stepped the wrong
-   way across a DAC carry and ran to code 255, so it now pairs the closest try with the nearest one on
-   the trend of all tries. With the keepers the settling run had no lap miscount, but a conversion at
-   cycle 30 caught late and its done flag sat at 0.78 of vdd at the logic's sample. That restarted the
-   count, and the flag rose at cycle 65, 25 cycles before the end of the 0.9 µs run. The flag needs 32
-   conversions in the window and the row counts 32 more, so the run now lasts 1.2 µs (119 conversions),
-   which leaves room for one lost conversion. It held 55 lock cycles (loop bench, ``signoff sim`` at
-   d75effd, tt, 1,795.8 CPU s), and the ten transistor cycles gave 10 of 10 (``signoff sim`` at
-   68f907a, tt, 1,462.8 CPU s). The late catch is not mended.
+   Each phase buffer now has a keeper of 0.42 µm devices in series with switches on en and en_b, so it
+   acts only while the ring is frozen and the running buffers are as before. In the hand deck, swept in
+   the same way (the falling crossing was not searched finely), q0 then stays between 0.2 and 0.8 of
+   vdd for 0.18 ns at most, and every edge is counted once, except within a few fs of the threshold
+   crossing, where it comes late but clean. Two bench faults showed up with it. The keepers' latches
+   left the settling deck without an operating point, and ngspice sat in its transient operating point
+   for over 40 minutes, so that deck now sets the rings' power-up state as the TDC bench's decks do.
+   The trim's secant took two fast codes that stepped the wrong way across a DAC carry and ran to code
+   255, so it now pairs the closest try with the nearest one on the trend of all tries. With the
+   keepers the settling run had no lap miscount, but a conversion at cycle 30 caught late and its done
+   flag sat at 0.78 of vdd at the logic's sample. That restarted the count, and the flag rose at cycle
+   65, 25 cycles before the end of the 0.9 µs run. The flag needs 32 conversions in the window and the
+   row counts 32 more, so the run now lasts 1.2 µs (119 conversions), which leaves room for one lost
+   conversion. It held 55 lock cycles (loop bench, ``signoff sim`` at d75effd, tt, 1,795.8 CPU s), and
+   the ten transistor cycles gave 10 of 10 (``signoff sim`` at 68f907a, tt, 1,462.8 CPU s). The late
+   catch is not mended.
 
 The mux's enables changed after the low time of d2 at ss_hot
    Once d8 fell with d2, the glitch bench at ss_hot gave 40.5 %, a first /2 pulse of 133 ps after the

@@ -83,12 +83,12 @@ def test_secant_code_both_directions():
     assert tdc.secant_code([(0, 10.0), (255, 265.0)], 900.0, 8) == 255
 
 
-
 def test_secant_code_skips_a_step_against_the_trend():
     # fast-ring tries of a trim at tt: codes 247 and 248 step the wrong way across a DAC carry
     tried = [(192, 85.62), (248, 81.20), (247, 81.11), (255, 80.69), (255, 80.67)]
     assert tdc.secant_code(tried, 82.66, 8) == 228
     assert tdc.secant_code([(5, 3.0), (5, 3.0)], 4.0, 6) == 5
+
 
 def test_linearity_of_an_ideal_vernier():
     intervals = tdc.sweep_intervals()
